@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# Makefile            Ormeta build, tests and main job
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+HOME_DIR := $(CURDIR)/build/home
+
+.PHONY: all netlists sar test main signoff clean
+
+all: netlists sar
+
+# ---- leaf schematics --------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder, so one is
+# made inside build/ for every run.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME_DIR)/.xschem
+	HOME=$(HOME_DIR) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@
+
+# ---- calibration logic for d_cosim ------------------------------------------
+
+sar: build/sar/sar.vvp
+
+build/sar/sar.vvp: rtl/sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf build

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# rf_small_signal.tcl   Operating point, AC, S-parameter and noise decks
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. meas rf.tcl]
+
+namespace eval rfss {
+    # name     centre   low      high       band pin
+    variable bands {
+        1g9     {1.89e9  1.88e9   1.90e9     1}
+        2g4     {2.44e9  2.40e9   2.4835e9   0}
+    }
+    variable points 11
+}
+
+# ---- deck runner -----------------------------------------------------------
+
+# Writes a deck into the work folder and runs ngspice on it. Any ngspice
+# error, abort or non-zero exit stops the bench.
+proc rfss::run {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log  [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        error "rfss: ngspice failed on $deck ($message), see $log"
+    }
+    foreach pattern {{^Error} {aborted} {doAnalyses:} {Timestep too small} {singular matrix}} {
+        if {[regexp -line -nocase -- $pattern $output line]} {
+            error "rfss: $deck: $line"
+        }
+    }
+    return $output
+}
+
+# Reads "name = value" lines that a deck printed.
+proc rfss::printed {output name} {
+    if {![regexp -line -- "^$name\\s*=\\s*(\\S+)" $output -> value]
+        || ![string is double -strict $value]} {
+        error "rfss: no value of $name was printed"
+    }
+    return $value
+}
+
+# ---- common deck text ------------------------------------------------------
+
+# The source, package and mixer load around the device. The source
+# resistance is noiseless so that the noise figure can be referred to 290 K
+# whatever the corner temperature.
+proc rfss::frame {setup centre band_pin} {
+    dict with setup {}
+    return [join [list \
+        "* Ormeta small-signal bench, $centre Hz" \
+        ".include $header" \
+        {*}[lmap file $includes {string cat ".include " $file}] \
+        ".include $netlist" \
+        ".param band_sel=$band_pin" \
+        ".option gmin=1e-15" \
+        "" \
+        $dut \
+        "" \
+        "xpackage port rf_in rf_src 0 package fc=$centre" \
+        "cmixer rf_out 0 150f" \
+    ] \n]
+}
+
+proc rfss::emf_source {} {
+    return "vemf emf 0 dc 0 ac 1\nrsource emf port 50 noisy=0"
+}
+
+# ---- figures of one band ---------------------------------------------------
+
+# Runs the AC, S-parameter and noise decks of one band and returns a dict of
+# its figures: gain_db (lowest), s11_db (at the centre), k (lowest), nf_db
+# (highest), and rf_out of the AC and S-parameter operating points.
+proc rfss::band {setup key} {
+    variable bands
+    variable points
+    set folder [dict get $setup folder]
+    if {![dict exists $bands $key]} {
+        error "rfss: no band $key"
+    }
+    lassign [dict get $bands $key] centre low high band_pin
+    set frame [frame $setup $centre $band_pin]
+    set sweep "lin $points $low $high"
+    set figures [dict create]
+
+    # ---- AC gain
+    set text [join [list $frame [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "print v(rf_out)" \
+        "ac $sweep" \
+        "let gain_re = real(v(rf_out))" \
+        "let gain_im = imag(v(rf_out))" \
+        "wrdata [file join $folder ac_$key.dat] gain_re gain_im" \
+        ".endc" ".end"] \n]
+    set output [run $folder ac_$key $text]
+    dict set figures op_ac [printed $output {v\(rf_out\)}]
+    set gains {}
+    foreach row [rf::read_wrdata [file join $folder ac_$key.dat] 2] {
+        lappend gains [rf::gain_db [lrange $row 1 2] 1.0]
+    }
+    if {[llength $gains] != $points} {
+        error "rfss: AC deck gave [llength $gains] points, not $points"
+    }
+    dict set figures gain_db [rf::worst $gains min]
+
+    # ---- S-parameters, port 2 AC-coupled so the output bias stays put
+    set text [join [list $frame \
+        "vport1 port 0 dc 0 ac 1 portnum 1 z0 50" \
+        "ccouple rf_out port2 100p" \
+        "vport2 port2 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "print v(rf_out)" \
+        "sp $sweep" \
+        "let s11_re = real(s_1_1)" "let s11_im = imag(s_1_1)" \
+        "let s12_re = real(s_1_2)" "let s12_im = imag(s_1_2)" \
+        "let s21_re = real(s_2_1)" "let s21_im = imag(s_2_1)" \
+        "let s22_re = real(s_2_2)" "let s22_im = imag(s_2_2)" \
+        "wrdata [file join $folder sp_$key.dat] s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im" \
+        ".endc" ".end"] \n]
+    set output [run $folder sp_$key $text]
+    dict set figures op_sp [printed $output {v\(rf_out\)}]
+    set rows [rf::read_wrdata [file join $folder sp_$key.dat] 8]
+    set factors {}
+    set magnitudes {}
+    foreach row $rows {
+        lassign [lrange $row 1 end] a b c d e f g h
+        lappend factors [rf::rollett [list $a $b] [list $c $d] [list $e $f] [list $g $h]]
+        lappend magnitudes [list [lindex $row 0] [rf::db20 [rf::cabs [list $a $b]]]]
+    }
+    dict set figures k [rf::worst $factors min]
+    dict set figures s11_db [rf::at $magnitudes 1 $centre]
+
+    # ---- noise, referred to the EMF
+    set text [join [list $frame [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "noise v(rf_out) vemf $sweep" \
+        "setplot previous" \
+        "wrdata [file join $folder noise_$key.dat] inoise_spectrum" \
+        ".endc" ".end"] \n]
+    run $folder noise_$key $text
+    set figures_nf {}
+    foreach row [rf::read_wrdata [file join $folder noise_$key.dat] 1] {
+        lappend figures_nf [rf::nf_db [lindex $row 1] 50.0]
+    }
+    dict set figures nf_db [rf::worst $figures_nf max]
+
+    # The S-parameter deck's port must not move the bias.
+    if {abs([dict get $figures op_ac] - [dict get $figures op_sp]) > 1e-3} {
+        error "rfss: rf_out sits at [dict get $figures op_ac] V in the AC deck and\
+               [dict get $figures op_sp] V in the S-parameter deck"
+    }
+    return $figures
+}
+
+# ---- operating point -------------------------------------------------------
+
+# Runs the operating point deck alone and returns the printed values of the
+# given expressions, in order.
+proc rfss::operating_point {setup expressions} {
+    set folder [dict get $setup folder]
+    set frame [frame $setup 2.44e9 0]
+    set lines [list $frame "vport port 0 0" ".control" "set num_threads=1" "op"]
+    set index 0
+    foreach expression $expressions {
+        lappend lines "let value$index = $expression" "print value$index"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    set output [run $folder op [join $lines \n]]
+    set values {}
+    for {set index 0} {$index < [llength $expressions]} {incr index} {
+        lappend values [printed $output value$index]
+    }
+    return $values
+}

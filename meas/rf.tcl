@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# rf.tcl              S-parameter, gain and noise figure measurements
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval rf {
+    variable boltzmann 1.380649e-23
+    variable t_ref     290.0
+}
+
+# ---- data files ------------------------------------------------------------
+
+# Reads an ngspice wrdata file of real vectors. Each row holds a scale and a
+# value for every vector, so it has 2*count columns, and every scale column
+# must equal the first. Returns rows of {scale value1 value2 ...}.
+proc rf::read_wrdata {path count} {
+    if {![file readable $path]} {
+        error "rf: no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $count} {
+            error "rf: $path line $number has [llength $fields] columns, not [expr {2 * $count}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "rf: $path line $number holds '$field', not a number"
+            }
+        }
+        set scale [lindex $fields 0]
+        set row [list $scale]
+        foreach {x y} $fields {
+            if {$x != $scale} {
+                error "rf: $path line $number has scales $scale and $x"
+            }
+            lappend row $y
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "rf: $path holds no data"
+    }
+    return $rows
+}
+
+# Returns column index of rows, interpolated linearly at scale x, which
+# must lie within the rows' range.
+proc rf::at {rows index x} {
+    set previous {}
+    foreach row $rows {
+        set scale [lindex $row 0]
+        if {$scale == $x} {
+            return [lindex $row $index]
+        }
+        if {$previous ne "" && ($scale - $x) * ([lindex $previous 0] - $x) < 0} {
+            set x0 [lindex $previous 0]
+            set y0 [lindex $previous $index]
+            set y1 [lindex $row $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($scale - $x0)}]
+        }
+        set previous $row
+    }
+    error "rf: $x lies outside the data"
+}
+
+# ---- band figures ----------------------------------------------------------
+
+# Worst of a list of values: lowest for "min", highest for "max".
+proc rf::worst {values sense} {
+    if {[llength $values] == 0} {
+        error "rf: no values to pick from"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "rf: '$value' is not a number"
+        }
+    }
+    switch -- $sense {
+        min     { return [tcl::mathfunc::min {*}$values] }
+        max     { return [tcl::mathfunc::max {*}$values] }
+        default { error "rf: sense '$sense' is neither min nor max" }
+    }
+}
+
+# ---- complex helpers -------------------------------------------------------
+
+proc rf::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc rf::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc rf::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# ---- two-port figures ------------------------------------------------------
+
+proc rf::db20 {magnitude} {
+    if {$magnitude <= 0} {
+        error "rf: magnitude $magnitude has no decibel value"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+# Rollett stability factor from complex S-parameters, each {re im}.
+proc rf::rollett {s11 s12 s21 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set loop [expr {[cabs $s12] * [cabs $s21]}]
+    if {$loop == 0} {
+        error "rf: S12*S21 is zero, K is undefined"
+    }
+    expr {(1.0 - [cabs $s11]**2 - [cabs $s22]**2 + [cabs $delta]**2) / (2.0 * $loop)}
+}
+
+# Voltage gain in dB from the output phasor {re im} and the source EMF. The
+# factor 2 refers the output to the available voltage of a matched source.
+proc rf::gain_db {output emf} {
+    if {$emf <= 0} {
+        error "rf: EMF $emf is not positive"
+    }
+    db20 [expr {2.0 * [cabs $output] / $emf}]
+}
+
+# Noise figure in dB from the noise density referred to the EMF of a
+# noiseless source resistance, against that resistance's noise at 290 K.
+proc rf::nf_db {input_noise resistance} {
+    variable boltzmann
+    variable t_ref
+    if {$input_noise < 0 || $resistance <= 0} {
+        error "rf: input noise $input_noise or resistance $resistance out of range"
+    }
+    set source [expr {4.0 * $boltzmann * $t_ref * $resistance}]
+    expr {10.0 * log10(1.0 + $input_noise**2 / $source)}
+}

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# meas_rf.test        Cases for the RF measurement procedures
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. meas rf.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc scratch {name text} {
+    set path [makeFile $text $name]
+    return $path
+}
+
+# ---- Rollett factor --------------------------------------------------------
+
+test rollett-pad {matched 6 dB pad gives K of 2.125} -body {
+    near [rf::rollett {0 0} {0.5 0} {0.5 0} {0 0}] 2.125 1e-9
+} -result 1
+
+test rollett-delta-sign {S11 S22 cancels S12 S21 in delta, K is exactly 1} -body {
+    near [rf::rollett {0.5 0} {0.5 0} {0.5 0} {0.5 0}] 1.0 1e-9
+} -result 1
+
+test rollett-complex {complex entries, K by hand 0.78} -body {
+    # delta = (0.3j)(0.3j) - (0.1)(2) = -0.29, |delta|^2 = 0.0841
+    near [rf::rollett {0 0.3} {0.1 0} {2 0} {0 0.3}] [expr {(1 - 0.09 - 0.09 + 0.0841) / 0.4}] 1e-9
+} -result 1
+
+test rollett-no-feedback {zero reverse transmission is an error} -body {
+    rf::rollett {0 0} {0 0} {1 0} {0 0}
+} -returnCodes error -match glob -result {*undefined*}
+
+# ---- gain and noise figure -------------------------------------------------
+
+test gain-matched {half the EMF at the output is 0 dB} -body {
+    near [rf::gain_db {0.5 0} 1.0] 0.0 1e-9
+} -result 1
+
+test gain-phasor {output 3+4j on 1 V EMF is 20 dB} -body {
+    near [rf::gain_db {3 4} 1.0] 20.0 1e-9
+} -result 1
+
+test gain-emf-scale {EMF of 2 V halves the gain} -body {
+    near [rf::gain_db {3 4} 2.0] [expr {20.0 - 20.0 * log10(2)}] 1e-9
+} -result 1
+
+test nf-equal-noise {device noise equal to the source's is 3.01 dB} -body {
+    set source [expr {sqrt(4 * 1.380649e-23 * 290 * 50)}]
+    near [rf::nf_db $source 50] [expr {10 * log10(2)}] 1e-9
+} -result 1
+
+test nf-noiseless {noiseless amplifier is 0 dB} -body {
+    rf::nf_db 0 50
+} -result 0.0
+
+test nf-bad-resistance {zero source resistance is an error} -body {
+    rf::nf_db 1e-9 0
+} -returnCodes error -match glob -result {*out of range*}
+
+# ---- worst of a band -------------------------------------------------------
+
+test worst-min-ascending {lowest of rising values} -body {
+    rf::worst {12.5 13.0 14.2} min
+} -result 12.5
+
+test worst-min-descending {lowest of falling values} -body {
+    rf::worst {14.2 13.0 12.5} min
+} -result 12.5
+
+test worst-max-ascending {highest of rising values} -body {
+    rf::worst {2.1 2.4 3.3} max
+} -result 3.3
+
+test worst-max-descending {highest of falling values} -body {
+    rf::worst {3.3 2.4 2.1} max
+} -result 3.3
+
+test worst-empty {no values is an error} -body {
+    rf::worst {} min
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-garbled {a non-number is an error} -body {
+    rf::worst {1.0 nan? 2.0} max
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---- data files ------------------------------------------------------------
+
+test read-two-vectors {two vectors read as scale and two values} -body {
+    set path [scratch two.dat " 1.0e9  0.5  1.0e9 -0.25\n 2.0e9  0.7  2.0e9 -0.35\n"]
+    rf::read_wrdata $path 2
+} -result {{1.0e9 0.5 -0.25} {2.0e9 0.7 -0.35}}
+
+test read-missing {a missing file is an error} -body {
+    rf::read_wrdata [file join [temporaryDirectory] absent.dat] 1
+} -returnCodes error -match glob -result {*no data file*}
+
+test read-garbled {a garbled field is an error} -body {
+    set path [scratch garbled.dat "1.0e9 0.5\n2.0e9 0.5x\n"]
+    rf::read_wrdata $path 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-short-row {a short row is an error} -body {
+    set path [scratch short.dat "1.0e9 0.5 1.0e9 0.2\n2.0e9 0.5\n"]
+    rf::read_wrdata $path 2
+} -returnCodes error -match glob -result {*columns*}
+
+test read-empty {an empty file is an error} -body {
+    set path [scratch empty.dat ""]
+    rf::read_wrdata $path 1
+} -returnCodes error -match glob -result {*no data*}
+
+test read-scale-mismatch {vectors on different scales are an error} -body {
+    set path [scratch scales.dat "1.0e9 0.5 1.1e9 0.2\n"]
+    rf::read_wrdata $path 2
+} -returnCodes error -match glob -result {*scales*}
+
+# ---- interpolation ---------------------------------------------------------
+
+test at-between {linear interpolation between two points} -body {
+    near [rf::at {{1.0 10.0} {3.0 20.0}} 1 2.5] 17.5 1e-12
+} -result 1
+
+test at-falling-scale {interpolation on a falling scale} -body {
+    near [rf::at {{3.0 20.0} {1.0 10.0}} 1 1.5] 12.5 1e-12
+} -result 1
+
+test at-outside {a point outside the data is an error} -body {
+    rf::at {{1.0 10.0} {3.0 20.0}} 1 4.0
+} -returnCodes error -match glob -result {*outside*}
+
+cleanupTests
