@@ -12,6 +12,7 @@ namespace eval rfss {
         2g4     {2.44e9  2.40e9   2.4835e9   0}
     }
     variable points 11
+    variable cpu_seconds 0.0
 }
 
 # ---- deck runner -----------------------------------------------------------
@@ -25,7 +26,14 @@ proc rfss::run {folder name text} {
     puts $handle $text
     close $handle
 
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    # bash's times reports the CPU time of the ngspice child, which the
+    # bench adds up into its cpu_s figure.
+    set status [catch {exec bash -c {ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
+        bash $deck $log} message]
+    if {[regexp {\n?\S+\s+\S+\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $message -> um us sm ss]} {
+        variable cpu_seconds
+        set cpu_seconds [expr {$cpu_seconds + 60 * $um + $us + 60 * $sm + $ss}]
+    }
     set handle [open $log r]
     set output [read $handle]
     close $handle

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# lna.tcl             Whole-circuit bench: calibration, tone and small signal
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] powerup.tcl]
+
+# ---- options ---------------------------------------------------------------
+
+set iref 50e-6
+foreach {option value} $argv {
+    switch -- $option {
+        --iref  { set iref $value }
+        default { error "lna: unknown option $option" }
+    }
+}
+
+set setup [powerup::corner $iref]
+set report [dict create]
+proc report {name value} {
+    dict set ::report $name $value
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ---- power-up, calibration and tone ----------------------------------------
+
+set files [powerup::transient $setup powerup 1]
+set calibration [powerup::calibration $setup $files]
+set code [dict get $calibration cal_code]
+set done_time [dict get $calibration done_time]
+
+report cal_cycles      [dict get $calibration cal_cycles]
+report cal_code        $code
+report residual_mv     [dict get $calibration residual_mv]
+report power_mw        [powerup::power_mw $files $done_time]
+report tone_gain_db    [powerup::tone_gain_db $files $done_time]
+
+# ---- small signal at the settled code --------------------------------------
+
+# The register state is static after done, so the small-signal decks hold
+# the settled code with DC sources ahead of the kit buffers.
+proc small_signal {setup code bands} {
+    set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
+    set figures [dict create]
+    foreach band $bands {
+        dict set figures $band [rfss::band $deck $band]
+    }
+    return [list $deck $figures]
+}
+
+lassign [small_signal $setup $code {1g9 2g4}] deck figures
+foreach band {1g9 2g4} {
+    report s11_${band}_db  [dict get $figures $band s11_db]
+    report gain_${band}_db [dict get $figures $band gain_db]
+    report nf_${band}_db   [dict get $figures $band nf_db]
+    report k_${band}       [dict get $figures $band k]
+}
+
+# Headroom of the input and cascode devices after calibration.
+set margins [rfss::operating_point $deck {
+    @n.xdut.xcore.xm1.nsg13_lv_nmos[vsat]
+    @n.xdut.xcore.xm2.nsg13_lv_nmos[vsat]
+}]
+report headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$margins]}]
+
+# ---- replica at the last strobe --------------------------------------------
+
+# The loop is static at each strobe, so the replica's margins there are those
+# of an operating point with the last trial code and calibration enabled.
+set strobe_code [expr {$code | 1}]
+set trial [dict merge $setup [dict create dut [string map \
+    {"vcal_en_r  cal_en_r 0 0" "vcal_en_r  cal_en_r 0 \{dvdd\}"} \
+    [powerup::held $setup $strobe_code]]]]
+set replica_margins [rfss::operating_point $trial [powerup::replica_devices]]
+report replica_headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$replica_margins]}]
+
+# ---- before calibration ----------------------------------------------------
+
+# A fixed mirror is the same circuit held at mid-scale.
+lassign [small_signal $setup 16 2g4] deck figures
+report uncal_gain_2g4_db [dict get $figures 2g4 gain_db]
+
+report cpu_s $rfss::cpu_seconds

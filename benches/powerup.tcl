@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# powerup.tcl         Power-up and calibration transient of Ormeta
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+set powerup_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $powerup_root benches rf_small_signal.tcl]
+source [file join $powerup_root meas tone.tcl]
+source [file join $powerup_root meas transient.tcl]
+
+namespace eval powerup {
+    variable root $::powerup_root
+
+    # ---- bench timing (s)
+    variable period       50e-9
+    variable supply_ramp  100e-9
+    variable reset_time   300e-9
+    variable tone_start   2.0e-6
+    variable tone_settle  20e-9
+    variable tone_window  100e-9
+    variable tone_hz      2.44e9
+    variable tone_emf     5e-3
+    variable power_window 100e-9
+
+    variable code_bits {code4 code3 code2 code1 code0}
+}
+
+# ---- corner --------------------------------------------------------------
+
+# The corner that signoff gives the command, as a dict of header, netlist,
+# folder, supplies and reference current.
+proc powerup::corner {{iref 50e-6}} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "powerup: $name is not set"
+        }
+    }
+    set dvdd $::env(SIGNOFF_VDD)
+    if {[info exists ::env(SIGNOFF_DVDD)] && $::env(SIGNOFF_DVDD) ne ""} {
+        set dvdd $::env(SIGNOFF_DVDD)
+    }
+    variable root
+    dict create \
+        header   $::env(SIGNOFF_HEADER) \
+        netlist  $::env(SIGNOFF_NETLIST) \
+        folder   $::env(SIGNOFF_DIR) \
+        vdd      $::env(SIGNOFF_VDD) \
+        dvdd     $dvdd \
+        iref     $iref \
+        includes [list [file join $root spice package.spice] \
+                       [file join $root spice sar_cosim.spice] \
+                       [file join $root spice ormeta.spice]]
+}
+
+# ---- bench sources -------------------------------------------------------
+
+# Supplies, reference current and control pins, each through a real source
+# impedance. In the transient the supplies and the reference ramp up with
+# real edges, and the small-signal decks hold them at their final values.
+proc powerup::sources {setup ramped} {
+    variable supply_ramp
+    variable reset_time
+    dict with setup {}
+    if {$ramped} {
+        set vdd_wave  "pwl(0 0 $supply_ramp $vdd)"
+        set dvdd_wave "pwl(0 0 $supply_ramp $dvdd)"
+        set iref_wave "pwl(0 0 $supply_ramp $iref)"
+    } else {
+        set vdd_wave  "dc $vdd"
+        set dvdd_wave "dc $dvdd"
+        set iref_wave "dc $iref"
+    }
+    join [list \
+        "vsupply  vdd_source  0 $vdd_wave" \
+        "rsupply  vdd_source  vdd 0.2" \
+        "vdsupply dvdd_source 0 $dvdd_wave" \
+        "rdsupply dvdd_source dvdd 0.2" \
+        "iiref    0 iref $iref_wave" \
+        "rirefsh  iref 0 10meg" \
+        "cirefsh  iref 0 1p" \
+        "vreset   reset_source 0 pwl(0 0 $reset_time 0 [expr {$reset_time + 2e-9}] $dvdd)" \
+        "rreset   reset_source rst_n 1k" \
+        "vband    band_source 0 dc {band_sel*$dvdd}" \
+        "rband    band_source band 1k" \
+    ] \n
+}
+
+# ---- power-up transient --------------------------------------------------
+
+# Writes and runs the power-up transient of the whole circuit, with the SAR
+# under d_cosim. With tone set, a 2.44 GHz tone starts after the calibration
+# and the run stops after the measurement window. Returns the folder's data
+# files as a dict.
+proc powerup::transient {setup name tone} {
+    variable root
+    variable period
+    variable tone_start
+    variable tone_settle
+    variable tone_window
+    variable tone_hz
+    variable tone_emf
+    variable code_bits
+    set folder [dict get $setup folder]
+    set vvp [file join $root build sar sar.vvp]
+    if {![file exists $vvp]} {
+        error "powerup: $vvp is missing, run make sar"
+    }
+
+    if {$tone} {
+        set stop [expr {$tone_start + $tone_settle + $tone_window + 1e-9}]
+        set source "vemf emf 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)"
+    } else {
+        set stop $tone_start
+        set source "vemf emf 0 dc 0"
+    }
+    set codes [lmap bit $code_bits {string cat "v(xdut.xanalog.$bit)"}]
+    set files [dict create \
+        control [file join $folder ${name}_control.dat] \
+        strobe  [file join $folder ${name}_strobe.dat] \
+        codes   [file join $folder ${name}_codes.dat] \
+        analog  [file join $folder ${name}_vdd.dat] \
+        digital [file join $folder ${name}_dvdd.dat] \
+        replica [file join $folder ${name}_replica.dat] \
+        output  [file join $folder ${name}_output.dat]]
+
+    set lines [list \
+        "* Ormeta power-up and calibration" \
+        ".include [dict get $setup header]" \
+        {*}[lmap file [dict get $setup includes] {string cat ".include " $file}] \
+        ".include [dict get $setup netlist]" \
+        ".param band_sel=0" \
+        ".param sar_vvp=\"$vvp\"" \
+        "" \
+        [sources $setup 1] \
+        "vclock   clock_source 0 pulse(0 [dict get $setup dvdd] 0 1n 1n [expr {$period / 2 - 1e-9}] $period)" \
+        "rclock   clock_source clk 50" \
+        $source \
+        "rsource  emf port 50" \
+        "xpackage port rf_in rf_src 0 package fc=$tone_hz" \
+        "xdut rf_in rf_src rf_out band iref clk rst_n done vdd dvdd 0 ormeta" \
+        "cmixer   rf_out 0 150f" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear reltol=1e-4" \
+        "save v(clk) v(rst_n) v(done) v(rf_out) v(vdd) v(dvdd) i(vsupply) i(vdsupply)\
+              [join $codes] v(xdut.xanalog.cmp_clk) v(xdut.xanalog.cmp_p) v(xdut.xanalog.cmp_n)\
+              v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n)" \
+        "tran 1n $stop 0 1n" \
+        "set wr_singlescale" \
+        "wrdata [dict get $files control] v(clk) v(rst_n) v(done)" \
+        "wrdata [dict get $files strobe] v(xdut.xanalog.cmp_clk)" \
+        "wrdata [dict get $files codes] [join $codes]" \
+        "wrdata [dict get $files analog] v(vdd) i(vsupply)" \
+        "wrdata [dict get $files digital] v(dvdd) i(vdsupply)" \
+        "let residual = (v(xdut.xanalog.cmp_p) - v(xdut.xanalog.ref_p)) - (v(xdut.xanalog.cmp_n) - v(xdut.xanalog.ref_n))" \
+        "wrdata [dict get $files replica] residual" \
+        "wrdata [dict get $files output] v(rf_out)" \
+        ".endc" \
+        ".end"]
+    rfss::run $folder $name [join $lines \n]
+    return $files
+}
+
+# ---- transient figures ---------------------------------------------------
+
+# Rows of {time v1 v2 ...} of a wrdata file written on a single scale.
+proc powerup::table {path count} {
+    transient::read_table $path [expr {$count + 1}]
+}
+
+# Value of column index at the last row at or before time.
+proc powerup::value_at {rows index time} {
+    set value ""
+    foreach row $rows {
+        if {[lindex $row 0] > $time} break
+        set value [lindex $row $index]
+    }
+    if {$value eq ""} {
+        error "powerup: no sample at or before $time s"
+    }
+    return $value
+}
+
+# Figures of the calibration: cycles, settled code, the time done rose, the
+# last strobe, and the replica's residual there.
+proc powerup::calibration {setup files} {
+    variable code_bits
+    set dvdd [dict get $setup dvdd]
+    set figures [dict create]
+    set control [table [dict get $files control] 3]
+    dict set figures cal_cycles [transient::cycle_count [dict get $files control] $dvdd]
+    set done_time [lindex [transient::crossings $control 3 [expr {$dvdd / 2}] rise] 0]
+    dict set figures done_time $done_time
+
+    # Settled code, read from the driver outputs after done.
+    set codes [table [dict get $files codes] [llength $code_bits]]
+    set sample_time [expr {$done_time + 20e-9}]
+    set code 0
+    for {set index 1} {$index <= [llength $code_bits]} {incr index} {
+        set level [value_at $codes $index $sample_time]
+        set code [expr {2 * $code + ($level > $dvdd / 2 ? 1 : 0)}]
+    }
+    dict set figures cal_code $code
+
+    # Residual just before the last strobe rises.
+    set strobes [transient::crossings [table [dict get $files strobe] 1] 1 [expr {$dvdd / 2}] rise]
+    if {![llength $strobes]} {
+        error "powerup: the comparator was never strobed"
+    }
+    set strobe [lindex $strobes end]
+    dict set figures strobe_time $strobe
+    dict set figures strobes [llength $strobes]
+    set residual [table [dict get $files replica] 1]
+    dict set figures residual_mv [expr {1e3 * [value_at $residual 1 [expr {$strobe - 1e-9}]]}]
+    return $figures
+}
+
+# Idle supply power after done, over the window before the tone starts.
+proc powerup::power_mw {files done_time} {
+    variable power_window
+    variable tone_start
+    set stop $tone_start
+    set start [expr {$stop - $power_window}]
+    if {$start < $done_time + 50e-9} {
+        error "powerup: done at $done_time s leaves no idle window before the tone"
+    }
+    set analog  [transient::supply_power [dict get $files analog] $start $stop -1]
+    set digital [transient::supply_power [dict get $files digital] $start $stop -1]
+    expr {1e3 * ($analog + $digital)}
+}
+
+# Tone gain, referred to the available voltage of the 50 ohm source.
+proc powerup::tone_gain_db {files done_time} {
+    variable tone_start
+    variable tone_settle
+    variable tone_window
+    variable tone_hz
+    variable tone_emf
+    if {$done_time >= $tone_start} {
+        error "powerup: done rose at $done_time s, after the tone started"
+    }
+    set samples [tone::read_samples [dict get $files output]]
+    set start [expr {$tone_start + $tone_settle}]
+    set amplitude [tone::amplitude $samples $tone_hz $start [expr {$start + $tone_window}]]
+    expr {20.0 * log10(2.0 * $amplitude / $tone_emf)}
+}
+
+# ---- held-code device under test -----------------------------------------
+
+# Text of the analog circuit with the register outputs held by DC sources
+# ahead of the kit buffers, for the small-signal decks.
+proc powerup::held {setup code} {
+    variable code_bits
+    set dvdd [dict get $setup dvdd]
+    set lines [list [sources $setup 0]]
+    set index 4
+    foreach bit $code_bits {
+        set level [expr {($code >> $index) & 1 ? $dvdd : 0}]
+        lappend lines "v${bit}_r ${bit}_r 0 $level"
+        incr index -1
+    }
+    lappend lines \
+        "vcmp_clk_r cmp_clk_r 0 0" \
+        "vcal_en_r  cal_en_r 0 0" \
+        "vdone_r    done_r 0 $dvdd" \
+        "xdut rf_in rf_src rf_out band iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
+              cmp_clk_r cal_en_r done_r cmp done vdd dvdd 0 ormeta_analog"
+    join $lines \n
+}
+
+# Vds - Vdsat of the replica's input, cascode and tail devices, as
+# expressions for an operating point of the held circuit.
+proc powerup::replica_devices {} {
+    set devices {}
+    foreach side {p n} {
+        for {set finger 1} {$finger <= 6} {incr finger} {
+            lappend devices xcore.xminput_$side$finger
+        }
+        lappend devices xcore.xmcascode_$side xbias.xmtail_sink_$side
+    }
+    lmap device $devices {string cat "@n.xdut.$device.nsg13_lv_nmos\[vsat\]"}
+}
