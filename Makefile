@@ -36,5 +36,18 @@ build/sar/sar.vvp: rtl/sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# ---- tests, main job and sign-off ------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+# The whole circuit powers up and calibrates at the typical corner, then
+# prints its figures.
+main: all
+	signoff sim signoff/ormeta.toml lna --corner tt
+
+signoff: all
+	signoff run signoff/ormeta.toml
+
 clean:
 	rm -rf build

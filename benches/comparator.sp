@@ -5,8 +5,8 @@ Comparator input-referred offset by a slow ramp
 
 * ---- stimulus ---------------------------------------------------------------
 
-.param vtarget = 0.26
-.param vcm     = {vdd-0.31}
+.param vtarget = 0.104
+.param vcm     = {vdd-0.27}
 .param ramp    = 15m
 .param tfirst  = 400n
 .param tstrobe = 100n

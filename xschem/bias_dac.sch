@@ -295,18 +295,19 @@ C {lab_pin.sym} 620 1620 0 0 {name=l_620_1620 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 660 1650 0 0 {name=l_660_1650 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1620 0 0 {name=l_660_1620 sig_type=std_logic lab=vss}
 T {triode, sets M1 Vds near Vdsat + 70 mV} 580 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1620 0 0 {name=Mtail_diode model=sg13_lv_nmos w=32u l=0.5u ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1620 0 0 {name=Mtail_diode model=sg13_lv_nmos w=96u l=0.5u ng=48 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 1590 0 0 {name=l_980_1590 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 940 1620 0 0 {name=l_940_1620 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 980 1650 0 0 {name=l_980_1650 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1620 0 0 {name=l_980_1620 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1620 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=52u l=0.5u ng=26 m=1 spiceprefix=X}
+T {wide, tails saturate at 0.19 V} 900 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1620 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=156u l=0.5u ng=78 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1590 0 0 {name=l_1300_1590 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1260 1620 0 0 {name=l_1260_1620 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1300 1650 0 0 {name=l_1300_1650 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1620 0 0 {name=l_1300_1620 sig_type=std_logic lab=vss}
-T {26/16 = 1.5 Mb plus half the rcas current} 1220 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1620 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=52u l=0.5u ng=26 m=1 spiceprefix=X}
+T {78/48 = 1.5 Mb plus half the rcas current} 1220 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1620 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=156u l=0.5u ng=78 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 0 {name=l_1620_1590 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1580 1620 0 0 {name=l_1580_1620 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1620 1650 0 0 {name=l_1620_1650 sig_type=std_logic lab=vss}

@@ -23,10 +23,10 @@ C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=vlevel}
 C {lab_pin.sym} 20 90 0 0 {name=l_20_90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l_20_60 sig_type=std_logic lab=vss}
 T {M1 density, Mb copy sets the step level} -60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 60 0 0 {name=Rlevel model=rppd body=vss w=0.5u l=73u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 60 0 0 {name=Rlevel model=rppd body=vss w=0.5u l=47u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l_320_30 sig_type=std_logic lab=rin_n}
 C {lab_pin.sym} 320 90 0 0 {name=l_320_90 sig_type=std_logic lab=vlevel}
-T {tail headroom above Mlevel Vgs} 260 110 0 0 0.2 0.2 {}
+T {0.15 V tail headroom above Mlevel Vgs} 260 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 60 0 0 {name=Rstep model=rppd body=vss w=0.5u l=30.9u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l_640_30 sig_type=std_logic lab=rin_p}
 C {lab_pin.sym} 640 90 0 0 {name=l_640_90 sig_type=std_logic lab=rin_n}

@@ -75,12 +75,12 @@ C {lab_pin.sym} 660 290 0 0 {name=l_660_290 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 620 320 0 0 {name=l_620_320 sig_type=std_logic lab=rin_p}
 C {lab_pin.sym} 660 350 0 0 {name=l_660_350 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 660 320 0 0 {name=l_660_320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=Mcascode_p model=sg13_lv_nmos w=22.5u l=0.13u ng=5 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=Mcascode_p model=sg13_lv_nmos w=45u l=0.13u ng=10 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 0 {name=l_980_290 sig_type=std_logic lab=rout_n}
 C {lab_pin.sym} 940 320 0 0 {name=l_940_320 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 980 350 0 0 {name=l_980_350 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 980 320 0 0 {name=l_980_320 sig_type=std_logic lab=vss}
-T {M2 density at 6/80 of M1} 900 370 0 0 0.2 0.2 {}
+T {half M2 density, lower Vgs keeps the stack inside 1.08 V} 900 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 320 0 0 {name=Rload_p model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 0 {name=l_1280_290 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 350 0 0 {name=l_1280_350 sig_type=std_logic lab=rout_p}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 660 550 0 0 {name=l_660_550 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} 620 580 0 0 {name=l_620_580 sig_type=std_logic lab=rin_n}
 C {lab_pin.sym} 660 610 0 0 {name=l_660_610 sig_type=std_logic lab=rtail_n}
 C {lab_pin.sym} 660 580 0 0 {name=l_660_580 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=Mcascode_n model=sg13_lv_nmos w=22.5u l=0.13u ng=5 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=Mcascode_n model=sg13_lv_nmos w=45u l=0.13u ng=10 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l_980_550 sig_type=std_logic lab=rout_p}
 C {lab_pin.sym} 940 580 0 0 {name=l_940_580 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 980 610 0 0 {name=l_980_610 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} 980 580 0 0 {name=l_980_580 sig_type=std_logic lab=vss}
-T {M2 density at 6/80 of M1} 900 630 0 0 0.2 0.2 {}
+T {half M2 density, lower Vgs keeps the stack inside 1.08 V} 900 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 580 0 0 {name=Rload_n model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 0 {name=l_1280_550 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 610 0 0 {name=l_1280_610 sig_type=std_logic lab=rout_n}
@@ -137,12 +137,12 @@ T {common source sense} 1860 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2240 580 0 0 {name=Rsense_n model=rppd body=vss w=1u l=23u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 550 0 0 {name=l_2240_550 sig_type=std_logic lab=rtail_n}
 C {lab_pin.sym} 2240 610 0 0 {name=l_2240_610 sig_type=std_logic lab=rcs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Mrcas_gate model=sg13_lv_nmos w=3.75u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Mrcas_gate model=sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l_20_810 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} -20 840 0 0 {name=l_-20_840 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 20 870 0 0 {name=l_20_870 sig_type=std_logic lab=nrcas}
 C {lab_pin.sym} 20 840 0 0 {name=l_20_840 sig_type=std_logic lab=vss}
-T {cascode Vgs at M2 density} -60 890 0 0 0.2 0.2 {}
+T {cascode Vgs at the replica cascode density} -60 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=Mrcas_drop model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 810 0 0 {name=l_340_810 sig_type=std_logic lab=nrcas}
 C {lab_pin.sym} 300 840 0 0 {name=l_300_840 sig_type=std_logic lab=rcas}

@@ -116,9 +116,9 @@ lappend devices [nmos Mb 20u 0.13u 4 nmb vbias vss "M1 finger x4, 1:20 to M1"]
 lappend devices [nmos Mb_cascode 15u 0.13u 3 vbias vcas nmb "M2 scaled 1:20, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-lappend devices [nmos Mtail_diode [um [expr {16*$unit_w}]] $cascode_l 16 ntail ntail vss]
-lappend devices [nmos Mtail_sink_p [um [expr {26*$unit_w}]] $cascode_l 26 tail_p ntail vss "26/16 = 1.5 Mb plus half the rcas current"]
-lappend devices [nmos Mtail_sink_n [um [expr {26*$unit_w}]] $cascode_l 26 tail_n ntail vss]
+lappend devices [nmos Mtail_diode [um [expr {48*$unit_w}]] $cascode_l 48 ntail ntail vss "wide, tails saturate at 0.19 V"]
+lappend devices [nmos Mtail_sink_p [um [expr {78*$unit_w}]] $cascode_l 78 tail_p ntail vss "78/48 = 1.5 Mb plus half the rcas current"]
+lappend devices [nmos Mtail_sink_n [um [expr {78*$unit_w}]] $cascode_l 78 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 lappend devices [cmim Cbias 26u 26u vbias vss "1 pF, RF through Rbias stays off Mb"]
@@ -145,13 +145,13 @@ foreach side {p n} other {n p} {
     set note [expr {$finger == 1 ? "M1 finger, six a side" : ""}]
     lappend devices [nmos Minput_${side}$finger 5u 0.13u 1 ndrain_$side rin_$side rtail_$side $note]
   }
-  lappend devices [nmos Mcascode_$side 22.5u 0.13u 5 rout_$other rcas ndrain_$side "M2 density at 6/80 of M1"]
+  lappend devices [nmos Mcascode_$side 45u 0.13u 10 rout_$other rcas ndrain_$side "half M2 density, lower Vgs keeps the stack inside 1.08 V"]
   lappend devices [rppd Rload_$side 2u 5.84u vdd rout_$side "792 ohm, A(1+y) near 2.4"]
 }
 lappend devices [rppd Rdegeneration 2u 3.51u rtail_p rtail_n "490 ohm, y near 0.7 with Rsense"]
 lappend devices [rppd Rsense_p 1u 23u rtail_p rcs "common source sense"]
 lappend devices [rppd Rsense_n 1u 23u rtail_n rcs]
-lappend devices [nmos Mrcas_gate 3.75u 0.13u 1 rcas rcas nrcas "cascode Vgs at M2 density"]
+lappend devices [nmos Mrcas_gate 7.5u 0.13u 2 rcas rcas nrcas "cascode Vgs at the replica cascode density"]
 lappend devices [nmos Mrcas_drop 0.5u 0.13u 1 nrcas rcas rcs "triode, input Vds above Vdsat"]
 foreach {net c} {g 15f d1 10f out 20f src 15f rout_p 5f rout_n 5f rtail_p 5f rtail_n 5f
                  rcas 3f rcs 2f ndrain_p 3f ndrain_n 3f} {
@@ -164,7 +164,7 @@ write_cell lna_core.sch "Cascode core and replica pair, typed by typed_cells.tcl
 # ---- cal_ref ----------------------------------------------------------------
 set devices {}
 lappend devices [nmos Mlevel 20u 0.13u 4 vlevel vlevel vss "M1 density, Mb copy sets the step level"]
-lappend devices [rppd Rlevel 0.5u 73u rin_n vlevel "tail headroom above Mlevel Vgs"]
+lappend devices [rppd Rlevel 0.5u 47u rin_n vlevel "0.15 V tail headroom above Mlevel Vgs"]
 lappend devices [rppd Rstep 0.5u 30.9u rin_p rin_n "16 k, 100 mV at 6.25 uA"]
 lappend devices [rppd Rcommon_p 1u 15.2u rout_p ref_p "4 k from each output"]
 lappend devices [rppd Rcommon_n 1u 15.2u rout_n ref_p]
