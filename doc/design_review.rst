@@ -101,16 +101,7 @@ The table gives each case, its severity, the fix and the test that covers it.
        which accepts schematics, so layout capacitance could move S11 and NF
        past their limits unseen.
      - serious
-     - Until lna_core is drawn and extracted in the same run, every row that
-       the specification asks for on the extracted core stays in
-       signoff/pending.
-     - signoff/pending rows for the extracted figures.
-
-1.2 Measured slope of the gain law
-----------------------------------
-
-The core's slope d ln Av / d ln I was measured with the gain of R1 at tt, by
-stepping the core current 10 % either side of 2.9 mA with a fixed mirror. It
-came to 0.44 in the DECT band and 0.39 in the Bluetooth band, which is about
-0.5 against gm in moderate inversion. This is the slope that the replica's
-degeneration follows.
+     - Until lna_core is drawn and extracted in the same run, the figures
+       that the specification asks for on the extracted core are listed in
+       signoff/pending as met on the schematic only.
+     - signoff/pending, row lna_core_layout.
