@@ -182,6 +182,21 @@ proc powerup::value_at {rows index time} {
     return $value
 }
 
+# Code of bit levels given MSB first, each above or below half the supply.
+proc powerup::code_of {levels supply} {
+    if {![llength $levels] || $supply <= 0} {
+        error "powerup: no bit levels, or supply $supply"
+    }
+    set code 0
+    foreach level $levels {
+        if {![rf::finite $level]} {
+            error "powerup: bit level '$level' is not a number"
+        }
+        set code [expr {2 * $code + ($level > $supply / 2 ? 1 : 0)}]
+    }
+    return $code
+}
+
 # Figures of the calibration: cycles, settled code, the time done rose, the
 # last strobe, and the replica's residual there.
 proc powerup::calibration {setup files} {
@@ -196,12 +211,11 @@ proc powerup::calibration {setup files} {
     # Settled code, read from the driver outputs after done.
     set codes [table [dict get $files codes] [llength $code_bits]]
     set sample_time [expr {$done_time + 20e-9}]
-    set code 0
+    set levels {}
     for {set index 1} {$index <= [llength $code_bits]} {incr index} {
-        set level [value_at $codes $index $sample_time]
-        set code [expr {2 * $code + ($level > $dvdd / 2 ? 1 : 0)}]
+        lappend levels [value_at $codes $index $sample_time]
     }
-    dict set figures cal_code $code
+    dict set figures cal_code [code_of $levels $dvdd]
 
     # Residual just before the last strobe rises.
     set strobes [transient::crossings [table [dict get $files strobe] 1] 1 [expr {$dvdd / 2}] rise]

@@ -51,7 +51,7 @@ proc rfss::run {folder name text} {
 # Reads "name = value" lines that a deck printed.
 proc rfss::printed {output name} {
     if {![regexp -line -- "^$name\\s*=\\s*(\\S+)" $output -> value]
-        || ![string is double -strict $value]} {
+        || ![rf::finite $value]} {
         error "rfss: no value of $name was printed"
     }
     return $value

@@ -9,6 +9,14 @@ namespace eval rf {
     variable t_ref     290.0
 }
 
+# ---- numbers ---------------------------------------------------------------
+
+# A finite number. Tcl takes NaN and Inf as doubles, and a simulator prints
+# them for a failed analysis, so neither counts as a figure.
+proc rf::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # ---- data files ------------------------------------------------------------
 
 # Reads an ngspice wrdata file of real vectors. Each row holds a scale and a
@@ -33,7 +41,7 @@ proc rf::read_wrdata {path count} {
             error "rf: $path line $number has [llength $fields] columns, not [expr {2 * $count}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![finite $field]} {
                 error "rf: $path line $number holds '$field', not a number"
             }
         }
@@ -81,7 +89,7 @@ proc rf::worst {values sense} {
         error "rf: no values to pick from"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "rf: '$value' is not a number"
         }
     }

@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
+
 namespace eval tone {}
 
 # Amplitude of the component at frequency hz in samples {{time value} ...}
@@ -24,7 +26,7 @@ proc tone::amplitude {samples hz start stop} {
             error "tone: sample '$sample' is not a time and a value"
         }
         lassign $sample time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
+        if {![rf::finite $time] || ![rf::finite $value]} {
             error "tone: sample '$sample' is not numeric"
         }
         if {$previous ne ""} {

@@ -103,6 +103,15 @@ test read-garbled {a garbled field is an error} -body {
     rf::read_wrdata $path 1
 } -returnCodes error -match glob -result {*not a number*}
 
+test read-nan {a NaN from a failed analysis is an error} -body {
+    set path [scratch nan.dat "1.0e9 0.5\n2.0e9 nan\n"]
+    rf::read_wrdata $path 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-inf {an infinite value is an error} -body {
+    rf::worst {1.0 Inf} min
+} -returnCodes error -match glob -result {*not a number*}
+
 test read-short-row {a short row is an error} -body {
     set path [scratch short.dat "1.0e9 0.5 1.0e9 0.2\n2.0e9 0.5\n"]
     rf::read_wrdata $path 2

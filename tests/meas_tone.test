@@ -57,6 +57,10 @@ test amplitude-garbled {a garbled sample is an error} -body {
     tone::amplitude {{0 0} {1e-9 x}} 1e9 0 1e-9
 } -returnCodes error -match glob -result {*numeric*}
 
+test amplitude-nan {a NaN sample is an error} -body {
+    tone::amplitude {{0 0} {1e-9 NaN}} 1e9 0 1e-9
+} -returnCodes error -match glob -result {*numeric*}
+
 test read-missing {a missing waveform file is an error} -body {
     tone::read_samples [file join [temporaryDirectory] absent.dat]
 } -returnCodes error -match glob -result {*no waveform*}
