@@ -46,11 +46,12 @@ set text [join [list \
     "option method=gear reltol=1e-4" \
     "save v(rf_out)" \
     "tran 5p $stop 0 5p" \
+    "set wr_singlescale" \
     "wrdata $output v(rf_out)" \
     ".endc" ".end"] \n]
 rfss::run $folder two_tone $text
 
-set samples [tone::read_samples $output]
+set samples [transient::read_table $output 2]
 set start $settle
 set stop  [expr {$settle + $window}]
 set fundamental [expr {0.5 * ([tone::amplitude $samples $low_hz $start $stop]

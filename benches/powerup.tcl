@@ -168,7 +168,6 @@ proc powerup::transient {setup name tone} {
 proc powerup::table {path count} {
     transient::read_table $path [expr {$count + 1}]
 }
-
 # Value of column index at the last row at or before time.
 proc powerup::value_at {rows index time} {
     set value ""
@@ -254,7 +253,7 @@ proc powerup::tone_gain_db {files done_time} {
     if {$done_time >= $tone_start} {
         error "powerup: done rose at $done_time s, after the tone started"
     }
-    set samples [tone::read_samples [dict get $files output]]
+    set samples [transient::read_table [dict get $files output] 2]
     set start [expr {$tone_start + $tone_settle}]
     set amplitude [tone::amplitude $samples $tone_hz $start [expr {$start + $tone_window}]]
     expr {20.0 * log10(2.0 * $amplitude / $tone_emf)}

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] .. meas rf.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas transient.tcl]
 
 namespace eval rfss {
     # name     centre   low      high       band pin
@@ -110,12 +111,13 @@ proc rfss::band {setup key} {
         "ac $sweep" \
         "let gain_re = real(v(rf_out))" \
         "let gain_im = imag(v(rf_out))" \
+        "set wr_singlescale" \
         "wrdata [file join $folder ac_$key.dat] gain_re gain_im" \
         ".endc" ".end"] \n]
     set output [run $folder ac_$key $text]
     dict set figures op_ac [printed $output {v\(rf_out\)}]
     set gains {}
-    foreach row [rf::read_wrdata [file join $folder ac_$key.dat] 2] {
+    foreach row [transient::read_table [file join $folder ac_$key.dat] 3] {
         lappend gains [rf::gain_db [lrange $row 1 2] 1.0]
     }
     if {[llength $gains] != $points} {
@@ -138,11 +140,12 @@ proc rfss::band {setup key} {
         "let s12_re = real(s_1_2)" "let s12_im = imag(s_1_2)" \
         "let s21_re = real(s_2_1)" "let s21_im = imag(s_2_1)" \
         "let s22_re = real(s_2_2)" "let s22_im = imag(s_2_2)" \
+        "set wr_singlescale" \
         "wrdata [file join $folder sp_$key.dat] s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im" \
         ".endc" ".end"] \n]
     set output [run $folder sp_$key $text]
     dict set figures op_sp [printed $output {v\(rf_out\)}]
-    set rows [rf::read_wrdata [file join $folder sp_$key.dat] 8]
+    set rows [transient::read_table [file join $folder sp_$key.dat] 9]
     set factors {}
     set magnitudes {}
     foreach row $rows {
@@ -159,11 +162,12 @@ proc rfss::band {setup key} {
         "set num_threads=1" \
         "noise v(rf_out) vemf $sweep" \
         "setplot previous" \
+        "set wr_singlescale" \
         "wrdata [file join $folder noise_$key.dat] inoise_spectrum" \
         ".endc" ".end"] \n]
     run $folder noise_$key $text
     set figures_nf {}
-    foreach row [rf::read_wrdata [file join $folder noise_$key.dat] 1] {
+    foreach row [transient::read_table [file join $folder noise_$key.dat] 2] {
         lappend figures_nf [rf::nf_db [lindex $row 1] 50.0]
     }
     dict set figures nf_db [rf::worst $figures_nf max]

@@ -17,49 +17,7 @@ proc rf::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# ---- data files ------------------------------------------------------------
-
-# Reads an ngspice wrdata file of real vectors. Each row holds a scale and a
-# value for every vector, so it has 2*count columns, and every scale column
-# must equal the first. Returns rows of {scale value1 value2 ...}.
-proc rf::read_wrdata {path count} {
-    if {![file readable $path]} {
-        error "rf: no data file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 * $count} {
-            error "rf: $path line $number has [llength $fields] columns, not [expr {2 * $count}]"
-        }
-        foreach field $fields {
-            if {![finite $field]} {
-                error "rf: $path line $number holds '$field', not a number"
-            }
-        }
-        set scale [lindex $fields 0]
-        set row [list $scale]
-        foreach {x y} $fields {
-            if {$x != $scale} {
-                error "rf: $path line $number has scales $scale and $x"
-            }
-            lappend row $y
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] == 0} {
-        error "rf: $path holds no data"
-    }
-    return $rows
-}
+# ---- interpolation ---------------------------------------------------------
 
 # Returns column index of rows, interpolated linearly at scale x, which
 # must lie within the rows' range.

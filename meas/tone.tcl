@@ -57,28 +57,3 @@ proc tone::amplitude {samples hz start stop} {
     }
     expr {2.0 / $span * hypot($in_phase, $quadrature)}
 }
-
-# Reads an ngspice wrdata file of one real vector into {time value} pairs.
-proc tone::read_samples {path} {
-    if {![file readable $path]} {
-        error "tone: no waveform file $path"
-    }
-    set handle [open $path r]
-    set samples {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 2} {
-            close $handle
-            error "tone: $path line $number has [llength $fields] columns, not 2"
-        }
-        lappend samples $fields
-    }
-    close $handle
-    if {[llength $samples] < 2} {
-        error "tone: $path holds no waveform"
-    }
-    return $samples
-}

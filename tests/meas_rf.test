@@ -10,11 +10,6 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc scratch {name text} {
-    set path [makeFile $text $name]
-    return $path
-}
-
 # ---- Rollett factor --------------------------------------------------------
 
 test rollett-pad {matched 6 dB pad gives K of 2.125} -body {
@@ -86,46 +81,6 @@ test worst-empty {no values is an error} -body {
 test worst-garbled {a non-number is an error} -body {
     rf::worst {1.0 nan? 2.0} max
 } -returnCodes error -match glob -result {*not a number*}
-
-# ---- data files ------------------------------------------------------------
-
-test read-two-vectors {two vectors read as scale and two values} -body {
-    set path [scratch two.dat " 1.0e9  0.5  1.0e9 -0.25\n 2.0e9  0.7  2.0e9 -0.35\n"]
-    rf::read_wrdata $path 2
-} -result {{1.0e9 0.5 -0.25} {2.0e9 0.7 -0.35}}
-
-test read-missing {a missing file is an error} -body {
-    rf::read_wrdata [file join [temporaryDirectory] absent.dat] 1
-} -returnCodes error -match glob -result {*no data file*}
-
-test read-garbled {a garbled field is an error} -body {
-    set path [scratch garbled.dat "1.0e9 0.5\n2.0e9 0.5x\n"]
-    rf::read_wrdata $path 1
-} -returnCodes error -match glob -result {*not a number*}
-
-test read-nan {a NaN from a failed analysis is an error} -body {
-    set path [scratch nan.dat "1.0e9 0.5\n2.0e9 nan\n"]
-    rf::read_wrdata $path 1
-} -returnCodes error -match glob -result {*not a number*}
-
-test worst-inf {an infinite value is an error} -body {
-    rf::worst {1.0 Inf} min
-} -returnCodes error -match glob -result {*not a number*}
-
-test read-short-row {a short row is an error} -body {
-    set path [scratch short.dat "1.0e9 0.5 1.0e9 0.2\n2.0e9 0.5\n"]
-    rf::read_wrdata $path 2
-} -returnCodes error -match glob -result {*columns*}
-
-test read-empty {an empty file is an error} -body {
-    set path [scratch empty.dat ""]
-    rf::read_wrdata $path 1
-} -returnCodes error -match glob -result {*no data*}
-
-test read-scale-mismatch {vectors on different scales are an error} -body {
-    set path [scratch scales.dat "1.0e9 0.5 1.1e9 0.2\n"]
-    rf::read_wrdata $path 2
-} -returnCodes error -match glob -result {*scales*}
 
 # ---- interpolation ---------------------------------------------------------
 

@@ -61,16 +61,4 @@ test amplitude-nan {a NaN sample is an error} -body {
     tone::amplitude {{0 0} {1e-9 NaN}} 1e9 0 1e-9
 } -returnCodes error -match glob -result {*numeric*}
 
-test read-missing {a missing waveform file is an error} -body {
-    tone::read_samples [file join [temporaryDirectory] absent.dat]
-} -returnCodes error -match glob -result {*no waveform*}
-
-test read-columns {a three-column row is an error} -body {
-    tone::read_samples [makeFile "0 1\n1e-9 2 3\n" three.dat]
-} -returnCodes error -match glob -result {*columns*}
-
-test read-pairs {two columns read as time and value} -body {
-    tone::read_samples [makeFile "0 1\n1e-9 2\n" two.dat]
-} -result {{0 1} {1e-9 2}}
-
 cleanupTests
