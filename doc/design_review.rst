@@ -5,11 +5,11 @@
 1 Design review
 ===============
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-only the specification and the plan. Each finding below was worked as a
-concrete failing case, the plan was changed for it, and each names the bench
-and row of signoff/ormeta.toml that covers it. A second set of cases came from
-a later reading of the plan and the specification (R1 and R2).
+The plan was reviewed against the specification before any circuit was
+designed. Each finding below was worked as a concrete failing case, the plan
+was changed for it, and each names the bench and row of signoff/ormeta.toml
+that covers it. A second set of cases came from a later reading of the plan
+and the specification (R1 and R2).
 
 1.1 Findings
 ------------
@@ -39,7 +39,9 @@ The table gives each case, its severity, the fix and the test that covers it.
        sees 400 mV on each pair at balance, so tail mismatch decides.
      - serious
      - One pair compares out_p with ref_p and the other out_n with ref_n, and
-       the target ladder hangs from the replica's output common mode.
+       the target ladder hangs from the replica's output common mode. Each
+       output reaches its pair through a level shift, so that at balance
+       each pair sees only the residual (design failure 1.1).
      - comparator bench, locked row comparator_offset (30 samples at tt).
    * - DR3
      - A loop stuck at code 31 or 0 still passes every locked row.

@@ -48,7 +48,7 @@ settled at in its own power-up transient at that corner.
 The settled gain lies within 0.77 dB of tt in the Bluetooth band and 0.62 dB
 in the DECT band, against 1.5 dB. With iref at 40 µA and 60 µA the code moves
 to 17 and 8, and the Bluetooth gain stays within 0.13 dB of its 50 µA value,
-where the fixed mid-scale code moves 0.7 dB. The comparator's offset sigma is
+where the gain at the fixed mid-scale code moves by up to 0.72 dB. The comparator's offset sigma is
 1.3 mV over 30 mismatch samples, and IIP3 at tt is +2.8 dBm. What is not met
 or not built yet is listed in signoff/pending, which CI prints.
 
