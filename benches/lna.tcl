@@ -68,10 +68,8 @@ report headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$margins]}]
 # The loop is static at each strobe, so the replica's margins there are those
 # of an operating point with the last trial code and calibration enabled.
 set strobe_code [expr {$code | 1}]
-set trial [dict merge $setup [dict create dut [string map \
-    {"vcal_en_r  cal_en_r 0 0" "vcal_en_r  cal_en_r 0 \{dvdd\}"} \
-    [powerup::held $setup $strobe_code]]]]
-set replica_margins [rfss::operating_point $trial [powerup::replica_devices]]
+set trial [dict merge $setup [dict create dut [powerup::held $setup $strobe_code 1]]]
+set replica_margins [rfss::operating_point $trial [powerup::replica_devices] op_strobe]
 report replica_headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$replica_margins]}]
 
 # ---- before calibration ----------------------------------------------------

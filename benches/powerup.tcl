@@ -262,10 +262,12 @@ proc powerup::tone_gain_db {files done_time} {
 # ---- held-code device under test -----------------------------------------
 
 # Text of the analog circuit with the register outputs held by DC sources
-# ahead of the kit buffers, for the small-signal decks.
-proc powerup::held {setup code} {
+# ahead of the kit buffers, for the small-signal decks. With calibrating set,
+# cal_en is held high as it is at a strobe.
+proc powerup::held {setup code {calibrating 0}} {
     variable code_bits
     set dvdd [dict get $setup dvdd]
+    set enable [expr {$calibrating ? $dvdd : 0}]
     set lines [list [sources $setup 0]]
     set index 4
     foreach bit $code_bits {
@@ -275,7 +277,7 @@ proc powerup::held {setup code} {
     }
     lappend lines \
         "vcmp_clk_r cmp_clk_r 0 0" \
-        "vcal_en_r  cal_en_r 0 0" \
+        "vcal_en_r  cal_en_r 0 $enable" \
         "vdone_r    done_r 0 $dvdd" \
         "xdut rf_in rf_src rf_out band iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
               cmp_clk_r cal_en_r done_r cmp done vdd dvdd 0 ormeta_analog"

@@ -182,9 +182,9 @@ proc rfss::band {setup key} {
 
 # ---- operating point -------------------------------------------------------
 
-# Runs the operating point deck alone and returns the printed values of the
+# Runs an operating point deck alone and returns the printed values of the
 # given expressions, in order.
-proc rfss::operating_point {setup expressions} {
+proc rfss::operating_point {setup expressions {name op}} {
     set folder [dict get $setup folder]
     set frame [frame $setup 2.44e9 0]
     set lines [list $frame "vport port 0 0" ".control" "set num_threads=1" "op"]
@@ -194,7 +194,7 @@ proc rfss::operating_point {setup expressions} {
         incr index
     }
     lappend lines ".endc" ".end"
-    set output [run $folder op [join $lines \n]]
+    set output [run $folder $name [join $lines \n]]
     set values {}
     for {set index 0} {$index < [llength $expressions]} {incr index} {
         lappend values [printed $output value$index]
