@@ -28,19 +28,14 @@ puts "cal_code = $code"
 set emf [expr {sqrt(8.0 * 50.0 * 1e-3 * 10 ** ($tone_dbm / 10.0))}]
 set folder [dict get $setup folder]
 set output [file join $folder two_tone.dat]
-set stop [expr {$settle + $window}]
+set start $settle
+set stop  [expr {$settle + $window}]
+set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
 set text [join [list \
-    "* Ormeta two-tone bench" \
-    ".include [dict get $setup header]" \
-    {*}[lmap file [dict get $setup includes] {string cat ".include " $file}] \
-    ".include [dict get $setup netlist]" \
-    ".param band_sel=0" \
-    [powerup::held $setup $code] \
+    [rfss::frame $deck 2.44e9 0] \
     "vlow  emf  mid 0 sin(0 $emf $low_hz)" \
     "vhigh mid  0   0 sin(0 $emf $high_hz)" \
     "rsource emf port 50" \
-    "xpackage port rf_in rf_src 0 package fc=2.44e9" \
-    "cmixer rf_out 0 150f" \
     ".control" \
     "set num_threads=1" \
     "option method=gear reltol=1e-4" \
@@ -52,8 +47,6 @@ set text [join [list \
 rfss::run $folder two_tone $text
 
 set samples [transient::read_table $output 2]
-set start $settle
-set stop  [expr {$settle + $window}]
 set fundamental [expr {0.5 * ([tone::amplitude $samples $low_hz $start $stop]
                             + [tone::amplitude $samples $high_hz $start $stop])}]
 set product [expr {0.5 * ([tone::amplitude $samples [expr {2 * $low_hz - $high_hz}] $start $stop]

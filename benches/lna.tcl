@@ -16,9 +16,7 @@ foreach {option value} $argv {
 }
 
 set setup [powerup::corner $iref]
-set report [dict create]
 proc report {name value} {
-    dict set ::report $name $value
     puts [format "%s = %.6g" $name $value]
 }
 

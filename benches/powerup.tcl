@@ -123,22 +123,16 @@ proc powerup::transient {setup name tone} {
         replica [file join $folder ${name}_replica.dat] \
         output  [file join $folder ${name}_output.dat]]
 
-    set lines [list \
-        "* Ormeta power-up and calibration" \
-        ".include [dict get $setup header]" \
-        {*}[lmap file [dict get $setup includes] {string cat ".include " $file}] \
-        ".include [dict get $setup netlist]" \
-        ".param band_sel=0" \
+    set dut [join [list \
         ".param sar_vvp=\"$vvp\"" \
-        "" \
         [sources $setup 1] \
         "vclock   clock_source 0 pulse(0 [dict get $setup dvdd] 0 1n 1n [expr {$period / 2 - 1e-9}] $period)" \
         "rclock   clock_source clk 50" \
+        "xdut rf_in rf_src rf_out band iref clk rst_n done vdd dvdd 0 ormeta"] \n]
+    set lines [list \
+        [rfss::frame [dict merge $setup [dict create dut $dut]] $tone_hz 0] \
         $source \
         "rsource  emf port 50" \
-        "xpackage port rf_in rf_src 0 package fc=$tone_hz" \
-        "xdut rf_in rf_src rf_out band iref clk rst_n done vdd dvdd 0 ormeta" \
-        "cmixer   rf_out 0 150f" \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -168,6 +162,7 @@ proc powerup::transient {setup name tone} {
 proc powerup::table {path count} {
     transient::read_table $path [expr {$count + 1}]
 }
+
 # Value of column index at the last row at or before time.
 proc powerup::value_at {rows index time} {
     set value ""
@@ -196,8 +191,8 @@ proc powerup::code_of {levels supply} {
     return $code
 }
 
-# Figures of the calibration: cycles, settled code, the time done rose, the
-# last strobe, and the replica's residual there.
+# Figures of the calibration: cycles, settled code, the time done rose, and
+# the replica's residual at the last strobe.
 proc powerup::calibration {setup files} {
     variable code_bits
     set dvdd [dict get $setup dvdd]
@@ -222,8 +217,6 @@ proc powerup::calibration {setup files} {
         error "powerup: the comparator was never strobed"
     }
     set strobe [lindex $strobes end]
-    dict set figures strobe_time $strobe
-    dict set figures strobes [llength $strobes]
     set residual [table [dict get $files replica] 1]
     dict set figures residual_mv [expr {1e3 * [value_at $residual 1 [expr {$strobe - 1e-9}]]}]
     return $figures

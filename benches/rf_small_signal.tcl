@@ -60,13 +60,12 @@ proc rfss::printed {output name} {
 
 # ---- common deck text ------------------------------------------------------
 
-# The source, package and mixer load around the device. The source
-# resistance is noiseless so that the noise figure can be referred to 290 K
-# whatever the corner temperature.
+# Deck prologue: models, cells, the device, and the package and mixer load
+# around it.
 proc rfss::frame {setup centre band_pin} {
     dict with setup {}
     return [join [list \
-        "* Ormeta small-signal bench, $centre Hz" \
+        "* Ormeta bench, package tuned for $centre Hz" \
         ".include $header" \
         {*}[lmap file $includes {string cat ".include " $file}] \
         ".include $netlist" \
@@ -80,6 +79,8 @@ proc rfss::frame {setup centre band_pin} {
     ] \n]
 }
 
+# The source resistance is noiseless so that the noise figure can be
+# referred to 290 K whatever the corner temperature.
 proc rfss::emf_source {} {
     return "vemf emf 0 dc 0 ac 1\nrsource emf port 50 noisy=0"
 }
