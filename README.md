@@ -30,7 +30,7 @@ settled at in its own power-up transient at that corner.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 15.54 | 16.32 | 15.89 | 14.91 |
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 15.54 | 16.32 | 15.89 | 14.90 |
 | Settled code | 3 to 28 | 11 | 11 | 12 | 10 |
 | Cycles from reset release to done | ≤ 40 | 29 | 29 | 29 | 29 |
 | S11 at 1.89 GHz (dB) | ≤ −8 | −13.4 | −14.7 | −14.8 | −11.8 |
