@@ -1,15 +1,58 @@
 # ----------------------------------------------------------------------------
-# cal.tcl             Calibration transient alone, for planted faults
+# cal.tcl             Calibration transient and gain at the band centres
 # ----------------------------------------------------------------------------
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] powerup.tcl]
 
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ---- gain at one band centre -------------------------------------------------
+
+# AC gain from the EMF of the 50 ohm source to rf_out, with the register
+# outputs held at code, in a deck of its own name. The sweep is three points
+# 1 MHz apart and the middle one is read.
+proc centre_gain_db {setup code key} {
+    lassign [dict get $rfss::bands $key] centre low high band_pin
+    set folder [dict get $setup folder]
+    set name ac_centre_${key}_code$code
+    set data [file join $folder $name.dat]
+    set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
+    set text [join [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "ac lin 3 [expr {$centre - 1e6}] [expr {$centre + 1e6}]" \
+        "let gain_re = real(v(rf_out))" \
+        "let gain_im = imag(v(rf_out))" \
+        "set wr_singlescale" \
+        "wrdata $data gain_re gain_im" \
+        ".endc" ".end"] \n]
+    rfss::run $folder $name $text
+    set rows [transient::read_table $data 3]
+    if {[llength $rows] != 3} {
+        error "cal: $name gave [llength $rows] points, not 3"
+    }
+    rf::gain_db [lrange [lindex $rows 1] 1 2] 1.0
+}
+
+# ---- calibration -------------------------------------------------------------
+
 set setup [powerup::corner]
 set files [powerup::transient $setup calibration 0]
 set calibration [powerup::calibration $setup $files]
+set code [dict get $calibration cal_code]
 
 foreach name {cal_code cal_cycles residual_mv} {
-    puts [format "%s = %.6g" $name [dict get $calibration $name]]
+    report $name [dict get $calibration $name]
 }
-puts [format "cpu_s = %.6g" $rfss::cpu_seconds]
+
+# ---- gain at the settled code and at mid-scale ----------------------------------
+
+foreach key {1g9 2g4} {
+    report calgain_${key}_db [centre_gain_db $setup $code $key]
+    report code16_gain_${key}_db [centre_gain_db $setup 16 $key]
+}
+report cpu_s $rfss::cpu_seconds

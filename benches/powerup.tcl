@@ -15,7 +15,7 @@ namespace eval powerup {
     variable period       50e-9
     variable supply_ramp  100e-9
     variable reset_time   300e-9
-    variable tone_start   2.0e-6
+    variable tone_start   2.5e-6
     variable tone_settle  20e-9
     variable tone_window  100e-9
     variable tone_hz      2.44e9
@@ -271,9 +271,10 @@ proc powerup::held {setup code {calibrating 0}} {
     lappend lines \
         "vcmp_clk_r cmp_clk_r 0 0" \
         "vcal_en_r  cal_en_r 0 $enable" \
+        "vswap_r    swap_r 0 0" \
         "vdone_r    done_r 0 $dvdd" \
         "xdut rf_in rf_src rf_out band iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
-              cmp_clk_r cal_en_r done_r cmp done vdd dvdd 0 ormeta_analog"
+              cmp_clk_r cal_en_r swap_r done_r cmp done vdd dvdd 0 ormeta_analog"
     join $lines \n
 }
 
@@ -282,7 +283,7 @@ proc powerup::held {setup code {calibrating 0}} {
 proc powerup::replica_devices {} {
     set devices {}
     foreach side {p n} {
-        for {set finger 1} {$finger <= 6} {incr finger} {
+        for {set finger 1} {$finger <= 24} {incr finger} {
             lappend devices xcore.xminput_$side$finger
         }
         lappend devices xcore.xmcascode_$side xbias.xmtail_sink_$side

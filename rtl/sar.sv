@@ -11,15 +11,19 @@ module sar (
     output logic [4:0] code,
     output logic       cmp_clk,
     output logic       cal_en,
+    output logic       swap,
     output logic       done
 );
 
     // ---- schedule, in cycles after the reset synchroniser ------------------
 
-    localparam logic [4:0] FIRST_TRIAL  = 5'd5;
-    localparam logic [4:0] FIRST_STROBE = 5'd8;
-    localparam logic [4:0] LAST_SAMPLE  = 5'd25;
-    localparam logic [4:0] FINISH       = 5'd26;
+    // Each search strobes every third step and samples one step later, so a
+    // trial bit settles for two cycles and is strobed in the third. The last
+    // sample of the first search starts the second.
+    localparam logic [5:0] FIRST_STROBE  = 6'd6;
+    localparam logic [5:0] SECOND_STROBE = FIRST_STROBE + 6'd16;
+    localparam logic [5:0] SECOND_TRIAL  = FIRST_STROBE + 6'd13;
+    localparam logic [5:0] FINISH        = SECOND_STROBE + 6'd13;
 
     // ---- reset synchroniser ------------------------------------------------
 
@@ -34,43 +38,63 @@ module sar (
 
     // ---- search ------------------------------------------------------------
 
-    logic [4:0] step;
+    logic [5:0] step;
     logic [4:0] trial;
+    logic [4:0] first_code;
+    logic [4:0] kept;
     logic       strobe_step;
     logic       sample_step;
+    logic       below_target;
 
-    // Strobe on steps 8, 12 .. 24 and sample one step later, so every trial
-    // bit gets three settling cycles and one strobe cycle.
-    assign strobe_step = step >= FIRST_STROBE && step < FINISH && step[1:0] == 2'd0;
-    assign sample_step = step >  FIRST_STROBE && step <= LAST_SAMPLE && step[1:0] == 2'd1;
+    function automatic logic on_beat(input logic [5:0] at, input logic [5:0] start);
+        return at >= start && at <= start + 6'd12 && (at - start) % 6'd3 == 6'd0;
+    endfunction
+
+    assign strobe_step = on_beat(step, FIRST_STROBE) || on_beat(step, SECOND_STROBE);
+    assign sample_step = on_beat(step, FIRST_STROBE + 6'd1) || on_beat(step, SECOND_STROBE + 6'd1);
+
+    // The second search runs with the step reversed and the target taps
+    // exchanged, so the comparator's sense is inverted there.
+    assign below_target = swap ? !cmp : cmp;
+    assign kept         = below_target ? code : code & ~trial;
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            step    <= 5'd0;
-            trial   <= 5'b10000;
-            code    <= 5'd0;
-            cmp_clk <= 1'b0;
-            cal_en  <= 1'b0;
-            done    <= 1'b0;
+            step       <= 6'd0;
+            trial      <= 5'b10000;
+            code       <= 5'd0;
+            first_code <= 5'd0;
+            cmp_clk    <= 1'b0;
+            cal_en     <= 1'b0;
+            swap       <= 1'b0;
+            done       <= 1'b0;
         end else if (!done) begin
-            step    <= step + 5'd1;
+            step    <= step + 6'd1;
             cmp_clk <= strobe_step;
 
-            if (step == 5'd0)
+            if (step == 6'd0) begin
                 cal_en <= 1'b1;
+                code   <= 5'b10000;
+            end
 
-            if (step == FIRST_TRIAL)
-                code <= trial;
-
-            // cmp high means the replica gain is still below target, so the
-            // trial bit stays and the next one is tried beside it
+            // a kept bit means the replica gain is still below target
             if (sample_step) begin
-                code  <= (cmp ? code : code & ~trial) | (trial >> 1);
+                code  <= kept | (trial >> 1);
                 trial <= trial >> 1;
             end
 
+            if (step == SECOND_TRIAL) begin
+                first_code <= kept;
+                code       <= 5'b10000;
+                trial      <= 5'b10000;
+                swap       <= 1'b1;
+            end
+
+            // mean of the two searches, rounded half up
             if (step == FINISH) begin
+                code   <= 5'(({1'b0, first_code} + {1'b0, kept} + 6'd1) >> 1);
                 cal_en <= 1'b0;
+                swap   <= 1'b0;
                 done   <= 1'b1;
             end
         end

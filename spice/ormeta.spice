@@ -7,26 +7,26 @@
 * The register outputs of the SAR (*_r) enter here, so the small-signal
 * benches can hold a code with DC sources ahead of the kit buffers.
 .subckt ormeta_analog rf_in rf_src rf_out band iref
-+ code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r done_r cmp done
++ code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r done_r cmp done
 + vdd dvdd vss
 
-xdrivers    code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r done_r
-+           code4 code3 code2 code1 code0 cmp_clk cal_en done dvdd vss
+xdrivers    code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r done_r
++           code4 code3 code2 code1 code0 cmp_clk cal_en swap done dvdd vss
 +           sar_drivers
 
-xbias       iref code4 code3 code2 code1 code0 cal_en vbias vcas tail_p tail_n
-+           rcas icmp rin_p vlevel ref_n cmp_p cmp_n vdd vss
+xbias       iref code4 code3 code2 code1 code0 cal_en vbias vcas nmb tail_p tail_n
++           icmp istring vdd vss
 +           bias_dac
 
 xinput      rf_in g vbias vss                                   input_bias
 xband       g rf_src band vss                                   band_switch
 
-xcore       g rf_src rf_out vcas rin_p rin_n rout_p rout_n tail_p tail_n rcas
-+           vdd vss
+* The replica's outputs are named after the comparator inputs they drive.
+xcore       g rf_src rf_out vcas vbias nmb rin_p rin_n cmp_p cmp_n tail_p tail_n
++           rcas vdd vss
 +           lna_core
 
-xreference  rin_p rin_n rout_p rout_n ref_p ref_n cmp_p cmp_n vlevel vss
-+           cal_ref
+xreference  swap istring rcas rin_p rin_n ref_p ref_n vdd vss   cal_ref
 
 xcomparator cmp_p ref_p cmp_n ref_n cmp_clk cal_en icmp cmp vdd vss
 +           comparator
@@ -38,11 +38,11 @@ xcomparator cmp_p ref_p cmp_n ref_n cmp_clk cal_en icmp cmp vdd vss
 .subckt ormeta rf_in rf_src rf_out band iref clk rst_n done vdd dvdd vss
 
 xsar        clk rst_n cmp code_r4 code_r3 code_r2 code_r1 code_r0
-+           cmp_clk_r cal_en_r done_r dvdd vss
++           cmp_clk_r cal_en_r swap_r done_r dvdd vss
 +           sar_core
 
 xanalog     rf_in rf_src rf_out band iref
-+           code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r done_r
++           code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r done_r
 +           cmp done vdd dvdd vss
 +           ormeta_analog
 

@@ -16,17 +16,13 @@ C {devices/ipin.sym} 600 -120 0 0 {name=p_code0 lab=code0}
 C {devices/ipin.sym} 720 -120 0 0 {name=p_cal_en lab=cal_en}
 C {devices/opin.sym} 840 -120 0 0 {name=p_vbias lab=vbias}
 C {devices/opin.sym} 960 -120 0 0 {name=p_vcas lab=vcas}
-C {devices/opin.sym} 1080 -120 0 0 {name=p_tail_p lab=tail_p}
-C {devices/opin.sym} 1200 -120 0 0 {name=p_tail_n lab=tail_n}
-C {devices/opin.sym} 1320 -120 0 0 {name=p_rcas lab=rcas}
+C {devices/iopin.sym} 1080 -120 0 0 {name=p_nmb lab=nmb}
+C {devices/opin.sym} 1200 -120 0 0 {name=p_tail_p lab=tail_p}
+C {devices/opin.sym} 1320 -120 0 0 {name=p_tail_n lab=tail_n}
 C {devices/opin.sym} 1440 -120 0 0 {name=p_icmp lab=icmp}
-C {devices/opin.sym} 1560 -120 0 0 {name=p_istep lab=istep}
-C {devices/opin.sym} 1680 -120 0 0 {name=p_ilevel lab=ilevel}
-C {devices/opin.sym} 1800 -120 0 0 {name=p_itarget lab=itarget}
-C {devices/opin.sym} 1920 -120 0 0 {name=p_ishift_p lab=ishift_p}
-C {devices/opin.sym} 2040 -120 0 0 {name=p_ishift_n lab=ishift_n}
-C {devices/iopin.sym} 2160 -120 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} 2280 -120 0 0 {name=p_vss lab=vss}
+C {devices/opin.sym} 1560 -120 0 0 {name=p_istring lab=istring}
+C {devices/iopin.sym} 1680 -120 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 1800 -120 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mreference model=sg13_lv_nmos w=32u l=1u ng=16 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=iref}
@@ -150,224 +146,134 @@ C {lab_pin.sym} 2260 550 0 0 {name=l_2260_550 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 2220 580 0 0 {name=l_2220_580 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 2260 610 0 0 {name=l_2260_610 sig_type=std_logic lab=nswitch_comparator}
 C {lab_pin.sym} 2260 580 0 0 {name=l_2260_580 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Msink_feed model=sg13_lv_nmos w=8u l=1u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l_20_810 sig_type=std_logic lab=nsink_feed}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Msink_string model=sg13_lv_nmos w=8u l=1u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l_20_810 sig_type=std_logic lab=nsink_string}
 C {lab_pin.sym} -20 840 0 0 {name=l_-20_840 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 870 0 0 {name=l_20_870 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 840 0 0 {name=l_20_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=Mcascode_feed model=sg13_lv_nmos w=8u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 810 0 0 {name=l_340_810 sig_type=std_logic lab=nswitch_feed}
+T {12.5 uA, the one current of the cal_ref string} -60 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=Mcascode_string model=sg13_lv_nmos w=8u l=0.5u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 810 0 0 {name=l_340_810 sig_type=std_logic lab=nswitch_string}
 C {lab_pin.sym} 300 840 0 0 {name=l_300_840 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 340 870 0 0 {name=l_340_870 sig_type=std_logic lab=nsink_feed}
+C {lab_pin.sym} 340 870 0 0 {name=l_340_870 sig_type=std_logic lab=nsink_string}
 C {lab_pin.sym} 340 840 0 0 {name=l_340_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 840 0 0 {name=Mswitch_feed model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 810 0 0 {name=l_660_810 sig_type=std_logic lab=pref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 840 0 0 {name=Mswitch_string model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 810 0 0 {name=l_660_810 sig_type=std_logic lab=istring}
 C {lab_pin.sym} 620 840 0 0 {name=l_620_840 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 660 870 0 0 {name=l_660_870 sig_type=std_logic lab=nswitch_feed}
+C {lab_pin.sym} 660 870 0 0 {name=l_660_870 sig_type=std_logic lab=nswitch_string}
 C {lab_pin.sym} 660 840 0 0 {name=l_660_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=Mreference_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 870 0 0 {name=l_980_870 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 940 840 0 0 {name=l_940_840 sig_type=std_logic lab=pref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=Mpark_string model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 870 0 0 {name=l_980_870 sig_type=std_logic lab=istring}
+C {lab_pin.sym} 940 840 0 0 {name=l_940_840 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 980 810 0 0 {name=l_980_810 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 840 0 0 {name=l_980_840 sig_type=std_logic lab=vdd}
-T {wide so the step source works in weak inversion} 900 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=Msource_step model=sg13_lv_pmos w=20u l=1u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l_1300_870 sig_type=std_logic lab=istep}
-C {lab_pin.sym} 1260 840 0 0 {name=l_1260_840 sig_type=std_logic lab=pref}
+T {holds the idle string at vdd} 900 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l_1300_870 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1260 840 0 0 {name=l_1260_840 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1300 810 0 0 {name=l_1300_810 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 840 0 0 {name=l_1300_840 sig_type=std_logic lab=vdd}
-T {6.25 uA into the step ladder} 1220 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 840 0 0 {name=Msink_target model=sg13_lv_nmos w=4u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 810 0 0 {name=l_1620_810 sig_type=std_logic lab=nsink_target}
-C {lab_pin.sym} 1580 840 0 0 {name=l_1580_840 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1620 870 0 0 {name=l_1620_870 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 840 0 0 {name=l_1620_840 sig_type=std_logic lab=vss}
-T {6.25 uA out of the target ladder} 1540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 840 0 0 {name=Mcascode_target model=sg13_lv_nmos w=4u l=0.5u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 810 0 0 {name=l_1940_810 sig_type=std_logic lab=nswitch_target}
-C {lab_pin.sym} 1900 840 0 0 {name=l_1900_840 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1940 870 0 0 {name=l_1940_870 sig_type=std_logic lab=nsink_target}
-C {lab_pin.sym} 1940 840 0 0 {name=l_1940_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 840 0 0 {name=Mswitch_target model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 810 0 0 {name=l_2260_810 sig_type=std_logic lab=itarget}
-C {lab_pin.sym} 2220 840 0 0 {name=l_2220_840 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 2260 870 0 0 {name=l_2260_870 sig_type=std_logic lab=nswitch_target}
-C {lab_pin.sym} 2260 840 0 0 {name=l_2260_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=Msink_shift_p model=sg13_lv_nmos w=4u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l_20_1070 sig_type=std_logic lab=nsink_shift_p}
-C {lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 1130 0 0 {name=l_20_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1100 0 0 {name=l_20_1100 sig_type=std_logic lab=vss}
-T {6.25 uA level shift of each replica output} -60 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=Mcascode_shift_p model=sg13_lv_nmos w=4u l=0.5u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1070 0 0 {name=l_340_1070 sig_type=std_logic lab=nswitch_shift_p}
-C {lab_pin.sym} 300 1100 0 0 {name=l_300_1100 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 340 1130 0 0 {name=l_340_1130 sig_type=std_logic lab=nsink_shift_p}
+T {return mirror diode} 1220 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 840 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 0 {name=l_1620_870 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1580 840 0 0 {name=l_1580_840 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1620 810 0 0 {name=l_1620_810 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 840 0 0 {name=l_1620_840 sig_type=std_logic lab=vdd}
+T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 1540 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 840 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 870 0 0 {name=l_1940_870 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1900 840 0 0 {name=l_1900_840 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1940 810 0 0 {name=l_1940_810 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 840 0 0 {name=l_1940_840 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 840 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 870 0 0 {name=l_2260_870 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 2220 840 0 0 {name=l_2220_840 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 2260 810 0 0 {name=l_2260_810 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 840 0 0 {name=l_2260_840 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l_20_1130 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 20 1070 0 0 {name=l_20_1070 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 20 1100 0 0 {name=l_20_1100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 0 {name=l_340_1070 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 300 1100 0 0 {name=l_300_1100 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 340 1130 0 0 {name=l_340_1130 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 340 1100 0 0 {name=l_340_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=Mswitch_shift_p model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 0 {name=l_660_1070 sig_type=std_logic lab=ishift_p}
-C {lab_pin.sym} 620 1100 0 0 {name=l_620_1100 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 660 1130 0 0 {name=l_660_1130 sig_type=std_logic lab=nswitch_shift_p}
+T {M2 scaled 1:5, holds Mb at M1 Vds} 260 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 0 {name=l_660_1070 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 620 1100 0 0 {name=l_620_1100 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 660 1130 0 0 {name=l_660_1130 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 660 1100 0 0 {name=l_660_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Msink_shift_n model=sg13_lv_nmos w=4u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l_980_1070 sig_type=std_logic lab=nsink_shift_n}
-C {lab_pin.sym} 940 1100 0 0 {name=l_940_1100 sig_type=std_logic lab=iref}
+T {M2 Vgs at M2 density} 580 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 0 {name=l_980_1070 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 940 1100 0 0 {name=l_940_1100 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 980 1130 0 0 {name=l_980_1130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l_980_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=Mcascode_shift_n model=sg13_lv_nmos w=4u l=0.5u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 0 {name=l_1300_1070 sig_type=std_logic lab=nswitch_shift_n}
-C {lab_pin.sym} 1260 1100 0 0 {name=l_1260_1100 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1300 1130 0 0 {name=l_1300_1130 sig_type=std_logic lab=nsink_shift_n}
+T {triode, sets M1 Vds near Vdsat + 70 mV} 900 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1070 0 0 {name=l_1300_1070 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1260 1100 0 0 {name=l_1260_1100 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1300 1130 0 0 {name=l_1300_1130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 1100 0 0 {name=l_1300_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Mswitch_shift_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l_1620_1070 sig_type=std_logic lab=ishift_n}
-C {lab_pin.sym} 1580 1100 0 0 {name=l_1580_1100 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1620 1130 0 0 {name=l_1620_1130 sig_type=std_logic lab=nswitch_shift_n}
+T {wide, tails saturate near 0.1 V} 1220 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1152u l=0.5u ng=288 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 0 {name=l_1620_1070 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1580 1100 0 0 {name=l_1580_1100 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1620 1130 0 0 {name=l_1620_1130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=l_1620_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1100 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1130 0 0 {name=l_1940_1130 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1900 1100 0 0 {name=l_1900_1100 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1940 1070 0 0 {name=l_1940_1070 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 1100 0 0 {name=l_1940_1100 sig_type=std_logic lab=vdd}
-T {return mirror diode} 1860 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=Mbias_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1130 0 0 {name=l_2260_1130 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 2220 1100 0 0 {name=l_2220_1100 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 2260 1070 0 0 {name=l_2260_1070 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2260 1100 0 0 {name=l_2260_1100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1390 0 0 {name=l_20_1390 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} -20 1360 0 0 {name=l_-20_1360 sig_type=std_logic lab=ndac}
+T {6 DAC currents, 24 of M1's 80 fingers} 1540 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1152u l=0.5u ng=288 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 0 {name=l_1940_1070 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1900 1100 0 0 {name=l_1900_1100 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1940 1130 0 0 {name=l_1940_1130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 1100 0 0 {name=l_1940_1100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1100 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1070 0 0 {name=l_2260_1070 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2220 1100 0 0 {name=l_2220_1100 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 2260 1130 0 0 {name=l_2260_1130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 1100 0 0 {name=l_2260_1100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1390 0 0 {name=l_20_1390 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} -20 1360 0 0 {name=l_-20_1360 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 20 1330 0 0 {name=l_20_1330 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1360 0 0 {name=l_20_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1360 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1390 0 0 {name=l_340_1390 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 300 1360 0 0 {name=l_300_1360 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 340 1330 0 0 {name=l_340_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1360 0 0 {name=l_340_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1360 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1390 0 0 {name=l_660_1390 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 620 1360 0 0 {name=l_620_1360 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 660 1330 0 0 {name=l_660_1330 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 660 1360 0 0 {name=l_660_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1360 0 0 {name=Mlevel_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1390 0 0 {name=l_980_1390 sig_type=std_logic lab=nlevel_source}
-C {lab_pin.sym} 940 1360 0 0 {name=l_940_1360 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 980 1330 0 0 {name=l_980_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 1360 0 0 {name=l_980_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1360 0 0 {name=Mlevel_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1390 0 0 {name=l_1300_1390 sig_type=std_logic lab=ilevel}
-C {lab_pin.sym} 1260 1360 0 0 {name=l_1260_1360 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1300 1330 0 0 {name=l_1300_1330 sig_type=std_logic lab=nlevel_source}
-C {lab_pin.sym} 1300 1360 0 0 {name=l_1300_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1360 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1390 0 0 {name=l_1620_1390 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} 1580 1360 0 0 {name=l_1580_1360 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1620 1330 0 0 {name=l_1620_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 1360 0 0 {name=l_1620_1360 sig_type=std_logic lab=vdd}
-T {a quarter of the Mb current} 1540 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1360 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1390 0 0 {name=l_1940_1390 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 1900 1360 0 0 {name=l_1900_1360 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1940 1330 0 0 {name=l_1940_1330 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} 1940 1360 0 0 {name=l_1940_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1360 0 0 {name=Mb model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1330 0 0 {name=l_2260_1330 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 2220 1360 0 0 {name=l_2220_1360 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 2260 1390 0 0 {name=l_2260_1390 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2260 1360 0 0 {name=l_2260_1360 sig_type=std_logic lab=vss}
-T {M1 finger x4, 1:20 to M1} 2180 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=Mb_cascode model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 0 {name=l_20_1590 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} -20 1620 0 0 {name=l_-20_1620 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 20 1650 0 0 {name=l_20_1650 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 20 1620 0 0 {name=l_20_1620 sig_type=std_logic lab=vss}
-T {M2 scaled 1:20, holds Mb at M1 Vds} -60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1620 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1590 0 0 {name=l_340_1590 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 300 1620 0 0 {name=l_300_1620 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 340 1650 0 0 {name=l_340_1650 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 340 1620 0 0 {name=l_340_1620 sig_type=std_logic lab=vss}
-T {M2 Vgs at M2 density} 260 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1620 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1590 0 0 {name=l_660_1590 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 620 1620 0 0 {name=l_620_1620 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 660 1650 0 0 {name=l_660_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1620 0 0 {name=l_660_1620 sig_type=std_logic lab=vss}
-T {triode, sets M1 Vds near Vdsat + 70 mV} 580 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1620 0 0 {name=Mtail_diode model=sg13_lv_nmos w=96u l=0.5u ng=48 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1590 0 0 {name=l_980_1590 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 940 1620 0 0 {name=l_940_1620 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 980 1650 0 0 {name=l_980_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1620 0 0 {name=l_980_1620 sig_type=std_logic lab=vss}
-T {wide, tails saturate at 0.19 V} 900 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1620 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=156u l=0.5u ng=78 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 0 {name=l_1300_1590 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1260 1620 0 0 {name=l_1260_1620 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1300 1650 0 0 {name=l_1300_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1620 0 0 {name=l_1300_1620 sig_type=std_logic lab=vss}
-T {78/48 = 1.5 Mb plus half the rcas current} 1220 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1620 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=156u l=0.5u ng=78 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1590 0 0 {name=l_1620_1590 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1580 1620 0 0 {name=l_1580_1620 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1620 1650 0 0 {name=l_1620_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1620 0 0 {name=l_1620_1620 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1620 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1590 0 0 {name=l_1940_1590 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1900 1620 0 0 {name=l_1900_1620 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1940 1650 0 0 {name=l_1940_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 1620 0 0 {name=l_1940_1620 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1620 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1650 0 0 {name=l_2260_1650 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 2220 1620 0 0 {name=l_2220_1620 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 2260 1590 0 0 {name=l_2260_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2260 1620 0 0 {name=l_2260_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 1880 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1850 0 0 {name=l_0_1850 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 0 1910 0 0 {name=l_0_1910 sig_type=std_logic lab=vss}
-T {1 pF, RF through Rbias stays off Mb} -60 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1880 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1850 0 0 {name=l_320_1850 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 1910 0 0 {name=l_320_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1880 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 1850 0 0 {name=l_640_1850 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 640 1910 0 0 {name=l_640_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1880 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 1850 0 0 {name=l_960_1850 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 960 1910 0 0 {name=l_960_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1880 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1280 1850 0 0 {name=l_1280_1850 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1280 1910 0 0 {name=l_1280_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1880 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1850 0 0 {name=l_1600_1850 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1600 1910 0 0 {name=l_1600_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1880 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 1850 0 0 {name=l_1920_1850 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1920 1910 0 0 {name=l_1920_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1880 0 0 {name=Cw_tail_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2240 1850 0 0 {name=l_2240_1850 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 2240 1910 0 0 {name=l_2240_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2140 0 0 {name=Cw_tail_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2110 0 0 {name=l_0_2110 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 0 2170 0 0 {name=l_0_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2140 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 2110 0 0 {name=l_320_2110 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 320 2170 0 0 {name=l_320_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2140 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2110 0 0 {name=l_640_2110 sig_type=std_logic lab=icmp}
-C {lab_pin.sym} 640 2170 0 0 {name=l_640_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2140 0 0 {name=Cw_istep model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2110 0 0 {name=l_960_2110 sig_type=std_logic lab=istep}
-C {lab_pin.sym} 960 2170 0 0 {name=l_960_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2140 0 0 {name=Cw_ilevel model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 0 {name=l_1280_2110 sig_type=std_logic lab=ilevel}
-C {lab_pin.sym} 1280 2170 0 0 {name=l_1280_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2140 0 0 {name=Cw_itarget model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 2110 0 0 {name=l_1600_2110 sig_type=std_logic lab=itarget}
-C {lab_pin.sym} 1600 2170 0 0 {name=l_1600_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 2140 0 0 {name=Cw_ishift_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 2110 0 0 {name=l_1920_2110 sig_type=std_logic lab=ishift_p}
-C {lab_pin.sym} 1920 2170 0 0 {name=l_1920_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 2140 0 0 {name=Cw_ishift_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 2110 0 0 {name=l_2240_2110 sig_type=std_logic lab=ishift_n}
-C {lab_pin.sym} 2240 2170 0 0 {name=l_2240_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 1360 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1330 0 0 {name=l_320_1330 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 320 1390 0 0 {name=l_320_1390 sig_type=std_logic lab=vss}
+T {1 pF, RF through Rbias stays off Mb} 260 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1360 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1330 0 0 {name=l_640_1330 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 640 1390 0 0 {name=l_640_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 1360 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 1330 0 0 {name=l_960_1330 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 960 1390 0 0 {name=l_960_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1360 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1280 1330 0 0 {name=l_1280_1330 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1280 1390 0 0 {name=l_1280_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1360 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1600 1330 0 0 {name=l_1600_1330 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1600 1390 0 0 {name=l_1600_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 1360 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1920 1330 0 0 {name=l_1920_1330 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1920 1390 0 0 {name=l_1920_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 1360 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 1330 0 0 {name=l_2240_1330 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1620 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1590 0 0 {name=l_0_1590 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 0 1650 0 0 {name=l_0_1650 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 1620 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 0 {name=l_320_1590 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 320 1650 0 0 {name=l_320_1650 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 1620 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 640 1590 0 0 {name=l_640_1590 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 640 1650 0 0 {name=l_640_1650 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 1620 0 0 {name=Cw_istring model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 960 1590 0 0 {name=l_960_1590 sig_type=std_logic lab=istring}
+C {lab_pin.sym} 960 1650 0 0 {name=l_960_1650 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1620 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1280 1590 0 0 {name=l_1280_1590 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 1280 1650 0 0 {name=l_1280_1650 sig_type=std_logic lab=vss}

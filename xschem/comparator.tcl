@@ -33,7 +33,8 @@ set ports {
 set groups {
     {Bias and power-down} {
         pmos Mpd    {w=10u l=1u ng=2}    {icmp icmp vdd vdd}              {W: 50 uA diode, L 1u for matching}
-        pmos Mpm    {w=10u l=1u ng=2}    {nbias icmp vdd vdd}             {}
+        pmos Mpm    {w=10u l=1u ng=2}    {ncascode icmp vdd vdd}          {}
+        rppd Rcascode {w=1e-6 l=15e-6 b=0 body=vss} {ncascode nbias}      {R: 4k, cascode gates 0.2 V above the diode}
         nmos Mnd    {w=40u l=1u ng=8}    {nbias nbias vss vss}            {W: diode for 25 uA tails}
         pmos Mpoff  {w=1u l=0.13u ng=1}  {icmp cal_en vdd vdd}            {}
         nmos Mnoff  {w=1u l=0.13u ng=1}  {nbias cal_en_b vss vss}         {}
@@ -41,8 +42,10 @@ set groups {
         nmos Mninv  {w=0.5u l=0.13u ng=1} {cal_en_b cal_en vss vss}       {}
     }
     {Two-pair preamplifier} {
-        nmos Mta    {w=20u l=1u ng=4}    {src_a nbias vss vss}            {}
-        nmos Mtb    {w=20u l=1u ng=4}    {src_b nbias vss vss}            {}
+        nmos Mta    {w=20u l=1u ng=4}    {tail_a nbias vss vss}           {}
+        nmos Mtb    {w=20u l=1u ng=4}    {tail_b nbias vss vss}           {}
+        nmos Mtca   {w=20u l=0.5u ng=4}  {src_a ncascode tail_a vss}      {cascode: the pairs sit a target apart in common mode}
+        nmos Mtcb   {w=20u l=0.5u ng=4}  {src_b ncascode tail_b vss}      {}
         nmos Ma1    {w=40u l=1u ng=8}    {pa_n out_p src_a vss}           {W*L 40 um2: 0.6 mV Vt sigma}
         nmos Ma2    {w=40u l=1u ng=8}    {pa_p ref_p src_a vss}           {}
         nmos Mb1    {w=40u l=1u ng=8}    {pa_p out_n src_b vss}           {}
@@ -89,6 +92,7 @@ set groups {
         cpara Cw_ref_n   {C=10f}  {ref_n vss}    {}
         cpara Cw_icmp    {C=10f}  {icmp vss}     {}
         cpara Cw_nbias   {C=5f}   {nbias vss}    {}
+        cpara Cw_ncascode {C=3f}  {ncascode vss} {}
         cpara Cw_src_a   {C=3f}   {src_a vss}    {}
         cpara Cw_src_b   {C=3f}   {src_b vss}    {}
         cpara Cw_pa_p    {C=3f}   {pa_p vss}     {}

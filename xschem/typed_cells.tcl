@@ -89,91 +89,112 @@ lappend devices [nmos Mcascode_base [um [expr {21*$unit_w}]] $cascode_l 21 ndac 
 lappend devices [nmos Msink_comparator [um [expr {16*$unit_w}]] $unit_l 16 nsink_comparator iref vss "50 uA comparator bias"]
 lappend devices [nmos Mcascode_comparator [um [expr {16*$unit_w}]] $cascode_l 16 nswitch_comparator vcn nsink_comparator]
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
-lappend devices [nmos Msink_feed [um [expr {4*$unit_w}]] $unit_l 4 nsink_feed iref vss]
-lappend devices [nmos Mcascode_feed [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_feed vcn nsink_feed]
-lappend devices [nmos Mswitch_feed 1u 0.13u 1 pref cal_en nswitch_feed]
-lappend devices [pmos Mreference_p 40u 1u 8 pref pref vdd "wide so the step source works in weak inversion"]
-lappend devices [pmos Msource_step 20u 1u 4 istep pref vdd "6.25 uA into the step ladder"]
-lappend devices [nmos Msink_target [um [expr {2*$unit_w}]] $unit_l 2 nsink_target iref vss "6.25 uA out of the target ladder"]
-lappend devices [nmos Mcascode_target [um [expr {2*$unit_w}]] $cascode_l 2 nswitch_target vcn nsink_target]
-lappend devices [nmos Mswitch_target 1u 0.13u 1 itarget cal_en nswitch_target]
-foreach side {p n} {
-  set note [expr {$side eq "p" ? "6.25 uA level shift of each replica output" : ""}]
-  lappend devices [nmos Msink_shift_$side [um [expr {2*$unit_w}]] $unit_l 2 nsink_shift_$side iref vss $note]
-  lappend devices [nmos Mcascode_shift_$side [um [expr {2*$unit_w}]] $cascode_l 2 nswitch_shift_$side vcn nsink_shift_$side]
-  lappend devices [nmos Mswitch_shift_$side 1u 0.13u 1 ishift_$side cal_en nswitch_shift_$side]
-}
+lappend devices [nmos Msink_string [um [expr {4*$unit_w}]] $unit_l 4 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
+lappend devices [nmos Mcascode_string [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_string vcn nsink_string]
+lappend devices [nmos Mswitch_string 1u 0.13u 1 istring cal_en nswitch_string]
+lappend devices [pmos Mpark_string 1u 0.13u 1 istring cal_en vdd "holds the idle string at vdd"]
 lappend devices [pmos Mdac_p [um [expr {8*$pmos_w}]] $pmos_l 8 ndac ndac vdd "return mirror diode"]
-lappend devices [pmos Mbias_p [um [expr {8*$pmos_w}]] $pmos_l 8 vbias ndac vdd]
+lappend devices [pmos Mbias_p [um [expr {32*$pmos_w}]] $pmos_l 32 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
 lappend devices [pmos Mcas_p [um [expr {8*$pmos_w}]] $pmos_l 8 vcas ndac vdd]
 lappend devices [pmos Mtail_p [um [expr {8*$pmos_w}]] $pmos_l 8 ntail_source ndac vdd]
 lappend devices [pmos Mtail_switch 10u 0.13u 2 ntail cal_en_b ntail_source]
-lappend devices [pmos Mlevel_p [um [expr {8*$pmos_w}]] $pmos_l 8 nlevel_source ndac vdd]
-lappend devices [pmos Mlevel_switch 10u 0.13u 2 ilevel cal_en_b nlevel_source]
-lappend devices [pmos Mrcas_p [um [expr {2*$pmos_w}]] $pmos_l 2 nrcas_source ndac vdd "a quarter of the Mb current"]
-lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
-lappend devices [nmos Mb 20u 0.13u 4 nmb vbias vss "M1 finger x4, 1:20 to M1"]
-lappend devices [nmos Mb_cascode 15u 0.13u 3 vbias vcas nmb "M2 scaled 1:20, holds Mb at M1 Vds"]
+lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-lappend devices [nmos Mtail_diode [um [expr {48*$unit_w}]] $cascode_l 48 ntail ntail vss "wide, tails saturate at 0.19 V"]
-lappend devices [nmos Mtail_sink_p [um [expr {78*$unit_w}]] $cascode_l 78 tail_p ntail vss "78/48 = 1.5 Mb plus half the rcas current"]
-lappend devices [nmos Mtail_sink_n [um [expr {78*$unit_w}]] $cascode_l 78 tail_n ntail vss]
+lappend devices [nmos Mtail_diode 192u $cascode_l 48 ntail ntail vss "wide, tails saturate near 0.1 V"]
+lappend devices [nmos Mtail_sink_p 1152u $cascode_l 288 tail_p ntail vss "6 DAC currents, 24 of M1's 80 fingers"]
+lappend devices [nmos Mtail_sink_n 1152u $cascode_l 288 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 lappend devices [cmim Cbias 26u 26u vbias vss "1 pF, RF through Rbias stays off Mb"]
 lappend devices [cmim Ccas 26u 26u vcas vss]
-foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 10f tail_n 10f rcas 5f icmp 10f istep 5f ilevel 5f itarget 5f ishift_p 5f ishift_n 5f} {
+foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f icmp 10f istring 5f nmb 10f} {
   lappend devices [wire $net $c]
 }
 write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
   ipin iref ipin code4 ipin code3 ipin code2 ipin code1 ipin code0 ipin cal_en
-  opin vbias opin vcas opin tail_p opin tail_n opin rcas opin icmp
-  opin istep opin ilevel opin itarget opin ishift_p opin ishift_n iopin vdd iopin vss} $devices
+  opin vbias opin vcas iopin nmb opin tail_p opin tail_n opin icmp
+  opin istring iopin vdd iopin vss} $devices
 
-# ---- lna_core: core and replica pair ----------------------------------------
-# The replica shares the drawn cell with M1 so that its fingers can be
-# interleaved among M1's.
+# ---- lna_core: core, bias diode and replica pair ----------------------------
+# The replica and Mb share the drawn cell with M1 so that their fingers can be
+# interleaved among M1's. Every finger is its own instance, because the kit
+# draws its length mismatch once an instance whatever the instance's size.
+set replica_fingers 24
+set lna_core_wire_loads 1
 set devices {}
-lappend devices [nmos M1 400u 0.13u 80 d1 g src "gm 40 mS at 2.9 mA, gm/Id 14, 80 fingers of 5u"]
+for {set index 1} {$index <= 16} {incr index} {
+  set note [expr {$index == 1 ? "gm 40 mS at 2.9 mA, gm/Id 14, 16 x 5 fingers of 5u" : ""}]
+  lappend devices [nmos M1_$index 25u 0.13u 5 d1 g src $note]
+}
+for {set index 1} {$index <= 16} {incr index} {
+  set note [expr {$index == 1 ? "M1 finger, 16 of them: 1:5 to M1" : ""}]
+  lappend devices [nmos Mb_$index 5u 0.13u 1 nmb vbias vss $note]
+}
 lappend devices [nmos M2 300u 0.13u 60 out vcas d1 "small load on d1, Vdsat under 100 mV"]
 lappend devices [rppd RL 10u 4.2u vdd out "116 ohm, 19 dB ideal over Ls 0.75 nH"]
 lappend devices [cmim Ccascode 52u 52u vcas vss "4 pF, vcas stays an RF ground"]
 lappend devices [cmim Csupply 52u 52u vdd vss "4 pF local supply bypass"]
 foreach side {p n} other {n p} {
-  for {set finger 1} {$finger <= 6} {incr finger} {
-    set note [expr {$finger == 1 ? "M1 finger, six a side" : ""}]
+  for {set finger 1} {$finger <= $replica_fingers} {incr finger} {
+    set note [expr {$finger == 1 ? "M1 finger, $replica_fingers a side at M1 density" : ""}]
     lappend devices [nmos Minput_${side}$finger 5u 0.13u 1 ndrain_$side rin_$side rtail_$side $note]
   }
-  lappend devices [nmos Mcascode_$side 45u 0.13u 10 rout_$other rcas ndrain_$side "half M2 density, lower Vgs keeps the stack inside 1.08 V"]
-  lappend devices [rppd Rload_$side 2u 5.84u vdd rout_$side "792 ohm, A(1+y) near 2.4"]
+  lappend devices [nmos Mcascode_$side 480u 0.13u 96 rout_$other rcas ndrain_$side "a fifth of M2 density, low Vgs leaves the input its Vds at code 31"]
+  for {set segment 1} {$segment <= 4} {incr segment} {
+    set note [expr {$segment == 1 ? "4 x 550 ohm, A(1+y) near 1.7" : ""}]
+    lappend devices [rppd Rload_${side}$segment 2u 4.0u vdd rout_$side $note]
+  }
 }
-lappend devices [rppd Rdegeneration 2u 3.51u rtail_p rtail_n "490 ohm, y near 0.7 with Rsense"]
-lappend devices [rppd Rsense_p 1u 23u rtail_p rcs "common source sense"]
-lappend devices [rppd Rsense_n 1u 23u rtail_n rcs]
-lappend devices [nmos Mrcas_gate 7.5u 0.13u 2 rcas rcas nrcas "cascode Vgs at the replica cascode density"]
-lappend devices [nmos Mrcas_drop 0.5u 0.13u 1 nrcas rcas rcs "triode, input Vds above Vdsat"]
-foreach {net c} {g 15f d1 10f out 20f src 15f rout_p 5f rout_n 5f rtail_p 5f rtail_n 5f
-                 rcas 3f rcs 2f ndrain_p 3f ndrain_n 3f} {
-  lappend devices [wire $net $c]
+for {set segment 1} {$segment <= 4} {incr segment} {
+  set note [expr {$segment == 1 ? "4 x 490 ohm bridge, y near 0.7" : ""}]
+  lappend devices [rppd Rdegeneration_$segment 2u 3.51u rtail_p rtail_n $note]
 }
-write_cell lna_core.sch "Cascode core and replica pair, typed by typed_cells.tcl" {
-  iopin g iopin src opin out ipin vcas ipin rin_p ipin rin_n opin rout_p opin rout_n
-  iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
+if {$lna_core_wire_loads} {
+  foreach {net c} {g 15f d1 10f out 20f src 15f nmb 10f rout_p 10f rout_n 10f rtail_p 10f rtail_n 10f
+                   rcas 3f ndrain_p 8f ndrain_n 8f} {
+    lappend devices [wire $net $c]
+  }
+}
+write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typed_cells.tcl" {
+  iopin g iopin src opin out ipin vcas ipin vbias iopin nmb ipin rin_p ipin rin_n
+  opin rout_p opin rout_n iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
 
 # ---- cal_ref ----------------------------------------------------------------
+# One current runs down one string of equal 500 ohm segments, so the ratio of
+# target to step is a count of segments. The top hangs from vdd, which puts
+# ref_hi beside the replica's high output at balance, and the replica's
+# cascode gate is a tap of the same string, so the replica's input devices
+# keep their Vds whatever the supply.
+set string {
+  top     8 rcas
+  top     6 ref_hi
+  target 15 ref_lo
+  gap     6 rin_hi
+  step   16 istring
+}
 set devices {}
-lappend devices [nmos Mlevel 20u 0.13u 4 vlevel vlevel vss "M1 density, Mb copy sets the step level"]
-lappend devices [rppd Rlevel 0.5u 47u rin_n vlevel "0.15 V tail headroom above Mlevel Vgs"]
-lappend devices [rppd Rstep 0.5u 30.9u rin_p rin_n "16 k, 100 mV at 6.25 uA"]
-lappend devices [rppd Rcommon_p 1u 15.2u rout_p ref_p "4 k from each output"]
-lappend devices [rppd Rcommon_n 1u 15.2u rout_n ref_p]
-lappend devices [rppd Rtarget 0.5u 31.3u ref_p ref_n "16.2 k, sets the calibrated gain"]
-lappend devices [rppd Rshift_p 0.5u 19.5u rout_p cmp_p "10.1 k, (Rtarget + Rcommon)/2, so cmp_p meets ref_p at balance"]
-lappend devices [rppd Rshift_n 0.5u 19.5u rout_n cmp_n]
-foreach {net c} {rin_p 5f rin_n 5f ref_p 5f ref_n 5f cmp_p 5f cmp_n 5f vlevel 3f} {
+set node vdd
+foreach {name count tap} $string {
+  for {set index 1} {$index <= $count} {incr index} {
+    set next [expr {$index == $count ? $tap : "n${tap}_$index"}]
+    set note [expr {$index == 1 ? "$count x 500 ohm, 2u wide" : ""}]
+    lappend devices [rppd R${tap}_$index 2u 3.6u $node $next $note]
+    set node $next
+  }
+}
+foreach {name from_off from_on} {rin_p rin_hi istring rin_n istring rin_hi ref_p ref_hi ref_lo ref_n ref_lo ref_hi} {
+  set note [expr {$name eq "rin_p" ? "transmission gates, swap reverses step and target" : ""}]
+  lappend devices [nmos Mswap_${name}_n0 2u 0.13u 1 $name swap_b $from_off $note]
+  lappend devices [pmos Mswap_${name}_p0 4u 0.13u 1 $name swap $from_off]
+  lappend devices [nmos Mswap_${name}_n1 2u 0.13u 1 $name swap $from_on]
+  lappend devices [pmos Mswap_${name}_p1 4u 0.13u 1 $name swap_b $from_on]
+}
+lappend devices [nmos Minverter_n 1u 0.13u 1 swap_b swap vss]
+lappend devices [pmos Minverter_p 2u 0.13u 1 swap_b swap vdd]
+foreach {net c} {rcas 5f ref_hi 5f ref_lo 5f rin_hi 5f istring 5f rin_p 10f rin_n 10f ref_p 5f ref_n 5f} {
   lappend devices [wire $net $c]
 }
-write_cell cal_ref.sch "Step and target ladders, typed by typed_cells.tcl" {
-  iopin rin_p iopin rin_n ipin rout_p ipin rout_n iopin ref_p iopin ref_n
-  iopin cmp_p iopin cmp_n iopin vlevel iopin vss} $devices
+write_cell cal_ref.sch "Step and target string with swap gates, typed by typed_cells.tcl" {
+  ipin swap ipin istring opin rcas opin rin_p opin rin_n opin ref_p opin ref_n
+  iopin vdd iopin vss} $devices
