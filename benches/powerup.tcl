@@ -43,7 +43,7 @@ proc powerup::corner {{iref 50e-6}} {
     dict create \
         header   $::env(SIGNOFF_HEADER) \
         netlist  $::env(SIGNOFF_NETLIST) \
-        folder   $::env(SIGNOFF_DIR) \
+        folder   [file normalize $::env(SIGNOFF_DIR)] \
         vdd      $::env(SIGNOFF_VDD) \
         dvdd     $dvdd \
         iref     $iref \
@@ -106,6 +106,11 @@ proc powerup::transient {setup name tone} {
         error "powerup: $vvp is missing, run make sar"
     }
 
+    # ngspice lowercases d_cosim's sim_args, so a checkout path with a capital
+    # letter would lose the logic. A copy in the work folder, where ngspice
+    # runs, is named by a relative path in lower case.
+    file copy -force $vvp [file join $folder sar.vvp]
+
     if {$tone} {
         set stop [expr {$tone_start + $tone_settle + $tone_window + 1e-9}]
         set source "vemf emf 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)"
@@ -124,7 +129,7 @@ proc powerup::transient {setup name tone} {
         output  [file join $folder ${name}_output.dat]]
 
     set dut [join [list \
-        ".param sar_vvp=\"$vvp\"" \
+        ".param sar_vvp=\"sar.vvp\"" \
         [sources $setup 1] \
         "vclock   clock_source 0 pulse(0 [dict get $setup dvdd] 0 1n 1n [expr {$period / 2 - 1e-9}] $period)" \
         "rclock   clock_source clk 50" \
@@ -152,8 +157,21 @@ proc powerup::transient {setup name tone} {
         "wrdata [dict get $files output] v(rf_out)" \
         ".endc" \
         ".end"]
-    rfss::run $folder $name [join $lines \n]
+    cosim_loaded [rfss::run $folder $name [join $lines \n]]
     return $files
+}
+
+# ngspice only warns when d_cosim cannot load the logic, and the transient
+# then runs with the register outputs stuck, so these warnings stop the bench.
+proc powerup::cosim_loaded {log} {
+    foreach pattern {
+        {Unable to open input file}
+        {mismatched XSPICE/co-simulator (input|output) counts}
+    } {
+        if {[regexp -line -- "^.*$pattern.*\$" $log line]} {
+            error "powerup: the SAR logic did not load under d_cosim: [string trim $line]"
+        }
+    }
 }
 
 # ---- transient figures ---------------------------------------------------

@@ -21,6 +21,7 @@ namespace eval rfss {
 # Writes a deck into the work folder and runs ngspice on it. Any ngspice
 # error, abort or non-zero exit stops the bench.
 proc rfss::run {folder name text} {
+    set folder [file normalize $folder]
     set deck [file join $folder $name.sp]
     set log  [file join $folder $name.log]
     set handle [open $deck w]
@@ -29,8 +30,10 @@ proc rfss::run {folder name text} {
 
     # bash's times reports the CPU time of the ngspice child, which the
     # bench adds up into its cpu_s figure.
-    set status [catch {exec bash -c {ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
-        bash $deck $log} message]
+    # ngspice runs inside the work folder, so that a deck can name a file
+    # there by a relative path (d_cosim's logic).
+    set status [catch {exec bash -c {cd "$3" && ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
+        bash $deck $log $folder} message]
     if {[regexp {\n?\S+\s+\S+\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $message -> um us sm ss]} {
         variable cpu_seconds
         set cpu_seconds [expr {$cpu_seconds + 60 * $um + $us + 60 * $sm + $ss}]

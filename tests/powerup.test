@@ -60,4 +60,26 @@ test printed-garbled {a garbled value is an error} -body {
     rfss::printed "value0 = nan\n" value0
 } -returnCodes error -match glob -result {*no value*}
 
+# ---- logic under d_cosim ---------------------------------------------------
+
+proc case_text {name} {
+    set handle [open [file join [file dirname [file normalize [info script]]] cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test cosim-unloaded {a log where d_cosim found no logic stops the bench} -body {
+    powerup::cosim_loaded [case_text cosim_unloaded.log]
+} -returnCodes error -match glob -result {*did not load*Unable to open input file*}
+
+test cosim-loaded {a clean log passes} -body {
+    powerup::cosim_loaded [case_text cosim_loaded.log]
+} -result {}
+
+test cosim-count-only {the count warning alone stops the bench} -body {
+    powerup::cosim_loaded "Instance: a.xdut.xsar.asar   Message: Warning: mismatched\
+        XSPICE/co-simulator output counts: 8/0.\n"
+} -returnCodes error -match glob -result {*did not load*output counts*}
+
 cleanupTests
