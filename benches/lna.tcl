@@ -37,11 +37,11 @@ report tone_gain_db    [powerup::tone_gain_db $files $done_time]
 
 # The register state is static after done, so the small-signal decks hold
 # the settled code with DC sources ahead of the kit buffers.
-proc small_signal {setup code bands} {
+proc small_signal {setup code bands {tag ""}} {
     set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
     set figures [dict create]
     foreach band $bands {
-        dict set figures $band [rfss::band $deck $band]
+        dict set figures $band [rfss::band $deck $band $tag]
     }
     return [list $deck $figures]
 }
@@ -52,6 +52,15 @@ foreach band {1g9 2g4} {
     report gain_${band}_db [dict get $figures $band gain_db]
     report nf_${band}_db   [dict get $figures $band nf_db]
     report k_${band}       [dict get $figures $band k]
+}
+
+# Stability from 50 MHz to 30 GHz in both band states.
+foreach band {1g9 2g4} {
+    set wide [rfss::wide $deck $band]
+    report k_wide_$band        [dict get $wide k]
+    report k_wide_${band}_ghz  [expr {1e-9 * [dict get $wide k_hz]}]
+    report mu_wide_$band       [dict get $wide mu]
+    report mu_wide_${band}_ghz [expr {1e-9 * [dict get $wide mu_hz]}]
 }
 
 # Headroom of the input and cascode devices after calibration.
@@ -73,7 +82,7 @@ report replica_headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$replica_margins]
 # ---- before calibration ----------------------------------------------------
 
 # A fixed mirror is the same circuit held at mid-scale.
-lassign [small_signal $setup 16 2g4] deck figures
+lassign [small_signal $setup 16 2g4 _code16] deck figures
 report uncal_gain_2g4_db [dict get $figures 2g4 gain_db]
 
 report cpu_s $rfss::cpu_seconds

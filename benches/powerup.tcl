@@ -164,13 +164,11 @@ proc powerup::transient {setup name tone} {
 # ngspice only warns when d_cosim cannot load the logic, and the transient
 # then runs with the register outputs stuck, so these warnings stop the bench.
 proc powerup::cosim_loaded {log} {
-    foreach pattern {
-        {Unable to open input file}
-        {mismatched XSPICE/co-simulator (input|output) counts}
-    } {
-        if {[regexp -line -- "^.*$pattern.*\$" $log line]} {
-            error "powerup: the SAR logic did not load under d_cosim: [string trim $line]"
-        }
+    if {[regexp -line -- {Unable to open input file} $log]} {
+        error "powerup: d_cosim could not open the SAR logic (Unable to open input file in the ngspice log)"
+    }
+    if {[regexp -line -- {mismatched XSPICE/co-simulator (input|output) counts} $log]} {
+        error "powerup: d_cosim loaded no SAR logic (mismatched XSPICE/co-simulator counts in the ngspice log)"
     }
 }
 

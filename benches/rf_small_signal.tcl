@@ -13,6 +13,13 @@ namespace eval rfss {
         2g4     {2.44e9  2.40e9   2.4835e9   0}
     }
     variable points 11
+
+    # 400 points a decade, 1112 in all, step 0.58%: a dip of Q 50 spans
+    # three points.
+    variable wide_start  50e6
+    variable wide_stop   30e9
+    variable wide_decade 400
+
     variable cpu_seconds 0.0
 }
 
@@ -88,49 +95,15 @@ proc rfss::emf_source {} {
     return "vemf emf 0 dc 0 ac 1\nrsource emf port 50 noisy=0"
 }
 
-# ---- figures of one band ---------------------------------------------------
+# ---- S-parameters -----------------------------------------------------------
 
-# Runs the AC, S-parameter and noise decks of one band and returns a dict of
-# its figures: gain_db (lowest), s11_db (at the centre), k (lowest), nf_db
-# (highest), and rf_out of the AC and S-parameter operating points.
-proc rfss::band {setup key} {
-    variable bands
-    variable points
+# Runs an S-parameter deck over a sweep and returns rows of {frequency S11
+# S12 S21 S22}, each entry {re im}, and the operating point of rf_out. Port 2
+# is AC-coupled so the output bias stays put.
+proc rfss::sparameters {setup centre band_pin sweep name} {
     set folder [dict get $setup folder]
-    if {![dict exists $bands $key]} {
-        error "rfss: no band $key"
-    }
-    lassign [dict get $bands $key] centre low high band_pin
-    set frame [frame $setup $centre $band_pin]
-    set sweep "lin $points $low $high"
-    set figures [dict create]
-
-    # ---- AC gain
-    set text [join [list $frame [emf_source] \
-        ".control" \
-        "set num_threads=1" \
-        "option method=gear" \
-        "op" \
-        "print v(rf_out)" \
-        "ac $sweep" \
-        "let gain_re = real(v(rf_out))" \
-        "let gain_im = imag(v(rf_out))" \
-        "set wr_singlescale" \
-        "wrdata [file join $folder ac_$key.dat] gain_re gain_im" \
-        ".endc" ".end"] \n]
-    set output [run $folder ac_$key $text]
-    dict set figures op_ac [printed $output {v\(rf_out\)}]
-    set gains {}
-    foreach row [transient::read_table [file join $folder ac_$key.dat] 3] {
-        lappend gains [rf::gain_db [lrange $row 1 2] 1.0]
-    }
-    if {[llength $gains] != $points} {
-        error "rfss: AC deck gave [llength $gains] points, not $points"
-    }
-    dict set figures gain_db [rf::worst $gains min]
-
-    # ---- S-parameters, port 2 AC-coupled so the output bias stays put
-    set text [join [list $frame \
+    set data [file join $folder $name.dat]
+    set text [join [list [frame $setup $centre $band_pin] \
         "vport1 port 0 dc 0 ac 1 portnum 1 z0 50" \
         "ccouple rf_out port2 100p" \
         "vport2 port2 0 dc 0 ac 0 portnum 2 z0 50" \
@@ -145,33 +118,86 @@ proc rfss::band {setup key} {
         "let s21_re = real(s_2_1)" "let s21_im = imag(s_2_1)" \
         "let s22_re = real(s_2_2)" "let s22_im = imag(s_2_2)" \
         "set wr_singlescale" \
-        "wrdata [file join $folder sp_$key.dat] s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im" \
+        "wrdata $data s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im" \
         ".endc" ".end"] \n]
-    set output [run $folder sp_$key $text]
-    dict set figures op_sp [printed $output {v\(rf_out\)}]
-    set rows [transient::read_table [file join $folder sp_$key.dat] 9]
+    set output [run $folder $name $text]
+    set rows {}
+    foreach row [transient::read_table $data 9] {
+        lassign $row frequency a b c d e f g h
+        lappend rows [list $frequency [list $a $b] [list $c $d] [list $e $f] [list $g $h]]
+    }
+    list $rows [printed $output {v\(rf_out\)}]
+}
+
+# ---- figures of one band ---------------------------------------------------
+
+# Runs the AC, S-parameter and noise decks of one band and returns a dict of
+# its figures: gain_db (lowest), s11_db (at the centre), k (lowest), nf_db
+# (highest), and rf_out of the AC and S-parameter operating points. The tag
+# goes into the names of the decks and their data, so that runs of the same
+# band at other codes keep their own files.
+proc rfss::band {setup key {tag ""}} {
+    variable bands
+    variable points
+    set folder [dict get $setup folder]
+    if {![dict exists $bands $key]} {
+        error "rfss: no band $key"
+    }
+    lassign [dict get $bands $key] centre low high band_pin
+    set frame [frame $setup $centre $band_pin]
+    set sweep "lin $points $low $high"
+    set figures [dict create]
+
+    # ---- AC gain
+    set name ac_$key$tag
+    set text [join [list $frame [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "print v(rf_out)" \
+        "ac $sweep" \
+        "let gain_re = real(v(rf_out))" \
+        "let gain_im = imag(v(rf_out))" \
+        "set wr_singlescale" \
+        "wrdata [file join $folder $name.dat] gain_re gain_im" \
+        ".endc" ".end"] \n]
+    set output [run $folder $name $text]
+    dict set figures op_ac [printed $output {v\(rf_out\)}]
+    set gains {}
+    foreach row [transient::read_table [file join $folder $name.dat] 3] {
+        lappend gains [rf::gain_db [lrange $row 1 2] 1.0]
+    }
+    if {[llength $gains] != $points} {
+        error "rfss: AC deck gave [llength $gains] points, not $points"
+    }
+    dict set figures gain_db [rf::worst $gains min]
+
+    # ---- S-parameters
+    lassign [sparameters $setup $centre $band_pin $sweep sp_$key$tag] rows op_sp
+    dict set figures op_sp $op_sp
     set factors {}
     set magnitudes {}
     foreach row $rows {
-        lassign [lrange $row 1 end] a b c d e f g h
-        lappend factors [rf::rollett [list $a $b] [list $c $d] [list $e $f] [list $g $h]]
-        lappend magnitudes [list [lindex $row 0] [rf::db20 [rf::cabs [list $a $b]]]]
+        lappend factors [rf::rollett {*}[lrange $row 1 4]]
+        lappend magnitudes [list [lindex $row 0] [rf::db20 [rf::cabs [lindex $row 1]]]]
     }
     dict set figures k [rf::worst $factors min]
     dict set figures s11_db [rf::at $magnitudes 1 $centre]
 
     # ---- noise, referred to the EMF
+    set name noise_$key$tag
     set text [join [list $frame [emf_source] \
         ".control" \
         "set num_threads=1" \
         "noise v(rf_out) vemf $sweep" \
         "setplot previous" \
         "set wr_singlescale" \
-        "wrdata [file join $folder noise_$key.dat] inoise_spectrum" \
+        "wrdata [file join $folder $name.dat] inoise_spectrum" \
         ".endc" ".end"] \n]
-    run $folder noise_$key $text
+    run $folder $name $text
     set figures_nf {}
-    foreach row [transient::read_table [file join $folder noise_$key.dat] 2] {
+    foreach row [transient::read_table [file join $folder $name.dat] 2] {
         lappend figures_nf [rf::nf_db [lindex $row 1] 50.0]
     }
     dict set figures nf_db [rf::worst $figures_nf max]
@@ -180,6 +206,43 @@ proc rfss::band {setup key} {
     if {abs([dict get $figures op_ac] - [dict get $figures op_sp]) > 1e-3} {
         error "rfss: rf_out sits at [dict get $figures op_ac] V in the AC deck and\
                [dict get $figures op_sp] V in the S-parameter deck"
+    }
+    return $figures
+}
+
+# ---- stability over a wide band ----------------------------------------------
+
+# Lowest Rollett K and lowest mu from 50 MHz to 30 GHz in the band state of
+# one band, with the package loss set at that band's centre. Returns a dict
+# of k, k_hz, mu and mu_hz.
+proc rfss::wide {setup key {tag ""}} {
+    variable bands
+    variable wide_start
+    variable wide_stop
+    variable wide_decade
+    if {![dict exists $bands $key]} {
+        error "rfss: no band $key"
+    }
+    lassign [dict get $bands $key] centre low high band_pin
+    set sweep "dec $wide_decade $wide_start $wide_stop"
+    set rows [lindex [sparameters $setup $centre $band_pin $sweep wide_$key$tag] 0]
+    set expected [expr {int($wide_decade * log10($wide_stop / $wide_start))}]
+    if {[llength $rows] < $expected} {
+        error "rfss: wide S-parameter deck gave [llength $rows] points, not $expected or more"
+    }
+    set figures [dict create k Inf mu Inf]
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        set k  [rf::rollett {*}[lrange $row 1 4]]
+        set mu [rf::mu {*}[lrange $row 1 4]]
+        if {$k < [dict get $figures k]} {
+            dict set figures k $k
+            dict set figures k_hz $frequency
+        }
+        if {$mu < [dict get $figures mu]} {
+            dict set figures mu $mu
+            dict set figures mu_hz $frequency
+        }
     }
     return $figures
 }

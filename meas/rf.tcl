@@ -74,6 +74,18 @@ proc rf::cabs {a} {
     expr {hypot([lindex $a 0], [lindex $a 1])}
 }
 
+proc rf::conj {a} {
+    list [lindex $a 0] [expr {-[lindex $a 1]}]
+}
+
+# A complex number {re im} of two finite parts.
+proc rf::phasor {a} {
+    if {[llength $a] != 2 || ![finite [lindex $a 0]] || ![finite [lindex $a 1]]} {
+        error "rf: '$a' is not a complex number {re im}"
+    }
+    return $a
+}
+
 # ---- two-port figures ------------------------------------------------------
 
 proc rf::db20 {magnitude} {
@@ -85,12 +97,31 @@ proc rf::db20 {magnitude} {
 
 # Rollett stability factor from complex S-parameters, each {re im}.
 proc rf::rollett {s11 s12 s21 s22} {
+    foreach entry [list $s11 $s12 $s21 $s22] {
+        phasor $entry
+    }
     set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
     set loop [expr {[cabs $s12] * [cabs $s21]}]
     if {$loop == 0} {
         error "rf: S12*S21 is zero, K is undefined"
     }
     expr {(1.0 - [cabs $s11]**2 - [cabs $s22]**2 + [cabs $delta]**2) / (2.0 * $loop)}
+}
+
+# Edwards-Sinsky stability factor mu from complex S-parameters, each
+# {re im}. mu above 1 alone means unconditional stability, and its distance
+# from 1 is the distance to the nearest unstable source reflection.
+proc rf::mu {s11 s12 s21 s22} {
+    foreach entry [list $s11 $s12 $s21 $s22] {
+        phasor $entry
+    }
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s22 [cmul [conj $s11] $delta]]]
+                           + [cabs $s12] * [cabs $s21]}]
+    if {$denominator == 0} {
+        error "rf: mu is undefined for a unilateral two-port with S22 = conj(S11) * delta"
+    }
+    expr {(1.0 - [cabs $s11]**2) / $denominator}
 }
 
 # Voltage gain in dB from the output phasor {re im} and the source EMF. The

@@ -29,6 +29,41 @@ test rollett-no-feedback {zero reverse transmission is an error} -body {
     rf::rollett {0 0} {0 0} {1 0} {0 0}
 } -returnCodes error -match glob -result {*undefined*}
 
+test rollett-garbled {a garbled entry is an error} -body {
+    rf::rollett {0 0} {0.5 x} {0.5 0} {0 0}
+} -returnCodes error -match glob -result {*not a complex number*}
+
+# ---- Edwards-Sinsky factor -------------------------------------------------
+
+test mu-pad {matched 6 dB pad gives mu of 4} -body {
+    # delta = -0.25, S22 - conj(S11) delta = 0, |S12 S21| = 0.25
+    near [rf::mu {0 0} {0.5 0} {0.5 0} {0 0}] 4.0 1e-9
+} -result 1
+
+test mu-below-one {potentially unstable two-port, mu 0.690 by hand} -body {
+    # delta = 0.12 - 0.5 = -0.38, |0.2 + 0.6 * 0.38| + 0.5 = 0.928
+    near [rf::mu {0.6 0} {0.1 0} {5 0} {0.2 0}] [expr {0.64 / 0.928}] 1e-9
+} -result 1
+
+test mu-swapped-ports {S11 and S22 exchanged give the output-side 0.816} -body {
+    # the same two-port seen from its output: 0.96 / (|0.6 + 0.2 * 0.38| + 0.5)
+    near [rf::mu {0.2 0} {0.1 0} {5 0} {0.6 0}] [expr {0.96 / 1.176}] 1e-9
+} -result 1
+
+test mu-conjugate {complex S11 is conjugated, mu 1.681 by hand} -body {
+    # delta = -0.2 + 0.15j, conj(S11) delta = 0.075 + 0.1j,
+    # |0.225 - 0.1j| = 0.24622, mu = 0.75 / (0.24622 + 0.2)
+    near [rf::mu {0 0.5} {0.1 0} {2 0} {0.3 0}] [expr {0.75 / (sqrt(0.060625) + 0.2)}] 1e-9
+} -result 1
+
+test mu-garbled {a garbled entry is an error} -body {
+    rf::mu {0 0} {0.5 0} {nan 0} {0 0}
+} -returnCodes error -match glob -result {*not a complex number*}
+
+test mu-missing {a missing part is an error} -body {
+    rf::mu {0 0} {0.5} {0.5 0} {0 0}
+} -returnCodes error -match glob -result {*not a complex number*}
+
 # ---- gain and noise figure -------------------------------------------------
 
 test gain-matched {half the EMF at the output is 0 dB} -body {

@@ -71,7 +71,7 @@ proc case_text {name} {
 
 test cosim-unloaded {a log where d_cosim found no logic stops the bench} -body {
     powerup::cosim_loaded [case_text cosim_unloaded.log]
-} -returnCodes error -match glob -result {*did not load*Unable to open input file*}
+} -returnCodes error -match glob -result {*could not open the SAR logic*}
 
 test cosim-loaded {a clean log passes} -body {
     powerup::cosim_loaded [case_text cosim_loaded.log]
@@ -80,6 +80,6 @@ test cosim-loaded {a clean log passes} -body {
 test cosim-count-only {the count warning alone stops the bench} -body {
     powerup::cosim_loaded "Instance: a.xdut.xsar.asar   Message: Warning: mismatched\
         XSPICE/co-simulator output counts: 8/0.\n"
-} -returnCodes error -match glob -result {*did not load*output counts*}
+} -returnCodes error -match glob -result {*loaded no SAR logic*}
 
 cleanupTests
