@@ -10,7 +10,7 @@
 * ---- values ----------------------------------------------------------------
 .param lp_h   = 0.7n
 .param cp_f   = 140f
-.param lg_h   = 8.0n
+.param lg_h   = 6.2n
 .param qg     = 10
 .param cpad_f = 50f
 .param ls_h   = 0.75n
