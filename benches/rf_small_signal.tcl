@@ -38,8 +38,9 @@ proc rfss::run {folder name text} {
     # bash's times reports the CPU time of the ngspice child, which the
     # bench adds up into its cpu_s figure.
     # ngspice runs inside the work folder, so that a deck can name a file
-    # there by a relative path (d_cosim's logic).
-    set status [catch {exec bash -c {cd "$3" && ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
+    # there by a relative path (d_cosim's logic). Its output is line
+    # buffered, or a note on stderr can land inside a printed number.
+    set status [catch {exec bash -c {cd "$3" && stdbuf -oL ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
         bash $deck $log $folder} message]
     if {[regexp {\n?\S+\s+\S+\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $message -> um us sm ss]} {
         variable cpu_seconds
