@@ -41,8 +41,8 @@ proc powerup::corner {{iref 50e-6}} {
     }
     variable root
     dict create \
-        header   $::env(SIGNOFF_HEADER) \
-        netlist  $::env(SIGNOFF_NETLIST) \
+        header   [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist  [file normalize $::env(SIGNOFF_NETLIST)] \
         folder   [file normalize $::env(SIGNOFF_DIR)] \
         vdd      $::env(SIGNOFF_VDD) \
         dvdd     $dvdd \
