@@ -216,7 +216,7 @@ proc rfss::band {setup key {tag ""}} {
 # Lowest Rollett K and lowest mu from 50 MHz to 30 GHz in the band state of
 # one band, with the package loss set at that band's centre. Returns a dict
 # of k, k_hz, mu and mu_hz.
-proc rfss::wide {setup key {tag ""}} {
+proc rfss::wide {setup key} {
     variable bands
     variable wide_start
     variable wide_stop
@@ -226,7 +226,7 @@ proc rfss::wide {setup key {tag ""}} {
     }
     lassign [dict get $bands $key] centre low high band_pin
     set sweep "dec $wide_decade $wide_start $wide_stop"
-    set rows [lindex [sparameters $setup $centre $band_pin $sweep wide_$key$tag] 0]
+    set rows [lindex [sparameters $setup $centre $band_pin $sweep wide_$key] 0]
     set expected [expr {int($wide_decade * log10($wide_stop / $wide_start))}]
     if {[llength $rows] < $expected} {
         error "rfss: wide S-parameter deck gave [llength $rows] points, not $expected or more"
