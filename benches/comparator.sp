@@ -5,8 +5,8 @@ Comparator input-referred offset by a slow ramp
 
 * ---- stimulus ---------------------------------------------------------------
 
-.param vtarget = 0.104
-.param vcm     = {vdd-0.27}
+.param vtarget = 0.0875
+.param vcm     = {vdd-0.15}
 .param ramp    = 15m
 .param tfirst  = 400n
 .param tstrobe = 100n
@@ -24,10 +24,10 @@ Vout_p   out_p_s  0        pwl(0 {vcm+(vtarget-ramp)/2} {tfirst} {vcm+(vtarget-r
 Vout_n   out_n_s  0        pwl(0 {vcm-(vtarget-ramp)/2} {tfirst} {vcm-(vtarget-ramp)/2} {tlast} {vcm-(vtarget+ramp)/2})
 Vref_p   ref_p_s  0        {vcm+vtarget/2}
 Vref_n   ref_n_s  0        {vcm-vtarget/2}
-Rout_p   out_p_s  out_p    2k
-Rout_n   out_n_s  out_n    2k
-Rref_p   ref_p_s  ref_p    20k
-Rref_n   ref_n_s  ref_n    20k
+Rout_p   out_p_s  out_p    150
+Rout_n   out_n_s  out_n    150
+Rref_p   ref_p_s  ref_p    5k
+Rref_n   ref_n_s  ref_n    6k
 
 * ---- strobe, enable and bias sink -------------------------------------------
 

@@ -63,7 +63,7 @@ C {lab_pin.sym} 1600 350 0 0 {name=l_1600_350 sig_type=std_logic lab=ref_hi}
 C {sg13g2_pr/rppd.sym} 1920 320 0 0 {name=Rref_lo_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 0 {name=l_1920_290 sig_type=std_logic lab=ref_hi}
 C {lab_pin.sym} 1920 350 0 0 {name=l_1920_350 sig_type=std_logic lab=nref_lo_1}
-T {15 x 500 ohm, 2u wide} 1860 370 0 0 0.2 0.2 {}
+T {14 x 500 ohm, 2u wide} 1860 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2240 320 0 0 {name=Rref_lo_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 290 0 0 {name=l_2240_290 sig_type=std_logic lab=nref_lo_1}
 C {lab_pin.sym} 2240 350 0 0 {name=l_2240_350 sig_type=std_logic lab=nref_lo_2}
@@ -102,28 +102,28 @@ C {lab_pin.sym} 640 810 0 0 {name=l_640_810 sig_type=std_logic lab=nref_lo_12}
 C {lab_pin.sym} 640 870 0 0 {name=l_640_870 sig_type=std_logic lab=nref_lo_13}
 C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rref_lo_14 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 810 0 0 {name=l_960_810 sig_type=std_logic lab=nref_lo_13}
-C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=nref_lo_14}
-C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rref_lo_15 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=nref_lo_14}
-C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=ref_lo}
-C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rrin_hi_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 810 0 0 {name=l_1600_810 sig_type=std_logic lab=ref_lo}
-C {lab_pin.sym} 1600 870 0 0 {name=l_1600_870 sig_type=std_logic lab=nrin_hi_1}
-T {6 x 500 ohm, 2u wide} 1540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=Rrin_hi_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 810 0 0 {name=l_1920_810 sig_type=std_logic lab=nrin_hi_1}
-C {lab_pin.sym} 1920 870 0 0 {name=l_1920_870 sig_type=std_logic lab=nrin_hi_2}
-C {sg13g2_pr/rppd.sym} 2240 840 0 0 {name=Rrin_hi_3 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 810 0 0 {name=l_2240_810 sig_type=std_logic lab=nrin_hi_2}
-C {lab_pin.sym} 2240 870 0 0 {name=l_2240_870 sig_type=std_logic lab=nrin_hi_3}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rrin_hi_4 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l_0_1070 sig_type=std_logic lab=nrin_hi_3}
-C {lab_pin.sym} 0 1130 0 0 {name=l_0_1130 sig_type=std_logic lab=nrin_hi_4}
-C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=Rrin_hi_5 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1070 0 0 {name=l_320_1070 sig_type=std_logic lab=nrin_hi_4}
-C {lab_pin.sym} 320 1130 0 0 {name=l_320_1130 sig_type=std_logic lab=nrin_hi_5}
-C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rrin_hi_6 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 0 {name=l_640_1070 sig_type=std_logic lab=nrin_hi_5}
+C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=ref_lo}
+C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rrin_hi_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=ref_lo}
+C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=nrin_hi_1}
+T {7 x 500 ohm, 2u wide} 1220 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rrin_hi_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 810 0 0 {name=l_1600_810 sig_type=std_logic lab=nrin_hi_1}
+C {lab_pin.sym} 1600 870 0 0 {name=l_1600_870 sig_type=std_logic lab=nrin_hi_2}
+C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=Rrin_hi_3 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 810 0 0 {name=l_1920_810 sig_type=std_logic lab=nrin_hi_2}
+C {lab_pin.sym} 1920 870 0 0 {name=l_1920_870 sig_type=std_logic lab=nrin_hi_3}
+C {sg13g2_pr/rppd.sym} 2240 840 0 0 {name=Rrin_hi_4 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 810 0 0 {name=l_2240_810 sig_type=std_logic lab=nrin_hi_3}
+C {lab_pin.sym} 2240 870 0 0 {name=l_2240_870 sig_type=std_logic lab=nrin_hi_4}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rrin_hi_5 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l_0_1070 sig_type=std_logic lab=nrin_hi_4}
+C {lab_pin.sym} 0 1130 0 0 {name=l_0_1130 sig_type=std_logic lab=nrin_hi_5}
+C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=Rrin_hi_6 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l_320_1070 sig_type=std_logic lab=nrin_hi_5}
+C {lab_pin.sym} 320 1130 0 0 {name=l_320_1130 sig_type=std_logic lab=nrin_hi_6}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rrin_hi_7 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 0 {name=l_640_1070 sig_type=std_logic lab=nrin_hi_6}
 C {lab_pin.sym} 640 1130 0 0 {name=l_640_1130 sig_type=std_logic lab=rin_hi}
 C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=Ristring_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1070 0 0 {name=l_960_1070 sig_type=std_logic lab=rin_hi}

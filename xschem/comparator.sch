@@ -81,23 +81,23 @@ C {devices/lab_pin.sym} 800 470 0 1 {name=p_53 sig_type=std_logic lab=src_b}
 C {devices/lab_pin.sym} 760 500 0 0 {name=p_54 sig_type=std_logic lab=ncascode}
 C {devices/lab_pin.sym} 800 530 0 1 {name=p_55 sig_type=std_logic lab=tail_b}
 C {devices/lab_pin.sym} 800 500 0 1 {name=p_56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 500 0 0 {name=Ma1 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 500 0 0 {name=Ma1 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=p_57 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=p_58 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=p_59 sig_type=std_logic lab=src_a}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=p_60 sig_type=std_logic lab=vss}
-T {W*L 40 um2: 0.6 mV Vt sigma} 1000 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Ma2 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W*L 120 um2: 0.36 mV Vt sigma} 1000 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Ma2 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=p_61 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=p_62 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=p_63 sig_type=std_logic lab=src_a}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=p_64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=Mb1 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=Mb1 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=p_65 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=p_66 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1580 530 0 1 {name=p_67 sig_type=std_logic lab=src_b}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=p_68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 500 0 0 {name=Mb2 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 500 0 0 {name=Mb2 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 470 0 1 {name=p_69 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 1800 500 0 0 {name=p_70 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 1840 530 0 1 {name=p_71 sig_type=std_logic lab=src_b}
@@ -115,13 +115,13 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=p_77 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 880 0 0 {name=p_78 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 910 0 1 {name=p_79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=p_80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=Mia w=32u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=Mia w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 850 0 1 {name=p_81 sig_type=std_logic lab=di_a}
 C {devices/lab_pin.sym} 240 880 0 0 {name=p_82 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 280 910 0 1 {name=p_83 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 880 0 1 {name=p_84 sig_type=std_logic lab=vss}
-T {W*L 16 um2: latch offset under preamp gain} 220 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=Mib w=32u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W*L 32 um2: latch offset under preamp gain} 220 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=Mib w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 850 0 1 {name=p_85 sig_type=std_logic lab=di_b}
 C {devices/lab_pin.sym} 500 880 0 0 {name=p_86 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 540 910 0 1 {name=p_87 sig_type=std_logic lab=tail}

@@ -46,17 +46,17 @@ set groups {
         nmos Mtb    {w=20u l=1u ng=4}    {tail_b nbias vss vss}           {}
         nmos Mtca   {w=20u l=0.5u ng=4}  {src_a ncascode tail_a vss}      {cascode: the pairs sit a target apart in common mode}
         nmos Mtcb   {w=20u l=0.5u ng=4}  {src_b ncascode tail_b vss}      {}
-        nmos Ma1    {w=40u l=1u ng=8}    {pa_n out_p src_a vss}           {W*L 40 um2: 0.6 mV Vt sigma}
-        nmos Ma2    {w=40u l=1u ng=8}    {pa_p ref_p src_a vss}           {}
-        nmos Mb1    {w=40u l=1u ng=8}    {pa_p out_n src_b vss}           {}
-        nmos Mb2    {w=40u l=1u ng=8}    {pa_n ref_n src_b vss}           {}
+        nmos Ma1    {w=120u l=1u ng=24}  {pa_n out_p src_a vss}           {W*L 120 um2: 0.36 mV Vt sigma}
+        nmos Ma2    {w=120u l=1u ng=24}  {pa_p ref_p src_a vss}           {}
+        nmos Mb1    {w=120u l=1u ng=24}  {pa_p out_n src_b vss}           {}
+        nmos Mb2    {w=120u l=1u ng=24}  {pa_n ref_n src_b vss}           {}
         rppd Rlp    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_p}              {R: 10k, 0.25 V drop at 25 uA}
         rppd Rln    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_n}              {}
     }
     {StrongARM latch} {
         nmos Mt     {w=8u l=0.13u ng=2}  {tail clk vss vss}               {}
-        nmos Mia    {w=32u l=0.5u ng=8}  {di_a pa_p tail vss}             {W*L 16 um2: latch offset under preamp gain}
-        nmos Mib    {w=32u l=0.5u ng=8}  {di_b pa_n tail vss}             {}
+        nmos Mia    {w=64u l=0.5u ng=16} {di_a pa_p tail vss}             {W*L 32 um2: latch offset under preamp gain}
+        nmos Mib    {w=64u l=0.5u ng=16} {di_b pa_n tail vss}             {}
         nmos Mna    {w=8u l=0.5u ng=2}   {lat_a lat_b di_a vss}           {}
         nmos Mnb    {w=8u l=0.5u ng=2}   {lat_b lat_a di_b vss}           {}
         pmos Mpa    {w=8u l=0.5u ng=2}   {lat_a lat_b vdd vdd}            {}

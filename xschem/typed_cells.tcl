@@ -169,8 +169,8 @@ write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typ
 set string {
   top     8 rcas
   top     6 ref_hi
-  target 15 ref_lo
-  gap     6 rin_hi
+  target 14 ref_lo
+  gap     7 rin_hi
   step   16 istring
 }
 set devices {}
