@@ -11,9 +11,9 @@ CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
-.PHONY: all netlists sar test main signoff clean
+.PHONY: all netlists sar layout test main signoff clean
 
-all: netlists sar
+all: netlists sar layout
 
 # ---- leaf schematics --------------------------------------------------------
 
@@ -26,6 +26,22 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(HOME_DIR) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@
+
+# ---- drawn core -------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lna_core.gds
+
+# Magic writes the generated device cells beside the top cell, so it runs
+# inside the output folder.
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep "^lna_core" $(@D)/magic.log
 	@test -s $@
 
 # ---- calibration logic for d_cosim ------------------------------------------

@@ -133,33 +133,48 @@ write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
 
 # ---- lna_core: core and replica pair ----------------------------------------
 # The replica shares the drawn cell with M1 so that its fingers can be
-# interleaved among M1's.
+# interleaved among M1's. Once the core is drawn its extracted netlist
+# carries the wiring, so the estimated wire loads stay out of it.
+set lna_core_wire_loads 0
 set devices {}
-lappend devices [nmos M1 400u 0.13u 80 d1 g src "gm 40 mS at 2.9 mA, gm/Id 14, 80 fingers of 5u"]
+for {set unit 1} {$unit <= 16} {incr unit} {
+  set note [expr {$unit == 1 ? "gm 40 mS at 2.9 mA, 16 x 5 fingers of 5u" : ""}]
+  lappend devices [nmos M1_$unit 25u 0.13u 5 d1 g src $note]
+}
+for {set unit 1} {$unit <= 16} {incr unit} {
+  set note [expr {$unit == 1 ? "M1 finger, 1:5 bias diode" : ""}]
+  lappend devices [nmos Mb_$unit 5u 0.13u 1 nmb vbias vss $note]
+}
 lappend devices [nmos M2 300u 0.13u 60 out vcas d1 "small load on d1, Vdsat under 100 mV"]
 lappend devices [rppd RL 10u 4.2u vdd out "116 ohm, 19 dB ideal over Ls 0.75 nH"]
 lappend devices [cmim Ccascode 52u 52u vcas vss "4 pF, vcas stays an RF ground"]
 lappend devices [cmim Csupply 52u 52u vdd vss "4 pF local supply bypass"]
 foreach side {p n} other {n p} {
-  for {set finger 1} {$finger <= 6} {incr finger} {
-    set note [expr {$finger == 1 ? "M1 finger, six a side" : ""}]
+  for {set finger 1} {$finger <= 24} {incr finger} {
+    set note [expr {$finger == 1 ? "M1 finger, 24 a side" : ""}]
     lappend devices [nmos Minput_${side}$finger 5u 0.13u 1 ndrain_$side rin_$side rtail_$side $note]
   }
-  lappend devices [nmos Mcascode_$side 45u 0.13u 10 rout_$other rcas ndrain_$side "half M2 density, lower Vgs keeps the stack inside 1.08 V"]
-  lappend devices [rppd Rload_$side 2u 5.84u vdd rout_$side "792 ohm, A(1+y) near 2.4"]
+  lappend devices [nmos Mcascode_$side 180u 0.13u 40 rout_$other rcas ndrain_$side "half M2 density"]
+  for {set segment 1} {$segment <= 4} {incr segment} {
+    lappend devices [rppd Rload_${side}$segment 2u 5.84u vdd rout_$side]
+  }
 }
-lappend devices [rppd Rdegeneration 2u 3.51u rtail_p rtail_n "490 ohm, y near 0.7 with Rsense"]
+for {set segment 1} {$segment <= 4} {incr segment} {
+  lappend devices [rppd Rdegeneration$segment 2u 3.5u rtail_p rtail_n]
+}
 lappend devices [rppd Rsense_p 1u 23u rtail_p rcs "common source sense"]
 lappend devices [rppd Rsense_n 1u 23u rtail_n rcs]
 lappend devices [nmos Mrcas_gate 7.5u 0.13u 2 rcas rcas nrcas "cascode Vgs at the replica cascode density"]
 lappend devices [nmos Mrcas_drop 0.5u 0.13u 1 nrcas rcas rcs "triode, input Vds above Vdsat"]
-foreach {net c} {g 15f d1 10f out 20f src 15f rout_p 5f rout_n 5f rtail_p 5f rtail_n 5f
-                 rcas 3f rcs 2f ndrain_p 3f ndrain_n 3f} {
-  lappend devices [wire $net $c]
+if {$lna_core_wire_loads} {
+  foreach {net c} {g 15f d1 10f out 20f src 15f rout_p 5f rout_n 5f rtail_p 5f rtail_n 5f
+                   rcas 3f rcs 2f ndrain_p 3f ndrain_n 3f} {
+    lappend devices [wire $net $c]
+  }
 }
 write_cell lna_core.sch "Cascode core and replica pair, typed by typed_cells.tcl" {
-  iopin g iopin src opin out ipin vcas ipin rin_p ipin rin_n opin rout_p opin rout_n
-  iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
+  iopin g iopin src opin out ipin vcas ipin vbias iopin nmb ipin rin_p ipin rin_n
+  opin rout_p opin rout_n iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
 
 # ---- cal_ref ----------------------------------------------------------------
 set devices {}
