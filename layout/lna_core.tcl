@@ -41,19 +41,20 @@ set device_gap        0.3     ;# between fingers of the interleaved row
 set group_gap         1.2     ;# between device groups
 set resistor_gap      1.2
 set track_gap         0.5     ;# over the 0.24 um wide-metal space
+set rf_gap            1.5     ;# beside g, d1, src and out
 set track_width       0.8
 set heavy_width       1.2     ;# supply and signal-path tracks
 set top_base          4.2     ;# lower edge of the first track above the row
 set tap_center       -3.3     ;# substrate tie strip under the row
 
 set heavy_nets {vss vdd src d1 out}
+set rf_nets    {g d1 src out}
 
-# Tracks above the row, nearest first, then below it. The resistor
-# terminal pads sit at about 3.4 um from the row axis, so only rcs and
-# vdd run over the resistors above, and no track sits at the ends of
-# Rsense.
-set top_order    {rcs d1 ndrain_p ndrain_n nmb g rin_p rin_n vbias vcas rcas vdd}
-set bottom_order {vss rtail_p rtail_n src out rout_p rout_n nrcas}
+# Tracks above the row, nearest first, then below it. The signal path
+# takes the nearest ones, which keeps its stubs short. Resistor pads sit
+# about 3.4 um from the row axis, clear of every track.
+set top_order    {g d1 rcs ndrain_p ndrain_n nmb rin_p rin_n vbias vcas rcas vdd}
+set bottom_order {vss src rtail_p rtail_n out rout_p rout_n nrcas}
 set port_order   {g src out vcas vbias nmb rin_p rin_n rout_p rout_n
                   rtail_p rtail_n rcas vdd vss}
 
@@ -99,20 +100,34 @@ proc stub {net x y side} {
 }
 
 # ---- tracks -----------------------------------------------------------------
+# Signal-path tracks keep a wider space to their neighbours, which holds
+# their side-wall coupling down over the length of the row.
+proc track_space {previous net} {
+  global rf_nets rf_gap track_gap
+  if {$previous in $rf_nets || $net in $rf_nets} { return $rf_gap }
+  return $track_gap
+}
+
 set y $top_base
+set previous ""
 foreach net $top_order {
+  if {$previous ne ""} { set y [expr {$y + [track_space $previous $net]}] }
   set width [expr {$net in $heavy_nets ? $heavy_width : $track_width}]
   set track($net,top) [expr {$y + $width / 2.0}]
   set track_w($net,top) $width
-  set y [expr {$y + $width + $track_gap}]
+  set y [expr {$y + $width}]
+  set previous $net
 }
 set top_edge $y
 set y [expr {$tap_center + $heavy_width / 2.0}]
+set previous ""
 foreach net $bottom_order {
+  if {$previous ne ""} { set y [expr {$y - [track_space $previous $net]}] }
   set width [expr {$net in $heavy_nets ? $heavy_width : $track_width}]
   set track($net,bottom) [expr {$y - $width / 2.0}]
   set track_w($net,bottom) $width
-  set y [expr {$y - $width - $track_gap}]
+  set y [expr {$y - $width}]
+  set previous $net
 }
 set bottom_edge $y
 
@@ -307,9 +322,9 @@ lappend via_list [list via1 [expr {$tap_left + 0.2}] [expr {$tap_center - 0.1}] 
 
 # ---- resistors --------------------------------------------------------------
 # All bodies run along y. Loads and bridge share one common-centroid row.
-proc draw_rppd {name width length x_left} {
+proc draw_rppd {name width length x_left {y 0}} {
   set cell [device_cell rppd w $width l $length guard 0 bar 0 doports 0]
-  place $cell $name [expr {$x_left + $width / 2.0}] 0
+  place $cell $name [expr {$x_left + $width / 2.0}] $y
   return [expr {$length / 2.0 + 0.24}]
 }
 
@@ -341,12 +356,18 @@ for {set k -2} {$k <= 2} {incr k} {
 }
 set x [expr {$x + $rl_width + $resistor_gap + 1.0}]
 
-# Rsense reaches past the tracks at its ends, so its pads are wired back
-# along its body to the nearest tracks.
+# Rsense is longer than the row is tall. Its top pad sits just above the
+# rcs track and both pads are wired along its body, so only rcs and the
+# tails reach it.
+set sense_pad [expr {$sense_length / 2.0 + 0.24}]
+set sense_y [expr {$track(rcs,top) + $track_w(rcs,top) / 2.0 + 1.0 - $sense_pad}]
 foreach side {p n} {
-  set pad [draw_rppd xrsense_$side $sense_width $sense_length $x]
-  stub rcs [expr {$x + $sense_width / 2.0}] $pad top
-  stub rtail_$side [expr {$x + $sense_width / 2.0}] [expr {-$pad}] bottom
+  set low [expr {$sense_y - $sense_pad}]
+  set edge [expr {$track(rtail_$side,bottom) - $track_w(rtail_$side,bottom) / 2.0}]
+  if {$low + 0.5 > $edge} { error "Rsense pad meets the rtail_$side track" }
+  draw_rppd xrsense_$side $sense_width $sense_length $x $sense_y
+  stub rcs [expr {$x + $sense_width / 2.0}] [expr {$sense_y + $sense_pad}] top
+  stub rtail_$side [expr {$x + $sense_width / 2.0}] $low bottom
   set x [expr {$x + $sense_width + $resistor_gap}]
 }
 set right_edge $x
