@@ -34,6 +34,7 @@ set sense_length      23
 set rl_width          10
 set rl_length         4.2
 set cap_side          52      ;# Ccascode and Csupply, 4 pF each
+set replica_bias      1       ;# Rsense pair, Mrcas_gate and Mrcas_drop
 
 # ---- drawing rules ----------------------------------------------------------
 set pitch             0.51    ;# generator finger pitch
@@ -55,6 +56,10 @@ set rf_nets    {g d1 src out}
 # about 3.4 um from the row axis, clear of every track.
 set top_order    {g d1 rcs ndrain_p ndrain_n nmb rin_p rin_n vbias vcas rcas vdd}
 set bottom_order {vss src rtail_p rtail_n out rout_p rout_n nrcas}
+if {!$replica_bias} {
+  set top_order [lsearch -all -inline -not -exact $top_order rcs]
+  set bottom_order [lsearch -all -inline -not -exact $bottom_order nrcas]
+}
 set port_order   {g src out vcas vbias nmb rin_p rin_n rout_p rout_n
                   rtail_p rtail_n rcas vdd vss}
 
@@ -261,10 +266,12 @@ set x 0.0
 set row_left $x
 
 # replica cascode bias
-set x [draw_mos [mos_entry xmrcas_drop $rcas_drop_width 1 rcs rcas nrcas] $x]
-set x [expr {$x + $group_gap}]
-set x [draw_mos [mos_entry xmrcas_gate $rcas_gate_width $rcas_gate_fingers rcas rcas nrcas] $x]
-set x [expr {$x + $group_gap}]
+if {$replica_bias} {
+  set x [draw_mos [mos_entry xmrcas_drop $rcas_drop_width 1 rcs rcas nrcas] $x]
+  set x [expr {$x + $group_gap}]
+  set x [draw_mos [mos_entry xmrcas_gate $rcas_gate_width $rcas_gate_fingers rcas rcas nrcas] $x]
+  set x [expr {$x + $group_gap}]
+}
 
 # replica cascodes, ABBA, sources up onto ndrain
 set index(p) 0
@@ -338,7 +345,7 @@ foreach kind [concat $half [lreverse $half]] {
   incr index($kind)
   set xc [expr {$x + ($kind eq "d" ? $bridge_width : $load_width) / 2.0}]
   if {$kind eq "d"} {
-    set pad [draw_rppd xrdegeneration$index(d) $bridge_width $bridge_length $x]
+    set pad [draw_rppd xrdegeneration_$index(d) $bridge_width $bridge_length $x]
     stub rtail_p [expr {$xc - 0.5}] $pad bottom
     stub rtail_n [expr {$xc + 0.5}] [expr {-$pad}] bottom
     set x [expr {$x + $bridge_width + $resistor_gap}]
@@ -359,16 +366,18 @@ set x [expr {$x + $rl_width + $resistor_gap + 1.0}]
 # Rsense is longer than the row is tall. Its top pad sits just above the
 # rcs track and both pads are wired along its body, so only rcs and the
 # tails reach it.
-set sense_pad [expr {$sense_length / 2.0 + 0.24}]
-set sense_y [expr {$track(rcs,top) + $track_w(rcs,top) / 2.0 + 1.0 - $sense_pad}]
-foreach side {p n} {
-  set low [expr {$sense_y - $sense_pad}]
-  set edge [expr {$track(rtail_$side,bottom) - $track_w(rtail_$side,bottom) / 2.0}]
-  if {$low + 0.5 > $edge} { error "Rsense pad meets the rtail_$side track" }
-  draw_rppd xrsense_$side $sense_width $sense_length $x $sense_y
-  stub rcs [expr {$x + $sense_width / 2.0}] [expr {$sense_y + $sense_pad}] top
-  stub rtail_$side [expr {$x + $sense_width / 2.0}] $low bottom
-  set x [expr {$x + $sense_width + $resistor_gap}]
+if {$replica_bias} {
+  set sense_pad [expr {$sense_length / 2.0 + 0.24}]
+  set sense_y [expr {$track(rcs,top) + $track_w(rcs,top) / 2.0 + 1.0 - $sense_pad}]
+  foreach side {p n} {
+    set low [expr {$sense_y - $sense_pad}]
+    set edge [expr {$track(rtail_$side,bottom) - $track_w(rtail_$side,bottom) / 2.0}]
+    if {$low + 0.5 > $edge} { error "Rsense pad meets the rtail_$side track" }
+    draw_rppd xrsense_$side $sense_width $sense_length $x $sense_y
+    stub rcs [expr {$x + $sense_width / 2.0}] [expr {$sense_y + $sense_pad}] top
+    stub rtail_$side [expr {$x + $sense_width / 2.0}] $low bottom
+    set x [expr {$x + $sense_width + $resistor_gap}]
+  }
 }
 set right_edge $x
 
