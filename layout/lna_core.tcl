@@ -13,7 +13,7 @@ set m1_units          16      ;# M1, separate instances
 set m1_fingers        5
 set mb_units          16      ;# bias diode, 1:5 of M1
 set replica_fingers   24      ;# replica input fingers a side
-set dummy_fingers     2       ;# at each end of the row
+set end_dummies       1       ;# dummy fingers at each end of the row
 set m2_units          6       ;# M2 as parallel instances
 set m2_fingers        10
 set m2_finger_width   5
@@ -251,7 +251,7 @@ proc spread {counts} {
   return $order
 }
 
-foreach count [list $m1_units $mb_units $replica_fingers $dummy_fingers] {
+foreach count [list $m1_units $mb_units $replica_fingers] {
   if {$count % 2} { error "unit counts must be even for the mirrored row" }
 }
 set half [spread [list p [expr {$replica_fingers / 2}] m1 [expr {$m1_units / 2}] \
@@ -286,7 +286,7 @@ for {set unit 0} {$unit < 2 * $cascode_units} {incr unit} {
 }
 
 # the interleaved row between dummies
-for {set i 1} {$i <= $dummy_fingers / 2} {incr i} {
+for {set i 1} {$i <= $end_dummies} {incr i} {
   set x [draw_mos [mos_entry xdummy_left$i $finger_width 1 vss vss vss] $x]
   set x [expr {$x + $device_gap}]
 }
@@ -304,7 +304,7 @@ foreach kind $finger_order {
   set x [expr {$x + $device_gap}]
 }
 set main_right [expr {$x - $device_gap}]
-for {set i 1} {$i <= $dummy_fingers / 2} {incr i} {
+for {set i 1} {$i <= $end_dummies} {incr i} {
   set x [draw_mos [mos_entry xdummy_right$i $finger_width 1 vss vss vss] $x]
   set x [expr {$x + $device_gap}]
 }
