@@ -332,16 +332,23 @@ lappend via_list [list via1 [expr {$tap_left + 0.2}] [expr {$tap_center - 0.1}] 
 proc draw_rppd {name width length x_left {y 0}} {
   set cell [device_cell rppd w $width l $length guard 0 bar 0 doports 0]
   place $cell $name [expr {$x_left + $width / 2.0}] $y
-  return [expr {$length / 2.0 + 0.24}]
+  set pad [expr {$length / 2.0 + 0.24}]
+  if {$y == 0 && $pad + 0.2 > $::top_base - 0.3} { error "$name reaches the tracks" }
+  return $pad
 }
 
 set x [expr {$row_right + 3.0}]
 set resistor_left $x
-set half {p n d n p d}
+foreach count [list $load_segments $bridge_segments] {
+  if {$count % 2} { error "segment counts must be even for the mirrored row" }
+}
+set half [spread [list p [expr {$load_segments / 2}] n [expr {$load_segments / 2}] \
+                      d [expr {$bridge_segments / 2}]]]
+set resistor_order [concat $half [lreverse $half]]
 set index(p) 0
 set index(n) 0
 set index(d) 0
-foreach kind [concat $half [lreverse $half]] {
+foreach kind $resistor_order {
   incr index($kind)
   set xc [expr {$x + ($kind eq "d" ? $bridge_width : $load_width) / 2.0}]
   if {$kind eq "d"} {
@@ -480,6 +487,7 @@ foreach net $port_order {
 select top cell
 puts "lna_core: [box values] um, [llength $finger_order] interleaved devices"
 puts "lna_core order: $finger_order"
+puts "lna_core resistors: $resistor_order"
 writeall force
 gds write lna_core
 
