@@ -17,24 +17,24 @@ set end_dummies       1       ;# dummy fingers at each end of the row
 set m2_units          6       ;# M2 as parallel instances
 set m2_fingers        10
 set m2_finger_width   5
-set cascode_units     4       ;# replica cascode, instances a side
-set cascode_fingers   10
-set cascode_width     4.5
+set cascode_units     8       ;# replica cascode, instances a side
+set cascode_fingers   12
+set cascode_width     5
 set rcas_gate_width   3.75    ;# two fingers
 set rcas_gate_fingers 2
 set rcas_drop_width   0.5
 set load_width        2       ;# replica load segments, four a side
-set load_length       5.84
+set load_length       4.0
 set load_segments     4
 set bridge_width      2       ;# replica degeneration segments
-set bridge_length     3.5
+set bridge_length     3.51
 set bridge_segments   4
 set sense_width       1
 set sense_length      23
 set rl_width          10
 set rl_length         4.2
 set cap_side          52      ;# Ccascode and Csupply, 4 pF each
-set replica_bias      1       ;# Rsense pair, Mrcas_gate and Mrcas_drop
+set replica_bias      0       ;# Rsense pair, Mrcas_gate and Mrcas_drop
 
 # ---- drawing rules ----------------------------------------------------------
 set pitch             0.51    ;# generator finger pitch

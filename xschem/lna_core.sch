@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ----------------------------------------------------------------------------
-* lna_core.sch        Cascode core and replica pair, typed by typed_cells.tcl
+* lna_core.sch        Cascode core, bias diode and replica pair, typed by typed_cells.tcl
 * ----------------------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -120 0 0 {name=p_g lab=g}
 C {devices/iopin.sym} 120 -120 0 0 {name=p_src lab=src}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 90 0 0 {name=l_20_90 sig_type=std_logic lab=src}
 C {lab_pin.sym} 20 60 0 0 {name=l_20_60 sig_type=std_logic lab=vss}
-T {gm 40 mS at 2.9 mA, 16 x 5 fingers of 5u} -60 110 0 0 0.2 0.2 {}
+T {gm 40 mS at 2.9 mA, gm/Id 14, 16 x 5 fingers of 5u} -60 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=M1_2 model=sg13_lv_nmos w=25u l=0.13u ng=5 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l_340_30 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 300 60 0 0 {name=l_300_60 sig_type=std_logic lab=g}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l_20_550 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} -20 580 0 0 {name=l_-20_580 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 20 610 0 0 {name=l_20_610 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 580 0 0 {name=l_20_580 sig_type=std_logic lab=vss}
-T {M1 finger, 1:5 bias diode} -60 630 0 0 0.2 0.2 {}
+T {M1 finger, 16 of them: 1:5 to M1} -60 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 580 0 0 {name=Mb_2 model=sg13_lv_nmos w=5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 550 0 0 {name=l_340_550 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 300 580 0 0 {name=l_300_580 sig_type=std_logic lab=vbias}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1300 1070 0 0 {name=l_1300_1070 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 1260 1100 0 0 {name=l_1260_1100 sig_type=std_logic lab=rin_p}
 C {lab_pin.sym} 1300 1130 0 0 {name=l_1300_1130 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 1300 1100 0 0 {name=l_1300_1100 sig_type=std_logic lab=vss}
-T {M1 finger, 24 a side} 1220 1150 0 0 0.2 0.2 {}
+T {M1 finger, 24 a side at M1 density} 1220 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Minput_p2 model=sg13_lv_nmos w=5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 0 {name=l_1620_1070 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 1580 1100 0 0 {name=l_1580_1100 sig_type=std_logic lab=rin_p}
@@ -323,22 +323,23 @@ C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=rin_p}
 C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mcascode_p model=sg13_lv_nmos w=180u l=0.13u ng=40 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mcascode_p model=sg13_lv_nmos w=480u l=0.13u ng=96 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=rout_n}
 C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vss}
-T {half M2 density} 1220 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1880 0 0 {name=Rload_p1 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+T {a fifth of M2 density, low Vgs leaves the input its Vds at code 31} 1220 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1880 0 0 {name=Rload_p1 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1850 0 0 {name=l_1600_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 1910 0 0 {name=l_1600_1910 sig_type=std_logic lab=rout_p}
-C {sg13g2_pr/rppd.sym} 1920 1880 0 0 {name=Rload_p2 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+T {4 x 550 ohm, A(1+y) near 1.7} 1540 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 1880 0 0 {name=Rload_p2 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1850 0 0 {name=l_1920_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1910 0 0 {name=l_1920_1910 sig_type=std_logic lab=rout_p}
-C {sg13g2_pr/rppd.sym} 2240 1880 0 0 {name=Rload_p3 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2240 1880 0 0 {name=Rload_p3 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1850 0 0 {name=l_2240_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 1910 0 0 {name=l_2240_1910 sig_type=std_logic lab=rout_p}
-C {sg13g2_pr/rppd.sym} 0 2140 0 0 {name=Rload_p4 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2140 0 0 {name=Rload_p4 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2110 0 0 {name=l_0_2110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2170 0 0 {name=l_0_2170 sig_type=std_logic lab=rout_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2140 0 0 {name=Minput_n1 model=sg13_lv_nmos w=5u l=0.13u ng=1 m=1 spiceprefix=X}
@@ -346,7 +347,7 @@ C {lab_pin.sym} 340 2110 0 0 {name=l_340_2110 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} 300 2140 0 0 {name=l_300_2140 sig_type=std_logic lab=rin_n}
 C {lab_pin.sym} 340 2170 0 0 {name=l_340_2170 sig_type=std_logic lab=rtail_n}
 C {lab_pin.sym} 340 2140 0 0 {name=l_340_2140 sig_type=std_logic lab=vss}
-T {M1 finger, 24 a side} 260 2190 0 0 0.2 0.2 {}
+T {M1 finger, 24 a side at M1 density} 260 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2140 0 0 {name=Minput_n2 model=sg13_lv_nmos w=5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 2110 0 0 {name=l_660_2110 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=rin_n}
@@ -462,52 +463,35 @@ C {lab_pin.sym} 20 2890 0 0 {name=l_20_2890 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} -20 2920 0 0 {name=l_-20_2920 sig_type=std_logic lab=rin_n}
 C {lab_pin.sym} 20 2950 0 0 {name=l_20_2950 sig_type=std_logic lab=rtail_n}
 C {lab_pin.sym} 20 2920 0 0 {name=l_20_2920 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2920 0 0 {name=Mcascode_n model=sg13_lv_nmos w=180u l=0.13u ng=40 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2920 0 0 {name=Mcascode_n model=sg13_lv_nmos w=480u l=0.13u ng=96 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 2890 0 0 {name=l_340_2890 sig_type=std_logic lab=rout_p}
 C {lab_pin.sym} 300 2920 0 0 {name=l_300_2920 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 340 2950 0 0 {name=l_340_2950 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} 340 2920 0 0 {name=l_340_2920 sig_type=std_logic lab=vss}
-T {half M2 density} 260 2970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 2920 0 0 {name=Rload_n1 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+T {a fifth of M2 density, low Vgs leaves the input its Vds at code 31} 260 2970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2920 0 0 {name=Rload_n1 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 2890 0 0 {name=l_640_2890 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 2950 0 0 {name=l_640_2950 sig_type=std_logic lab=rout_n}
-C {sg13g2_pr/rppd.sym} 960 2920 0 0 {name=Rload_n2 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+T {4 x 550 ohm, A(1+y) near 1.7} 580 2970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 2920 0 0 {name=Rload_n2 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2890 0 0 {name=l_960_2890 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 2950 0 0 {name=l_960_2950 sig_type=std_logic lab=rout_n}
-C {sg13g2_pr/rppd.sym} 1280 2920 0 0 {name=Rload_n3 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1280 2920 0 0 {name=Rload_n3 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 2890 0 0 {name=l_1280_2890 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2950 0 0 {name=l_1280_2950 sig_type=std_logic lab=rout_n}
-C {sg13g2_pr/rppd.sym} 1600 2920 0 0 {name=Rload_n4 model=rppd body=vss w=2u l=5.84u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1600 2920 0 0 {name=Rload_n4 model=rppd body=vss w=2u l=4.0u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2890 0 0 {name=l_1600_2890 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 2950 0 0 {name=l_1600_2950 sig_type=std_logic lab=rout_n}
-C {sg13g2_pr/rppd.sym} 1920 2920 0 0 {name=Rdegeneration1 model=rppd body=vss w=2u l=3.5u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1920 2920 0 0 {name=Rdegeneration_1 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 2890 0 0 {name=l_1920_2890 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 1920 2950 0 0 {name=l_1920_2950 sig_type=std_logic lab=rtail_n}
-C {sg13g2_pr/rppd.sym} 2240 2920 0 0 {name=Rdegeneration2 model=rppd body=vss w=2u l=3.5u b=0 m=1 spiceprefix=X}
+T {4 x 490 ohm bridge, y near 0.7} 1860 2970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 2920 0 0 {name=Rdegeneration_2 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 2890 0 0 {name=l_2240_2890 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 2240 2950 0 0 {name=l_2240_2950 sig_type=std_logic lab=rtail_n}
-C {sg13g2_pr/rppd.sym} 0 3180 0 0 {name=Rdegeneration3 model=rppd body=vss w=2u l=3.5u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 3180 0 0 {name=Rdegeneration_3 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3150 0 0 {name=l_0_3150 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 0 3210 0 0 {name=l_0_3210 sig_type=std_logic lab=rtail_n}
-C {sg13g2_pr/rppd.sym} 320 3180 0 0 {name=Rdegeneration4 model=rppd body=vss w=2u l=3.5u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 3180 0 0 {name=Rdegeneration_4 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 3150 0 0 {name=l_320_3150 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 320 3210 0 0 {name=l_320_3210 sig_type=std_logic lab=rtail_n}
-C {sg13g2_pr/rppd.sym} 640 3180 0 0 {name=Rsense_p model=rppd body=vss w=1u l=23u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 3150 0 0 {name=l_640_3150 sig_type=std_logic lab=rtail_p}
-C {lab_pin.sym} 640 3210 0 0 {name=l_640_3210 sig_type=std_logic lab=rcs}
-T {common source sense} 580 3230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 3180 0 0 {name=Rsense_n model=rppd body=vss w=1u l=23u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 3150 0 0 {name=l_960_3150 sig_type=std_logic lab=rtail_n}
-C {lab_pin.sym} 960 3210 0 0 {name=l_960_3210 sig_type=std_logic lab=rcs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3180 0 0 {name=Mrcas_gate model=sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3150 0 0 {name=l_1300_3150 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 1260 3180 0 0 {name=l_1260_3180 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 1300 3210 0 0 {name=l_1300_3210 sig_type=std_logic lab=nrcas}
-C {lab_pin.sym} 1300 3180 0 0 {name=l_1300_3180 sig_type=std_logic lab=vss}
-T {cascode Vgs at the replica cascode density} 1220 3230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3180 0 0 {name=Mrcas_drop model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 3150 0 0 {name=l_1620_3150 sig_type=std_logic lab=nrcas}
-C {lab_pin.sym} 1580 3180 0 0 {name=l_1580_3180 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 1620 3210 0 0 {name=l_1620_3210 sig_type=std_logic lab=rcs}
-C {lab_pin.sym} 1620 3180 0 0 {name=l_1620_3180 sig_type=std_logic lab=vss}
-T {triode, input Vds above Vdsat} 1540 3230 0 0 0.2 0.2 {}
