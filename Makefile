@@ -41,6 +41,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
+	@! grep -B2 -A6 "^Error" $(@D)/magic.log
 	@grep "^lna_core" $(@D)/magic.log
 	@test -s $@
 

@@ -489,10 +489,11 @@ puts "lna_core: [box values] um, [llength $finger_order] interleaved devices"
 puts "lna_core order: $finger_order"
 puts "lna_core resistors: $resistor_order"
 writeall force
-gds write lna_core
+gds write magic_raw
 
 # Magic writes rppd without EXTBlock (111/0), so the resistor would not be
-# recognised. It is added over each resistor's pSD in the written GDS.
+# recognised. It is added over each resistor's pSD, and only then is
+# lna_core.gds written.
 set extblock {
 import sys
 import klayout.db as db
@@ -502,7 +503,7 @@ psd, poly_res, extblock = [layout.layer(n, 0) for n in (14, 128, 111)]
 for cell in layout.each_cell():
     if not cell.shapes(poly_res).is_empty():
         cell.shapes(extblock).insert(db.Region(cell.shapes(psd)).merged())
-layout.write(sys.argv[1])
+layout.write(sys.argv[2])
 }
-exec $::env(PYTHON_EXE) -c $extblock lna_core.gds
+exec $::env(PYTHON_EXE) -c $extblock magic_raw.gds lna_core.gds
 quit -noprompt

@@ -55,9 +55,10 @@ or not built yet is listed in signoff/pending, which CI prints.
 ## Set-up
 
 The project needs these tools on the machine: ngspice 45 with OSDI and
-d_cosim, xschem, Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, the IHP
-SG13G2 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's
-sign-off. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+d_cosim, xschem, Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, Magic 8.3,
+Python with the klayout module (named by `PYTHON_EXE`), the IHP SG13G2 kit
+under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 The main job builds the netlists and the SAR, powers the whole circuit up,
 calibrates it at the typical corner and prints its figures:
@@ -80,6 +81,7 @@ The folders hold the following.
 | xschem | leaf schematics, and the scripts that type out the regular ones |
 | spice | top level, SAR cosimulation wrapper and package model |
 | rtl | the SAR |
+| layout | the Magic script that draws lna_core from the kit's device generators |
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
