@@ -495,39 +495,3 @@ C {lab_pin.sym} 0 3210 0 0 {name=l_0_3210 sig_type=std_logic lab=rtail_n}
 C {sg13g2_pr/rppd.sym} 320 3180 0 0 {name=Rdegeneration_4 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 3150 0 0 {name=l_320_3150 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 320 3210 0 0 {name=l_320_3210 sig_type=std_logic lab=rtail_n}
-C {sg13g2_pr/cap_cpara.sym} 640 3180 0 0 {name=Cw_g model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 3150 0 0 {name=l_640_3150 sig_type=std_logic lab=g}
-C {lab_pin.sym} 640 3210 0 0 {name=l_640_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 3180 0 0 {name=Cw_d1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 3150 0 0 {name=l_960_3150 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 960 3210 0 0 {name=l_960_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 3180 0 0 {name=Cw_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1280 3150 0 0 {name=l_1280_3150 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1280 3210 0 0 {name=l_1280_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3180 0 0 {name=Cw_src model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 3150 0 0 {name=l_1600_3150 sig_type=std_logic lab=src}
-C {lab_pin.sym} 1600 3210 0 0 {name=l_1600_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 3180 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1920 3150 0 0 {name=l_1920_3150 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 1920 3210 0 0 {name=l_1920_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 3180 0 0 {name=Cw_rout_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2240 3150 0 0 {name=l_2240_3150 sig_type=std_logic lab=rout_p}
-C {lab_pin.sym} 2240 3210 0 0 {name=l_2240_3210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3440 0 0 {name=Cw_rout_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3410 0 0 {name=l_0_3410 sig_type=std_logic lab=rout_n}
-C {lab_pin.sym} 0 3470 0 0 {name=l_0_3470 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 3440 0 0 {name=Cw_rtail_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 3410 0 0 {name=l_320_3410 sig_type=std_logic lab=rtail_p}
-C {lab_pin.sym} 320 3470 0 0 {name=l_320_3470 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 3440 0 0 {name=Cw_rtail_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 3410 0 0 {name=l_640_3410 sig_type=std_logic lab=rtail_n}
-C {lab_pin.sym} 640 3470 0 0 {name=l_640_3470 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 3440 0 0 {name=Cw_rcas model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 3410 0 0 {name=l_960_3410 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 960 3470 0 0 {name=l_960_3470 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 3440 0 0 {name=Cw_ndrain_p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1280 3410 0 0 {name=l_1280_3410 sig_type=std_logic lab=ndrain_p}
-C {lab_pin.sym} 1280 3470 0 0 {name=l_1280_3470 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3440 0 0 {name=Cw_ndrain_n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1600 3410 0 0 {name=l_1600_3410 sig_type=std_logic lab=ndrain_n}
-C {lab_pin.sym} 1600 3470 0 0 {name=l_1600_3470 sig_type=std_logic lab=vss}

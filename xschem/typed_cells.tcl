@@ -121,7 +121,7 @@ write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
 # interleaved among M1's. Every finger is its own instance, because the kit
 # draws its length mismatch once an instance whatever the instance's size.
 set replica_fingers 24
-set lna_core_wire_loads 1
+set lna_core_wire_loads 0
 set devices {}
 for {set index 1} {$index <= 16} {incr index} {
   set note [expr {$index == 1 ? "gm 40 mS at 2.9 mA, gm/Id 14, 16 x 5 fingers of 5u" : ""}]
