@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# mag_cases.tcl       Writes the .mag cases of the centroid check
+# ----------------------------------------------------------------------------
+
+# Run with tclsh from anywhere; the cases land beside this script. Units
+# are Magic's at magscale 1 2 (5 nm). M1 cells carry five gates at a
+# 110-unit pitch, replica cells one gate; a replica cell's box reaches
+# 40 units higher above the gate than below, so its transform shifts it
+# down by 20 to centre it on the row.
+
+set folder [file join [file dirname [file normalize [info script]]] mag]
+file mkdir $folder
+
+proc write {name text} {
+    global folder
+    set channel [open [file join $folder $name.mag] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc header {{tech ihp-sg13g2}} {
+    return "magic\ntech $tech\nmagscale 1 2\ntimestamp 0\n"
+}
+
+proc footer {} {
+    return "<< properties >>\nstring generator tests/cases/mag_cases.tcl\n<< end >>\n"
+}
+
+# ---- cells -----------------------------------------------------------------
+
+set text [header]
+append text "<< nmos >>\n" "rect -13 -100 13 100\n"
+append text "<< ndiff >>\n" "rect -57 -100 -13 100\n" "rect 13 -100 57 100\n"
+append text "<< poly >>\n" "rect -20 100 20 140\n"
+append text [footer]
+write finger $text
+
+set text [header]
+append text "<< nmos >>\n"
+foreach x {-220 -110 0 110 220} {
+    append text "rect [expr {$x - 13}] -100 [expr {$x + 13}] 100\n"
+}
+append text "<< ndiff >>\n" "rect -261 -100 261 100\n"
+append text [footer]
+write m1cell $text
+
+# ---- rows ------------------------------------------------------------------
+
+# Instances {id x ?mirror?}: xm1 ids take m1cell, the others finger
+proc row {instances {tech ihp-sg13g2}} {
+    set text [header $tech]
+    foreach instance $instances {
+        lassign $instance id x mirror
+        if {[string match xm1_* $id]} {
+            append text "use m1cell $id\ntimestamp 0\n"
+            append text "transform 1 0 $x 0 1 0\nbox -261 -100 261 100\n"
+        } else {
+            append text "use finger $id\ntimestamp 0\n"
+            if {$mirror eq "mirror"} {
+                append text "transform 1 0 $x 0 -1 20\n"
+            } else {
+                append text "transform 1 0 $x 0 1 -20\n"
+            }
+            append text "box -57 -100 57 140\n"
+        }
+    }
+    append text [footer]
+    return $text
+}
+
+set m1 {{xm1_1 -1000} {xm1_2 1000}}
+
+# Replica P centroid 204 units right of M1's, N 102
+set instances [concat $m1 {{xminput_p1 -1600} {xminput_p2 2008}
+                           {xminput_n1 -300} {xminput_n2 504} {xmb_1 -1900}}]
+write p_far [row $instances]
+write p_far_reversed [row [lreverse $instances]]
+
+# Replica N centroid 204 units right of M1's, P 102
+set instances [concat $m1 {{xminput_n1 -1600} {xminput_n2 2008}
+                           {xminput_p1 -300} {xminput_p2 504} {xmb_1 -1900}}]
+write n_far [row $instances]
+write n_far_reversed [row [lreverse $instances]]
+
+# All P fingers left of M1, all N fingers right
+write grouped [row [concat $m1 {{xminput_p1 -1700} {xminput_p2 -1500}
+                                {xminput_n1 1500} {xminput_n2 1700}}]]
+
+# Common centroid, one P finger mirrored, fingers 100 units apart
+write centred [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300 mirror}
+                                {xminput_n1 -400} {xminput_n2 400}}]]
+
+# ---- broken inputs ---------------------------------------------------------
+
+write no_replica_n [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300}}]]
+write nokit [row [concat $m1 {{xminput_p1 -300} {xminput_n1 300}}] nokit]
+write overlap [row [concat $m1 {{xminput_p1 -1000} {xminput_n1 300}}]]
+
+set text [row [concat $m1 {{xminput_p1 -300} {xminput_n1 300}}]]
+write garbled [string map {"transform 1 0 300 0 1 -20" "transform 1 0 3OO 0 1 -20"} $text]
+write truncated [string range $text 0 [string first "use finger xminput_n1" $text]-1]
+write missing_cell [string map {"use finger xminput_n1" "use absent xminput_n1"} $text]
