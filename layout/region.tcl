@@ -143,17 +143,35 @@ proc region::bounds {rectangles} {
     return $box
 }
 
-# Parts of the region where a square of side 2 half fits, as in the kit's
-# sizing down and up again. A line exactly 2 half wide drops out.
-proc region::opening {rectangles half} {
-    set whole [rectangles [combine $rectangles {} or]]
-    if {![llength $whole]} {
-        return {}
+proc region::transpose {rectangles} {
+    set turned {}
+    foreach rectangle $rectangles {
+        lassign $rectangle x0 y0 x1 y1
+        lappend turned [list $y0 $x0 $y1 $x1]
     }
-    set frame [grow [list [bounds $whole]] [expr {2 * $half + 1}]]
-    set outside [rectangles [combine $frame $whole not]]
-    set core [rectangles [combine $whole [grow $outside $half] not]]
-    rectangles [combine [grow $core $half] $whole and]
+    return $turned
+}
+
+# Shrinks every horizontal cross-section by half at both ends
+proc region::shrink {rectangles half} {
+    set shrunk {}
+    foreach slab [combine $rectangles {} or] {
+        lassign $slab bottom top intervals
+        foreach {left right} $intervals {
+            if {$right - $left > 2 * $half} {
+                lappend shrunk [list [expr {$left + $half}] $bottom [expr {$right - $half}] $top]
+            }
+        }
+    }
+    return $shrunk
+}
+
+# Parts of the region where a square of side 2 half fits, as in the kit's
+# sizing down and up again. The square erodes as a horizontal and then a
+# vertical segment. A line exactly 2 half wide drops out.
+proc region::opening {rectangles half} {
+    set core [transpose [shrink [transpose [shrink $rectangles $half]] $half]]
+    rectangles [combine [grow $core $half] $rectangles and]
 }
 
 # ---- edges -----------------------------------------------------------------
