@@ -55,6 +55,14 @@ test centroid-n-far-reversed {the same row written in reverse order} -body {
     figure [check n_far_reversed] centroid_offset_um
 } -result 1.0200
 
+test pitch-tight-left {the closest neighbours (90 units) at the left end set the pitch} -body {
+    figure [check tight_left] finger_pitch_um
+} -result 0.4500
+
+test pitch-tight-right {the closest neighbours (90 units) at the right end set the pitch} -body {
+    figure [check tight_right] finger_pitch_um
+} -result 0.4500
+
 # ---- broken inputs ---------------------------------------------------------
 
 test centroid-missing {a missing file fails} -body {

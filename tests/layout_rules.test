@@ -31,6 +31,11 @@ proc near {value expected {tolerance 0.0015}} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# The tie distance is an upper bound within 1 nm of the exact figure
+proc bound {value exact} {
+    expr {$value >= $exact && $value <= $exact + 0.0011}
+}
+
 # ---- substrate tie distance ------------------------------------------------
 
 test lub-twelve {a tie 12 um from the far edge of N+ reads 12} -body {
@@ -43,7 +48,7 @@ test lub-euclidean {a tie 9 um across and 12 um up reads 15} -body {
 
 test lub-between {between two ties 20 um apart the worst point is 10 um from both} -body {
     set text [check tie_between]
-    list [near [figure $text lub_distance_um] 10.0] [near [figure $text lub_x_um] 10.0]
+    list [bound [figure $text lub_distance_um] 10.0] [near [figure $text lub_x_um] 10.0]
 } -result {1 1}
 
 test lub-worst-last {the farther area (16 um) wins when written last} -body {
@@ -75,7 +80,7 @@ test lub-rotated {a finger turned by 90 degrees reads 12} -body {
 } -result 1
 
 test lub-mirrored {a mirrored finger reads hypot(1, 12)} -body {
-    near [figure [check mirrored] lub_distance_um] [expr {hypot(1, 12)}]
+    bound [figure [check mirrored] lub_distance_um] [expr {hypot(1, 12)}]
 } -result 1
 
 test lub-no-tie {a layout with no substrate tie fails} -body {

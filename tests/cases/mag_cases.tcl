@@ -90,6 +90,12 @@ write grouped [row [concat $m1 {{xminput_p1 -1700} {xminput_p2 -1500}
 write centred [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300 mirror}
                                 {xminput_n1 -400} {xminput_n2 400}}]]
 
+# Neighbouring fingers 90 units apart at one end and 100 at the other
+write tight_left [row [concat $m1 {{xminput_p1 -1590} {xminput_n1 -1500}
+                                   {xminput_n2 1500} {xminput_p2 1600}}]]
+write tight_right [row [concat $m1 {{xminput_p1 -1600} {xminput_n1 -1500}
+                                    {xminput_n2 1500} {xminput_p2 1590}}]]
+
 # ---- broken inputs ---------------------------------------------------------
 
 write no_replica_n [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300}}]]
