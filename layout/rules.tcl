@@ -201,6 +201,9 @@ proc rules::main {arguments} {
     if {![llength [dict get $shape activ]]} {
         error "rules: no Activ in the layout"
     }
+    if {![llength [dict get $shape metal1]]} {
+        error "rules: no Metal1 in the layout"
+    }
     if {[llength [dict get $shape digisub]]} {
         error "rules: DigiSub is drawn, and its PWell gap is not handled"
     }
@@ -222,9 +225,6 @@ proc rules::main {arguments} {
     figure lub_y_um [expr {$y * $dbu}]
 
     # Wide-metal spacing
-    if {![llength [dict get $shape metal1]]} {
-        error "rules: no Metal1 in the layout"
-    }
     set topmetal2 [region::rectangles [region::combine [dict get $shape topmetal2] [dict get $shape ind] not]]
     dict set shape topmetal2 $topmetal2
     foreach {rule layer space width run} $spacing {
