@@ -136,6 +136,10 @@ test m2e-margin {Metal2 takes 0.24 um beside lines wider than 0.39 um} -body {
     list [near [figure $text m2_e_margin_um] 0.06 1e-4] [figure $text m2_e_x_um]
 } -result {1 0.5500}
 
+test m2e-both-wide {two wide lines 0.22 um apart are 0.02 um short} -body {
+    near [figure [check metal2_both_wide] m2_e_margin_um] -0.02 1e-4
+} -result 1
+
 test tm2-margin {TopMetal2 straps 5.5 um apart over 60 um leave 0.5 um} -body {
     near [figure [check topmetal2_wide] tm2_br_margin_um] 0.5 1e-4
 } -result 1

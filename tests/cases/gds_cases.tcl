@@ -271,6 +271,12 @@ namespace eval cases {
         {box metal2 5 0 5.39 3} {box metal2 5.69 0 5.89 3}
     }]]
 
+    # Two wide Metal2 lines 0.22 um apart, which the kit's deck shields
+    dict set layouts metal2_both_wide [list top [concat [device] {
+        {box metal1 0 -5 1 -4}
+        {box metal2 0 0 0.5 3} {box metal2 0.72 0 1.22 3}
+    }]]
+
     # TopMetal2 straps 6 and 2 um wide, 5.5 um apart over 60 um
     dict set layouts topmetal2_wide [list top [concat [device] {
         {box metal1 0 -5 1 -4}
