@@ -64,10 +64,8 @@ foreach band {1g9 2g4} {
 }
 
 # Headroom of the input and cascode devices after calibration.
-set margins [rfss::operating_point $deck {
-    @n.xdut.xcore.xm1.nsg13_lv_nmos[vsat]
-    @n.xdut.xcore.xm2.nsg13_lv_nmos[vsat]
-}]
+set probed [dict merge $deck [dict create dut "[dict get $deck dut]\n[powerup::probes]"]]
+set margins [rfss::operating_point $probed [powerup::core_margins]]
 report headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$margins]}]
 
 # ---- replica at the last strobe --------------------------------------------
@@ -75,8 +73,8 @@ report headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$margins]}]
 # The loop is static at each strobe, so the replica's margins there are those
 # of an operating point with the last trial code and calibration enabled.
 set strobe_code [expr {$code | 1}]
-set trial [dict merge $setup [dict create dut [powerup::held $setup $strobe_code 1]]]
-set replica_margins [rfss::operating_point $trial [powerup::replica_devices] op_strobe]
+set trial [dict merge $setup [dict create dut "[powerup::held $setup $strobe_code 1]\n[powerup::probes]"]]
+set replica_margins [rfss::operating_point $trial [powerup::replica_margins] op_strobe]
 report replica_headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$replica_margins]}]
 
 # ---- before calibration ----------------------------------------------------

@@ -294,15 +294,42 @@ proc powerup::held {setup code {calibrating 0}} {
     join $lines \n
 }
 
-# Vds - Vdsat of the replica's input, cascode and tail devices, as
-# expressions for an operating point of the held circuit.
-proc powerup::replica_devices {} {
-    set devices {}
-    foreach side {p n} {
-        for {set finger 1} {$finger <= 24} {incr finger} {
-            lappend devices xcore.xminput_$side$finger
+# Saturation probes for the held circuit. The drawn core's devices are
+# renumbered in its extracted netlist, so one finger of each device kind is
+# copied at the core's own terminal voltages, through ideal followers that
+# belong to the bench, and its margin is that of every finger like it.
+proc powerup::probes {} {
+    set lines {}
+    foreach {name drain gate source} {
+        m1      xdut.xcore.d1       xdut.g    rf_src
+        m2      rf_out              xdut.vcas xdut.xcore.d1
+        input_p xdut.xcore.ndrain_p xdut.rin_p xdut.tail_p
+        input_n xdut.xcore.ndrain_n xdut.rin_n xdut.tail_n
+        cascode_p xdut.cmp_n        xdut.rcas xdut.xcore.ndrain_p
+        cascode_n xdut.cmp_p        xdut.rcas xdut.xcore.ndrain_n
+    } {
+        foreach terminal {drain gate source} {
+            lappend lines "eprobe_${name}_$terminal probe_${name}_$terminal 0 [set $terminal] 0 1"
         }
-        lappend devices xcore.xmcascode_$side xbias.xmtail_sink_$side
+        lappend lines "xprobe_$name probe_${name}_drain probe_${name}_gate probe_${name}_source 0\
+                       sg13_lv_nmos w=5u l=0.13u ng=1 m=1"
     }
-    lmap device $devices {string cat "@n.xdut.$device.nsg13_lv_nmos\[vsat\]"}
+    join $lines \n
+}
+
+# Vds - Vdsat of a probe or of a device of a block that stays a schematic.
+proc powerup::margin {device} {
+    set model "@n.$device.nsg13_lv_nmos"
+    return "${model}\[vds\] - ${model}\[vdss\]"
+}
+
+# Margins of the core's input and cascode devices.
+proc powerup::core_margins {} {
+    lmap device {xprobe_m1 xprobe_m2} {margin $device}
+}
+
+# Margins of the replica's input, cascode and tail devices.
+proc powerup::replica_margins {} {
+    lmap device {xprobe_input_p xprobe_input_n xprobe_cascode_p xprobe_cascode_n
+                 xdut.xbias.xmtail_sink_p xdut.xbias.xmtail_sink_n} {margin $device}
 }

@@ -32,6 +32,24 @@ Xcore   g 0 out vcas vbias nmb rin_p rin_n rout_p rout_n rtail_p rtail_n rcas
 Xinput  0 g vbias 0 input_bias
 Xref    swap istring rcas rin_p rin_n ref_p ref_n vdd 0 cal_ref
 
+* ---- saturation probes ------------------------------------------------------
+* Devices of the drawn core are renumbered in its extracted netlist, so one
+* finger of each replica side and of each cascode is copied at the core's own
+* terminal voltages, and its margin is that of every finger like it.
+Edin_p  probe_din_p  0  xcore.ndrain_p 0 1
+Egin_p  probe_gin_p  0  rin_p          0 1
+Esin_p  probe_sin_p  0  rtail_p        0 1
+Xin_p   probe_din_p probe_gin_p probe_sin_p 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+Edin_n  probe_din_n  0  xcore.ndrain_n 0 1
+Egin_n  probe_gin_n  0  rin_n          0 1
+Esin_n  probe_sin_n  0  rtail_n        0 1
+Xin_n   probe_din_n probe_gin_n probe_sin_n 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+Edcas_p probe_dcas_p 0  rout_n         0 1
+Egcas   probe_gcas   0  rcas           0 1
+Xcas_p  probe_dcas_p probe_gcas probe_din_p 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+Edcas_n probe_dcas_n 0  rout_p         0 1
+Xcas_n  probe_dcas_n probe_gcas probe_din_n 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+
 * ---- loads ------------------------------------------------------------------
 * The comparator's bias diode and input gates stand in for the comparator.
 Xcmpdiode icmp  icmp    vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
@@ -66,9 +84,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let output = v(rout_p) - v(rout_n)
   let target = v(ref_p) - v(ref_n)
 
-  * least Vds - Vdsat over inputs, cascodes and tails
+  * least Vds - Vdsat over the probes and the tails
   let margin = 1
-  foreach device xcore.xminput_p1 xcore.xminput_p2 xcore.xminput_p3 xcore.xminput_p4 xcore.xminput_p5 xcore.xminput_p6 xcore.xminput_p7 xcore.xminput_p8 xcore.xminput_p9 xcore.xminput_p10 xcore.xminput_p11 xcore.xminput_p12 xcore.xminput_p13 xcore.xminput_p14 xcore.xminput_p15 xcore.xminput_p16 xcore.xminput_p17 xcore.xminput_p18 xcore.xminput_p19 xcore.xminput_p20 xcore.xminput_p21 xcore.xminput_p22 xcore.xminput_p23 xcore.xminput_p24 xcore.xminput_n1 xcore.xminput_n2 xcore.xminput_n3 xcore.xminput_n4 xcore.xminput_n5 xcore.xminput_n6 xcore.xminput_n7 xcore.xminput_n8 xcore.xminput_n9 xcore.xminput_n10 xcore.xminput_n11 xcore.xminput_n12 xcore.xminput_n13 xcore.xminput_n14 xcore.xminput_n15 xcore.xminput_n16 xcore.xminput_n17 xcore.xminput_n18 xcore.xminput_n19 xcore.xminput_n20 xcore.xminput_n21 xcore.xminput_n22 xcore.xminput_n23 xcore.xminput_n24 xcore.xmcascode_p xcore.xmcascode_n xdac.xmtail_sink_p xdac.xmtail_sink_n
+  foreach device xin_p xin_n xcas_p xcas_n xdac.xmtail_sink_p xdac.xmtail_sink_n
     let slack = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
     if slack < margin
       let margin = slack
@@ -88,7 +106,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     end
   end
 
-  let cascode_mv = 1000*min(@n.xcore.xmcascode_p.nsg13_lv_nmos[vds] - @n.xcore.xmcascode_p.nsg13_lv_nmos[vdss], @n.xcore.xmcascode_n.nsg13_lv_nmos[vds] - @n.xcore.xmcascode_n.nsg13_lv_nmos[vdss])
+  let cascode_mv = 1000*min(@n.xcas_p.nsg13_lv_nmos[vds] - @n.xcas_p.nsg13_lv_nmos[vdss], @n.xcas_n.nsg13_lv_nmos[vds] - @n.xcas_n.nsg13_lv_nmos[vdss])
   let tail_mv = 1000*min(@n.xdac.xmtail_sink_p.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_p.nsg13_lv_nmos[vdss], @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vdss])
   let output_mv = output*1000
   let target_mv = target*1000
