@@ -11,7 +11,7 @@ CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
-.PHONY: all netlists sar layout test main signoff clean
+.PHONY: all netlists sar layout test main signoff crossings clean
 
 all: netlists sar layout
 
@@ -68,3 +68,18 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ---- crossings outside CI ---------------------------------------------------
+
+# The crossings of the corner ranges that the sign-off corners leave out, each
+# run once with the whole-circuit, calibration and replica benches. The
+# configuration is written into build/ so that CI's sign-off never runs it.
+CROSSING_BENCHES := lna cal replica
+CROSSING_CORNERS := fast_cold,fast_hot_low,fast_wcs_cold,slow_high_cold
+
+crossings: all
+	@mkdir -p build/crossings
+	tclsh tools/crossings.tcl > build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/run \
+	  | tee build/crossings/summary.txt

@@ -107,3 +107,194 @@ The table gives each case, its severity, the fix and the test that covers it.
        that the specification asks for on the extracted core are listed in
        signoff/pending as met on the schematic only.
      - signoff/pending, row lna_core_layout.
+
+1.2 Second review of the calibration
+------------------------------------
+
+The first cut was measured over 30 fixed-seed mismatch samples, and its
+calibrated gain spread 4.5 times wider than the same samples held at code 16.
+The calibration measurement of the plan was rebuilt, and one reviewer, given
+only the specification and the revised plan, worked the revised measurement at
+its limits. The table gives each case, its severity, the fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - Step, target and both level shifts came from separate 2-unit sinks
+       (about 2 % σ each) through 10 to 16 kΩ, so the residual spread about
+       7 mV σ on a 104 mV target, and the settled code spread from 4 to 20.
+     - serious
+     - One current through one string of equal rppd segments gives step and
+       target as taps. No level-shift sink is left.
+     - cal bench at 30 fixed-seed samples at tt, rows cal_code_mismatch and
+       calgain_sigma_1g9, calgain_sigma_2g4 beside code16_sigma_1g9 and
+       code16_sigma_2g4, goals calgain_3sigma_1g9_db and
+       calgain_3sigma_2g4_db.
+   * - DR11
+     - A 200 mV step with A(1 + y) of 4.4 does not fit 1.08 V.
+     - serious
+     - A(1 + y) near 1.7 and y near 0.7. The step was set to 100 mV for the
+       replica's linearity (B1).
+     - replica bench, row replica_headroom (at least 30 mV over codes 0 to
+       31) at all five corners.
+   * - DR12
+     - At 24 fingers a side, single load and bridge resistors take the whole
+       budget.
+     - serious
+     - Each load and the bridge are four parallel segments, drawn
+       common-centroid in lna_core.
+     - the 30-sample cal rows.
+   * - DR13
+     - Reversing only the step makes the second search rail.
+     - serious
+     - The two-search SAR reverses the step, exchanges the target taps at
+       the comparator and inverts the decision in its second search, and
+       keeps the mean of the two codes, rounded half up. It settles in 38
+       cycles.
+     - cal and lna benches, rows cal_settle_cycles and settle_cycles; the
+       30-sample cal rows.
+   * - DR14
+     - Mb's mismatch does not shrink with its area, because the kit draws
+       ΔL once an instance.
+     - moderate
+     - Mb at 1:5 as 16 single-finger instances in M1's row, M1 as 16
+       instances of five fingers. In the extracted core every finger is its
+       own device.
+     - code16_sigma rows of the cal bench.
+   * - DR15
+     - The comparator term and the SAR's last step were under-counted.
+     - moderate
+     - The two searches cancel the comparator's offset, and the project goal
+       holds the comparator at 1.5 mV σ.
+     - comparator bench, row comparator_offset and its goal.
+
+1.3 Review of the first cut as built
+------------------------------------
+
+The first cut was then tried as a new user would, from its own checkout. The
+table gives each case found, its severity, the fix and the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3
+     - Over 30 samples at tt the settled code spread from 4 to 20 and the
+       calibrated gain had σ of 0.57 dB at 2.44 GHz, against 0.13 dB at code
+       16.
+     - serious
+     - DR10 to DR15.
+     - the 30-sample cal rows in CI.
+   * - R4
+     - At ss devices with bcs passives, 1.08 V and 85 °C the replica was
+       6.5 mV into triode at the last strobe.
+     - serious
+     - slow_hot_bcs is a fifth corner of the project's configuration, and the
+       replica keeps 30 mV over codes 0 to 31 at every corner.
+     - replica bench and lna bench at slow_hot_bcs; the crossings of
+       doc/crossings.rst.
+   * - R5
+     - The calibrated gain follows the MOS process, ss high and ff low.
+     - moderate
+     - Not removed. The cause found is that the RF gain of the core depends on
+       Cgs through ωT, which a replica at DC cannot see (B4). The project goal
+       of ±0.5 dB of tt stays pending with its best figure.
+     - cal_spread goals at every corner.
+   * - R6
+     - NF in the DECT band was 3.63 dB at slow_hot, leaving 0.37 dB for
+       extraction.
+     - moderate
+     - The noise breakdown of doc/noise.rst led to a 120 µm band switch with
+       a gate resistor, Cband 470 fF, Cdc 5.4 pF, Rbias 20.8 kΩ and Lg 6.2 nH.
+     - noise_breakdown bench; rows nf_1g9 and nf_2g4 on the extracted core.
+   * - R7
+     - From a checkout whose path holds a capital letter, d_cosim did not load
+       the SAR and the bench stopped with "done never rises".
+     - serious
+     - ngspice runs in the run folder and loads a copy of the SAR by a
+       relative, lower-case name; a d_cosim that did not load stops the bench
+       with its own message.
+     - tcltest cases in tests/powerup.test; .ci/run runs the cal bench from a
+       clone under a path with capitals.
+   * - R8
+     - The code-16 decks overwrote the settled-code data files.
+     - minor
+     - Each small-signal deck takes a tag in its file names.
+     - lna bench run folder.
+   * - R9
+     - No bench showed stability outside the bands.
+     - moderate
+     - The lna bench prints the lowest K and μ from 50 MHz to 30 GHz in both
+       band states.
+     - rows k_wide_1g9, mu_wide_1g9, k_wide_2g4 and mu_wide_2g4 at every
+       corner.
+
+1.4 Findings while the measurement was rebuilt
+----------------------------------------------
+
+These cases were met in simulation while the plan of section 1.2 was built.
+Each changed the plan, and the changes have not yet had a review by a
+reviewer with no part in them, which stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - At gm/Id of 14 and y of 0.7, a 200 mV step steers about 85 % of each
+       tail, so the loop holds the tail current as S to the power 0.6 instead
+       of gm·ρ, and iref or temperature moves the gain.
+     - serious
+     - A 100 mV step (16 segments of 500 Ω at 12.5 µA) and a target of
+       87.5 mV (14 segments). The offsets that the larger step was meant to
+       dwarf are cancelled by the two searches instead.
+     - lna_iref40 and lna_iref60 benches and their goals.
+   * - B2
+     - A string hung from the replica's output common mode puts both target
+       taps below it, so each comparator pair stands a half target off
+       balance.
+     - serious
+     - The string hangs from vdd, whose top segments put ref_hi beside the
+       replica's high output at balance. The replica's cascode gate is a tap
+       of the same string, so its input devices keep their Vds at any supply.
+     - replica bench headroom rows; comparator bench at the replica's levels.
+   * - B3
+     - The comparator's offset depended on which pair sat at the higher
+       common mode, by about ±4 mV at a 1.1 V input, so the two searches did
+       not cancel it and the loop settled 4 codes above the replica's DC
+       crossing.
+     - serious
+     - Cascoded preamplifier tails and larger input pairs (120 µm by 1 µm),
+       with which the loop settles within 0 to 3 codes of the DC crossing.
+       The rest is listed.
+     - comparator bench; cal bench code against replica bench cross_code.
+   * - B4
+     - At a fixed code the core's gain rises at ss and falls at ff, while the
+       replica's DC gain does the opposite, because the RF gain of a matched
+       inductively degenerated stage goes with ωT = gm/Cgs and the replica
+       sees gm alone. The replica tail mirror also moves with the tail
+       voltage, which follows vdd.
+     - moderate
+     - A wide-swing cascoded tail mirror held the ratio within 3 % but left
+       no room at slow_cold and railed the loop at fast_hot, and was taken
+       back. The calibrated gain lies within +0.79 and −0.46 dB of tt at
+       2.44 GHz (cal bench, schematic); it stays pending against ±0.5 dB.
+     - cal_spread goals; doc/failures.rst 1.9.

@@ -65,3 +65,126 @@ Cause
 
 Fix
    The tone starts at 2.0 µs.
+
+1.4 Calibration spread wider than a fixed mirror
+------------------------------------------------
+
+Seen
+   Over 30 fixed-seed mismatch samples at tt the first cut settled at codes
+   4 to 20, and its calibrated gain had σ of 0.57 dB at 2.44 GHz, against
+   0.13 dB for the same samples at code 16.
+
+Cause
+   Step, target and level shifts each came from a separate small sink, and
+   their mismatch entered the target ratio directly.
+
+Fix
+   One current through one string of equal segments, a 24-finger replica and
+   a two-search SAR that cancels the replica's and the comparator's offsets.
+   The cal bench's 30 samples then settled at codes 11 to 13 with σ of
+   0.11 dB at 2.44 GHz (cal bench, schematic of lna_core).
+
+1.5 Calibration run past the end of the schedule
+------------------------------------------------
+
+Seen
+   The cal bench stopped with "done never rises" after the SAR gained its
+   second search.
+
+Cause
+   done rises 38 cycles after the reset release, at 2.25 µs, after the
+   transient's 2.0 µs end.
+
+Fix
+   The tone starts, and the calibration transient ends, at 2.5 µs.
+
+1.6 Singular matrix in an idle string
+-------------------------------------
+
+Seen
+   An AC deck held at code 16 stopped on "singular matrix" at a node inside
+   the cal_ref string, then converged through gmin stepping.
+
+Cause
+   With calibration off the string is fifty rppd segments with no current,
+   and ngspice's first Newton step found them without a path of its own.
+
+Fix
+   The idle string is parked at vdd by a PMOS, and every node carries a
+   1 TΩ shunt (rshunt in the sign-off's ngspice options).
+
+1.7 Comparator offset that follows the common mode
+--------------------------------------------------
+
+Seen
+   The chopped loop settled 4 codes above the replica's DC crossing at tt and
+   10 codes above at fast_hot. The comparator flipped at +6 mV of residual in
+   the first search and at −6 mV in the second.
+
+Cause
+   Its offset depended on which preamplifier pair sat at the higher common
+   mode, at about 1.1 V of input, so it followed the signal through the
+   exchange of the taps and did not cancel.
+
+Fix
+   Cascoded preamplifier tails, and input pairs of 120 µm by 1 µm, which also
+   hold the comparator's own σ at 1.30 mV (comparator bench, 30 samples).
+
+1.8 Replica that loses gain at the slow corners
+-----------------------------------------------
+
+Seen
+   At slow_hot_bcs the replica met its target only at code 29, and the loop
+   railed at code 31.
+
+Cause
+   The replica's DC gain falls at ss, hot and with bcs passives together,
+   while the core's RF gain falls less.
+
+Fix
+   The target is 14 segments against 16 for the step, so every corner
+   settles lower (slow_hot_bcs at 22). The underlying tracking error is the
+   open item of section 1.9.
+
+1.9 Tracking of the replica against the core
+--------------------------------------------
+
+Seen
+   The calibrated gain lies within +0.79 and −0.46 dB of tt at 2.44 GHz
+   over the five corners (cal bench, schematic), against a project goal of
+   ±0.5 dB. Three attempts are recorded below.
+
+Cause
+   The core's gain at a fixed code goes with ωT = gm/Cgs, and the replica's
+   DC gain with gm alone, so ss and ff move them in opposite directions. The
+   replica's tail mirror also gains about 9 % at 1.2 V over 1.08 V, because
+   its sinks sit at the tail voltage, which follows vdd.
+
+Attempts
+   A 50 mV step with decoupled target taps cancelled the comparator's error
+   but widened the spread to +1.18 and −1.30 dB. A wide-swing cascoded tail
+   mirror held the ratio within 3 % but railed the loop at fast_hot and
+   slow_hot_bcs. Tail sinks 2 µm long moved the low-supply code by one of its
+   four codes. Each was taken back.
+
+1.10 Notes from the drawn core and the benches
+----------------------------------------------
+
+Each of these was met once and fixed where it was seen.
+
+- LVS found no rppd in the drawn core, because Magic's GDS has no EXTBlock.
+  The layout script adds EXTBlock over each resistor's pSD after writing.
+- The generator's per-finger gate pads were 0.08 µm apart (M1.b). A Metal1
+  bar joins them.
+- Single-finger gate bars and short via pads broke M2.d. The gate bar spans
+  the whole device and the via pads follow the finger width.
+- d1 carried 315 fF with full-length Metal2 over every strip. Vias only at
+  the wired end and the signal tracks nearest the row brought it to 191 fF.
+- The benches read device margins by instance name, which the extracted
+  netlist renumbers. One finger of each device kind is copied at the core's
+  own terminal voltages, and the noise breakdown finds M1, M2 and R_L by
+  their nets.
+- A "gmin stepping" note on stderr split a printed value at slow_hot.
+  ngspice's output is line-buffered.
+- The 30 µm band switch was 29 Ω at slow_hot and 0.6 dB of NF at 1.89 GHz.
+  It is 120 µm with a 10.4 kΩ gate resistor.
