@@ -34,7 +34,7 @@ set sense_length      23
 set rl_width          10
 set rl_length         4.2
 set cap_side          52      ;# Ccascode and Csupply, 4 pF each
-set replica_bias      0       ;# Rsense pair, Mrcas_gate and Mrcas_drop
+set replica_bias      1       ;# Rsense pair, Mrcas_gate and Mrcas_drop
 
 # ---- drawing rules ----------------------------------------------------------
 set pitch             0.51    ;# generator finger pitch

@@ -2,9 +2,10 @@
 * sar_cosim.spice     SAR under d_cosim and its kit output buffers
 * ----------------------------------------------------------------------------
 
-* The including deck gives the absolute path of the compiled logic as a string
-* parameter, for example .param sar_vvp="$ROOT/build/sar/sar.vvp", and the
-* logic supply as the parameter dvdd, which sets the bridge levels.
+* The including deck gives the path of the compiled logic as a string
+* parameter, and the logic supply as the parameter dvdd, which sets the bridge
+* levels. ngspice lowercases that path, so it must hold no capital letter: the
+* benches copy the logic into the run folder and pass .param sar_vvp="sar.vvp".
 
 * ---- register state under d_cosim -------------------------------------------
 

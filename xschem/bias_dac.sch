@@ -20,9 +20,10 @@ C {devices/iopin.sym} 1080 -120 0 0 {name=p_nmb lab=nmb}
 C {devices/opin.sym} 1200 -120 0 0 {name=p_tail_p lab=tail_p}
 C {devices/opin.sym} 1320 -120 0 0 {name=p_tail_n lab=tail_n}
 C {devices/opin.sym} 1440 -120 0 0 {name=p_icmp lab=icmp}
-C {devices/opin.sym} 1560 -120 0 0 {name=p_istring lab=istring}
-C {devices/iopin.sym} 1680 -120 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} 1800 -120 0 0 {name=p_vss lab=vss}
+C {devices/opin.sym} 1560 -120 0 0 {name=p_rcas lab=rcas}
+C {devices/opin.sym} 1680 -120 0 0 {name=p_vstring lab=vstring}
+C {devices/iopin.sym} 1800 -120 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 1920 -120 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mreference model=sg13_lv_nmos w=32u l=1u ng=16 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=iref}
@@ -158,122 +159,200 @@ C {lab_pin.sym} 300 840 0 0 {name=l_300_840 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 340 870 0 0 {name=l_340_870 sig_type=std_logic lab=nsink_string}
 C {lab_pin.sym} 340 840 0 0 {name=l_340_840 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 840 0 0 {name=Mswitch_string model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 810 0 0 {name=l_660_810 sig_type=std_logic lab=istring}
+C {lab_pin.sym} 660 810 0 0 {name=l_660_810 sig_type=std_logic lab=vstring}
 C {lab_pin.sym} 620 840 0 0 {name=l_620_840 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 660 870 0 0 {name=l_660_870 sig_type=std_logic lab=nswitch_string}
 C {lab_pin.sym} 660 840 0 0 {name=l_660_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=Mpark_string model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 870 0 0 {name=l_980_870 sig_type=std_logic lab=istring}
-C {lab_pin.sym} 940 840 0 0 {name=l_940_840 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 980 810 0 0 {name=l_980_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 840 0 0 {name=l_980_840 sig_type=std_logic lab=vdd}
-T {holds the idle string at vdd} 900 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l_1300_870 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1260 840 0 0 {name=l_1260_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1300 810 0 0 {name=l_1300_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 840 0 0 {name=l_1300_840 sig_type=std_logic lab=vdd}
-T {return mirror diode} 1220 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 840 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 0 {name=l_1620_870 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1580 840 0 0 {name=l_1580_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1620 810 0 0 {name=l_1620_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 840 0 0 {name=l_1620_840 sig_type=std_logic lab=vdd}
-T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 1540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 840 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 870 0 0 {name=l_1940_870 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1900 840 0 0 {name=l_1900_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1940 810 0 0 {name=l_1940_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 840 0 0 {name=l_1940_840 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 840 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 870 0 0 {name=l_2260_870 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 2220 840 0 0 {name=l_2220_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 2260 810 0 0 {name=l_2260_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2260 840 0 0 {name=l_2260_840 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l_20_1130 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 20 1070 0 0 {name=l_20_1070 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 20 1100 0 0 {name=l_20_1100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1070 0 0 {name=l_340_1070 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 300 1100 0 0 {name=l_300_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 340 1130 0 0 {name=l_340_1130 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 340 1100 0 0 {name=l_340_1100 sig_type=std_logic lab=vss}
-T {M2 scaled 1:5, holds Mb at M1 Vds} 260 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 0 {name=l_660_1070 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 620 1100 0 0 {name=l_620_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 660 1130 0 0 {name=l_660_1130 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 660 1100 0 0 {name=l_660_1100 sig_type=std_logic lab=vss}
-T {M2 Vgs at M2 density} 580 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l_980_1070 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 940 1100 0 0 {name=l_940_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 980 1130 0 0 {name=l_980_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1100 0 0 {name=l_980_1100 sig_type=std_logic lab=vss}
-T {triode, sets M1 Vds near Vdsat + 70 mV} 900 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 0 {name=l_1300_1070 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1260 1100 0 0 {name=l_1260_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1300 1130 0 0 {name=l_1300_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1100 0 0 {name=l_1300_1100 sig_type=std_logic lab=vss}
-T {wide, tails saturate near 0.1 V} 1220 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1152u l=0.5u ng=288 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l_1620_1070 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1580 1100 0 0 {name=l_1580_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1620 1130 0 0 {name=l_1620_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1100 0 0 {name=l_1620_1100 sig_type=std_logic lab=vss}
-T {6 DAC currents, 24 of M1's 80 fingers} 1540 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1152u l=0.5u ng=288 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1070 0 0 {name=l_1940_1070 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1900 1100 0 0 {name=l_1900_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1940 1130 0 0 {name=l_1940_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 1100 0 0 {name=l_1940_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1100 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1070 0 0 {name=l_2260_1070 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 2220 1100 0 0 {name=l_2220_1100 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 2260 1130 0 0 {name=l_2260_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2260 1100 0 0 {name=l_2260_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1390 0 0 {name=l_20_1390 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} -20 1360 0 0 {name=l_-20_1360 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 20 1330 0 0 {name=l_20_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1360 0 0 {name=l_20_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 320 1360 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1330 0 0 {name=l_320_1330 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 320 1390 0 0 {name=l_320_1390 sig_type=std_logic lab=vss}
-T {1 pF, RF through Rbias stays off Mb} 260 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1360 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1330 0 0 {name=l_640_1330 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 640 1390 0 0 {name=l_640_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1360 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 1330 0 0 {name=l_960_1330 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 960 1390 0 0 {name=l_960_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1360 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1280 1330 0 0 {name=l_1280_1330 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1280 1390 0 0 {name=l_1280_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1360 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1600 1330 0 0 {name=l_1600_1330 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1600 1390 0 0 {name=l_1600_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1360 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 1330 0 0 {name=l_1920_1330 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1920 1390 0 0 {name=l_1920_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1360 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 1330 0 0 {name=l_2240_1330 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1620 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1590 0 0 {name=l_0_1590 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 0 1650 0 0 {name=l_0_1650 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1620 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 320 1590 0 0 {name=l_320_1590 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 320 1650 0 0 {name=l_320_1650 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1620 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 1590 0 0 {name=l_640_1590 sig_type=std_logic lab=icmp}
-C {lab_pin.sym} 640 1650 0 0 {name=l_640_1650 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1620 0 0 {name=Cw_istring model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1590 0 0 {name=l_960_1590 sig_type=std_logic lab=istring}
-C {lab_pin.sym} 960 1650 0 0 {name=l_960_1650 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1620 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1590 0 0 {name=l_1280_1590 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 1280 1650 0 0 {name=l_1280_1650 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rcopy_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 810 0 0 {name=l_960_810 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=ncopy_1}
+T {21 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rcopy_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=ncopy_1}
+C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=ncopy_2}
+C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rcopy_3 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 810 0 0 {name=l_1600_810 sig_type=std_logic lab=ncopy_2}
+C {lab_pin.sym} 1600 870 0 0 {name=l_1600_870 sig_type=std_logic lab=ncopy_3}
+C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=Rcopy_4 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 810 0 0 {name=l_1920_810 sig_type=std_logic lab=ncopy_3}
+C {lab_pin.sym} 1920 870 0 0 {name=l_1920_870 sig_type=std_logic lab=ncopy_4}
+C {sg13g2_pr/rppd.sym} 2240 840 0 0 {name=Rcopy_5 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 810 0 0 {name=l_2240_810 sig_type=std_logic lab=ncopy_4}
+C {lab_pin.sym} 2240 870 0 0 {name=l_2240_870 sig_type=std_logic lab=ncopy_5}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rcopy_6 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l_0_1070 sig_type=std_logic lab=ncopy_5}
+C {lab_pin.sym} 0 1130 0 0 {name=l_0_1130 sig_type=std_logic lab=ncopy_6}
+C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=Rcopy_7 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l_320_1070 sig_type=std_logic lab=ncopy_6}
+C {lab_pin.sym} 320 1130 0 0 {name=l_320_1130 sig_type=std_logic lab=ncopy_7}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rcopy_8 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 0 {name=l_640_1070 sig_type=std_logic lab=ncopy_7}
+C {lab_pin.sym} 640 1130 0 0 {name=l_640_1130 sig_type=std_logic lab=ncopy_8}
+C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=Rcopy_9 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1070 0 0 {name=l_960_1070 sig_type=std_logic lab=ncopy_8}
+C {lab_pin.sym} 960 1130 0 0 {name=l_960_1130 sig_type=std_logic lab=ncopy_9}
+C {sg13g2_pr/rppd.sym} 1280 1100 0 0 {name=Rcopy_10 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 0 {name=l_1280_1070 sig_type=std_logic lab=ncopy_9}
+C {lab_pin.sym} 1280 1130 0 0 {name=l_1280_1130 sig_type=std_logic lab=ncopy_10}
+C {sg13g2_pr/rppd.sym} 1600 1100 0 0 {name=Rcopy_11 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 0 {name=l_1600_1070 sig_type=std_logic lab=ncopy_10}
+C {lab_pin.sym} 1600 1130 0 0 {name=l_1600_1130 sig_type=std_logic lab=ncopy_11}
+C {sg13g2_pr/rppd.sym} 1920 1100 0 0 {name=Rcopy_12 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1070 0 0 {name=l_1920_1070 sig_type=std_logic lab=ncopy_11}
+C {lab_pin.sym} 1920 1130 0 0 {name=l_1920_1130 sig_type=std_logic lab=ncopy_12}
+C {sg13g2_pr/rppd.sym} 2240 1100 0 0 {name=Rcopy_13 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1070 0 0 {name=l_2240_1070 sig_type=std_logic lab=ncopy_12}
+C {lab_pin.sym} 2240 1130 0 0 {name=l_2240_1130 sig_type=std_logic lab=ncopy_13}
+C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=Rcopy_14 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1330 0 0 {name=l_0_1330 sig_type=std_logic lab=ncopy_13}
+C {lab_pin.sym} 0 1390 0 0 {name=l_0_1390 sig_type=std_logic lab=ncopy_14}
+C {sg13g2_pr/rppd.sym} 320 1360 0 0 {name=Rcopy_15 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1330 0 0 {name=l_320_1330 sig_type=std_logic lab=ncopy_14}
+C {lab_pin.sym} 320 1390 0 0 {name=l_320_1390 sig_type=std_logic lab=ncopy_15}
+C {sg13g2_pr/rppd.sym} 640 1360 0 0 {name=Rcopy_16 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1330 0 0 {name=l_640_1330 sig_type=std_logic lab=ncopy_15}
+C {lab_pin.sym} 640 1390 0 0 {name=l_640_1390 sig_type=std_logic lab=ncopy_16}
+C {sg13g2_pr/rppd.sym} 960 1360 0 0 {name=Rcopy_17 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1330 0 0 {name=l_960_1330 sig_type=std_logic lab=ncopy_16}
+C {lab_pin.sym} 960 1390 0 0 {name=l_960_1390 sig_type=std_logic lab=ncopy_17}
+C {sg13g2_pr/rppd.sym} 1280 1360 0 0 {name=Rcopy_18 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1330 0 0 {name=l_1280_1330 sig_type=std_logic lab=ncopy_17}
+C {lab_pin.sym} 1280 1390 0 0 {name=l_1280_1390 sig_type=std_logic lab=ncopy_18}
+C {sg13g2_pr/rppd.sym} 1600 1360 0 0 {name=Rcopy_19 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1330 0 0 {name=l_1600_1330 sig_type=std_logic lab=ncopy_18}
+C {lab_pin.sym} 1600 1390 0 0 {name=l_1600_1390 sig_type=std_logic lab=ncopy_19}
+C {sg13g2_pr/rppd.sym} 1920 1360 0 0 {name=Rcopy_20 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1330 0 0 {name=l_1920_1330 sig_type=std_logic lab=ncopy_19}
+C {lab_pin.sym} 1920 1390 0 0 {name=l_1920_1390 sig_type=std_logic lab=ncopy_20}
+C {sg13g2_pr/rppd.sym} 2240 1360 0 0 {name=Rcopy_21 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1330 0 0 {name=l_2240_1330 sig_type=std_logic lab=ncopy_20}
+C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=ncopy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 0 {name=l_20_1650 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} -20 1620 0 0 {name=l_-20_1620 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 20 1590 0 0 {name=l_20_1590 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 20 1620 0 0 {name=l_20_1620 sig_type=std_logic lab=vdd}
+T {copy of the string's source, its gate drives it} -60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1620 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1650 0 0 {name=l_340_1650 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 300 1620 0 0 {name=l_300_1620 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 340 1590 0 0 {name=l_340_1590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1620 0 0 {name=l_340_1620 sig_type=std_logic lab=vdd}
+T {return mirror diode} 260 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1620 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1650 0 0 {name=l_660_1650 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 620 1620 0 0 {name=l_620_1620 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 660 1590 0 0 {name=l_660_1590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1620 0 0 {name=l_660_1620 sig_type=std_logic lab=vdd}
+T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 580 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1620 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1650 0 0 {name=l_980_1650 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 940 1620 0 0 {name=l_940_1620 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 980 1590 0 0 {name=l_980_1590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1620 0 0 {name=l_980_1620 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1620 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1650 0 0 {name=l_1300_1650 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1260 1620 0 0 {name=l_1260_1620 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1300 1590 0 0 {name=l_1300_1590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1620 0 0 {name=l_1300_1620 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1620 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1650 0 0 {name=l_1620_1650 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1580 1620 0 0 {name=l_1580_1620 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1620 1590 0 0 {name=l_1620_1590 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1620 1620 0 0 {name=l_1620_1620 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1620 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1650 0 0 {name=l_1940_1650 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 1900 1620 0 0 {name=l_1900_1620 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1940 1590 0 0 {name=l_1940_1590 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 1620 0 0 {name=l_1940_1620 sig_type=std_logic lab=vdd}
+T {a quarter of the DAC current} 1860 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1620 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1650 0 0 {name=l_2260_1650 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 2220 1620 0 0 {name=l_2220_1620 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2260 1590 0 0 {name=l_2260_1590 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 2260 1620 0 0 {name=l_2260_1620 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vss}
+T {M2 scaled 1:5, holds Mb at M1 Vds} -60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1880 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vss}
+T {M2 Vgs at M2 density} 260 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1880 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vss}
+T {triode, sets M1 Vds near Vdsat + 70 mV} 580 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1880 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vss}
+T {wide, tails saturate near 0.1 V} 900 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vss}
+T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1880 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 1880 0 0 {name=l_1940_1880 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1880 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 0 2140 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2110 0 0 {name=l_0_2110 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 0 2170 0 0 {name=l_0_2170 sig_type=std_logic lab=vss}
+T {1 pF, RF through Rbias stays off Mb} -60 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2140 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 2110 0 0 {name=l_320_2110 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 320 2170 0 0 {name=l_320_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 2140 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 640 2110 0 0 {name=l_640_2110 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 640 2170 0 0 {name=l_640_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 2140 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 2110 0 0 {name=l_960_2110 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 960 2170 0 0 {name=l_960_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2140 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1280 2110 0 0 {name=l_1280_2110 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1280 2170 0 0 {name=l_1280_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2140 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2110 0 0 {name=l_1600_2110 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1600 2170 0 0 {name=l_1600_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 2140 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1920 2110 0 0 {name=l_1920_2110 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1920 2170 0 0 {name=l_1920_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 2140 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2240 2110 0 0 {name=l_2240_2110 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 2240 2170 0 0 {name=l_2240_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l_0_2370 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 0 2430 0 0 {name=l_0_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 2400 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 0 {name=l_320_2370 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 320 2430 0 0 {name=l_320_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 640 2370 0 0 {name=l_640_2370 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 640 2430 0 0 {name=l_640_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 2400 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 960 2370 0 0 {name=l_960_2370 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 960 2430 0 0 {name=l_960_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l_1280_2370 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 1280 2430 0 0 {name=l_1280_2430 sig_type=std_logic lab=vss}

@@ -495,3 +495,22 @@ C {lab_pin.sym} 0 3210 0 0 {name=l_0_3210 sig_type=std_logic lab=rtail_n}
 C {sg13g2_pr/rppd.sym} 320 3180 0 0 {name=Rdegeneration_4 model=rppd body=vss w=2u l=3.51u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 3150 0 0 {name=l_320_3150 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 320 3210 0 0 {name=l_320_3210 sig_type=std_logic lab=rtail_n}
+C {sg13g2_pr/rppd.sym} 640 3180 0 0 {name=Rsense_p model=rppd body=vss w=1u l=23u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 3150 0 0 {name=l_640_3150 sig_type=std_logic lab=rtail_p}
+C {lab_pin.sym} 640 3210 0 0 {name=l_640_3210 sig_type=std_logic lab=rcs}
+T {common source sense} 580 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 3180 0 0 {name=Rsense_n model=rppd body=vss w=1u l=23u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 3150 0 0 {name=l_960_3150 sig_type=std_logic lab=rtail_n}
+C {lab_pin.sym} 960 3210 0 0 {name=l_960_3210 sig_type=std_logic lab=rcs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3180 0 0 {name=Mrcas_gate model=sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3150 0 0 {name=l_1300_3150 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 1260 3180 0 0 {name=l_1260_3180 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 1300 3210 0 0 {name=l_1300_3210 sig_type=std_logic lab=nrcas}
+C {lab_pin.sym} 1300 3180 0 0 {name=l_1300_3180 sig_type=std_logic lab=vss}
+T {cascode gate one Vgs above the tails} 1220 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3180 0 0 {name=Mrcas_drop model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 3150 0 0 {name=l_1620_3150 sig_type=std_logic lab=nrcas}
+C {lab_pin.sym} 1580 3180 0 0 {name=l_1580_3180 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 1620 3210 0 0 {name=l_1620_3210 sig_type=std_logic lab=rcs}
+C {lab_pin.sym} 1620 3180 0 0 {name=l_1620_3180 sig_type=std_logic lab=vss}
+T {triode, holds the input Vds whatever the tails do} 1540 3230 0 0 0.2 0.2 {}

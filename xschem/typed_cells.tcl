@@ -91,30 +91,38 @@ lappend devices [nmos Mcascode_comparator [um [expr {16*$unit_w}]] $cascode_l 16
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
 lappend devices [nmos Msink_string [um [expr {4*$unit_w}]] $unit_l 4 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
 lappend devices [nmos Mcascode_string [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_string vcn nsink_string]
-lappend devices [nmos Mswitch_string 1u 0.13u 1 istring cal_en nswitch_string]
-lappend devices [pmos Mpark_string 1u 0.13u 1 istring cal_en vdd "holds the idle string at vdd"]
+lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string]
+for {set index 1} {$index <= 21} {incr index} {
+  set from [expr {$index == 1 ? "vdd" : "ncopy_[expr {$index - 1}]"}]
+  set next [expr {$index == 21 ? "ncopy" : "ncopy_$index"}]
+  set note [expr {$index == 1 ? "21 x 500 ohm, copy of the string above its source" : ""}]
+  lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
+}
+lappend devices [pmos Mcopy 8u 0.5u 2 vstring vstring ncopy "copy of the string's source, its gate drives it"]
 lappend devices [pmos Mdac_p [um [expr {8*$pmos_w}]] $pmos_l 8 ndac ndac vdd "return mirror diode"]
 lappend devices [pmos Mbias_p [um [expr {32*$pmos_w}]] $pmos_l 32 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
 lappend devices [pmos Mcas_p [um [expr {8*$pmos_w}]] $pmos_l 8 vcas ndac vdd]
 lappend devices [pmos Mtail_p [um [expr {8*$pmos_w}]] $pmos_l 8 ntail_source ndac vdd]
 lappend devices [pmos Mtail_switch 10u 0.13u 2 ntail cal_en_b ntail_source]
+lappend devices [pmos Mrcas_p [um [expr {2*$pmos_w}]] $pmos_l 2 nrcas_source ndac vdd "a quarter of the DAC current"]
+lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
 lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
 lappend devices [nmos Mtail_diode 192u $cascode_l 48 ntail ntail vss "wide, tails saturate near 0.1 V"]
-lappend devices [nmos Mtail_sink_p 1152u $cascode_l 288 tail_p ntail vss "6 DAC currents, 24 of M1's 80 fingers"]
-lappend devices [nmos Mtail_sink_n 1152u $cascode_l 288 tail_n ntail vss]
+lappend devices [nmos Mtail_sink_p 1176u $cascode_l 294 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
+lappend devices [nmos Mtail_sink_n 1176u $cascode_l 294 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 lappend devices [cmim Cbias 26u 26u vbias vss "1 pF, RF through Rbias stays off Mb"]
 lappend devices [cmim Ccas 26u 26u vcas vss]
-foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f icmp 10f istring 5f nmb 10f} {
+foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f rcas 5f icmp 10f vstring 5f nmb 10f} {
   lappend devices [wire $net $c]
 }
 write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
   ipin iref ipin code4 ipin code3 ipin code2 ipin code1 ipin code0 ipin cal_en
   opin vbias opin vcas iopin nmb opin tail_p opin tail_n opin icmp
-  opin istring iopin vdd iopin vss} $devices
+  opin rcas opin vstring iopin vdd iopin vss} $devices
 
 # ---- lna_core: core, bias diode and replica pair ----------------------------
 # The replica and Mb share the drawn cell with M1 so that their fingers can be
@@ -150,6 +158,10 @@ for {set segment 1} {$segment <= 4} {incr segment} {
   set note [expr {$segment == 1 ? "4 x 490 ohm bridge, y near 0.7" : ""}]
   lappend devices [rppd Rdegeneration_$segment 2u 3.51u rtail_p rtail_n $note]
 }
+lappend devices [rppd Rsense_p 1u 23u rtail_p rcs "common source sense"]
+lappend devices [rppd Rsense_n 1u 23u rtail_n rcs]
+lappend devices [nmos Mrcas_gate 7.5u 0.13u 2 rcas rcas nrcas "cascode gate one Vgs above the tails"]
+lappend devices [nmos Mrcas_drop 0.5u 0.13u 1 nrcas rcas rcs "triode, holds the input Vds whatever the tails do"]
 if {$lna_core_wire_loads} {
   foreach {net c} {g 15f d1 10f out 20f src 15f nmb 10f rout_p 10f rout_n 10f rtail_p 10f rtail_n 10f
                    rcas 3f ndrain_p 8f ndrain_n 8f} {
@@ -161,29 +173,38 @@ write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typ
   opin rout_p opin rout_n iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
 
 # ---- cal_ref ----------------------------------------------------------------
-# One current runs down one string of equal 500 ohm segments, so the ratio of
-# target to step is a count of segments. The top hangs from vdd, which puts
-# ref_hi beside the replica's high output at balance, and the replica's
-# cascode gate is a tap of the same string, so the replica's input devices
-# keep their Vds whatever the supply.
+# One current, set by one PMOS in the middle of the string, runs from vdd to
+# a diode at the replica's density, so the ratio of target to step is a
+# count of equal 500 ohm segments. The upper part hangs from vdd and puts the
+# target taps beside the replica's outputs at balance. The lower part rests
+# on the diode, so the replica's tails sit at a fixed height whatever the
+# supply and the reference current, and the PMOS takes up the rest. Its gate
+# comes from a copy of the upper part in bias_dac.
 set string {
-  top     8 rcas
-  top     6 ref_hi
-  target 14 ref_lo
-  gap     7 rin_hi
-  step   16 istring
+  top     14 ref_hi  3.6u
+  target   7 ref_lo  3.6u
+  -        0 rin_hi  -
+  step     8 rin_lo  3.6u
+  bottom  10 nlevel  15u
 }
 set devices {}
 set node vdd
-foreach {name count tap} $string {
+foreach {name count tap length} $string {
+  if {$name eq "-"} {
+    lappend devices [pmos Mstring 8u 0.5u 2 rin_hi vstring ref_lo "the string's one current, 12.5 uA"]
+    set node rin_hi
+    continue
+  }
   for {set index 1} {$index <= $count} {incr index} {
     set next [expr {$index == $count ? $tap : "n${tap}_$index"}]
-    set note [expr {$index == 1 ? "$count x 500 ohm, 2u wide" : ""}]
-    lappend devices [rppd R${tap}_$index 2u 3.6u $node $next $note]
+    set ohms [expr {$length eq "3.6u" ? "500 ohm" : "2 kohm"}]
+    set note [expr {$index == 1 ? "$count x $ohms, 2u wide" : ""}]
+    lappend devices [rppd R${tap}_$index 2u $length $node $next $note]
     set node $next
   }
 }
-foreach {name from_off from_on} {rin_p rin_hi istring rin_n istring rin_hi ref_p ref_hi ref_lo ref_n ref_lo ref_hi} {
+lappend devices [nmos Mlevel 2u 0.13u 1 nlevel nlevel vss "near a replica finger's density"]
+foreach {name from_off from_on} {rin_p rin_hi rin_lo rin_n rin_lo rin_hi ref_p ref_hi ref_lo ref_n ref_lo ref_hi} {
   set note [expr {$name eq "rin_p" ? "transmission gates, swap reverses step and target" : ""}]
   lappend devices [nmos Mswap_${name}_n0 2u 0.13u 1 $name swap_b $from_off $note]
   lappend devices [pmos Mswap_${name}_p0 4u 0.13u 1 $name swap $from_off]
@@ -192,9 +213,9 @@ foreach {name from_off from_on} {rin_p rin_hi istring rin_n istring rin_hi ref_p
 }
 lappend devices [nmos Minverter_n 1u 0.13u 1 swap_b swap vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 swap_b swap vdd]
-foreach {net c} {rcas 5f ref_hi 5f ref_lo 5f rin_hi 5f istring 5f rin_p 10f rin_n 10f ref_p 5f ref_n 5f} {
+foreach {net c} {ref_hi 5f ref_lo 5f rin_hi 5f rin_lo 5f rin_p 10f rin_n 10f ref_p 5f ref_n 5f} {
   lappend devices [wire $net $c]
 }
 write_cell cal_ref.sch "Step and target string with swap gates, typed by typed_cells.tcl" {
-  ipin swap ipin istring opin rcas opin rin_p opin rin_n opin ref_p opin ref_n
+  ipin swap ipin vstring opin rin_p opin rin_n opin ref_p opin ref_n
   iopin vdd iopin vss} $devices

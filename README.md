@@ -3,21 +3,24 @@
 Ormeta is a single-ended low-noise amplifier for the DECT (1.88 to 1.90 GHz)
 and Bluetooth (2.40 to 2.4835 GHz) receiver of a radio on IHP SG13G2. One
 input match serves both bands, and a switched gate-source capacitor moves it
-from 2.44 GHz to 1.89 GHz. At power-up a replica of the input device, a
-preamplified StrongARM comparator and a 5-bit SAR set the bias code at which
-the replica's gain meets a resistor-ratio target, then power the replica and
-comparator down, so the gain holds over process, supply, temperature and
-reference current.
+from 2.44 GHz to 1.89 GHz. At power-up a replica of the input device, fed by
+a step from a resistor string, is compared with a target from the same
+string, and a 5-bit SAR sets the bias code at which the replica's gain meets
+that resistor ratio. The SAR searches twice, the second time with the step
+reversed and the target taps exchanged, and keeps the mean of the two codes,
+so the replica's and the comparator's offsets cancel. It then powers the
+replica, the string and the comparator down.
 
 ```
- 50 ohm port - Lp 0.7 nH -+- Lg 8 nH (Q 10) - pad -+- Cdc -+- M1 gate        lna_core
-                 Cp 140 fF+                    Cpad +      Rbias - vbias    M1 - M2 - R_L - vdd
-                                                           band_switch      rf_out - mixer 150 fF
-                                      M1 source - Ls 0.75 nH (Q 5) - vss
+ 50 ohm port - Lp 0.7 nH -+- Lg 6.2 nH (Q 10) - pad -+- Cdc -+- M1 gate      lna_core (drawn)
+                 Cp 140 fF+                      Cpad +      Rbias - vbias  M1 - M2 - R_L - vdd
+                                                             band_switch    rf_out - mixer 150 fF
+                                        M1 source - Ls 0.75 nH (Q 5) - vss
 
- iref - bias_dac (mirror, 5-bit DAC) - vbias, vcas, replica tails
- iref - cal_ref (rppd ladders) - step - replica pair (in lna_core) -+
-                              +- target ------------------- comparator - sar - code[4:0], cal_en, done
+ iref - bias_dac (mirror, 5-bit DAC) - vbias (Mb in lna_core), vcas, replica tails
+ vdd - cal_ref string (one 12.5 uA current) - rcas, target, step, swap gates
+        step -> replica pair (in lna_core) -> comparator <- target
+        comparator - sar (two searches) - code[4:0], cal_en, swap, done
 ```
 
 ## Results
@@ -56,12 +59,13 @@ or not built yet is listed in signoff/pending, which CI prints.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and
 d_cosim, xschem, Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, Magic 8.3,
-Python with the klayout module (named by `PYTHON_EXE`), the IHP SG13G2 kit
+Python with the klayout module (named by `PYTHON_EXE`; `.ci/run` installs it
+from PyPI into a virtual environment where it is missing), the IHP SG13G2 kit
 under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
-The main job builds the netlists and the SAR, powers the whole circuit up,
-calibrates it at the typical corner and prints its figures:
+The main job builds the netlists, the SAR and the drawn core, powers the
+whole circuit up, calibrates it at the typical corner and prints its figures:
 
     make main
 
@@ -69,8 +73,13 @@ The tests of the measurement procedures:
 
     make test
 
-`.ci/run` installs what is missing, builds everything, runs the tests and the
-whole `signoff run`, and prints signoff/pending and each bench's CPU time.
+`.ci/run` installs what is missing, builds everything, runs the tests, runs
+the calibration bench once from a clone whose path holds capitals, runs the
+whole `signoff run` of the drawn core (signoff/lna_core.toml) and of the IP
+(signoff/ormeta.toml), and prints signoff/pending and each bench's CPU time.
+
+The crossings of the corner ranges that the sign-off leaves out run outside
+CI, once, with `make crossings`; doc/crossings.rst records them.
 
 ## Repository
 
@@ -81,10 +90,10 @@ The folders hold the following.
 | xschem | leaf schematics, and the scripts that type out the regular ones |
 | spice | top level, SAR cosimulation wrapper and package model |
 | rtl | the SAR |
-| layout | the Magic script that draws lna_core from the kit's device generators |
+| layout | the Magic script that draws lna_core from the kit's device generators, and the project's own rule and interleaving measures |
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
-| tools | CPU time report of a sign-off run |
+| tools | CPU time report of a sign-off run, the crossings' configuration |
 | signoff | configuration, the locked limits and the pending list |
-| doc | design review, design failures |
+| doc | design review, design failures, noise breakdown, crossings |
