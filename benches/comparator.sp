@@ -6,7 +6,7 @@ Comparator input-referred offset by a slow ramp
 * ---- stimulus ---------------------------------------------------------------
 
 .param vtarget = 0.0875
-.param vcm     = {vdd-0.15}
+.param vcm     = {vdd-0.12}
 .param ramp    = 15m
 .param tfirst  = 400n
 .param tstrobe = 100n

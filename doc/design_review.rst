@@ -141,7 +141,7 @@ run that covers it.
    * - DR11
      - A 200 mV step with A(1 + y) of 4.4 does not fit 1.08 V.
      - serious
-     - A(1 + y) near 1.7 and y near 0.7. The step was set to 100 mV for the
+     - A(1 + y) near 1.7 and y near 0.7. The step was set to 50 mV for the
        replica's linearity (B1).
      - replica bench, row replica_headroom (at least 30 mV over codes 0 to
        31) at all five corners.
@@ -209,9 +209,9 @@ table gives each case found, its severity, the fix and the test.
    * - R5
      - The calibrated gain follows the MOS process, ss high and ff low.
      - moderate
-     - Not removed. The cause found is that the RF gain of the core depends on
-       Cgs through ωT, which a replica at DC cannot see (B4). The project goal
-       of ±0.5 dB of tt stays pending with its best figure.
+     - The tails of the replica followed vdd and iref, and its tail mirror
+       with them (B4). With the string rebuilt, the project goal of ±0.5 dB
+       of tt holds on the extracted core.
      - cal_spread goals at every corner.
    * - R6
      - NF in the DECT band was 3.63 dB at slow_hot, leaving 0.37 dB for
@@ -247,7 +247,9 @@ table gives each case found, its severity, the fix and the test.
 
 These cases were met in simulation while the plan of section 1.2 was built.
 Each changed the plan, and the changes have not yet had a review by a
-reviewer with no part in them, which stands in signoff/pending.
+reviewer with no part in them, which stands in signoff/pending. The string
+of B2 and B4 replaces the one current of DR10 hung from the replica's output
+common mode.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +265,8 @@ reviewer with no part in them, which stands in signoff/pending.
        tail, so the loop holds the tail current as S to the power 0.6 instead
        of gm·ρ, and iref or temperature moves the gain.
      - serious
-     - A 100 mV step (16 segments of 500 Ω at 12.5 µA) and a target of
-       87.5 mV (14 segments). The offsets that the larger step was meant to
+     - A 50 mV step (8 segments of 500 Ω at 12.5 µA) and a target of
+       44 mV (7 segments). The offsets that the larger step was meant to
        dwarf are cancelled by the two searches instead.
      - lna_iref40 and lna_iref60 benches and their goals.
    * - B2
@@ -272,9 +274,9 @@ reviewer with no part in them, which stands in signoff/pending.
        taps below it, so each comparator pair stands a half target off
        balance.
      - serious
-     - The string hangs from vdd, whose top segments put ref_hi beside the
-       replica's high output at balance. The replica's cascode gate is a tap
-       of the same string, so its input devices keep their Vds at any supply.
+     - The string's upper part hangs from vdd, whose top segments put ref_hi
+       beside the replica's high output at balance. Its lower part, with the
+       step, rests on a diode, and one PMOS between them sets the current.
      - replica bench headroom rows; comparator bench at the replica's levels.
    * - B3
      - The comparator's offset depended on which pair sat at the higher
@@ -287,14 +289,13 @@ reviewer with no part in them, which stands in signoff/pending.
        The rest is listed.
      - comparator bench; cal bench code against replica bench cross_code.
    * - B4
-     - At a fixed code the core's gain rises at ss and falls at ff, while the
-       replica's DC gain does the opposite, because the RF gain of a matched
-       inductively degenerated stage goes with ωT = gm/Cgs and the replica
-       sees gm alone. The replica tail mirror also moves with the tail
-       voltage, which follows vdd.
-     - moderate
-     - A wide-swing cascoded tail mirror held the ratio within 3 % but left
-       no room at slow_cold and railed the loop at fast_hot, and was taken
-       back. The calibrated gain lies within +0.79 and −0.46 dB of tt at
-       2.44 GHz (cal bench, schematic); it stays pending against ±0.5 dB.
-     - cal_spread goals; doc/failures.rst 1.9.
+     - With the whole string hung from vdd, the replica's tails moved by
+       0.4 V over the corners and 50 mV with iref, and the tail mirror's
+       current about 7 % for 0.12 V, so the calibrated gain lay +0.81 and
+       −0.46 dB from tt and moved 0.49 dB with iref.
+     - serious
+     - The lower part of the string rests on a diode at the replica's
+       density, so the tails sit about 0.24 V up at every corner, and the
+       replica's cascode gate is taken one Vgs above the tails.
+     - goals cal_tracking_1g9_db, cal_tracking_2g4_db, iref40_gain_shift_db
+       and iref60_gain_shift_db; doc/failures.rst 1.9.

@@ -110,8 +110,8 @@ Cause
    and ngspice's first Newton step found them without a path of its own.
 
 Fix
-   The idle string is parked at vdd by a PMOS, and every node carries a
-   1 TΩ shunt (rshunt in the sign-off's ngspice options).
+   Every node carries a 1 TΩ shunt (rshunt in the sign-off's ngspice
+   options), which gives the idle segments a path without moving any figure.
 
 1.7 Comparator offset that follows the common mode
 --------------------------------------------------
@@ -142,30 +142,42 @@ Cause
    while the core's RF gain falls less.
 
 Fix
-   The target is 14 segments against 16 for the step, so every corner
-   settles lower (slow_hot_bcs at 22). The underlying tracking error is the
-   open item of section 1.9.
+   The target was lowered to 0.875 of the step, so every corner settles
+   lower, and the string was rebuilt as section 1.9 describes, after which
+   slow_hot_bcs settles at code 21.
 
 1.9 Tracking of the replica against the core
 --------------------------------------------
 
 Seen
-   The calibrated gain lies within +0.79 and −0.46 dB of tt at 2.44 GHz
-   over the five corners (cal bench, schematic), against a project goal of
-   ±0.5 dB. Three attempts are recorded below.
+   With the whole string hung from vdd, the calibrated gain lay within
+   +0.81 and −0.46 dB of tt at 2.44 GHz over the five corners on the
+   extracted core, against a project goal of ±0.5 dB, and moved by 0.49 dB
+   for iref at 40 and 60 µA, against 0.2 dB.
 
 Cause
-   The core's gain at a fixed code goes with ωT = gm/Cgs, and the replica's
-   DC gain with gm alone, so ss and ff move them in opposite directions. The
-   replica's tail mirror also gains about 9 % at 1.2 V over 1.08 V, because
-   its sinks sit at the tail voltage, which follows vdd.
+   The replica's tails sat at the input level less a Vgs, and the input
+   level hung from vdd by the string's current, so the tails moved by
+   0.4 V over the corners and by 50 mV with iref. The tail mirror's output
+   current moves about 7 % for 0.12 V of tail voltage, and the loop set the
+   core's current by that error. A wide-swing cascoded tail mirror confirmed
+   it (iref shifts within one code of ideal) but had no room at slow_cold.
 
 Attempts
-   A 50 mV step with decoupled target taps cancelled the comparator's error
-   but widened the spread to +1.18 and −1.30 dB. A wide-swing cascoded tail
-   mirror held the ratio within 3 % but railed the loop at fast_hot and
-   slow_hot_bcs. Tail sinks 2 µm long moved the low-supply code by one of its
-   four codes. Each was taken back.
+   A 50 mV step with decoupled target taps widened the corner spread to
+   +1.18 and −1.30 dB. A wide-swing cascoded tail mirror railed the loop at
+   fast_hot and slow_hot_bcs. Tail sinks 2 µm long and a tail-referenced
+   cascode gate each left the iref shift as it was. Each was taken back.
+
+Fix
+   The string's one current comes from a PMOS in its middle, biased by a
+   copy of the upper part. The upper part still hangs from vdd and keeps the
+   target taps beside the replica's outputs, and the lower part rests on a
+   diode at the replica's density, so the tails sit about 0.24 V above
+   ground at every corner. The replica's cascode gate is again taken one Vgs
+   above the tails. The cal bench then held the calibrated gain within
+   −0.27 and +0.40 dB of tt at 1.89 GHz and −0.13 and +0.25 dB at 2.44 GHz
+   on the extracted core at the five corners.
 
 1.10 Notes from the drawn core and the benches
 ----------------------------------------------

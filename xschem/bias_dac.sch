@@ -166,7 +166,7 @@ C {lab_pin.sym} 660 840 0 0 {name=l_660_840 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rcopy_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 810 0 0 {name=l_960_810 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=ncopy_1}
-T {21 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
+T {28 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rcopy_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=ncopy_1}
 C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=ncopy_2}
@@ -226,133 +226,154 @@ C {lab_pin.sym} 1920 1330 0 0 {name=l_1920_1330 sig_type=std_logic lab=ncopy_19}
 C {lab_pin.sym} 1920 1390 0 0 {name=l_1920_1390 sig_type=std_logic lab=ncopy_20}
 C {sg13g2_pr/rppd.sym} 2240 1360 0 0 {name=Rcopy_21 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1330 0 0 {name=l_2240_1330 sig_type=std_logic lab=ncopy_20}
-C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=ncopy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 0 {name=l_20_1650 sig_type=std_logic lab=vstring}
-C {lab_pin.sym} -20 1620 0 0 {name=l_-20_1620 sig_type=std_logic lab=vstring}
-C {lab_pin.sym} 20 1590 0 0 {name=l_20_1590 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 20 1620 0 0 {name=l_20_1620 sig_type=std_logic lab=vdd}
-T {copy of the string's source, its gate drives it} -60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1620 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1650 0 0 {name=l_340_1650 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 300 1620 0 0 {name=l_300_1620 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 340 1590 0 0 {name=l_340_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1620 0 0 {name=l_340_1620 sig_type=std_logic lab=vdd}
-T {return mirror diode} 260 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1620 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1650 0 0 {name=l_660_1650 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 620 1620 0 0 {name=l_620_1620 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 660 1590 0 0 {name=l_660_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 1620 0 0 {name=l_660_1620 sig_type=std_logic lab=vdd}
-T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 580 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1620 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1650 0 0 {name=l_980_1650 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 940 1620 0 0 {name=l_940_1620 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 980 1590 0 0 {name=l_980_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 1620 0 0 {name=l_980_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1620 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1650 0 0 {name=l_1300_1650 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 1260 1620 0 0 {name=l_1260_1620 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1300 1590 0 0 {name=l_1300_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 1620 0 0 {name=l_1300_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1620 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1650 0 0 {name=l_1620_1650 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1580 1620 0 0 {name=l_1580_1620 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1620 1590 0 0 {name=l_1620_1590 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 1620 1620 0 0 {name=l_1620_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1620 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1650 0 0 {name=l_1940_1650 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} 1900 1620 0 0 {name=l_1900_1620 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1940 1590 0 0 {name=l_1940_1590 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 1620 0 0 {name=l_1940_1620 sig_type=std_logic lab=vdd}
-T {a quarter of the DAC current} 1860 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1620 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1650 0 0 {name=l_2260_1650 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 2220 1620 0 0 {name=l_2220_1620 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 2260 1590 0 0 {name=l_2260_1590 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=ncopy_21}
+C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=Rcopy_22 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1590 0 0 {name=l_0_1590 sig_type=std_logic lab=ncopy_21}
+C {lab_pin.sym} 0 1650 0 0 {name=l_0_1650 sig_type=std_logic lab=ncopy_22}
+C {sg13g2_pr/rppd.sym} 320 1620 0 0 {name=Rcopy_23 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 0 {name=l_320_1590 sig_type=std_logic lab=ncopy_22}
+C {lab_pin.sym} 320 1650 0 0 {name=l_320_1650 sig_type=std_logic lab=ncopy_23}
+C {sg13g2_pr/rppd.sym} 640 1620 0 0 {name=Rcopy_24 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1590 0 0 {name=l_640_1590 sig_type=std_logic lab=ncopy_23}
+C {lab_pin.sym} 640 1650 0 0 {name=l_640_1650 sig_type=std_logic lab=ncopy_24}
+C {sg13g2_pr/rppd.sym} 960 1620 0 0 {name=Rcopy_25 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1590 0 0 {name=l_960_1590 sig_type=std_logic lab=ncopy_24}
+C {lab_pin.sym} 960 1650 0 0 {name=l_960_1650 sig_type=std_logic lab=ncopy_25}
+C {sg13g2_pr/rppd.sym} 1280 1620 0 0 {name=Rcopy_26 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1590 0 0 {name=l_1280_1590 sig_type=std_logic lab=ncopy_25}
+C {lab_pin.sym} 1280 1650 0 0 {name=l_1280_1650 sig_type=std_logic lab=ncopy_26}
+C {sg13g2_pr/rppd.sym} 1600 1620 0 0 {name=Rcopy_27 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1590 0 0 {name=l_1600_1590 sig_type=std_logic lab=ncopy_26}
+C {lab_pin.sym} 1600 1650 0 0 {name=l_1600_1650 sig_type=std_logic lab=ncopy_27}
+C {sg13g2_pr/rppd.sym} 1920 1620 0 0 {name=Rcopy_28 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1590 0 0 {name=l_1920_1590 sig_type=std_logic lab=ncopy_27}
+C {lab_pin.sym} 1920 1650 0 0 {name=l_1920_1650 sig_type=std_logic lab=ncopy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1620 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1650 0 0 {name=l_2260_1650 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 2220 1620 0 0 {name=l_2220_1620 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 2260 1590 0 0 {name=l_2260_1590 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 2260 1620 0 0 {name=l_2260_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vss}
-T {M2 scaled 1:5, holds Mb at M1 Vds} -60 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1880 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vss}
-T {M2 Vgs at M2 density} 260 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1880 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vss}
-T {triode, sets M1 Vds near Vdsat + 70 mV} 580 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1880 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vss}
-T {wide, tails saturate near 0.1 V} 900 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vss}
-T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1880 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 1880 0 0 {name=l_1940_1880 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1880 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 2140 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2110 0 0 {name=l_0_2110 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 0 2170 0 0 {name=l_0_2170 sig_type=std_logic lab=vss}
-T {1 pF, RF through Rbias stays off Mb} -60 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 2140 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 2110 0 0 {name=l_320_2110 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 2170 0 0 {name=l_320_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2140 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 2110 0 0 {name=l_640_2110 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 640 2170 0 0 {name=l_640_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2140 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 2110 0 0 {name=l_960_2110 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 960 2170 0 0 {name=l_960_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2140 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 0 {name=l_1280_2110 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1280 2170 0 0 {name=l_1280_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2140 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 2110 0 0 {name=l_1600_2110 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1600 2170 0 0 {name=l_1600_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 2140 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 2110 0 0 {name=l_1920_2110 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1920 2170 0 0 {name=l_1920_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 2140 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2240 2110 0 0 {name=l_2240_2110 sig_type=std_logic lab=tail_p}
+T {copy of the string's source, its gate drives it} 2180 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vdd}
+T {return mirror diode} -60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vdd}
+T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 260 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1880 0 0 {name=Mtail_switch model=sg13_lv_pmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1880 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vdd}
+T {a quarter of the DAC current} 1540 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1880 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 1940 1880 0 0 {name=l_1940_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1880 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vss}
+T {M2 scaled 1:5, holds Mb at M1 Vds} 2180 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l_20_2110 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} -20 2140 0 0 {name=l_-20_2140 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 2170 0 0 {name=l_20_2170 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 20 2140 0 0 {name=l_20_2140 sig_type=std_logic lab=vss}
+T {M2 Vgs at M2 density} -60 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2140 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 2110 0 0 {name=l_340_2110 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 300 2140 0 0 {name=l_300_2140 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 340 2170 0 0 {name=l_340_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 2140 0 0 {name=l_340_2140 sig_type=std_logic lab=vss}
+T {triode, sets M1 Vds near Vdsat + 70 mV} 260 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 2110 0 0 {name=l_660_2110 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 660 2170 0 0 {name=l_660_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2140 0 0 {name=l_660_2140 sig_type=std_logic lab=vss}
+T {wide, tails saturate near 0.1 V} 580 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 940 2140 0 0 {name=l_940_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 980 2170 0 0 {name=l_980_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2140 0 0 {name=l_980_2140 sig_type=std_logic lab=vss}
+T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 900 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1260 2140 0 0 {name=l_1260_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1300 2170 0 0 {name=l_1300_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 2140 0 0 {name=l_1300_2140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1620 2170 0 0 {name=l_1620_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2140 0 0 {name=l_1620_2140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2140 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 2170 0 0 {name=l_1940_2170 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1900 2140 0 0 {name=l_1900_2140 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1940 2110 0 0 {name=l_1940_2110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 2140 0 0 {name=l_1940_2140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2240 2140 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 2110 0 0 {name=l_2240_2110 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 2240 2170 0 0 {name=l_2240_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l_0_2370 sig_type=std_logic lab=tail_n}
+T {1 pF, RF through Rbias stays off Mb} 2180 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l_0_2370 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 0 2430 0 0 {name=l_0_2430 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2400 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 2370 0 0 {name=l_320_2370 sig_type=std_logic lab=rcas}
+C {sg13g2_pr/cap_cpara.sym} 320 2400 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 0 {name=l_320_2370 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 320 2430 0 0 {name=l_320_2430 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2370 0 0 {name=l_640_2370 sig_type=std_logic lab=icmp}
+C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 640 2370 0 0 {name=l_640_2370 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 640 2430 0 0 {name=l_640_2430 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2400 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2370 0 0 {name=l_960_2370 sig_type=std_logic lab=vstring}
+C {sg13g2_pr/cap_cpara.sym} 960 2400 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 960 2370 0 0 {name=l_960_2370 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 960 2430 0 0 {name=l_960_2430 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2370 0 0 {name=l_1280_2370 sig_type=std_logic lab=nmb}
+C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l_1280_2370 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1280 2430 0 0 {name=l_1280_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2370 0 0 {name=l_1600_2370 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1600 2430 0 0 {name=l_1600_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 2400 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1920 2370 0 0 {name=l_1920_2370 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1920 2430 0 0 {name=l_1920_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 2400 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2240 2370 0 0 {name=l_2240_2370 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 2240 2430 0 0 {name=l_2240_2430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2660 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 2630 0 0 {name=l_0_2630 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 0 2690 0 0 {name=l_0_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 2660 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 320 2630 0 0 {name=l_320_2630 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 320 2690 0 0 {name=l_320_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 2660 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 2630 0 0 {name=l_640_2630 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 640 2690 0 0 {name=l_640_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 2660 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 2630 0 0 {name=l_960_2630 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 960 2690 0 0 {name=l_960_2690 sig_type=std_logic lab=vss}
