@@ -141,7 +141,7 @@ run that covers it.
    * - DR11
      - A 200 mV step with A(1 + y) of 4.4 does not fit 1.08 V.
      - serious
-     - A(1 + y) near 1.7 and y near 0.7. The step was set to 50 mV for the
+     - A(1 + y) near 1.7 and y near 0.7. The step was set to 100 mV for the
        replica's linearity (B1).
      - replica bench, row replica_headroom (at least 30 mV over codes 0 to
        31) at all five corners.
@@ -265,9 +265,10 @@ common mode.
        tail, so the loop holds the tail current as S to the power 0.6 instead
        of gm·ρ, and iref or temperature moves the gain.
      - serious
-     - A 50 mV step (8 segments of 500 Ω at 12.5 µA) and a target of
-       44 mV (7 segments). The offsets that the larger step was meant to
-       dwarf are cancelled by the two searches instead.
+     - A 100 mV step (16 segments of 500 Ω at 12.5 µA) and a target of
+       87.5 mV (14 segments). The offsets that the larger step was meant to
+       dwarf are cancelled by the two searches instead. A 50 mV step was
+       tried and gave a calibrated σ of 0.18 dB against 0.10 dB.
      - lna_iref40 and lna_iref60 benches and their goals.
    * - B2
      - A string hung from the replica's output common mode puts both target
@@ -296,6 +297,7 @@ common mode.
      - serious
      - The lower part of the string rests on a diode at the replica's
        density, so the tails sit about 0.24 V up at every corner, and the
-       replica's cascode gate is taken one Vgs above the tails.
+       replica's cascode gate is taken one Vgs above the tails. The
+       calibrated gain then lies within −0.26 and +0.36 dB of tt.
      - goals cal_tracking_1g9_db, cal_tracking_2g4_db, iref40_gain_shift_db
        and iref60_gain_shift_db; doc/failures.rst 1.9.

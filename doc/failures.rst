@@ -81,8 +81,9 @@ Cause
 Fix
    One current through one string of equal segments, a 24-finger replica and
    a two-search SAR that cancels the replica's and the comparator's offsets.
-   The cal bench's 30 samples then settled at codes 11 to 13 with σ of
-   0.11 dB at 2.44 GHz (cal bench, schematic of lna_core).
+   The cal bench's 30 samples then settled at codes 14 to 16 with σ of
+   0.10 dB at 2.44 GHz, against 0.075 dB at code 16 (cal bench, extracted
+   lna_core).
 
 1.5 Calibration run past the end of the schedule
 ------------------------------------------------
@@ -128,7 +129,8 @@ Cause
 
 Fix
    Cascoded preamplifier tails, and input pairs of 120 µm by 1 µm, which also
-   hold the comparator's own σ at 1.30 mV (comparator bench, 30 samples).
+   hold the comparator's own σ at 1.43 mV at the loop's levels (comparator
+   bench, 30 samples).
 
 1.8 Replica that loses gain at the slow corners
 -----------------------------------------------
@@ -144,7 +146,7 @@ Cause
 Fix
    The target was lowered to 0.875 of the step, so every corner settles
    lower, and the string was rebuilt as section 1.9 describes, after which
-   slow_hot_bcs settles at code 21.
+   slow_hot_bcs settles at code 22.
 
 1.9 Tracking of the replica against the core
 --------------------------------------------
@@ -176,8 +178,9 @@ Fix
    diode at the replica's density, so the tails sit about 0.24 V above
    ground at every corner. The replica's cascode gate is again taken one Vgs
    above the tails. The cal bench then held the calibrated gain within
-   −0.27 and +0.40 dB of tt at 1.89 GHz and −0.13 and +0.25 dB at 2.44 GHz
-   on the extracted core at the five corners.
+   −0.26 and +0.36 dB of tt at 1.89 GHz and −0.07 and +0.21 dB at 2.44 GHz
+   on the extracted core at the five corners, and the lna bench moved the
+   gain by −0.09 and +0.16 dB for iref at 40 and 60 µA.
 
 1.10 Notes from the drawn core and the benches
 ----------------------------------------------
@@ -200,3 +203,8 @@ Each of these was met once and fixed where it was seen.
   ngspice's output is line-buffered.
 - The 30 µm band switch was 29 Ω at slow_hot and 0.6 dB of NF at 1.89 GHz.
   It is 120 µm with a 10.4 kΩ gate resistor.
+- The string's PMOS source first took its gate from a diode at vdd, while
+  its own source sits at ref_lo, and it gave half its current. Its gate now
+  comes from a PMOS diode under a copy of the string's upper part. An NMOS
+  source with a copy of the lower part did not fit under 1.08 V at ss and
+  −40 °C.
