@@ -103,10 +103,11 @@ The table gives each case, its severity, the fix and the test that covers it.
        which accepts schematics, so layout capacitance could move S11 and NF
        past their limits unseen.
      - serious
-     - Until lna_core is drawn and extracted in the same run, the figures
-       that the specification asks for on the extracted core are listed in
-       signoff/pending as met on the schematic only.
-     - signoff/pending, row lna_core_layout.
+     - lna_core is drawn, signed off in its own configuration of kind
+       analog, and every bench of the models configuration simulates the
+       netlist extracted from it in the same run.
+     - signoff/lna_core.toml (DRC, LVS, extraction, headroom row); every
+       RF row of signoff/ormeta.toml on the extracted core.
 
 1.2 Second review of the calibration
 ------------------------------------
@@ -204,8 +205,8 @@ table gives each case found, its severity, the fix and the test.
      - serious
      - slow_hot_bcs is a fifth corner of the project's configuration, and the
        replica keeps 30 mV over codes 0 to 31 at every corner.
-     - replica bench and lna bench at slow_hot_bcs; the crossings of
-       doc/crossings.rst.
+     - replica bench and lna bench at slow_hot_bcs; the Crossings document,
+       section 1.2.
    * - R5
      - The calibrated gain follows the MOS process, ss high and ff low.
      - moderate
@@ -217,7 +218,7 @@ table gives each case found, its severity, the fix and the test.
      - NF in the DECT band was 3.63 dB at slow_hot, leaving 0.37 dB for
        extraction.
      - moderate
-     - The noise breakdown of doc/noise.rst led to a 120 µm band switch with
+     - The noise breakdown (Noise breakdown, section 1) led to a 120 µm band switch with
        a gate resistor, Cband 470 fF, Cdc 5.4 pF, Rbias 20.8 kΩ and Lg 6.2 nH.
      - noise_breakdown bench; rows nf_1g9 and nf_2g4 on the extracted core.
    * - R7
@@ -300,4 +301,4 @@ common mode.
        replica's cascode gate is taken one Vgs above the tails. The
        calibrated gain then lies within −0.26 and +0.36 dB of tt.
      - goals cal_tracking_1g9_db, cal_tracking_2g4_db, iref40_gain_shift_db
-       and iref60_gain_shift_db; doc/failures.rst 1.9.
+       and iref60_gain_shift_db; Design failures, section 1.9.

@@ -281,3 +281,75 @@ for extraction and meets the 3 dB stretch on the schematic at every corner.
 The input's real part fell with the switch's loss, to about 27 Ω at 1.89 GHz,
 so S11 in the DECT band is now −10.3 dB at worst, 2.3 dB inside the limit. A
 larger Ls would raise that real part.
+
+1.5 Extracted core
+------------------
+
+Sections 1.2 to 1.4 were run on the schematic, before lna_core was drawn.
+The table below is the same breakdown on the extracted core, with the final
+calibration circuit, from the noise_breakdown bench of the sign-off run of
+`.ci/run` on a clean clone (1.89 GHz at slow_hot, 2.44 GHz at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - 1.89 GHz, slow_hot, share (%)
+     - step (dB)
+     - 2.44 GHz, tt, share (%)
+     - step (dB)
+   * - source at 290 K
+     - 53.6
+     -
+     - 60.3
+     -
+   * - M1
+     - 15.8
+     - 0.74
+     - 8.3
+     - 0.38
+   * - Lg loss
+     - 9.6
+     - 0.44
+     - 11.5
+     - 0.53
+   * - Ls loss
+     - 1.4
+     - 0.06
+     - 1.1
+     - 0.05
+   * - band switch
+     - 3.1
+     - 0.14
+     - 1.3
+     - 0.06
+   * - Rbias
+     - 0.4
+     - 0.02
+     - 0.7
+     - 0.03
+   * - R_L
+     - 11.7
+     - 0.54
+     - 10.0
+     - 0.46
+   * - M2
+     - 4.3
+     - 0.19
+     - 6.7
+     - 0.30
+   * - rest
+     - 0.1
+     - 0.01
+     - 0.2
+     - 0.01
+   * - noise figure at the centre (dB)
+     - 2.71
+     -
+     - 2.20
+     -
+
+The extracted core adds about 0.1 dB at each centre, mostly through M2,
+whose share grows with the capacitance on d1. The highest noise figure over
+the bands and the five corners is 2.72 dB (DECT band, slow_hot), which keeps
+1.28 dB of the 4 dB limit and meets the 3 dB stretch.

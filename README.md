@@ -25,35 +25,46 @@ replica, the string and the comparator down.
 
 ## Results
 
-The figures below are from `signoff run signoff/ormeta.toml`, the CI run of
-this commit, read from build/signoff/ormeta/spec/values.csv. Every block is
-simulated from its schematic with estimated wire loads, because lna_core is
-not drawn yet. The calibrated rows hold the code that the whole circuit
-settled at in its own power-up transient at that corner.
+The figures below are from `signoff run signoff/ormeta.toml`, run by
+`.ci/run` on a clean clone of this commit's design, read from
+build/signoff/ormeta/spec/values.csv. lna_core is drawn and every bench
+simulates its extracted netlist (capacitance only); the other blocks are
+schematics with estimated wire loads. The calibrated rows hold the code that
+the whole circuit settled at in its own power-up transient at that corner.
 
-| Figure | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 15.54 | 16.32 | 15.89 | 14.90 |
-| Settled code | 3 to 28 | 11 | 11 | 12 | 10 |
-| Cycles from reset release to done | ≤ 40 | 29 | 29 | 29 | 29 |
-| S11 at 1.89 GHz (dB) | ≤ −8 | −13.4 | −14.7 | −14.8 | −11.8 |
-| S11 at 2.44 GHz (dB) | ≤ −8 | −18.3 | −17.1 | −18.6 | −19.0 |
-| Gain, DECT band, lowest (dB) | ≥ 12 | 15.08 | 15.70 | 14.96 | 14.55 |
-| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 15.42 | 16.19 | 15.77 | 14.80 |
-| NF, DECT band, highest (dB) | ≤ 4 | 2.84 | 2.46 | 3.63 | 3.18 |
-| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.33 | 1.83 | 2.60 | 2.75 |
-| Rollett K, DECT band, lowest | > 1 | 22.7 | 25.8 | 21.9 | 22.2 |
-| Rollett K, Bluetooth band, lowest | > 1 | 13.3 | 14.0 | 11.3 | 13.9 |
-| Headroom of M1 and M2 (mV) | ≥ 0 | 93 | 92 | 87 | 98 |
-| Power after calibration (mW) | ≤ 11 at tt | 3.65 | 3.04 | 3.27 | 4.36 |
-| Gain at mid-scale code 16, Bluetooth band (dB) | printed | 16.14 | 16.89 | 16.29 | 15.64 |
+| Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
+|---|---|---|---|---|---|---|
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.74 | 14.65 | 14.70 | 14.94 | 14.76 |
+| Settled code | 3 to 28 | 14 | 9 | 14 | 19 | 22 |
+| Cycles from reset release to done | ≤ 40 | 38 | 38 | 38 | 38 | 38 |
+| S11 at 1.89 GHz (dB) | ≤ −8 | −11.0 | −10.3 | −10.5 | −11.8 | −11.7 |
+| S11 at 2.44 GHz (dB) | ≤ −8 | −12.5 | −11.6 | −12.2 | −13.8 | −14.1 |
+| Gain, DECT band, lowest (dB) | ≥ 12 | 15.57 | 15.35 | 15.30 | 15.93 | 15.67 |
+| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.59 | 14.50 | 14.56 | 14.82 | 14.64 |
+| NF, DECT band, highest (dB) | ≤ 4 | 2.19 | 1.96 | 2.72 | 2.29 | 2.36 |
+| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.24 | 1.92 | 2.59 | 2.43 | 2.44 |
+| Rollett K, DECT band, lowest | > 1 | 14.2 | 17.7 | 13.5 | 12.1 | 12.2 |
+| Rollett K, Bluetooth band, lowest | > 1 | 10.6 | 12.5 | 9.5 | 9.5 | 9.5 |
+| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.01 | 2.33 | 2.40 | 2.43 |
+| μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
+| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.45 | 3.91 | 2.99 | 3.23 | 3.22 |
+| μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
+| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 90 | 88 | 114 | 90 |
+| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 85 | 73 | 46 | 67 | 32 |
 
-The settled gain lies within 0.77 dB of tt in the Bluetooth band and 0.62 dB
-in the DECT band, against 1.5 dB. With iref at 40 µA and 60 µA the code moves
-to 17 and 8, and the Bluetooth gain stays within 0.13 dB of its 50 µA value,
-where the gain at the fixed mid-scale code moves by up to 0.72 dB. The comparator's offset sigma is
-1.3 mV over 30 mismatch samples, and IIP3 at tt is +2.8 dBm. What is not met
-or not built yet is listed in signoff/pending, which CI prints.
+Power after calibration is 4.67 mW at tt (limit 11 mW). The calibrated gain,
+lowest over each band, lies within 0.36 dB of tt in the DECT band and 0.23 dB
+in the Bluetooth band over the five corners, where the gain at the fixed code
+16 moves by up to 0.79 dB over the four locked corners. With iref at 40 and
+60 µA the code moves to 19 and 11 and the Bluetooth gain stays within
+0.16 dB of its 50 µA value. Over 30 fixed-seed mismatch samples at tt the
+code settles at 14 to 16 and the calibrated gain has σ of 0.106 dB at
+1.89 GHz and 0.102 dB at 2.44 GHz, against 0.078 and 0.075 dB at code 16. The
+comparator's offset σ is 1.43 mV over 30 samples, and IIP3 at tt is
++2.4 dBm. The drawn core passes DRC and LVS in
+`signoff run signoff/lna_core.toml` (34,649 µm²). The crossings outside the
+sign-off corners hold every row as well (Crossings document). What is not
+met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -79,7 +90,8 @@ whole `signoff run` of the drawn core (signoff/lna_core.toml) and of the IP
 (signoff/ormeta.toml), and prints signoff/pending and each bench's CPU time.
 
 The crossings of the corner ranges that the sign-off leaves out run outside
-CI, once, with `make crossings`; doc/crossings.rst records them.
+CI, once, with `make crossings`, and the Crossings document in doc records
+them.
 
 ## Repository
 
