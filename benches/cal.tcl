@@ -11,31 +11,19 @@ proc report {name value} {
 
 # ---- gain at one band centre -------------------------------------------------
 
-# AC gain from the EMF of the 50 ohm source to rf_out, with the register
-# outputs held at code, in a deck of its own name. The sweep is three points
-# 1 MHz apart and the middle one is read.
+# Gain at one band centre with the register outputs held at code, in a deck
+# of its own name. The sweep is three points 1 MHz apart and the middle one
+# is read.
 proc centre_gain_db {setup code key} {
     lassign [dict get $rfss::bands $key] centre low high band_pin
-    set folder [dict get $setup folder]
     set name ac_centre_${key}_code$code
-    set data [file join $folder $name.dat]
     set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
-    set text [join [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
-        ".control" \
-        "set num_threads=1" \
-        "option method=gear" \
-        "ac lin 3 [expr {$centre - 1e6}] [expr {$centre + 1e6}]" \
-        "let gain_re = real(v(rf_out))" \
-        "let gain_im = imag(v(rf_out))" \
-        "set wr_singlescale" \
-        "wrdata $data gain_re gain_im" \
-        ".endc" ".end"] \n]
-    rfss::run $folder $name $text
-    set rows [transient::read_table $data 3]
+    set sweep "lin 3 [expr {$centre - 1e6}] [expr {$centre + 1e6}]"
+    set rows [lindex [rfss::ac_gains $deck $centre $band_pin $sweep $name] 0]
     if {[llength $rows] != 3} {
         error "cal: $name gave [llength $rows] points, not 3"
     }
-    rf::gain_db [lrange [lindex $rows 1] 1 2] 1.0
+    lindex $rows 1 1
 }
 
 # ---- calibration -------------------------------------------------------------

@@ -96,6 +96,34 @@ proc rfss::emf_source {} {
     return "vemf emf 0 dc 0 ac 1\nrsource emf port 50 noisy=0"
 }
 
+# ---- AC gain ----------------------------------------------------------------
+
+# Runs an AC deck over a sweep and returns rows of {frequency gain_db}, the
+# gain from the EMF of the 50 ohm source to rf_out, and the operating point
+# of rf_out.
+proc rfss::ac_gains {setup centre band_pin sweep name} {
+    set folder [dict get $setup folder]
+    set data [file join $folder $name.dat]
+    set text [join [list [frame $setup $centre $band_pin] [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "print v(rf_out)" \
+        "ac $sweep" \
+        "let gain_re = real(v(rf_out))" \
+        "let gain_im = imag(v(rf_out))" \
+        "set wr_singlescale" \
+        "wrdata $data gain_re gain_im" \
+        ".endc" ".end"] \n]
+    set output [run $folder $name $text]
+    set rows {}
+    foreach row [transient::read_table $data 3] {
+        lappend rows [list [lindex $row 0] [rf::gain_db [lrange $row 1 2] 1.0]]
+    }
+    list $rows [printed $output {v\(rf_out\)}]
+}
+
 # ---- S-parameters -----------------------------------------------------------
 
 # Runs an S-parameter deck over a sweep and returns rows of {frequency S11
@@ -150,25 +178,9 @@ proc rfss::band {setup key {tag ""}} {
     set figures [dict create]
 
     # ---- AC gain
-    set name ac_$key$tag
-    set text [join [list $frame [emf_source] \
-        ".control" \
-        "set num_threads=1" \
-        "option method=gear" \
-        "op" \
-        "print v(rf_out)" \
-        "ac $sweep" \
-        "let gain_re = real(v(rf_out))" \
-        "let gain_im = imag(v(rf_out))" \
-        "set wr_singlescale" \
-        "wrdata [file join $folder $name.dat] gain_re gain_im" \
-        ".endc" ".end"] \n]
-    set output [run $folder $name $text]
-    dict set figures op_ac [printed $output {v\(rf_out\)}]
-    set gains {}
-    foreach row [transient::read_table [file join $folder $name.dat] 3] {
-        lappend gains [rf::gain_db [lrange $row 1 2] 1.0]
-    }
+    lassign [ac_gains $setup $centre $band_pin $sweep ac_$key$tag] rows op_ac
+    dict set figures op_ac $op_ac
+    set gains [lmap row $rows {lindex $row 1}]
     if {[llength $gains] != $points} {
         error "rfss: AC deck gave [llength $gains] points, not $points"
     }
