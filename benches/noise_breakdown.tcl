@@ -19,47 +19,6 @@ set contributors {
     rbias  {n.xdut.xinput.xrbias.*}
 }
 
-# Noise-name patterns of the core's devices, from the lna_core subcircuit of
-# a netlist: M1 (d1, g, src), M2 (out, vcas, d1) and R_L (vdd, out), drain
-# and source in either order. A kind with no device is an error.
-proc core_patterns {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp -nocase {\.subckt\s+lna_core\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
-        error "noise_breakdown: no lna_core subcircuit in $path"
-    }
-    set kinds {m1 {d1 g src} m2 {out vcas d1} rl {vdd out}}
-    set found [dict create m1 {} m2 {} rl {}]
-    foreach line [split $body \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $words 0]]} continue
-        set model [lsearch -regexp $words {^(sg13_|rppd|cap_)}]
-        if {$model < 0} continue
-        set name [string tolower [lindex $words 0]]
-        set nets [lrange $words 1 [expr {$model - 1}]]
-        dict for {kind terminals} $kinds {
-            if {[llength $terminals] == 3} {
-                set pair [list [lindex $nets 0] [lindex $nets 2]]
-                set match [expr {[lindex $nets 1] eq [lindex $terminals 1]
-                    && [lsort $pair] eq [lsort [list [lindex $terminals 0] [lindex $terminals 2]]]}]
-            } else {
-                set match [expr {[lindex $words $model] eq "rppd"
-                    && [lsort [lrange $nets 0 1]] eq [lsort $terminals]}]
-            }
-            if {$match} {
-                dict lappend found $kind "*.xdut.xcore.$name.*"
-            }
-        }
-    }
-    dict for {kind patterns} $found {
-        if {![llength $patterns]} {
-            error "noise_breakdown: no $kind device in the lna_core of $path"
-        }
-    }
-    return $found
-}
-
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -68,7 +27,10 @@ proc report {name value} {
 
 set setup [powerup::corner]
 set folder [dict get $setup folder]
-set contributors [list {*}[core_patterns [dict get $setup netlist]] {*}$contributors]
+set handle [open [dict get $setup netlist]]
+set netlist_text [read $handle]
+close $handle
+set contributors [list {*}[noise::core_patterns $netlist_text] {*}$contributors]
 set files [powerup::transient $setup calibration 0]
 set code [dict get [powerup::calibration $setup $files] cal_code]
 report cal_code $code

@@ -105,6 +105,40 @@ test breakdown-resistance {a zero source resistance is an error} -body {
     noise::breakdown $summary {m1 1e-18} 0
 } -returnCodes error -match glob -result {*out of range*}
 
+# ---- core devices by net --------------------------------------------------
+
+# An extracted core: devices renumbered, drain and source of some fingers
+# swapped, and other devices on the same nets in other roles.
+set extracted {
+.subckt lna_core g src out vcas vbias nmb rin_p rin_n rout_p rout_n rtail_p rtail_n rcas vdd vss
+X0 d1 g src vss sg13_lv_nmos w=5u l=0.13u
+X1 src g d1 vss sg13_lv_nmos w=5u l=0.13u
+X2 out vcas d1 vss sg13_lv_nmos w=5u l=0.13u
+X3 d1 vcas out vss sg13_lv_nmos w=5u l=0.13u
+X4 vdd out vss rppd l=4.2u w=10u
+X5 nmb vbias vss vss sg13_lv_nmos w=5u l=0.13u
+X6 vcas vss cap_cmim w=52u l=52u
+.ends
+}
+
+test core-extracted {fingers are found by their nets in either order} -body {
+    set found [noise::core_patterns $extracted]
+    list [dict get $found m1] [dict get $found m2] [dict get $found rl]
+} -result {{*.xdut.xcore.x0.* *.xdut.xcore.x1.*} {*.xdut.xcore.x2.* *.xdut.xcore.x3.*} *.xdut.xcore.x4.*}
+
+test core-schematic {schematic names are lowered as ngspice names them} -body {
+    set text ".subckt lna_core g src out vcas vdd vss\nXM1_1 d1 g src vss sg13_lv_nmos w=25u\nXM2 out vcas d1 vss sg13_lv_nmos w=300u\nXRL vdd out vss rppd w=10u\n.ends"
+    dict get [noise::core_patterns $text] m1
+} -result {*.xdut.xcore.xm1_1.*}
+
+test core-missing-kind {a core with no M2 is an error} -body {
+    noise::core_patterns ".subckt lna_core g src out\nX0 d1 g src vss sg13_lv_nmos\nX4 vdd out vss rppd\n.ends"
+} -returnCodes error -match glob -result {*no m2 device*}
+
+test core-missing-cell {a netlist without lna_core is an error} -body {
+    noise::core_patterns ".subckt band_switch g src band vss\n.ends"
+} -returnCodes error -match glob -result {*no lna_core subcircuit*}
+
 # ---- resistor thermal noise ------------------------------------------------
 
 test thermal-exact {10 kohm at 300 K with 4kTR of noise is 1} -body {
