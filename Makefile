@@ -11,7 +11,7 @@ CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
-.PHONY: all netlists sar layout test main signoff crossings clean
+.PHONY: all netlists sar flow layout test main signoff crossings clean
 
 all: netlists sar layout
 
@@ -52,6 +52,11 @@ sar: build/sar/sar.vvp
 build/sar/sar.vvp: rtl/sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The stock OpenROAD flow, its layout rules and the slack at both corners,
+# all under build/flow.
+flow:
+	bash flow/run.sh
 
 # ---- tests, main job and sign-off ------------------------------------------
 

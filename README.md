@@ -89,6 +89,13 @@ the calibration bench once from a clone whose path holds capitals, runs the
 whole `signoff run` of the drawn core (signoff/lna_core.toml) and of the IP
 (signoff/ormeta.toml), and prints signoff/pending and each bench's CPU time.
 
+The SAR goes from RTL to a routed block through the stock OpenROAD flow for
+ihp-sg13g2, OpenROAD-flow-scripts under `FLOW_HOME` (with Yosys, whose
+read_slang is built in, OpenROAD and KLayout), and is timed at the slow and
+fast Liberty corners; every output stays under build/flow:
+
+    make flow
+
 The crossings of the corner ranges that the sign-off leaves out run outside
 CI, once, with `make crossings`, and the Crossings document in doc records
 them.
@@ -102,6 +109,7 @@ The folders hold the following.
 | xschem | leaf schematics, and the scripts that type out the regular ones |
 | spice | top level, SAR cosimulation wrapper and package model |
 | rtl | the SAR |
+| flow | the SAR's stock-flow settings, constraints, script and timing script |
 | layout | the Magic script that draws lna_core from the kit's device generators, and the project's own rule and interleaving measures |
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
