@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas logic.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -50,31 +51,11 @@ if {$status} {
 
 # ---- figures ------------------------------------------------------------------
 
-# Figures count only from a bench that reached its end and said nothing of
-# its own (an ERROR or a FATAL from the simulator).
-if {![regexp -line {^end of logic bench$} $output]} {
-    fail "the bench did not reach its end"
+if {[catch {logic::figures $output} result]} {
+    puts stderr "$result, see [file join $folder sar_tb.log]"
+    exit 1
 }
-if {[regexp -line {^(ERROR|FATAL|WARNING)\M.*$} $output line]} {
-    fail "the simulator said: $line"
-}
-foreach name {failures reset_unknowns checks_run outputs_read} {
-    set lines [regexp -all -inline -line "^$name = (.*)\$" $output]
-    if {[llength $lines] != 2} {
-        fail "the bench printed [expr {[llength $lines] / 2}] lines of $name, not one"
-    }
-    set value [lindex $lines 1]
-    if {![string is integer -strict $value] || $value < 0} {
-        fail "the bench printed $name = '$value', not a count"
-    }
-    dict set figures $name $value
-}
-
-# A bench that ran no check says nothing.
-if {[dict get $figures checks_run] == 0 || [dict get $figures outputs_read] == 0} {
-    fail "the bench ran no check"
-}
-
+set figures $result
 dict for {name value} $figures {
     puts "$name = $value"
 }
