@@ -11,7 +11,7 @@ CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
-.PHONY: all netlists sar layout test main signoff crossings clean
+.PHONY: all netlists sar layout test main signoff crossings model-typical clean
 
 all: netlists sar layout
 
@@ -83,3 +83,12 @@ crossings: all
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/run \
 	  | tee build/crossings/summary.txt
+
+# ---- typical model parameters -------------------------------------------------
+
+# The SAR's testbench runs the model with typical parameters, which the model
+# bench writes at tt. This copies them into model/typical for committing.
+model-typical: all
+	signoff sim signoff/ormeta.toml model --corner tt --samples 0 --out build/model_typical
+	cp build/model_typical/spec/model/tt/ormeta_model_params.svh model/typical/
+

@@ -247,10 +247,9 @@ table gives each case found, its severity, the fix and the test.
 ----------------------------------------------
 
 These cases were met in simulation while the plan of section 1.2 was built.
-Each changed the plan, and the changes have not yet had a review by a
-reviewer with no part in them, which stands in signoff/pending. The string
-of B2 and B4 replaces the one current of DR10 hung from the replica's output
-common mode.
+Each changed the plan, and section 1.5 gives the review of the changes. The
+string of B2 and B4 replaces the one current of DR10 hung from the
+replica's output common mode.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +301,92 @@ common mode.
        calibrated gain then lies within −0.26 and +0.36 dB of tt.
      - goals cal_tracking_1g9_db, cal_tracking_2g4_db, iref40_gain_shift_db
        and iref60_gain_shift_db; Design failures, section 1.9.
+
+1.5 Review of the rebuilt measurement
+-------------------------------------
+
+One reviewer with no part in the design was given only the specification
+and a plan of the changes of section 1.4 (the string, the replica, the
+comparator, the two searches and the mismatch budget, with the figures
+measured on the extracted core). The reviewer worked the cases by hand and
+with small DC runs of kit devices. The settling of the step reversal and the
+target taps, the 38-cycle schedule, the cancellation of the offsets when the
+replica's gain differs between the two step polarities, the comparator's
+input range and the load and bridge line of the budget held. The table gives
+the faults found, their severity, the fix or the reason for none, and the
+test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At slow_cold the string needs 0.525 V of rppd and 0.585 V of
+       Mlevel's Vgs, more than 1.08 V, so Mstring falls into triode and the
+       current is 16 % low (10.5 µA). The step shrinks to about 85 mV and
+       the replica's inputs sit 42 mV low.
+     - serious
+     - None in this cut. The target and step are counts of segments of one
+       current, so the balance does not move with the current, and the
+       offsets that grow against the smaller step are cancelled by the two
+       searches. The whole circuit settles at code 9 at slow_cold with the
+       calibrated gain within 0.36 dB of tt. Dropping part of the top
+       section is the fix should a corner lose its margin.
+     - lna and cal benches at slow_cold; replica_headroom at every corner;
+       goals cal_tracking_1g9_db and cal_tracking_2g4_db.
+   * - C2
+     - The tail mirror's diode sits at Vds = Vgs and its sinks at the
+       replica's sources, so their ratio moves from 0.86 (slow_cold) to 1.08
+       (fast_hot). Calibration holds the replica's current, so M1's current
+       moves by the inverse ratio, which no calibration sees.
+     - serious
+     - None in this cut. The whole-circuit runs include this drift, and the
+       calibrated gain holds within −0.26 and +0.36 dB of tt over the five
+       corners. A cascoded tail sink is the fix if the goals lose margin.
+     - goals cal_tracking_1g9_db and cal_tracking_2g4_db on the extracted
+       core at every corner.
+   * - C3
+     - The swap exchanges both comparator pairs together, so the ratio of
+       their gains is not cancelled. At ±87.5 mV each pair runs at 17 % of
+       its small-signal slope at slow_cold, and a tail ratio error δ moves
+       the balance by 3.6 δ.
+     - moderate
+     - None in this cut. Exchanging rout and ref between the pairs in the
+       second search is the fix.
+     - comparator bench at tt (30 samples); at slow_cold it is not run and
+       is listed in signoff/pending.
+   * - C4
+     - At slow_hot_bcs with iref at 40 µA the code is near 29, and with
+       3.4 codes of offset σ a search can rail at 31, which biases the mean
+       by about −0.33 dB with no flag.
+     - moderate
+     - None in this cut. iref at 40 µA is a loop-action condition at tt,
+       not one of the specification's corners. A sixth bit or a rail flag
+       is the fix.
+     - lna_iref40 at tt; the model's 200-seed run counts seeds at a code
+       end.
+   * - C5
+     - Both searches round down, so the mean of two equal codes keeps the
+       whole step of error, from −1 to +0.5 step.
+     - minor
+     - None. The budget line of the SAR step is replaced by the model's
+       200-seed run and the 30 transistor samples, which include it.
+     - logic bench (code against the model's mean of two searches); model
+       bench, cal_spread_db; cal bench, 30 samples.
+   * - C6
+     - Recomputed with the kit's mismatch parameters, the replica's offset
+       is 1.56 mV σ (0.40 dB at 3σ before cancellation), the comparator's
+       0.42 dB, the string 0.06 dB, the Mb to M1 mirror 0.21 dB, and a tail
+       mirror term of 0.11 dB is missing. The budget is 0.65 dB, not 0.36,
+       or 0.30 dB in the terms that are not cancelled.
+     - minor
+     - The model draws every named device per instance from the kit's
+       parameters instead of the budget's lines.
+     - model bench, cal_spread_db and code_sigma against the cal bench's 30
+       samples.
+

@@ -208,3 +208,44 @@ Each of these was met once and fixed where it was seen.
   comes from a PMOS diode under a copy of the string's upper part. An NMOS
   source with a copy of the lower part did not fit under 1.08 V at ss and
   −40 °C.
+
+1.11 Degeneration fault inside the code range
+---------------------------------------------
+
+Seen
+   With the replica's bridge drawn at half its length, the cal bench settled
+   at code 7 at tt and at code 3 at slow_cold, and its calibrated gain fell
+   by 1.1 dB at tt. The code rows hold 3 to 28, so neither caught the
+   fault.
+
+Cause
+   Halving the bridge halves y and raises the replica's gain by about
+   (1 + y)/(1 + y/2), 1.25 times. The loop meets the target about 7 codes
+   lower, which the room that the code rows leave at both ends absorbs.
+
+Fix
+   The typical code is held inside 10 to 18 by a centring row, on the cal
+   bench and on the model's calibrated code. The window leaves room for the
+   corners, which move the code by up to 8 above and 5 below tt on the
+   extracted core.
+
+1.12 Compression transient of the whole circuit
+-----------------------------------------------
+
+Seen
+   The model bench's first compression run, a 231 ns staircase at 2.44 GHz
+   on the whole circuit held at code 16, took 238 s of CPU, and a 33 ns
+   part of it read the small-signal gain between 14.77 and 15.21 dB
+   depending on the integration method and tolerances.
+
+Cause
+   Every one of the circuit's 670 devices is evaluated at each time point,
+   about 14 ms a point, and the step control takes about 7 ps steps at
+   2.4 GHz whatever the maximum step. Gear integration damps the tone and
+   reads the gain low at those steps.
+
+Fix
+   The windows were cut to 12.5 ns with 4 ns of settling, the staircase to
+   five levels that bracket the 1 dB point, and the integration set to
+   trapezoidal. The small-signal reference of the 1 dB point is the lower
+   tone's gain in the two-tone window.

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# model.tcl           Model bench: block runs, parameters, model runs
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+set model_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $model_root benches model_runs.tcl]
+source [file join $model_root model params.tcl]
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+set setup  [powerup::corner]
+set folder [dict get $setup folder]
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
+set kit    [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+
+# ---- block runs ---------------------------------------------------------------
+
+set core [dict create]
+foreach key {1g9 2g4} {
+    dict set core $key [model_runs::core_sweep $setup $key]
+}
+set replica     [model_runs::replica_sweep $setup]
+set compression [model_runs::compression $setup]
+
+# ---- parameters -------------------------------------------------------------------
+
+set values [dict merge [params::derive $core $replica $compression] [params::kit_mismatch $kit]]
+params::write [file join $folder ormeta_model_params.svh] $values $corner
+
+# ---- model runs ---------------------------------------------------------------------
+
+# The model runs in the work folder, where it writes its sweep and its seeds.
+set compiled [file join $folder model.vvp]
+exec iverilog -g2012 -I $folder -o $compiled \
+    [file join $model_root model ormeta_model.sv] \
+    [file join $model_root model ormeta_model_run.sv] 2>@1
+set output [exec bash -c {cd "$1" && vvp -n model.vvp} bash $folder 2>@1]
+if {![regexp -line {\$finish called} $output]} {
+    error "model: the model run did not reach its end:\n$output"
+}
+set printed [dict create]
+foreach name {model_code model_calgain_1g9_db model_calgain_2g4_db seeds cal_spread_db
+              uncal_spread_db end_codes code_sigma code_mean} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![rf::finite $value]} {
+        error "model: the model run printed no $name"
+    }
+    dict set printed $name $value
+}
+if {[dict get $printed seeds] != 200} {
+    error "model: the mismatch run covered [dict get $printed seeds] seeds, not 200"
+}
+
+# ---- model against transistors ---------------------------------------------------
+
+set sweep [transient::read_table [file join $folder model_sweep_model.txt] 8]
+if {[llength $sweep] != 32} {
+    error "model: the model's sweep holds [llength $sweep] codes, not 32"
+}
+set handle [open [file join $folder model_sweep.csv] w]
+puts $handle "code,model_gain_1g9_db,spice_gain_1g9_db,model_gain_2g4_db,spice_gain_2g4_db,model_nf_1g9_db,spice_nf_1g9_db,model_nf_2g4_db,spice_nf_2g4_db"
+set gain_error 0.0
+set nf_error 0.0
+foreach row $sweep spice_1g9 [dict get $core 1g9] spice_2g4 [dict get $core 2g4] {
+    lassign $row code gain_1g9 gain_2g4 nf_1g9 nf_2g4
+    if {$code != [lindex $spice_1g9 0] || $code != [lindex $spice_2g4 0]} {
+        error "model: the model's code $code meets transistor codes [lindex $spice_1g9 0] and [lindex $spice_2g4 0]"
+    }
+    puts $handle [join [list $code $gain_1g9 [lindex $spice_1g9 1] $gain_2g4 [lindex $spice_2g4 1] \
+                             $nf_1g9 [lindex $spice_1g9 2] $nf_2g4 [lindex $spice_2g4 2]] ,]
+    foreach model [list $gain_1g9 $gain_2g4] spice [list [lindex $spice_1g9 1] [lindex $spice_2g4 1]] {
+        set gain_error [expr {max($gain_error, abs($model - $spice))}]
+    }
+    foreach model [list $nf_1g9 $nf_2g4] spice [list [lindex $spice_1g9 2] [lindex $spice_2g4 2]] {
+        set nf_error [expr {max($nf_error, abs($model - $spice))}]
+    }
+}
+close $handle
+
+# Compression of the model at the codes the transient ran.
+set iip3_error 0.0
+set p1db_error 0.0
+foreach row $compression {
+    lassign $row code iip3 p1db
+    set model_row [lindex $sweep $code]
+    set iip3_error [expr {max($iip3_error, abs([lindex $model_row 5] - $iip3))}]
+    set p1db_error [expr {max($p1db_error, abs([lindex $model_row 6] - $p1db))}]
+    report iip3_code${code}_dbm $iip3
+    report p1db_code${code}_dbm $p1db
+}
+
+# Replica's gain at the balance of the nominal loop, model and transistors.
+set replica_error 0.0
+foreach row $sweep {
+    set code [lindex $row 0]
+    foreach entry $replica {
+        if {[lindex $entry 0] == 0 && [lindex $entry 1] == $code} { set forward $entry }
+        if {[lindex $entry 0] == 1 && [lindex $entry 1] == $code} { set reverse $entry }
+    }
+    set spice [expr {([lindex $forward 2] - [lindex $reverse 2]) / ([lindex $forward 4] - [lindex $reverse 4])}]
+    set replica_error [expr {max($replica_error, abs([lindex $row 7] / $spice - 1.0))}]
+}
+
+# ---- figures ------------------------------------------------------------------------
+
+report gain_error_db     $gain_error
+report nf_error_db       $nf_error
+report iip3_error_db     $iip3_error
+report p1db_error_db     $p1db_error
+report replica_error_pct [expr {100.0 * $replica_error}]
+foreach name {model_code model_calgain_1g9_db model_calgain_2g4_db cal_spread_db
+              uncal_spread_db end_codes code_sigma code_mean} {
+    report $name [dict get $printed $name]
+}
+report cpu_s $rfss::cpu_seconds
