@@ -63,6 +63,11 @@ foreach band {1g9 2g4} {
     report mu_wide_${band}_ghz [expr {1e-9 * [dict get $wide mu_hz]}]
 }
 
+# Curves for the datasheet, written into the work folder.
+foreach band {1g9 2g4} {
+    rfss::curves $deck $band
+}
+
 # Headroom of the input and cascode devices after calibration.
 set probed [dict merge $deck [dict create dut "[dict get $deck dut]\n[powerup::probes]"]]
 set margins [rfss::operating_point $probed [powerup::core_margins]]

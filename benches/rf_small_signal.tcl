@@ -20,6 +20,11 @@ namespace eval rfss {
     variable wide_stop   30e9
     variable wide_decade 400
 
+    # Curves for the datasheet, 25 MHz steps.
+    variable curve_start  1.0e9
+    variable curve_stop   3.5e9
+    variable curve_points 101
+
     variable cpu_seconds 0.0
 }
 
@@ -158,6 +163,27 @@ proc rfss::sparameters {setup centre band_pin sweep name} {
     list $rows [printed $output {v\(rf_out\)}]
 }
 
+# ---- noise figure -------------------------------------------------------------
+
+# Runs a noise deck over a sweep and returns rows of {frequency nf_db}, the
+# noise referred to the EMF of the noiseless 50 ohm source.
+proc rfss::noise_figures {setup centre band_pin sweep name} {
+    set folder [dict get $setup folder]
+    set data [file join $folder $name.dat]
+    set text [join [list [frame $setup $centre $band_pin] [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "noise v(rf_out) vemf $sweep" \
+        "setplot previous" \
+        "set wr_singlescale" \
+        "wrdata $data inoise_spectrum" \
+        ".endc" ".end"] \n]
+    run $folder $name $text
+    lmap row [transient::read_table $data 2] {
+        list [lindex $row 0] [rf::nf_db [lindex $row 1] 50.0]
+    }
+}
+
 # ---- figures of one band ---------------------------------------------------
 
 # Runs the AC, S-parameter and noise decks of one band and returns a dict of
@@ -199,21 +225,8 @@ proc rfss::band {setup key {tag ""}} {
     dict set figures s11_db [rf::at $magnitudes 1 $centre]
 
     # ---- noise, referred to the EMF
-    set name noise_$key$tag
-    set text [join [list $frame [emf_source] \
-        ".control" \
-        "set num_threads=1" \
-        "noise v(rf_out) vemf $sweep" \
-        "setplot previous" \
-        "set wr_singlescale" \
-        "wrdata [file join $folder $name.dat] inoise_spectrum" \
-        ".endc" ".end"] \n]
-    run $folder $name $text
-    set figures_nf {}
-    foreach row [transient::read_table [file join $folder $name.dat] 2] {
-        lappend figures_nf [rf::nf_db [lindex $row 1] 50.0]
-    }
-    dict set figures nf_db [rf::worst $figures_nf max]
+    set rows [noise_figures $setup $centre $band_pin $sweep noise_$key$tag]
+    dict set figures nf_db [rf::worst [lmap row $rows {lindex $row 1}] max]
 
     # The S-parameter deck's port must not move the bias.
     if {abs([dict get $figures op_ac] - [dict get $figures op_sp]) > 1e-3} {
@@ -221,6 +234,44 @@ proc rfss::band {setup key {tag ""}} {
                [dict get $figures op_sp] V in the S-parameter deck"
     }
     return $figures
+}
+
+# ---- curves for the datasheet ------------------------------------------------
+
+# Gain, noise figure and S11 from 1.0 to 3.5 GHz in the band state of one
+# band, with the package loss set at that band's centre, written to
+# curves_KEY.csv in the work folder. Returns the file's path.
+proc rfss::curves {setup key} {
+    variable bands
+    variable curve_start
+    variable curve_stop
+    variable curve_points
+    if {![dict exists $bands $key]} {
+        error "rfss: no band $key"
+    }
+    lassign [dict get $bands $key] centre low high band_pin
+    set sweep "lin $curve_points $curve_start $curve_stop"
+
+    set gains  [lindex [ac_gains $setup $centre $band_pin $sweep curve_ac_$key] 0]
+    set noises [noise_figures $setup $centre $band_pin $sweep curve_noise_$key]
+    set s11 {}
+    foreach row [lindex [sparameters $setup $centre $band_pin $sweep curve_sp_$key] 0] {
+        lappend s11 [list [lindex $row 0] [rf::db20 [rf::cabs [lindex $row 1]]]]
+    }
+    set rows [rf::join_curves $gains $noises $s11]
+    if {[llength $rows] != $curve_points} {
+        error "rfss: curve decks gave [llength $rows] points, not $curve_points"
+    }
+
+    set path [file join [dict get $setup folder] curves_$key.csv]
+    set handle [open $path w]
+    puts $handle "frequency_ghz,gain_db,nf_db,s11_db"
+    foreach row $rows {
+        lassign $row frequency gain nf s11_db
+        puts $handle [format "%.4f,%.4f,%.4f,%.4f" [expr {1e-9 * $frequency}] $gain $nf $s11_db]
+    }
+    close $handle
+    return $path
 }
 
 # ---- stability over a wide band ----------------------------------------------

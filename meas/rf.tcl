@@ -144,3 +144,39 @@ proc rf::nf_db {input_noise resistance} {
     set source [expr {4.0 * $boltzmann * $t_ref * $resistance}]
     expr {10.0 * log10(1.0 + $input_noise**2 / $source)}
 }
+
+# ---- curves ------------------------------------------------------------------
+
+# Joins sweeps of {frequency value} rows taken at the same frequencies into
+# rows of {frequency value value ...}, in the order of the arguments.
+proc rf::join_curves {args} {
+    if {[llength $args] == 0} {
+        error "rf: no curves to join"
+    }
+    set count [llength [lindex $args 0]]
+    if {$count == 0} {
+        error "rf: the first curve has no points"
+    }
+    foreach curve $args {
+        if {[llength $curve] != $count} {
+            error "rf: curves of [llength $curve] and $count points cannot be joined"
+        }
+    }
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set frequency [lindex $args 0 $index 0]
+        set row [list $frequency]
+        foreach curve $args {
+            lassign [lindex $curve $index] scale value
+            if {![finite $scale] || ![finite $value]} {
+                error "rf: point '[lindex $curve $index]' is not a pair of numbers"
+            }
+            if {abs($scale - $frequency) > 1e-9 * abs($frequency)} {
+                error "rf: frequencies $scale and $frequency differ at point $index"
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}

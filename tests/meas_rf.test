@@ -131,4 +131,30 @@ test at-outside {a point outside the data is an error} -body {
     rf::at {{1.0 10.0} {3.0 20.0}} 1 4.0
 } -returnCodes error -match glob -result {*outside*}
 
+# ---- curves -------------------------------------------------------------------
+
+test join-curves {three sweeps join into rows in argument order} -body {
+    rf::join_curves {{1e9 15.0} {2e9 14.0}} {{1e9 2.1} {2e9 2.4}} {{1e9 -3.0} {2e9 -12.5}}
+} -result {{1e9 15.0 2.1 -3.0} {2e9 14.0 2.4 -12.5}}
+
+test join-curves-order {exchanged arguments exchange the columns} -body {
+    rf::join_curves {{1e9 2.1} {2e9 2.4}} {{1e9 15.0} {2e9 14.0}}
+} -result {{1e9 2.1 15.0} {2e9 2.4 14.0}}
+
+test join-curves-count {sweeps of unequal length are an error} -body {
+    rf::join_curves {{1e9 15.0} {2e9 14.0}} {{1e9 2.1}}
+} -returnCodes error -match glob -result {*cannot be joined*}
+
+test join-curves-frequency {a point at another frequency is an error} -body {
+    rf::join_curves {{1e9 15.0} {2e9 14.0}} {{1e9 2.1} {2.5e9 2.4}}
+} -returnCodes error -match glob -result {*differ at point 1*}
+
+test join-curves-garbled {a garbled value is an error} -body {
+    rf::join_curves {{1e9 15.0} {2e9 nan}}
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+
+test join-curves-empty {no curve is an error} -body {
+    rf::join_curves
+} -returnCodes error -match glob -result {*no curves*}
+
 cleanupTests
