@@ -20,10 +20,10 @@ namespace eval rfss {
     variable wide_stop   30e9
     variable wide_decade 400
 
-    # Curves for the datasheet, 25 MHz steps.
+    # Curves for the datasheet, 50 MHz steps.
     variable curve_start  1.0e9
     variable curve_stop   3.5e9
-    variable curve_points 101
+    variable curve_points 51
 
     variable cpu_seconds 0.0
 }
@@ -241,6 +241,10 @@ proc rfss::band {setup key {tag ""}} {
 # Gain, noise figure and S11 from 1.0 to 3.5 GHz in the band state of one
 # band, with the package loss set at that band's centre, written to
 # curves_KEY.csv in the work folder. Returns the file's path.
+#
+# The AC and noise sweeps share one deck, because a deck's set-up and
+# operating point cost about as much as its sweeps. S11 has a deck of its own,
+# with both ports terminated as in the band figures.
 proc rfss::curves {setup key} {
     variable bands
     variable curve_start
@@ -250,20 +254,43 @@ proc rfss::curves {setup key} {
         error "rfss: no band $key"
     }
     lassign [dict get $bands $key] centre low high band_pin
+    set folder [dict get $setup folder]
+    set name curves_$key
+    set ac_data    [file join $folder ${name}_ac.dat]
+    set noise_data [file join $folder ${name}_noise.dat]
     set sweep "lin $curve_points $curve_start $curve_stop"
 
-    set gains  [lindex [ac_gains $setup $centre $band_pin $sweep curve_ac_$key] 0]
-    set noises [noise_figures $setup $centre $band_pin $sweep curve_noise_$key]
-    set s11 {}
-    foreach row [lindex [sparameters $setup $centre $band_pin $sweep curve_sp_$key] 0] {
-        lappend s11 [list [lindex $row 0] [rf::db20 [rf::cabs [lindex $row 1]]]]
-    }
-    set rows [rf::join_curves $gains $noises $s11]
+    set text [join [list [frame $setup $centre $band_pin] [emf_source] \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "set wr_singlescale" \
+        "ac $sweep" \
+        "let gain_re = real(v(rf_out))" \
+        "let gain_im = imag(v(rf_out))" \
+        "wrdata $ac_data gain_re gain_im" \
+        "noise v(rf_out) vemf $sweep" \
+        "setplot previous" \
+        "wrdata $noise_data inoise_spectrum" \
+        ".endc" ".end"] \n]
+    run $folder $name $text
+
+    set gains [lmap row [transient::read_table $ac_data 3] {
+        list [lindex $row 0] [rf::gain_db [lrange $row 1 2] 1.0]
+    }]
+    set noises [lmap row [transient::read_table $noise_data 2] {
+        list [lindex $row 0] [rf::nf_db [lindex $row 1] 50.0]
+    }]
+    set sweeps [lindex [sparameters $setup $centre $band_pin $sweep ${name}_sp] 0]
+    set reflections [lmap row $sweeps {
+        list [lindex $row 0] [rf::db20 [rf::cabs [lindex $row 1]]]
+    }]
+    set rows [rf::join_curves $gains $noises $reflections]
     if {[llength $rows] != $curve_points} {
         error "rfss: curve decks gave [llength $rows] points, not $curve_points"
     }
 
-    set path [file join [dict get $setup folder] curves_$key.csv]
+    set path [file join $folder $name.csv]
     set handle [open $path w]
     puts $handle "frequency_ghz,gain_db,nf_db,s11_db"
     foreach row $rows {
