@@ -11,7 +11,7 @@ CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
-.PHONY: all netlists sar layout test main signoff crossings clean
+.PHONY: all netlists sar layout test main signoff crossings plots clean
 
 all: netlists sar layout
 
@@ -83,3 +83,29 @@ crossings: all
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/run \
 	  | tee build/crossings/summary.txt
+
+# ---- datasheet plots --------------------------------------------------------
+
+# The plots read a run's lna curves at tt, slow_hot and fast_hot, the cal
+# bench's mismatch samples and the model bench's files, by default those of
+# the whole sign-off. LNA_RUN, CAL_RUN and MODEL_RUN name another run for
+# each. Where no Python on the machine has matplotlib, it is installed from
+# PyPI into a virtual environment under build/.
+RUN        ?= build/signoff/ormeta
+PLOTS_VENV := build/plots-venv
+PYTHON_EXE ?= python3
+
+plots:
+	@test -s build/layout/lna_core.gds || { echo "plots: build/layout/lna_core.gds is missing, run make layout"; exit 1; }
+	@mkdir -p doc/plots
+	@python=python3; \
+	if ! $$python -c 'import matplotlib' 2>/dev/null; then \
+	  python=$(PLOTS_VENV)/bin/python; \
+	  if ! $$python -c 'import matplotlib' 2>/dev/null; then \
+	    echo "plots: installing matplotlib into $(PLOTS_VENV)"; \
+	    python3 -m venv $(PLOTS_VENV) && $(PLOTS_VENV)/bin/pip install -q matplotlib || exit 1; \
+	  fi; \
+	fi; \
+	$$python tools/plots.py $(RUN) doc/plots \
+	  $(if $(LNA_RUN),--lna $(LNA_RUN)) $(if $(CAL_RUN),--cal $(CAL_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN))
+	$(PYTHON_EXE) tools/core_picture.py build/layout/lna_core.gds doc/plots/lna_core.png

@@ -93,6 +93,16 @@ The crossings of the corner ranges that the sign-off leaves out run outside
 CI, once, with `make crossings`, and the Crossings document in doc records
 them.
 
+The datasheet's plots are written into doc/plots from a run folder, by
+default that of the whole `signoff run` of signoff/ormeta.toml:
+
+    make layout
+    make plots RUN=build/signoff/ormeta
+
+Where no Python on the machine has matplotlib, the plots target installs it
+from PyPI into a virtual environment under build/. The picture of the drawn
+core is rendered with the klayout module of `PYTHON_EXE`.
+
 ## Repository
 
 The folders hold the following.
@@ -106,6 +116,6 @@ The folders hold the following.
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
-| tools | CPU time report of a sign-off run, the crossings' configuration |
+| tools | CPU time report of a sign-off run, the crossings' configuration, the datasheet's plots |
 | signoff | configuration, the locked limits and the pending list |
-| doc | design review, design failures, noise breakdown, crossings |
+| doc | datasheet and its plots, design review, design failures, noise breakdown, crossings |
