@@ -89,15 +89,19 @@ crossings: all
 # The plots read a run's lna curves at tt, slow_hot and fast_hot, the cal
 # bench's mismatch samples and the model bench's files, by default those of
 # the whole sign-off. LNA_RUN, CAL_RUN and MODEL_RUN name another run for
-# each. Where no Python on the machine has matplotlib, it is installed from
-# PyPI into a virtual environment under build/.
+# each, and PLOTS picks some of the plots. Where no Python on the machine has
+# matplotlib, it is installed from PyPI into a virtual environment under
+# build/.
 RUN        ?= build/signoff/ormeta
+PLOTS      ?= curves spread core
+PLOTS_OUT  ?= doc/plots
 PLOTS_VENV := build/plots-venv
 PYTHON_EXE ?= python3
+CHARTS     := $(filter-out core,$(PLOTS))
 
 plots:
-	@test -s build/layout/lna_core.gds || { echo "plots: build/layout/lna_core.gds is missing, run make layout"; exit 1; }
-	@mkdir -p doc/plots
+	@mkdir -p $(PLOTS_OUT)
+ifneq ($(CHARTS),)
 	@python=python3; \
 	if ! $$python -c 'import matplotlib' 2>/dev/null; then \
 	  python=$(PLOTS_VENV)/bin/python; \
@@ -106,6 +110,10 @@ plots:
 	    python3 -m venv $(PLOTS_VENV) && $(PLOTS_VENV)/bin/pip install -q matplotlib || exit 1; \
 	  fi; \
 	fi; \
-	$$python tools/plots.py $(RUN) doc/plots \
+	$$python tools/plots.py $(RUN) $(PLOTS_OUT) $(CHARTS) \
 	  $(if $(LNA_RUN),--lna $(LNA_RUN)) $(if $(CAL_RUN),--cal $(CAL_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN))
-	$(PYTHON_EXE) tools/core_picture.py build/layout/lna_core.gds doc/plots/lna_core.png
+endif
+ifneq ($(filter core,$(PLOTS)),)
+	@test -s build/layout/lna_core.gds || { echo "plots: build/layout/lna_core.gds is missing, run make layout"; exit 1; }
+	$(PYTHON_EXE) tools/core_picture.py build/layout/lna_core.gds $(PLOTS_OUT)/lna_core.png
+endif

@@ -1,0 +1,626 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst       Ormeta dual-band LNA datasheet
+.. ---------------------------------------------------------------------------
+
+1 Ormeta dual-band LNA
+======================
+
+1.1 Description
+---------------
+
+Ormeta is a single-ended low-noise amplifier for the DECT (1.88 to 1.90 GHz)
+and Bluetooth (2.40 to 2.4835 GHz) receiver of a radio on IHP SG13G2. Its core
+is an inductively degenerated cascode of sg13_lv_nmos devices at 1.2 V with an
+rppd load, and it drives the mixer's input, modelled as 150 fF. One input
+match serves both bands. It is tuned to 2.44 GHz, and a cap_cmim gate-source
+capacitor that an NMOS switch adds from the band pin moves it to 1.89 GHz. The
+gate and source inductors, the package and the pad capacitance are lumped
+parts outside the IP.
+
+The bias is a cascoded NMOS mirror of the reference current with a 5-bit
+binary current DAC. At power-up a replica of the input device, fed by a step
+from a resistor string, is compared with a target from the same string, and
+a SAR sets the code at which the replica's gain meets that resistor ratio.
+The replica follows the core's gain law, so the core's gain holds across
+process, supply, temperature and mismatch instead of drifting with the rppd
+sheet resistance and the threshold. The SAR searches twice, the second time
+with the step reversed and the target taps exchanged, and keeps the mean of
+the two codes, so the offsets of the replica and of the comparator cancel.
+It then powers the replica, the string and the comparator down and raises
+done.
+
+1.2 Block diagram
+-----------------
+
+The signal path and the calibration loop are shown below. The parts left of
+the pad are the off-chip environment of the benches.
+
+::
+
+   50 ohm port - Lp 0.7 nH -+- Lg 6.2 nH (Q 10) - pad -+- Cdc -+- M1 gate     lna_core
+                   Cp 140 fF+                      Cpad +      Rbias - vbias  M1 - M2 - R_L - vdd
+                                                               band_switch    rf_out - mixer 150 fF
+                                          M1 source - Ls 0.75 nH (Q 5) - vss
+
+   iref - bias_dac (mirror, 5-bit DAC) - vbias (Mb in lna_core), vcas, replica tails
+   vdd - cal_ref string (one 12.5 uA current) - rcas, target, step, swap gates
+          step -> replica pair (in lna_core) -> comparator <- target
+          comparator - sar (two searches) - code[4:0], cal_en, swap, done
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - lna_core
+     - M1, the cascode M2, the rppd load R_L, the bias device Mb and the
+       replica pair, whose fingers are interleaved among M1's (drawn)
+   * - band_switch
+     - band capacitor (cap_cmim), NMOS switch with a gate resistor, rppd bleed
+   * - input_bias
+     - Cdc (cap_cmim DC block) and Rbias (rppd) from vbias to the gate
+   * - bias_dac
+     - cascoded NMOS mirror of iref, binary unit sinks and the replica tails
+   * - cal_ref
+     - resistor string that gives the replica's step and the target
+   * - comparator
+     - two-pair preamplifier and StrongARM latch
+   * - sar
+     - SAR state machine (SystemVerilog), with kit buffer cells on its outputs
+
+2 Pins
+------
+
+The top level (subcircuit ormeta) has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Description
+   * - rf_in
+     - input
+     - RF input pad, after the package and the gate inductor
+   * - rf_src
+     - analog
+     - source of M1, to the off-chip source inductor
+   * - rf_out
+     - output
+     - cascode drain, to the mixer input
+   * - band
+     - input
+     - 1 selects the DECT band (band capacitor in), 0 the Bluetooth band
+   * - iref
+     - input
+     - reference current into the IP, 50 µA
+   * - clk
+     - input
+     - calibration clock, 20 MHz
+   * - rst_n
+     - input
+     - power-up reset, active low, released after the supplies settle
+   * - done
+     - output
+     - high once the code is held and the calibration circuits are off
+   * - vdd
+     - supply
+     - analog supply
+   * - dvdd
+     - supply
+     - supply of the SAR and its buffers
+   * - vss
+     - ground
+     - common ground and substrate
+
+3 Operating conditions
+----------------------
+
+The conditions of the specification are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd, dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - −40
+     - 27
+     - 85
+     - °C
+   * - iref
+     -
+     - 50
+     -
+     - µA
+   * - clk
+     -
+     - 20
+     -
+     - MHz
+   * - mixer input load
+     -
+     - 150
+     -
+     - fF
+
+Every figure of this datasheet was simulated at the corners below. The first
+four are those of the specification's limits, and slow_hot_bcs is added by the
+project's sign-off configuration. The passives are the kit's resistor,
+capacitor and HBT corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Passives
+     - vdd, dvdd (V)
+     - Temperature (°C)
+   * - tt
+     - tt
+     - typical
+     - 1.2
+     - 27
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.08
+     - −40
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08
+     - 85
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.32
+     - 85
+   * - slow_hot_bcs
+     - ss
+     - bcs (HBT wcs)
+     - 1.08
+     - 85
+
+4 Electrical characteristics
+----------------------------
+
+4.1 Figures over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives each figure's lowest value over the five corners, its
+value at tt and its highest value, with the specification's limit. Gain is the
+voltage gain from the available voltage of the 50 Ω source to the mixer
+input, and the band figures are the worst over each band at the code that the
+whole circuit settled at in its own power-up transient. "Extracted" means
+that lna_core was simulated from its extracted netlist (capacitance only) and
+the other blocks from their schematics with estimated wire loads. signoff's
+own tables label these figures "on the schematic".
+Run R1 is described in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - tone gain at 2.44 GHz, after calibration
+     - 14.65
+     - 14.74
+     - 14.94
+     - dB
+     - ≥ 12
+     - R1, extracted
+   * - gain, DECT band, lowest
+     - 15.30
+     - 15.57
+     - 15.93
+     - dB
+     - ≥ 12
+     - R1, extracted
+   * - gain, Bluetooth band, lowest
+     - 14.50
+     - 14.59
+     - 14.82
+     - dB
+     - ≥ 12
+     - R1, extracted
+   * - S11 at 1.89 GHz
+     - −11.8
+     - −11.0
+     - −10.3
+     - dB
+     - ≤ −8
+     - R1, extracted
+   * - S11 at 2.44 GHz
+     - −14.1
+     - −12.5
+     - −11.6
+     - dB
+     - ≤ −8
+     - R1, extracted
+   * - NF, DECT band, highest
+     - 1.96
+     - 2.19
+     - 2.72
+     - dB
+     - ≤ 4
+     - R1, extracted
+   * - NF, Bluetooth band, highest
+     - 1.92
+     - 2.24
+     - 2.59
+     - dB
+     - ≤ 4
+     - R1, extracted
+   * - Rollett K, DECT band, lowest
+     - 12.1
+     - 14.2
+     - 17.7
+     -
+     - > 1
+     - R1, extracted
+   * - Rollett K, Bluetooth band, lowest
+     - 9.5
+     - 10.6
+     - 12.5
+     -
+     - > 1
+     - R1, extracted
+   * - K, 50 MHz to 30 GHz, DECT state
+     - 2.33
+     - 2.61
+     - 3.01
+     -
+     - ≥ 1
+     - R1, extracted
+   * - μ, 50 MHz to 30 GHz, DECT state
+     - 1.044
+     - 1.051
+     - 1.058
+     -
+     - ≥ 1
+     - R1, extracted
+   * - K, 50 MHz to 30 GHz, Bluetooth state
+     - 2.99
+     - 3.45
+     - 3.91
+     -
+     - ≥ 1
+     - R1, extracted
+   * - μ, 50 MHz to 30 GHz, Bluetooth state
+     - 1.044
+     - 1.051
+     - 1.058
+     -
+     - ≥ 1
+     - R1, extracted
+   * - headroom of M1 and M2, after calibration
+     - 88
+     - 97
+     - 114
+     - mV
+     - ≥ 0
+     - R1, extracted
+   * - replica headroom, codes 0 to 31
+     - 32
+     - 85
+     - 85
+     - mV
+     - ≥ 30
+     - R1, extracted
+   * - power after calibration, Bluetooth band
+     -
+     - 4.67
+     -
+     - mW
+     - ≤ 11
+     - R1, extracted
+   * - IIP3 at 2.44 GHz
+     -
+     - +2.4
+     -
+     - dBm
+     - ≥ −10 (stretch)
+     - R1, extracted
+
+The noise figure is at most 2.72 dB at every corner, so the 3 dB stretch of
+the specification is met as well. The noise figures come from .noise at the
+settled code, with the calibration circuits off, since ngspice has no
+periodic noise analysis.
+
+4.2 Curves
+~~~~~~~~~~
+
+The curves below were written by the lna bench in run R3, at the settled code
+of each corner, from 1.0 to 3.5 GHz in 50 MHz steps, with the package loss
+set at the centre of the band state's own band. The shaded bars are the
+bands and the black lines the specification's limits. The figures that R3
+printed at its three corners are equal to those of R1.
+
+.. image:: plots/gain_nf_1g9.png
+   :alt: gain and noise figure against frequency in the DECT state
+
+.. image:: plots/gain_nf_2g4.png
+   :alt: gain and noise figure against frequency in the Bluetooth state
+
+.. image:: plots/s11.png
+   :alt: S11 against frequency in both band states
+
+5 Calibration
+-------------
+
+5.1 Sequence
+~~~~~~~~~~~~
+
+When rst_n is released, the SAR raises cal_en, which powers the replica, the
+string and the comparator, and runs its two searches on the 20 MHz clock. It
+then holds the mean code, lowers cal_en and raises done. The whole circuit
+reached done 38 cycles after the release of rst_n at every corner of R1,
+against the limit of 40 cycles. The code is held until the next reset.
+
+5.2 Code and gain against corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the settled code at each corner and the lowest gain in
+the Bluetooth band after calibration and with the code held at 16, the code
+of a fixed mirror. All figures are from R1, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled code
+     - Gain after calibration (dB)
+     - Gain at code 16 (dB)
+   * - tt
+     - 14
+     - 14.59
+     - 14.89
+   * - slow_cold
+     - 9
+     - 14.50
+     - 15.68
+   * - slow_hot
+     - 14
+     - 14.56
+     - 14.84
+   * - fast_hot
+     - 19
+     - 14.82
+     - 14.44
+   * - slow_hot_bcs
+     - 22
+     - 14.64
+     - not held by a row
+
+After calibration the lowest gain lies within 0.36 dB of tt in the DECT band
+and 0.23 dB in the Bluetooth band over the five corners, against the
+specification's 1.5 dB. At code 16 the Bluetooth gain moves by up to 0.79 dB
+over the four corners of the limits file. The code moves from 9 to 22 over
+the corners, inside the row's range of 3 to 28.
+
+5.3 Gain against reference current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop sets the bias from the ratio of the string, not from the reference
+current's value. The table below gives the settled code and the lowest
+Bluetooth gain at tt with iref at 40, 50 and 60 µA (R1, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref (µA)
+     - Settled code
+     - Gain, Bluetooth band (dB)
+   * - 40
+     - 19
+     - 14.50
+   * - 50
+     - 14
+     - 14.59
+   * - 60
+     - 11
+     - 14.75
+
+The gain stays within 0.16 dB of its value at 50 µA.
+
+5.4 Mismatch
+~~~~~~~~~~~~
+
+The cal bench ran 30 fixed-seed mismatch samples at tt in R1, each a whole
+calibration transient followed by the gain at both band centres at the
+settled code and at code 16. The comparator bench ran 30 samples of its own.
+The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - settled code over 30 samples
+     - 14 to 16
+     - R1, extracted
+   * - σ of the calibrated gain at 1.89 GHz
+     - 0.106 dB
+     - R1, extracted
+   * - σ of the calibrated gain at 2.44 GHz
+     - 0.102 dB
+     - R1, extracted
+   * - σ of the gain at code 16 at 1.89 GHz
+     - 0.078 dB
+     - R1, extracted
+   * - σ of the gain at code 16 at 2.44 GHz
+     - 0.075 dB
+     - R1, extracted
+   * - comparator input offset σ, before calibration
+     - 1.43 mV
+     - R1, schematic
+
+Under mismatch alone the calibrated gain spreads by about a third more than
+the gain at code 16 of the same samples. Three σ of
+the calibrated gain is 0.32 dB at 1.89 GHz and 0.31 dB at 2.44 GHz, well
+inside the 1.5 dB of the specification.
+
+6 Noise contributions
+---------------------
+
+The noise_breakdown bench of R1 split the output noise at each band centre
+on the extracted core, at the settled code. The table below gives each
+group's share of the output noise power and the fall of the noise figure if
+that group alone were noiseless (its step). The Noise breakdown document
+describes the method and the changes that the breakdown led to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - 1.89 GHz, slow_hot, share (%)
+     - step (dB)
+     - 2.44 GHz, tt, share (%)
+     - step (dB)
+   * - source at 290 K
+     - 53.6
+     -
+     - 60.3
+     -
+   * - M1
+     - 15.8
+     - 0.74
+     - 8.3
+     - 0.38
+   * - R_L
+     - 11.7
+     - 0.54
+     - 10.0
+     - 0.46
+   * - Lg loss
+     - 9.6
+     - 0.44
+     - 11.5
+     - 0.53
+   * - M2
+     - 4.3
+     - 0.19
+     - 6.7
+     - 0.30
+   * - band switch
+     - 3.1
+     - 0.14
+     - 1.3
+     - 0.06
+   * - Ls loss
+     - 1.4
+     - 0.06
+     - 1.1
+     - 0.05
+   * - Rbias
+     - 0.4
+     - 0.02
+     - 0.7
+     - 0.03
+   * - rest
+     - 0.1
+     - 0.01
+     - 0.2
+     - 0.01
+   * - noise figure at the centre (dB)
+     - 2.71
+     -
+     - 2.20
+     -
+
+7 Layout
+--------
+
+lna_core is drawn by a Magic Tcl script from the kit's device generators. M1,
+Mb and the replica's two sides are one row of 80 interleaved devices with
+dummies at both ends, and the replica's loads and degeneration are placed
+common-centroid. The core measures about 351 µm by 99 µm (R4), and signoff
+gives its area as 34,649 µm² (R2). It passes DRC and LVS in R2. The project's own
+measures of the LU.b tie distance, of the wide-metal spacing rules and of the
+finger centroids are rows of the sign-off (layout_measures bench).
+
+The picture below was rendered from the GDS of R4 with the kit's KLayout
+layer properties, through `make plots`.
+
+.. image:: plots/lna_core.png
+   :alt: drawn lna_core
+
+8 Real-number model
+-------------------
+
+The specification asks for a real-number SystemVerilog model of gain and
+noise figure per band against code, compression and comparator offset, with
+a 200-seed calibration run and a full code sweep. The repository holds no
+model yet, and signoff/pending lists the model, its rows and its bench as
+open.
+
+9 Runs
+------
+
+Each figure of this datasheet names the run that made it. The runs are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 22 24
+
+   * - Run
+     - Command
+     - Corners
+     - Design
+   * - R1
+     - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
+       at tt
+     - commit ac94cf2
+   * - R2
+     - `signoff run signoff/lna_core.toml`, in the same run of `.ci/run`
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs
+     - commit ac94cf2
+   * - R3
+     - `signoff sim signoff/ormeta.toml lna --corner tt,slow_hot,fast_hot -j 2
+       --out build/signoff/plots`
+     - tt, slow_hot, fast_hot
+     - commit 5472e86
+   * - R4
+     - `make layout`
+     -
+     - commit 5472e86
+
+The circuits and the layout script are the same in all four runs. Between
+ac94cf2 and 5472e86 the benches were restructured, and the lna bench was
+given the curves of section 4.2. R1 and R2 are the runs whose figures the
+README gives.
+
+The plots of this datasheet are written into doc/plots by tools/plots.py and
+tools/core_picture.py, through
+
+::
+
+    make layout
+    make plots RUN=build/signoff/plots
+
+where RUN is a run folder. The curves and the spread of the calibrated gain
+are read from the lna, cal and model benches' folders of that run, and
+LNA_RUN, CAL_RUN and MODEL_RUN name another run for each.
