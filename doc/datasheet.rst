@@ -208,8 +208,8 @@ input, and the band figures are the worst over each band at the code that the
 whole circuit settled at in its own power-up transient. "Extracted" means
 that lna_core was simulated from its extracted netlist (capacitance only) and
 the other blocks from their schematics with estimated wire loads. signoff's
-own tables label these figures "on the schematic".
-Run R1 is described in section 9.
+own tables label these figures "on the schematic". Run R1 is described in
+section 9.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +344,9 @@ Run R1 is described in section 9.
 
 The noise figure is at most 2.72 dB at every corner, so the 3 dB stretch of
 the specification is met as well. The noise figures come from .noise at the
-settled code, with the calibration circuits off, since ngspice has no
-periodic noise analysis.
+settled code, with the register outputs held by DC sources and the
+calibration circuits off. ngspice has no periodic noise analysis, so noise
+coupled from the running clock is not included.
 
 4.2 Curves
 ~~~~~~~~~~
@@ -354,7 +355,7 @@ The curves below were written by the lna bench in run R3, at the settled code
 of each corner, from 1.0 to 3.5 GHz in 50 MHz steps, with the package loss
 set at the centre of the band state's own band. The shaded bars are the
 bands and the black lines the specification's limits. The figures that R3
-printed at its three corners are equal to those of R1.
+printed at its three corners equal those of R1 to the digits given here.
 
 .. image:: plots/gain_nf_1g9.png
    :alt: gain and noise figure against frequency in the DECT state
@@ -414,8 +415,8 @@ of a fixed mirror. All figures are from R1, extracted.
 
 After calibration the lowest gain lies within 0.36 dB of tt in the DECT band
 and 0.23 dB in the Bluetooth band over the five corners, against the
-specification's 1.5 dB. At code 16 the Bluetooth gain moves by up to 0.79 dB
-over the four corners of the limits file. The code moves from 9 to 22 over
+specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 0.79 dB
+from its tt value over the four corners of the limits file. The code moves from 9 to 22 over
 the corners, inside the row's range of 3 to 28.
 
 5.3 Gain against reference current
@@ -477,9 +478,11 @@ The results are given in the following table.
      - R1, schematic
 
 Under mismatch alone the calibrated gain spreads by about a third more than
-the gain at code 16 of the same samples. Three σ of
-the calibrated gain is 0.32 dB at 1.89 GHz and 0.31 dB at 2.44 GHz, well
-inside the 1.5 dB of the specification.
+the gain at code 16 of the same samples. Three σ of the calibrated gain is
+0.32 dB at 1.89 GHz and 0.31 dB at 2.44 GHz, well inside the 1.5 dB of the
+specification. Once the model bench has run in the same sign-off,
+`make plots` also draws the calibrated gain of the model's 200 seeds beside
+these 30 samples (doc/plots/cal_spread.png).
 
 6 Noise contributions
 ---------------------
@@ -553,12 +556,13 @@ describes the method and the changes that the breakdown led to.
 --------
 
 lna_core is drawn by a Magic Tcl script from the kit's device generators. M1,
-Mb and the replica's two sides are one row of 80 interleaved devices with
-dummies at both ends, and the replica's loads and degeneration are placed
-common-centroid. The core measures about 351 µm by 99 µm (R4), and signoff
-gives its area as 34,649 µm² (R2). It passes DRC and LVS in R2. The project's own
-measures of the LU.b tie distance, of the wide-metal spacing rules and of the
-finger centroids are rows of the sign-off (layout_measures bench).
+Mb and the replica's two sides are one row of 80 interleaved devices with a
+dummy finger at each end, and the replica's loads and bridge share one
+common-centroid row. The core measures about 351 µm by 99 µm (R4), and
+signoff gives its area as 34,649 µm² (R2). It passes DRC and LVS in R2. The
+project's own measures of the LU.b tie distance, of the wide-metal spacing
+rules and of the finger centroids are rows of the sign-off (layout_measures
+bench).
 
 The picture below was rendered from the GDS of R4 with the kit's KLayout
 layer properties, through `make plots`.
@@ -569,11 +573,17 @@ layer properties, through `make plots`.
 8 Real-number model
 -------------------
 
-The specification asks for a real-number SystemVerilog model of gain and
-noise figure per band against code, compression and comparator offset, with
-a 200-seed calibration run and a full code sweep. The repository holds no
-model yet, and signoff/pending lists the model, its rows and its bench as
-open.
+The real-number model is the SystemVerilog module ormeta_model
+(model/ormeta_model.sv), which holds the device and loop equations of the
+core, the replica, the string and the comparator. Its parameters are written
+into ormeta_model_params.svh at each corner by model/params.tcl, from block
+runs on transistors and the kit's mismatch parameters, with the least-squares
+fits of model/fit.tcl. The module ormeta_model_run (model/ormeta_model_run.sv)
+sweeps the 32 codes on nominal devices and then runs 200 fixed seeds, each
+with a comparator offset drawn at 3 mV σ and its own device errors, and
+writes each seed's code and gains to model_seeds.csv. Its figures and its
+agreement with the transistors are not in this datasheet yet, and
+signoff/pending lists the model's rows as open.
 
 9 Runs
 ------
@@ -614,13 +624,15 @@ given the curves of section 4.2. R1 and R2 are the runs whose figures the
 README gives.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
-tools/core_picture.py, through
+tools/core_picture.py through `make plots`. The curves and the picture of
+section 7 were made from R3 and R4 by
 
 ::
 
     make layout
-    make plots RUN=build/signoff/plots
+    make plots RUN=build/signoff/plots PLOTS="curves core"
 
-where RUN is a run folder. The curves and the spread of the calibrated gain
-are read from the lna, cal and model benches' folders of that run, and
-LNA_RUN, CAL_RUN and MODEL_RUN name another run for each.
+After a whole `signoff run signoff/ormeta.toml`, `make plots` alone reads
+its folder build/signoff/ormeta and writes every plot, the spread of the
+calibrated gain included. LNA_RUN, CAL_RUN and MODEL_RUN name another run
+for the curves, the mismatch samples and the model.
