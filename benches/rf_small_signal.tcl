@@ -194,12 +194,10 @@ proc rfss::noise_figures {setup centre band_pin sweep name} {
 proc rfss::band {setup key {tag ""}} {
     variable bands
     variable points
-    set folder [dict get $setup folder]
     if {![dict exists $bands $key]} {
         error "rfss: no band $key"
     }
     lassign [dict get $bands $key] centre low high band_pin
-    set frame [frame $setup $centre $band_pin]
     set sweep "lin $points $low $high"
     set figures [dict create]
 
