@@ -20,19 +20,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CORNERS = ["tt", "slow_hot", "fast_hot"]
-STYLES = {"tt": "-", "slow_hot": "--", "fast_hot": ":"}
+STYLES  = {"tt": "-", "slow_hot": "--", "fast_hot": ":"}
 
-# name     label                 low      high     centre
+# band   label               low (GHz)  high    centre
 BANDS = {
     "1g9": ("DECT state",      1.88,    1.90,    1.89),
     "2g4": ("Bluetooth state", 2.40,    2.4835,  2.44),
 }
 
 GAIN_MIN_DB = 12.0
-NF_MAX_DB = 4.0
-S11_MAX_DB = -8.0
-SEEDS = 200
-DPI = 100
+NF_MAX_DB   = 4.0
+S11_MAX_DB  = -8.0
+SEEDS       = 200
+DPI         = 100
 
 
 def fail(message):
@@ -90,6 +90,8 @@ def curves(run, corner, band):
     return table, int(code)
 
 
+# signoff runs each mismatch sample in a folder of its own, whose
+# command.log holds the figures that the bench printed.
 def samples(run):
     folders = sorted(glob.glob(os.path.join(run, "spec", "cal", "tt_sample_*")))
     if len(folders) < 2:
