@@ -249,3 +249,40 @@ Fix
    five levels that bracket the 1 dB point, and the integration set to
    trapezoidal. The small-signal reference of the 1 dB point is the lower
    tone's gain in the two-tone window.
+
+1.13 SAR outputs unknown from time 0
+------------------------------------
+
+Seen
+   In plain Icarus, with rst_n low from time 0, code, cmp_clk, cal_en, swap
+   and done read X from time 0 until the first rising clock edge. The logic
+   bench gave reset_unknowns = 5 on that RTL.
+
+Cause
+   The registers are reset on a falling edge of rst_n through the
+   synchroniser. A reset that is low from time 0 has no edge, so the
+   registers stay unknown until a clock edge samples rst_n.
+
+Fix
+   Each output is ANDed with rst_n. After the first clock edge in reset the
+   registers are low, so the gate changes no value. The logic bench then
+   gave reset_unknowns = 0, and the cal bench at tt still settled at code 14
+   in 38 cycles.
+
+1.14 Global density rules on the routed SAR
+-------------------------------------------
+
+Seen
+   The first flow run, checked with the platform's minimal KLayout deck,
+   gave 15 violations, all of them density rules (AFil.g to g3, GFil.g, M1
+   to M5 .j and .k, M1Fil to M5Fil .h and .k, TM1.c and .d, TM2.c and .d).
+
+Cause
+   These rules hold over a whole chip. The SAR is a 129 µm block with no
+   fill of its own, and the stock flow fills metal only.
+
+Fix
+   The routed block is checked with the platform's maximal deck with its
+   density rules switched off, which gives 0 violations. Density is left to
+   the chip's assembly and fill, and the flow bench's violations figure does
+   not count it.
