@@ -356,10 +356,14 @@ test or run that covers each.
        its small-signal slope at slow_cold, and a tail ratio error δ moves
        the balance by 3.6 δ.
      - moderate
-     - None in this cut. Exchanging rout and ref between the pairs in the
-       second search is the fix.
-     - comparator bench at tt (30 samples); at slow_cold it is not run and
-       is listed in signoff/pending.
+     - None needed. The comparator bench was run outside CI at slow_cold
+       over 30 samples, once as it stands and once with its target and ramp
+       negated as in the second search (sample 18 of that run stopped with
+       a time step too small and is left out). The offsets of the two states
+       agree sample by sample, and half their difference, which is what the
+       two searches leave, has σ 0.12 mV against 0.98 mV for one state. The
+       0.5 mV steps of the bench's ramp bound that resolution.
+     - comparator bench at tt in CI; the two slow_cold runs named here.
    * - C4
      - At slow_hot_bcs with iref at 40 µA the code is near 29, and with
        3.4 codes of offset σ a search can rail at 31, which biases the mean

@@ -96,6 +96,12 @@ fast Liberty corners; every output stays under build/flow:
 
     make flow
 
+The SAR's testbench runs the model with typical parameters, which the model
+bench writes at tt. After a change to the circuits they are made anew and
+copied into model/typical by
+
+    make model-typical
+
 The crossings of the corner ranges that the sign-off leaves out run outside
 CI, once, with `make crossings`, and the Crossings document in doc records
 them.
@@ -119,6 +125,7 @@ The folders hold the following.
 | xschem | leaf schematics, and the scripts that type out the regular ones |
 | spice | top level, SAR cosimulation wrapper and package model |
 | rtl | the SAR |
+| model | the real-number model, its parameter writer and fits, the typical parameters for the SAR's testbench |
 | flow | the SAR's stock-flow settings, constraints, script and timing script |
 | layout | the Magic script that draws lna_core from the kit's device generators, and the project's own rule and interleaving measures |
 | benches | ngspice decks and Tcl command benches |
