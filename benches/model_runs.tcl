@@ -15,9 +15,11 @@ namespace eval model_runs {
     variable tone_low_hz   2.40e9
     variable tone_high_hz  2.48e9
     variable two_tone_dbm  -24.0
-    variable staircase_dbm {-16 -12 -8}
-    variable settle        4e-9
-    variable window        12.5e-9
+    variable staircase_dbm {-16 -12 -8 -4}
+    variable pair_settle   4e-9
+    variable pair_window   12.5e-9
+    variable step_settle   2e-9
+    variable step_window   5e-9
 }
 
 # Lines that set the held register outputs to the code of the foreach
@@ -150,32 +152,36 @@ proc model_runs::replica_sweep {setup} {
 
 # One transient a code: a two-tone window at a small level for IIP3, then the
 # lower tone alone, stepped up through the staircase for the 1 dB point
-# against its gain in the two-tone window. Every 12.5 ns window holds a whole
-# number of periods of each tone and product. Trapezoidal integration, since
+# against its gain in the two-tone window. The 12.5 ns two-tone window holds
+# a whole number of periods of each tone and product, and each 5 ns step
+# window twelve periods of the lower tone. Trapezoidal integration, since
 # gear's damping read the small-signal gain 0.25 dB low at these steps; with
 # it a reltol of 1e-3 moved the gain by 0.01 dB and saved a third of the
 # time. Each tone sits 11 dB or more under the 1 dB point at tt, where the
-# products stand well clear of the solver's tolerance. Returns rows of {code iip3_dbm
-# p1db_dbm gain_db}, the last the lower tone's small-signal gain.
+# products stand well clear of the solver's tolerance. Returns rows of {code
+# iip3_dbm p1db_dbm gain_db}, the last the lower tone's small-signal gain.
 proc model_runs::compression {setup} {
     variable compression_codes
     variable tone_low_hz
     variable tone_high_hz
     variable two_tone_dbm
     variable staircase_dbm
-    variable settle
-    variable window
+    variable pair_settle
+    variable pair_window
+    variable step_settle
+    variable step_window
     set folder [dict get $setup folder]
-    set segment [expr {$settle + $window}]
+    set pair_end [expr {$pair_settle + $pair_window}]
+    set step [expr {$step_settle + $step_window}]
     set two_tone [compression::emf $two_tone_dbm]
 
-    # envelope of the lower tone, one level a segment after the two tones
-    set points [list 0 0 $segment 0]
-    set time $segment
+    # envelope of the lower tone, one level a step after the two tones
+    set points [list 0 0 $pair_end 0]
+    set time $pair_end
     foreach dbm $staircase_dbm {
         set level [compression::emf $dbm]
-        lappend points [expr {$time + 0.2e-9}] $level [expr {$time + $segment}] $level
-        set time [expr {$time + $segment}]
+        lappend points [expr {$time + 0.2e-9}] $level [expr {$time + $step}] $level
+        set time [expr {$time + $step}]
     }
     set stop $time
 
@@ -186,7 +192,7 @@ proc model_runs::compression {setup} {
         set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
         set text [join [list \
             [rfss::frame $deck 2.44e9 0] \
-            "vpair     pair     0 pwl(0 $two_tone $segment $two_tone [expr {$segment + 0.2e-9}] 0)" \
+            "vpair     pair     0 pwl(0 $two_tone $pair_end $two_tone [expr {$pair_end + 0.2e-9}] 0)" \
             "venvelope envelope 0 pwl([join $points])" \
             "bemf      emf      0 v = v(pair) * (sin(2*pi*$tone_low_hz*time) + sin(2*pi*$tone_high_hz*time))\
                                     + v(envelope) * sin(2*pi*$tone_low_hz*time)" \
@@ -202,16 +208,16 @@ proc model_runs::compression {setup} {
         rfss::run $folder $name $text
         set samples [transient::read_table $data 2]
 
-        set iip3 [compression::iip3_dbm $samples $tone_low_hz $tone_high_hz $settle $segment $two_tone_dbm]
-        set small [tone::amplitude $samples $tone_low_hz $settle $segment]
+        set iip3 [compression::iip3_dbm $samples $tone_low_hz $tone_high_hz $pair_settle $pair_end $two_tone_dbm]
+        set small [tone::amplitude $samples $tone_low_hz $pair_settle $pair_end]
         set levels [list $two_tone_dbm]
         set gains [list [rf::db20 [expr {2.0 * $small / $two_tone}]]]
-        set start $segment
+        set start $pair_end
         foreach dbm $staircase_dbm {
-            set amplitude [tone::amplitude $samples $tone_low_hz [expr {$start + $settle}] [expr {$start + $segment}]]
+            set amplitude [tone::amplitude $samples $tone_low_hz [expr {$start + $step_settle}] [expr {$start + $step}]]
             lappend levels $dbm
             lappend gains [rf::db20 [expr {2.0 * $amplitude / [compression::emf $dbm]}]]
-            set start [expr {$start + $segment}]
+            set start [expr {$start + $step}]
         }
         lappend rows [list $code $iip3 [compression::p1db_dbm $levels $gains] [lindex $gains 0]]
     }

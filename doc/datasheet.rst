@@ -573,17 +573,163 @@ layer properties, through `make plots`.
 8 Real-number model
 -------------------
 
+8.1 Equations
+~~~~~~~~~~~~~
+
 The real-number model is the SystemVerilog module ormeta_model
-(model/ormeta_model.sv), which holds the device and loop equations of the
-core, the replica, the string and the comparator. Its parameters are written
-into ormeta_model_params.svh at each corner by model/params.tcl, from block
-runs on transistors and the kit's mismatch parameters, with the least-squares
-fits of model/fit.tcl. The module ormeta_model_run (model/ormeta_model_run.sv)
-sweeps the 32 codes on nominal devices and then runs 200 fixed seeds, each
-with a comparator offset drawn at 3 mV σ and its own device errors, and
-writes each seed's code and gains to model_seeds.csv. Its figures and its
-agreement with the transistors are not in this datasheet yet, and
-signoff/pending lists the model's rows as open.
+(model/ormeta_model.sv). It gives the gain and noise figure in each band, the
+compression and the replica's gain against the 5-bit code, and the code that
+the two searches settle at for a given comparator offset and set of device
+errors. Its equations are listed in the following table, with gm one
+finger's transconductance at the DAC current I(code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Quantity
+     - Equation
+     - Parameters from
+   * - DAC current
+     - I = I0 + I1 · code
+     - DAC return diode, codes 0 to 31
+   * - finger gm (EKV)
+     - gm = 2 i / (n Ut (1 + sqrt(1 + 4 i / Is))), i = k · I
+     - probe copies of an M1 finger and a replica finger
+   * - core gain per band
+     - 1 / Av = a0 + a1 / gm
+     - core gain at the band centre, codes 0 to 31
+   * - noise figure per band
+     - F − 1 = f0 + f1 / gm + f2 / gm²
+     - core .noise at the band centre, codes 0 to 31
+   * - IIP3 and 1 dB point
+     - output figures quadratic in ln(I / I(16)), less the gain
+     - transients at codes 4, 16 and 28
+   * - replica gain
+     - 1 / A = r0 + r1 / gm
+     - replica output in both swap states, codes 0 to 31
+   * - search
+     - first search below target while A (Vs + Vr) < T − Vc, second while
+       A (Vs − Vr) ≤ T + Vc; code = (c1 + c2 + 1) / 2, rounded down
+     - step Vs and target T from the same sweep
+
+The block runs are made by the model bench at each corner on the whole
+circuit with lna_core extracted and the register outputs held, and
+model/params.tcl fits the parameters with the least-squares procedures of
+model/fit.tcl and writes them into ormeta_model_params.svh in the bench's
+run folder. The compression transients use two tones of −24 dBm at 2.40 and
+2.48 GHz for IIP3, then the lower tone alone in steps of −16, −12, −8 and
+−4 dBm for the 1 dB point.
+
+8.2 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model is compared with the extracted transistors over all 32 codes in
+both bands at every corner. The table below gives the largest differences,
+the model's code at zero comparator offset and the code that the whole
+circuit settled at in its own power-up transient (R5 and R6 for the model,
+R1 for the whole circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error (dB)
+     - NF error (dB)
+     - Model code
+     - Whole-circuit code
+   * - tt
+     - 0.058
+     - 0.007
+     - 11
+     - 14
+   * - slow_cold
+     - 0.127
+     - 0.007
+     - 9
+     - 9
+   * - slow_hot
+     - 0.212
+     - 0.010
+     - 12
+     - 14
+   * - fast_hot
+     - 0.056
+     - 0.004
+     - 11
+     - 19
+   * - slow_hot_bcs
+     - 0.126
+     - 0.006
+     - 21
+     - 22
+
+The gain agrees within 0.21 dB at every corner, against the specification's
+0.5 dB. The model's code is the replica's DC crossing of its target, since
+it takes the comparator's offset as an input. The whole circuit settles 0 to
+3 codes above it at four corners and 8 codes above it at fast_hot. At the
+code it settles at there (19), the replica's DC output stands 9.4 mV above
+its target in the model bench's sweep (R6), so the loop's comparator trips
+about 9 mV from the DC balance at that corner.
+
+At tt the model puts IIP3 at +3.5, +1.3 and −2.0 dBm and the 1 dB point at
+−9.0, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R5). Each figure meets
+its transient within 0.08 dB, since the output figures pass through the
+three codes.
+
+8.3 Mismatch run
+~~~~~~~~~~~~~~~~
+
+The model's mismatch run draws 200 fixed seeds at tt. Each seed draws a
+comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
+ΔW and ΔL of M1, Mb, the replica's fingers, the replica's tail mirror and
+the PMOS return mirror, and the rppd errors of the replica's loads and
+bridge and of the string's target and step segments, from the kit's
+mismatch parameters. The results are given in the following table (R5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, 200 seeds
+     - Transistors, 30 samples (R1)
+   * - calibrated gain, largest distance from typical
+     - 0.33 dB
+     - 0.32 dB at 3σ
+   * - gain at code 16, largest distance from typical
+     - 0.23 dB
+     - 0.23 dB at 3σ
+   * - σ of the settled code
+     - 0.44
+     - 0.55
+   * - seeds at code 0 or 31
+     - 0
+     - none of the 30
+
+The calibrated spread is 0.33 dB against the specification's 1.5 dB. The
+model's code σ lies 19 % under the transistors', inside the project goal of
+30 %.
+
+8.4 Using the model
+~~~~~~~~~~~~~~~~~~~
+
+The model bench writes the parameter file of its corner into its run folder,
+and model/typical holds the typical one (`make model-typical`). The model
+compiles with Icarus Verilog against either folder, for example
+
+::
+
+    iverilog -g2012 -I model/typical -o model.vvp \
+        model/ormeta_model.sv model/ormeta_model_run.sv
+    vvp -n model.vvp
+
+ormeta_model_run writes the code sweep (model_sweep_model.txt) and the
+seeds (model_seeds.csv) into the folder it runs in. The module
+ormeta_comparator_model wraps the loop's comparator for a testbench of the
+SAR. It decides at each rising cmp_clk, holds cmp until the next strobe,
+and gives expected_code() for offsets set in comparator_offset_v and
+replica_offset_v. place_balance(k) moves the target so that the loop
+balances between codes k and k + 1.
 
 9 Runs
 ------

@@ -286,3 +286,21 @@ Fix
    density rules switched off, which gives 0 violations. Density is left to
    the chip's assembly and fill, and the flow bench's violations figure does
    not count it.
+
+1.15 Staircase short of the 1 dB point at fast_hot
+--------------------------------------------------
+
+Seen
+   In the first clean-clone sign-off with the model bench, its run at
+   fast_hot stopped with "the gain fell by less than 1 dB up to −8 dBm", so
+   model_agreement had no value there and the sign-off failed.
+
+Cause
+   The staircase of −16, −12 and −8 dBm was set from the 1 dB points at tt
+   (−9.0 to −13.3 dBm over codes 4 to 28). At fast_hot the core compresses
+   later, and at code 4 its 1 dB point lies near −8.1 dBm.
+
+Fix
+   A fourth step at −4 dBm. The 1 dB points of the four corners run with
+   the earlier staircase spanned −15.7 dBm (slow_hot, code 28) to −8.1 dBm
+   (fast_hot, code 4), inside −16 to −4 dBm.
