@@ -351,11 +351,10 @@ coupled from the running clock is not included.
 4.2 Curves
 ~~~~~~~~~~
 
-The curves below were written by the lna bench in run R3, at the settled code
+The curves below were written by the lna bench in run R1, at the settled code
 of each corner, from 1.0 to 3.5 GHz in 50 MHz steps, with the package loss
 set at the centre of the band state's own band. The shaded bars are the
-bands and the black lines the specification's limits. The figures that R3
-printed at its three corners equal those of R1 to the digits given here.
+bands and the black lines the specification's limits.
 
 .. image:: plots/gain_nf_1g9.png
    :alt: gain and noise figure against frequency in the DECT state
@@ -480,9 +479,14 @@ The results are given in the following table.
 Under mismatch alone the calibrated gain spreads by about a third more than
 the gain at code 16 of the same samples. Three σ of the calibrated gain is
 0.32 dB at 1.89 GHz and 0.31 dB at 2.44 GHz, well inside the 1.5 dB of the
-specification. Once the model bench has run in the same sign-off,
-`make plots` also draws the calibrated gain of the model's 200 seeds beside
-these 30 samples (doc/plots/cal_spread.png).
+specification. The plot below draws the calibrated gain of the model's 200
+seeds (section 8.3) beside these 30 samples, both from R1. The two spreads
+are alike, 0.128 and 0.123 dB σ for the model against 0.106 and 0.102 dB.
+The model's gains sit about 0.4 dB lower, because its code at zero
+comparator offset is 11 where the whole circuit settles at 14 (section 8.2).
+
+.. image:: plots/cal_spread.png
+   :alt: calibrated gain of the model's 200 seeds and of 30 transistor samples
 
 6 Noise contributions
 ---------------------
@@ -558,13 +562,13 @@ describes the method and the changes that the breakdown led to.
 lna_core is drawn by a Magic Tcl script from the kit's device generators. M1,
 Mb and the replica's two sides are one row of 80 interleaved devices with a
 dummy finger at each end, and the replica's loads and bridge share one
-common-centroid row. The core measures about 351 µm by 99 µm (R4), and
+common-centroid row. The core measures about 351 µm by 99 µm (R3), and
 signoff gives its area as 34,649 µm² (R2). It passes DRC and LVS in R2. The
 project's own measures of the LU.b tie distance, of the wide-metal spacing
 rules and of the finger centroids are rows of the sign-off (layout_measures
 bench).
 
-The picture below was rendered from the GDS of R4 with the kit's KLayout
+The picture below was rendered from the GDS of R3 with the kit's KLayout
 layer properties, through `make plots`.
 
 .. image:: plots/lna_core.png
@@ -627,8 +631,7 @@ run folder. The compression transients use two tones of −24 dBm at 2.40 and
 The model is compared with the extracted transistors over all 32 codes in
 both bands at every corner. The table below gives the largest differences,
 the model's code at zero comparator offset and the code that the whole
-circuit settled at in its own power-up transient (R5 and R6 for the model,
-R1 for the whole circuit).
+circuit settled at in its own power-up transient (R1).
 
 .. list-table::
    :header-rows: 1
@@ -669,13 +672,15 @@ The gain agrees within 0.21 dB at every corner, against the specification's
 it takes the comparator's offset as an input. The whole circuit settles 0 to
 3 codes above it at four corners and 8 codes above it at fast_hot. At the
 code it settles at there (19), the replica's DC output stands 9.4 mV above
-its target in the model bench's sweep (R6), so the loop's comparator trips
+its target in the model bench's sweep (R1), so the loop's comparator trips
 about 9 mV from the DC balance at that corner.
 
 At tt the model puts IIP3 at +3.5, +1.3 and −2.0 dBm and the 1 dB point at
-−9.0, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R5). Each figure meets
-its transient within 0.08 dB, since the output figures pass through the
-three codes.
+−9.1, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R1). Each figure meets
+its transient within 0.08 dB at tt and within 0.36 dB at every corner. The
+output figures pass through the three codes, and what is left is the
+difference between the model's gain at 2.44 GHz and the transient's gain at
+2.40 GHz.
 
 8.3 Mismatch run
 ~~~~~~~~~~~~~~~~
@@ -685,7 +690,7 @@ comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
 ΔW and ΔL of M1, Mb, the replica's fingers, the replica's tail mirror and
 the PMOS return mirror, and the rppd errors of the replica's loads and
 bridge and of the string's target and step segments, from the kit's
-mismatch parameters. The results are given in the following table (R5).
+mismatch parameters. The results are given in the following table (R1).
 
 .. list-table::
    :header-rows: 1
@@ -749,34 +754,28 @@ in the following table.
      - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
        at tt
-     - commit ac94cf2
+     - commit 9e72533
    * - R2
      - `signoff run signoff/lna_core.toml`, in the same run of `.ci/run`
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs
-     - commit ac94cf2
+     - commit 9e72533
    * - R3
-     - `signoff sim signoff/ormeta.toml lna --corner tt,slow_hot,fast_hot -j 2
-       --out build/signoff/plots`
-     - tt, slow_hot, fast_hot
-     - commit 5472e86
-   * - R4
      - `make layout`
      -
      - commit 5472e86
 
-The circuits and the layout script are the same in all four runs. Between
-ac94cf2 and 5472e86 the benches were restructured, and the lna bench was
-given the curves of section 4.2. R1 and R2 are the runs whose figures the
-README gives.
+The layout script is the same in both commits. R1 and R2 are the runs whose
+figures the README gives.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
-tools/core_picture.py through `make plots`. The curves and the picture of
-section 7 were made from R3 and R4 by
+tools/core_picture.py through `make plots`. The curves and the spread were
+made from R1, and the picture of section 7 from R3, by
 
 ::
 
+    make plots RUN=<clone of R1>/build/signoff/ormeta PLOTS="curves spread"
     make layout
-    make plots RUN=build/signoff/plots PLOTS="curves core"
+    make plots PLOTS=core
 
 After a whole `signoff run signoff/ormeta.toml`, `make plots` alone reads
 its folder build/signoff/ormeta and writes every plot, the spread of the

@@ -95,7 +95,7 @@ The table gives each case, its severity, the fix and the test that covers it.
        must remove. With 11.5 Ω of inductor loss and gm down 40 %, the gain
        from a 50 Ω source falls 2.7 dB while that figure falls 1.0 dB.
      - serious
-     - Gain is 2·|v(rf_out)|/|EMF| in every bench, and the replica's
+     - Gain is 2·\|v(rf_out)\|/\|EMF\| in every bench, and the replica's
        degeneration is set from the slope measured with it.
      - lna bench, rows gain_1g9, gain_2g4 and function.
    * - R2

@@ -63,8 +63,31 @@ code settles at 14 to 16 and the calibrated gain has σ of 0.106 dB at
 comparator's offset σ is 1.43 mV over 30 samples, and IIP3 at tt is
 +2.4 dBm. The drawn core passes DRC and LVS in
 `signoff run signoff/lna_core.toml` (34,649 µm²). The crossings outside the
-sign-off corners hold every row as well (Crossings document). What is not
-met or not built yet is listed in signoff/pending, which CI prints.
+sign-off corners hold every row as well (Crossings document).
+
+The real-number model is fitted at each corner by the model bench of the
+same run, from block runs of the whole circuit with lna_core extracted and
+the code held, and is then compared with those runs over codes 0 to 31 in
+both bands. Its code is the replica's DC crossing of the target, with no
+comparator offset.
+
+| Model figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
+|---|---|---|---|---|---|---|
+| Gain error against the extracted core (dB) | ≤ 0.5 | 0.058 | 0.127 | 0.212 | 0.056 | 0.126 |
+| Noise figure error against the extracted core (dB) | | 0.007 | 0.007 | 0.010 | 0.004 | 0.006 |
+| Calibrated code, no comparator offset | 10 to 18 at tt | 11 | 9 | 12 | 11 | 21 |
+
+Over the model's 200 fixed seeds at tt the calibrated gain stays within
+0.33 dB of typical (limit 1.5 dB), against 0.23 dB for the same seeds at code
+16. No seed reaches code 0 or 31, and the code's σ is 0.44 against 0.55 over
+the cal bench's 30 transistor samples. The SAR's testbench ran 800 searches
+against the model's comparator and the reset test with no failure and no
+unknown output. The stock flow routed the SAR with no violation (the chip's
+density rules are left to its assembly) and left 0.889 ns of slack at the
+slow corner and 0.224 ns at the fast corner. Each of the five planted faults
+is caught, the degeneration fault once on the model's code row and once on
+the cal bench's. What is not met or not built yet is listed in
+signoff/pending, which CI prints; it is empty.
 
 ## Set-up
 
