@@ -79,7 +79,7 @@ clean:
 # The crossings of the corner ranges that the sign-off corners leave out, each
 # run once with the whole-circuit, calibration and replica benches. The
 # configuration is written into build/ so that CI's sign-off never runs it.
-CROSSING_BENCHES := lna cal replica
+CROSSING_BENCHES := lna cal replica model
 CROSSING_CORNERS := fast_cold,fast_hot_low,fast_wcs_cold,slow_high_cold
 
 crossings: all

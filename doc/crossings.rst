@@ -155,7 +155,66 @@ at 1.89 GHz and 14.83 dB at 2.44 GHz (cal bench at tt, same commit).
 The calibrated gain lies within 0.16 dB of tt at every crossing, where the
 gain at code 16 moves by up to 1.34 dB.
 
-1.3 Runs that did not finish
+1.3 Model bench at the crossings
+--------------------------------
+
+The model bench was added after the run above, and `make crossings` now
+runs it with the other three. It was run once on its own at the four
+crossings, at commit 3384279, by
+
+::
+
+    signoff sim build/crossings/crossings.toml model \
+      --corner fast_cold,fast_hot_low,fast_wcs_cold,slow_high_cold --samples 0
+
+The model's figures at each crossing are given in the following table, with
+the whole circuit's settled code from section 1.2 beside its code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast_cold
+     - fast_hot_low
+     - fast_wcs_cold
+     - slow_high_cold
+   * - Gain error against the transistors, codes 0 to 31 (dB)
+     - ≤ 0.5
+     - 0.080
+     - 0.145
+     - 0.074
+     - 0.038
+   * - Noise figure error (dB)
+     -
+     - 0.005
+     - 0.009
+     - 0.006
+     - 0.006
+   * - Model code, no comparator offset
+     -
+     - 11
+     - 14
+     - 5
+     - 7
+   * - Whole-circuit code
+     -
+     - 14
+     - 20
+     - 10
+     - 9
+   * - Calibrated spread over 200 seeds (dB)
+     - ≤ 1.5
+     - 0.39
+     - 0.38
+     - 0.50
+     - 0.44
+
+The model agrees with the transistors within 0.15 dB at every crossing. As
+at the sign-off corners, the whole circuit settles 2 to 6 codes above the
+model's code, which takes no comparator offset.
+
+1.4 Runs that did not finish
 ----------------------------
 
 In a run of an earlier revision, made while a whole sign-off ran on the
