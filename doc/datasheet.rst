@@ -670,10 +670,13 @@ circuit settled at in its own power-up transient (R1).
 The gain agrees within 0.21 dB at every corner, against the specification's
 0.5 dB. The model's code is the replica's DC crossing of its target, since
 it takes the comparator's offset as an input. The whole circuit settles 0 to
-3 codes above it at four corners and 8 codes above it at fast_hot. At the
-code it settles at there (19), the replica's DC output stands 9.4 mV above
-its target in the model bench's sweep (R1), so the loop's comparator trips
-about 9 mV from the DC balance at that corner.
+3 codes above it at four corners and 8 codes above it at fast_hot. The
+strobes of the power-up transient show why. The comparator trips with the
+replica's output about 8.8 mV above the target at fast_hot and 4.7 mV above
+it at tt, and it does so in both searches, so the mean of the two codes
+does not cancel it (Design review, section 1.5, case C3). In the model's
+terms it is an error of the target's ratio, about 10 % at fast_hot, and not
+a comparator offset, which the two searches do cancel.
 
 At tt the model puts IIP3 at +3.5, +1.3 and −2.0 dBm and the 1 dB point at
 −9.1, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R1). Each figure meets

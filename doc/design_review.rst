@@ -356,14 +356,23 @@ test or run that covers each.
        its small-signal slope at slow_cold, and a tail ratio error δ moves
        the balance by 3.6 δ.
      - moderate
-     - None needed. The comparator bench was run outside CI at slow_cold
+     - None in this cut. For mismatch with both pairs at one common mode the
+       case is small. The comparator bench was run outside CI at slow_cold
        over 30 samples, once as it stands and once with its target and ramp
        negated as in the second search (sample 18 of that run stopped with
-       a time step too small and is left out). The offsets of the two states
-       agree sample by sample, and half their difference, which is what the
-       two searches leave, has σ 0.12 mV against 0.98 mV for one state. The
-       0.5 mV steps of the bench's ramp bound that resolution.
-     - comparator bench at tt in CI; the two slow_cold runs named here.
+       a time step too small and is left out). Half the difference of the
+       two states, which is what the searches leave, has σ 0.12 mV against
+       0.98 mV for one state, at the resolution of the bench's 0.5 mV ramp
+       steps. In the loop the pairs sit at different common modes, and the
+       whole circuit's strobes show a trip point that is the same in both
+       searches: residuals of +4.7 mV at tt, +3.3 mV at slow_hot, +8.8 mV
+       at fast_hot and about 0 at slow_cold. The loop settles 3 and 8 codes
+       above the replica's DC crossing at tt and fast_hot. Exchanging rout
+       and ref between the pairs in the second search is the fix, and is
+       open.
+     - comparator bench at tt in CI; the two slow_cold runs named here; the
+       model bench's code against the lna bench's at every corner
+       (Datasheet, section 8.2).
    * - C4
      - At slow_hot_bcs with iref at 40 µA the code is near 29, and with
        3.4 codes of offset σ a search can rail at 31, which biases the mean
