@@ -15,7 +15,7 @@ proc report {name value} {
 # of its own name. The sweep is three points 1 MHz apart and the middle one
 # is read.
 proc centre_gain_db {setup code key} {
-    lassign [dict get $rfss::bands $key] centre low high band_pin
+    lassign [rfss::band_of $key] centre low high band_pin
     set name ac_centre_${key}_code$code
     set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
     set sweep "lin 3 [expr {$centre - 1e6}] [expr {$centre + 1e6}]"

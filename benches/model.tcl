@@ -41,9 +41,10 @@ set output [exec bash -c {cd "$1" && vvp -n model.vvp} bash $folder 2>@1]
 if {![regexp -line {\$finish called} $output]} {
     error "model: the model run did not reach its end:\n$output"
 }
+set model_figures {model_code model_calgain_1g9_db model_calgain_2g4_db cal_spread_db
+                   uncal_spread_db end_codes code_sigma code_mean}
 set printed [dict create]
-foreach name {model_code model_calgain_1g9_db model_calgain_2g4_db seeds cal_spread_db
-              uncal_spread_db end_codes code_sigma code_mean} {
+foreach name [list seeds {*}$model_figures] {
     if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![rf::finite $value]} {
         error "model: the model run printed no $name"
     }
@@ -91,15 +92,11 @@ foreach row $compression {
     report p1db_code${code}_dbm $p1db
 }
 
-# Replica's gain at the balance of the nominal loop, model and transistors.
+# Replica's gain over the code sweep, model and transistors.
+lassign [params::swap_states $replica] forward reverse
 set replica_error 0.0
 foreach row $sweep {
-    set code [lindex $row 0]
-    foreach entry $replica {
-        if {[lindex $entry 0] == 0 && [lindex $entry 1] == $code} { set forward $entry }
-        if {[lindex $entry 0] == 1 && [lindex $entry 1] == $code} { set reverse $entry }
-    }
-    set spice [expr {([lindex $forward 2] - [lindex $reverse 2]) / ([lindex $forward 4] - [lindex $reverse 4])}]
+    set spice [params::replica_gain $forward $reverse [lindex $row 0]]
     set replica_error [expr {max($replica_error, abs([lindex $row 7] / $spice - 1.0))}]
 }
 
@@ -110,8 +107,7 @@ report nf_error_db       $nf_error
 report iip3_error_db     $iip3_error
 report p1db_error_db     $p1db_error
 report replica_error_pct [expr {100.0 * $replica_error}]
-foreach name {model_code model_calgain_1g9_db model_calgain_2g4_db cal_spread_db
-              uncal_spread_db end_codes code_sigma code_mean} {
+foreach name $model_figures {
     report $name [dict get $printed $name]
 }
 report cpu_s $rfss::cpu_seconds

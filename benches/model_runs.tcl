@@ -71,7 +71,7 @@ proc model_runs::complete {rows what} {
 # diode's current and transconductance.
 proc model_runs::core_sweep {setup key} {
     variable codes
-    lassign [dict get $rfss::bands $key] centre low high band_pin
+    lassign [rfss::band_of $key] centre low high band_pin
     set dut "[powerup::held $setup 0]\n[powerup::probes]"
     set deck [dict merge $setup [dict create dut $dut]]
     set m1  "@n.xprobe_m1.nsg13_lv_nmos"

@@ -40,7 +40,7 @@ report cal_code $code
 # One point at the centre, with a summary of every device's contribution.
 set deck [dict merge $setup [dict create dut [powerup::held $setup $code]]]
 foreach band {1g9 2g4} {
-    lassign [dict get $rfss::bands $band] centre low high band_pin
+    lassign [rfss::band_of $band] centre low high band_pin
     set text [join [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
         ".control" \
         "set num_threads=1" \

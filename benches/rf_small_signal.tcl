@@ -186,18 +186,23 @@ proc rfss::noise_figures {setup centre band_pin sweep name} {
 
 # ---- figures of one band ---------------------------------------------------
 
+# Centre, lower and upper edge, and band pin level of a band key.
+proc rfss::band_of {key} {
+    variable bands
+    if {![dict exists $bands $key]} {
+        error "rfss: no band $key"
+    }
+    dict get $bands $key
+}
+
 # Runs the AC, S-parameter and noise decks of one band and returns a dict of
 # its figures: gain_db (lowest), s11_db (at the centre), k (lowest), nf_db
 # (highest), and rf_out of the AC and S-parameter operating points. The tag
 # goes into the names of the decks and their data, so that runs of the same
 # band at other codes keep their own files.
 proc rfss::band {setup key {tag ""}} {
-    variable bands
     variable points
-    if {![dict exists $bands $key]} {
-        error "rfss: no band $key"
-    }
-    lassign [dict get $bands $key] centre low high band_pin
+    lassign [band_of $key] centre low high band_pin
     set sweep "lin $points $low $high"
     set figures [dict create]
 
@@ -244,14 +249,10 @@ proc rfss::band {setup key {tag ""}} {
 # operating point cost about as much as its sweeps. S11 has a deck of its own,
 # with both ports terminated as in the band figures.
 proc rfss::curves {setup key} {
-    variable bands
     variable curve_start
     variable curve_stop
     variable curve_points
-    if {![dict exists $bands $key]} {
-        error "rfss: no band $key"
-    }
-    lassign [dict get $bands $key] centre low high band_pin
+    lassign [band_of $key] centre low high band_pin
     set folder [dict get $setup folder]
     set name curves_$key
     set ac_data    [file join $folder ${name}_ac.dat]
@@ -305,14 +306,10 @@ proc rfss::curves {setup key} {
 # one band, with the package loss set at that band's centre. Returns a dict
 # of k, k_hz, mu and mu_hz.
 proc rfss::wide {setup key} {
-    variable bands
     variable wide_start
     variable wide_stop
     variable wide_decade
-    if {![dict exists $bands $key]} {
-        error "rfss: no band $key"
-    }
-    lassign [dict get $bands $key] centre low high band_pin
+    lassign [band_of $key] centre low high band_pin
     set sweep "dec $wide_decade $wide_start $wide_stop"
     set rows [lindex [sparameters $setup $centre $band_pin $sweep wide_$key] 0]
     set expected [expr {int($wide_decade * log10($wide_stop / $wide_start))}]

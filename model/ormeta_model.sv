@@ -211,6 +211,15 @@ module ormeta_model;
         return normal(NMOS_VT_MM / $sqrt(w * l));
     endfunction
 
+    // Mean relative error of count segments in series or in parallel.
+    function automatic real mean_rppd_error(input int count, input real w, input real l);
+        real sum;
+        sum = 0.0;
+        for (int k = 0; k < count; k++)
+            sum = sum + rppd_error(w, l) / count;
+        return sum;
+    endfunction
+
     // Current error of a PMOS mirror output against its diode, each one
     // instance, at the given gm/Id.
     function automatic real pmos_ratio_error(input real w_out, input real w_in, input real l,
@@ -254,14 +263,13 @@ module ormeta_model;
         end
 
         for (int side = 0; side < 2; side++) begin
-            vt_side[side] = 0.0; beta_side[side] = 0.0; load_side[side] = 0.0;
+            vt_side[side] = 0.0; beta_side[side] = 0.0;
             for (int k = 0; k < REPLICA_FINGERS; k++) begin
                 vt_side[side]   = vt_side[side] + vt_error(REPLICA_W, CHANNEL_L) / REPLICA_FINGERS;
                 beta_side[side] = beta_side[side] + beta_error(REPLICA_W, CHANNEL_L) / REPLICA_FINGERS;
             end
             // parallel segments, so the relative errors average
-            for (int k = 0; k < LOAD_SEGMENTS; k++)
-                load_side[side] = load_side[side] + rppd_error(LOAD_W, LOAD_L) / LOAD_SEGMENTS;
+            load_side[side] = mean_rppd_error(LOAD_SEGMENTS, LOAD_W, LOAD_L);
         end
         // The PMOS return feeds Mb and the tail mirror from one diode; the
         // tail mirror's diode is shared by both sides.
@@ -273,15 +281,9 @@ module ormeta_model;
             tail_side[side] = beta_error(TAIL_SINK_W, TAIL_L) - tail_diode_beta
                             - TAIL_GM_ID * (vt_error(TAIL_SINK_W, TAIL_L) - tail_diode_vt);
 
-        bridge_sum = 0.0;
-        for (int k = 0; k < BRIDGE_SEGMENTS; k++)
-            bridge_sum = bridge_sum + rppd_error(BRIDGE_W, BRIDGE_L) / BRIDGE_SEGMENTS;
-        target_sum = 0.0;
-        for (int k = 0; k < TARGET_SEGMENTS; k++)
-            target_sum = target_sum + rppd_error(STRING_W, STRING_L) / TARGET_SEGMENTS;
-        step_sum = 0.0;
-        for (int k = 0; k < STEP_SEGMENTS; k++)
-            step_sum = step_sum + rppd_error(STRING_W, STRING_L) / STEP_SEGMENTS;
+        bridge_sum = mean_rppd_error(BRIDGE_SEGMENTS, BRIDGE_W, BRIDGE_L);
+        target_sum = mean_rppd_error(TARGET_SEGMENTS, STRING_W, STRING_L);
+        step_sum   = mean_rppd_error(STEP_SEGMENTS, STRING_W, STRING_L);
 
         clear_errors();
         gain = replica_gain(code);

@@ -89,14 +89,11 @@ proc params::derive {core replica compression} {
     lassign [fit::ekv $m1_ids $m1_gm] n_ut i_spec
     dict set values CORE_N_UT $n_ut
     dict set values CORE_I_SPEC $i_spec
-    set core_gms [lmap i $currents {
-        fit::ekv_gm [expr {[dict get $values CORE_FINGER_RATIO] * $i}] $n_ut $i_spec
-    }]
+    set inverse [inverse_gms $currents [dict get $values CORE_FINGER_RATIO] $n_ut $i_spec]
 
     # ---- gain and noise against the law's gm
     foreach key {1g9 2g4} {
         set rows [dict get $core $key]
-        set inverse [lmap gm $core_gms {expr {1.0 / $gm}}]
         set gains [lmap row $rows {expr {10 ** (-[lindex $row 1] / 20.0)}}]
         lassign [fit::polynomial $inverse $gains 1] a0 a1
         dict set values GAIN_[string toupper $key]_A0 $a0
@@ -133,6 +130,54 @@ proc params::derive {core replica compression} {
     dict set values OP1DB_CURVE_DB $q2
 
     # ---- replica: gain from the two swap states, offsets from their sum
+    lassign [swap_states $replica] forward reverse
+    set gains {}
+    set steps {}
+    set targets {}
+    set offsets {}
+    set target_offsets {}
+    set replica_ids {}
+    set replica_gm {}
+    set tail_ratios {}
+    foreach code $codes {
+        set gain [replica_gain $forward $reverse $code]
+        lassign [dict get $forward $code] out1 target1 step1 ids gm dac_a tail_ids tail_gm
+        lassign [dict get $reverse $code] out2 target2 step2
+        lappend gains $gain
+        lappend steps [expr {0.5 * ($step1 - $step2)}]
+        lappend targets [expr {0.5 * ($target1 - $target2)}]
+        lappend target_offsets [expr {0.5 * ($target1 + $target2)}]
+        lappend offsets [expr {0.5 * ($out1 + $out2) / $gain - 0.5 * ($step1 + $step2)}]
+        lappend replica_ids $ids
+        lappend replica_gm $gm
+        lappend tail_ratios [expr {$tail_gm / $tail_ids}]
+    }
+    dict set values TAIL_GM_ID [mean $tail_ratios]
+    dict set values STEP_V [mean $steps]
+    dict set values TARGET_V [mean $targets]
+    dict set values TARGET_OFFSET_V [mean $target_offsets]
+    dict set values REPLICA_OFFSET_V [mean $offsets]
+    dict set values REPLICA_FINGER_RATIO [fit::ratio $currents $replica_ids]
+    lassign [fit::ekv $replica_ids $replica_gm] n_ut i_spec
+    dict set values REPLICA_N_UT $n_ut
+    dict set values REPLICA_I_SPEC $i_spec
+    set inverse [inverse_gms $currents [dict get $values REPLICA_FINGER_RATIO] $n_ut $i_spec]
+    set reciprocal [lmap gain $gains {expr {1.0 / $gain}}]
+    lassign [fit::polynomial $inverse $reciprocal 1] r0 r1
+    dict set values REPLICA_R0 $r0
+    dict set values REPLICA_R1 $r1
+    return $values
+}
+
+# One over the law's finger gm at each DAC current, for a finger that carries
+# ratio times the DAC current.
+proc params::inverse_gms {currents ratio n_ut i_spec} {
+    lmap i $currents {expr {1.0 / [fit::ekv_gm [expr {$ratio * $i}] $n_ut $i_spec]}}
+}
+
+# Replica rows split by swap state, each a dict of code -> {output target
+# step ...}.
+proc params::swap_states {replica} {
     set forward [dict create]
     set reverse [dict create]
     foreach row $replica {
@@ -142,53 +187,21 @@ proc params::derive {core replica compression} {
             dict set reverse [lindex $row 1] [lrange $row 2 end]
         }
     }
-    set gains {}
-    set steps {}
-    set targets {}
-    set offsets {}
-    set target_offsets {}
-    set replica_ids {}
-    set replica_gm {}
-    set replica_dac {}
-    set tail_ratios {}
-    foreach code $codes {
-        if {![dict exists $forward $code] || ![dict exists $reverse $code]} {
-            error "params: the replica sweep has no row at code $code in one swap state"
-        }
-        lassign [dict get $forward $code] out1 target1 step1 ids gm dac_a tail_ids tail_gm
-        lassign [dict get $reverse $code] out2 target2 step2
-        if {$step1 <= 0 || $step2 >= 0} {
-            error "params: the step does not reverse at code $code ($step1 V, $step2 V)"
-        }
-        set gain [expr {($out1 - $out2) / ($step1 - $step2)}]
-        lappend gains $gain
-        lappend steps [expr {0.5 * ($step1 - $step2)}]
-        lappend targets [expr {0.5 * ($target1 - $target2)}]
-        lappend target_offsets [expr {0.5 * ($target1 + $target2)}]
-        lappend offsets [expr {0.5 * ($out1 + $out2) / $gain - 0.5 * ($step1 + $step2)}]
-        lappend replica_ids $ids
-        lappend replica_gm $gm
-        lappend replica_dac $dac_a
-        lappend tail_ratios [expr {$tail_gm / $tail_ids}]
+    list $forward $reverse
+}
+
+# Replica gain at one code, from the change of its output over the change of
+# its step between the two swap states.
+proc params::replica_gain {forward reverse code} {
+    if {![dict exists $forward $code] || ![dict exists $reverse $code]} {
+        error "params: the replica sweep has no row at code $code in one swap state"
     }
-    dict set values TAIL_GM_ID [mean $tail_ratios]
-    dict set values STEP_V [mean $steps]
-    dict set values TARGET_V [mean $targets]
-    dict set values TARGET_OFFSET_V [mean $target_offsets]
-    dict set values REPLICA_OFFSET_V [mean $offsets]
-    set replica_currents [lmap code $codes {expr {$zero + $step * $code}}]
-    dict set values REPLICA_FINGER_RATIO [fit::ratio $replica_currents $replica_ids]
-    lassign [fit::ekv $replica_ids $replica_gm] n_ut i_spec
-    dict set values REPLICA_N_UT $n_ut
-    dict set values REPLICA_I_SPEC $i_spec
-    set inverse [lmap i $replica_currents {
-        expr {1.0 / [fit::ekv_gm [expr {[dict get $values REPLICA_FINGER_RATIO] * $i}] $n_ut $i_spec]}
-    }]
-    set reciprocal [lmap gain $gains {expr {1.0 / $gain}}]
-    lassign [fit::polynomial $inverse $reciprocal 1] r0 r1
-    dict set values REPLICA_R0 $r0
-    dict set values REPLICA_R1 $r1
-    return $values
+    lassign [dict get $forward $code] out1 target1 step1
+    lassign [dict get $reverse $code] out2 target2 step2
+    if {$step1 <= 0 || $step2 >= 0} {
+        error "params: the step does not reverse at code $code ($step1 V, $step2 V)"
+    }
+    expr {($out1 - $out2) / ($step1 - $step2)}
 }
 
 proc params::mean {values} {
