@@ -109,205 +109,212 @@ T {R: 10k, 0.25 V drop at 25 uA} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2340 500 0 0 {name=Rln w=2e-6 l=77e-6 b=0 body=vss m=1 model=rppd spiceprefix=X}
 C {devices/lab_pin.sym} 2340 470 0 1 {name=p_75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2340 530 0 1 {name=p_76 sig_type=std_logic lab=pa_n}
-T {---- StrongARM latch ----} 0 760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mt w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 1 {name=p_77 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 880 0 0 {name=p_78 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 20 910 0 1 {name=p_79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 880 0 1 {name=p_80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=Mia w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 850 0 1 {name=p_81 sig_type=std_logic lab=di_a}
-C {devices/lab_pin.sym} 240 880 0 0 {name=p_82 sig_type=std_logic lab=pa_p}
-C {devices/lab_pin.sym} 280 910 0 1 {name=p_83 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 880 0 1 {name=p_84 sig_type=std_logic lab=vss}
-T {W*L 32 um2: latch offset under preamp gain} 220 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=Mib w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 850 0 1 {name=p_85 sig_type=std_logic lab=di_b}
-C {devices/lab_pin.sym} 500 880 0 0 {name=p_86 sig_type=std_logic lab=pa_n}
-C {devices/lab_pin.sym} 540 910 0 1 {name=p_87 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 540 880 0 1 {name=p_88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 880 0 0 {name=Mna w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 850 0 1 {name=p_89 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 760 880 0 0 {name=p_90 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 800 910 0 1 {name=p_91 sig_type=std_logic lab=di_a}
-C {devices/lab_pin.sym} 800 880 0 1 {name=p_92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=Mnb w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 850 0 1 {name=p_93 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 1020 880 0 0 {name=p_94 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 1060 910 0 1 {name=p_95 sig_type=std_logic lab=di_b}
-C {devices/lab_pin.sym} 1060 880 0 1 {name=p_96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mpa w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 910 0 1 {name=p_97 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 1280 880 0 0 {name=p_98 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 1320 850 0 1 {name=p_99 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 880 0 1 {name=p_100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=Mpb w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 910 0 1 {name=p_101 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 1540 880 0 0 {name=p_102 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 1580 850 0 1 {name=p_103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 880 0 1 {name=p_104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 880 0 0 {name=Mra w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 910 0 1 {name=p_105 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 1800 880 0 0 {name=p_106 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1840 850 0 1 {name=p_107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1840 880 0 1 {name=p_108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 880 0 0 {name=Mrb w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 910 0 1 {name=p_109 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 2060 880 0 0 {name=p_110 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2100 850 0 1 {name=p_111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 880 0 1 {name=p_112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 880 0 0 {name=Mrda w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2360 910 0 1 {name=p_113 sig_type=std_logic lab=di_a}
-C {devices/lab_pin.sym} 2320 880 0 0 {name=p_114 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2360 850 0 1 {name=p_115 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2360 880 0 1 {name=p_116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 880 0 0 {name=Mrdb w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 910 0 1 {name=p_117 sig_type=std_logic lab=di_b}
-C {devices/lab_pin.sym} 2580 880 0 0 {name=p_118 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2620 850 0 1 {name=p_119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 880 0 1 {name=p_120 sig_type=std_logic lab=vdd}
-T {---- Latch buffers and SR latch ----} 0 1340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=Mia1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1490 0 1 {name=p_121 sig_type=std_logic lab=set_a}
-C {devices/lab_pin.sym} -20 1460 0 0 {name=p_122 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=p_123 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1460 0 1 {name=p_124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1460 0 0 {name=Mia2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1430 0 1 {name=p_125 sig_type=std_logic lab=set_a}
-C {devices/lab_pin.sym} 240 1460 0 0 {name=p_126 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 280 1490 0 1 {name=p_127 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 1460 0 1 {name=p_128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1460 0 0 {name=Mib1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 1490 0 1 {name=p_129 sig_type=std_logic lab=set_b}
-C {devices/lab_pin.sym} 500 1460 0 0 {name=p_130 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 540 1430 0 1 {name=p_131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 1460 0 1 {name=p_132 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1460 0 0 {name=Mib2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 1430 0 1 {name=p_133 sig_type=std_logic lab=set_b}
-C {devices/lab_pin.sym} 760 1460 0 0 {name=p_134 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 800 1490 0 1 {name=p_135 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 1460 0 1 {name=p_136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1460 0 0 {name=Mq1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1490 0 1 {name=p_137 sig_type=std_logic lab=q_s1}
-C {devices/lab_pin.sym} 1020 1460 0 0 {name=p_138 sig_type=std_logic lab=set_a}
-C {devices/lab_pin.sym} 1060 1430 0 1 {name=p_139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 1460 0 1 {name=p_140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1460 0 0 {name=Mq2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1490 0 1 {name=p_141 sig_type=std_logic lab=q_s2}
-C {devices/lab_pin.sym} 1280 1460 0 0 {name=p_142 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 1320 1430 0 1 {name=p_143 sig_type=std_logic lab=q_s1}
-C {devices/lab_pin.sym} 1320 1460 0 1 {name=p_144 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1460 0 0 {name=Mq3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1490 0 1 {name=p_145 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 1540 1460 0 0 {name=p_146 sig_type=std_logic lab=cal_en_b}
-C {devices/lab_pin.sym} 1580 1430 0 1 {name=p_147 sig_type=std_logic lab=q_s2}
-C {devices/lab_pin.sym} 1580 1460 0 1 {name=p_148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1460 0 0 {name=Mq4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1430 0 1 {name=p_149 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 1800 1460 0 0 {name=p_150 sig_type=std_logic lab=set_a}
-C {devices/lab_pin.sym} 1840 1490 0 1 {name=p_151 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1840 1460 0 1 {name=p_152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1460 0 0 {name=Mq5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1430 0 1 {name=p_153 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 2060 1460 0 0 {name=p_154 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 2100 1490 0 1 {name=p_155 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2100 1460 0 1 {name=p_156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1460 0 0 {name=Mq6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1430 0 1 {name=p_157 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 2320 1460 0 0 {name=p_158 sig_type=std_logic lab=cal_en_b}
-C {devices/lab_pin.sym} 2360 1490 0 1 {name=p_159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2360 1460 0 1 {name=p_160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1460 0 0 {name=Mh1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 1490 0 1 {name=p_161 sig_type=std_logic lab=h_s1}
-C {devices/lab_pin.sym} 2580 1460 0 0 {name=p_162 sig_type=std_logic lab=set_b}
-C {devices/lab_pin.sym} 2620 1430 0 1 {name=p_163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 1460 0 1 {name=p_164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=Mh2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1690 0 1 {name=p_165 sig_type=std_logic lab=h_s2}
-C {devices/lab_pin.sym} -20 1660 0 0 {name=p_166 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=p_167 sig_type=std_logic lab=h_s1}
-C {devices/lab_pin.sym} 20 1660 0 1 {name=p_168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1660 0 0 {name=Mh3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1690 0 1 {name=p_169 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 240 1660 0 0 {name=p_170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 1630 0 1 {name=p_171 sig_type=std_logic lab=h_s2}
-C {devices/lab_pin.sym} 280 1660 0 1 {name=p_172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1660 0 0 {name=Mh4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 1630 0 1 {name=p_173 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 500 1660 0 0 {name=p_174 sig_type=std_logic lab=set_b}
-C {devices/lab_pin.sym} 540 1690 0 1 {name=p_175 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1660 0 1 {name=p_176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1660 0 0 {name=Mh5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 1630 0 1 {name=p_177 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 760 1660 0 0 {name=p_178 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 800 1690 0 1 {name=p_179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 1660 0 1 {name=p_180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1660 0 0 {name=Mh6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1630 0 1 {name=p_181 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 1020 1660 0 0 {name=p_182 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 1690 0 1 {name=p_183 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 1660 0 1 {name=p_184 sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1300 1660 0 0 {name=xbuf VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1340 1660 0 1 {name=p_185 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 1260 1660 0 0 {name=p_186 sig_type=std_logic lab=cmp_int}
-T {---- Estimated wire loads ----} 0 1920 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2040 0 0 {name=Cw_out_p model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2010 0 1 {name=p_187 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 0 2070 0 1 {name=p_188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 2040 0 0 {name=Cw_out_n model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 260 2010 0 1 {name=p_189 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 260 2070 0 1 {name=p_190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 2040 0 0 {name=Cw_ref_p model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 520 2010 0 1 {name=p_191 sig_type=std_logic lab=ref_p}
-C {devices/lab_pin.sym} 520 2070 0 1 {name=p_192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 2040 0 0 {name=Cw_ref_n model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 780 2010 0 1 {name=p_193 sig_type=std_logic lab=ref_n}
-C {devices/lab_pin.sym} 780 2070 0 1 {name=p_194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2040 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2010 0 1 {name=p_195 sig_type=std_logic lab=icmp}
-C {devices/lab_pin.sym} 1040 2070 0 1 {name=p_196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2040 0 0 {name=Cw_nbias model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2010 0 1 {name=p_197 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1300 2070 0 1 {name=p_198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 2040 0 0 {name=Cw_ncascode model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2010 0 1 {name=p_199 sig_type=std_logic lab=ncascode}
-C {devices/lab_pin.sym} 1560 2070 0 1 {name=p_200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 2040 0 0 {name=Cw_src_a model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2010 0 1 {name=p_201 sig_type=std_logic lab=src_a}
-C {devices/lab_pin.sym} 1820 2070 0 1 {name=p_202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 2040 0 0 {name=Cw_src_b model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2080 2010 0 1 {name=p_203 sig_type=std_logic lab=src_b}
-C {devices/lab_pin.sym} 2080 2070 0 1 {name=p_204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2340 2040 0 0 {name=Cw_pa_p model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2340 2010 0 1 {name=p_205 sig_type=std_logic lab=pa_p}
-C {devices/lab_pin.sym} 2340 2070 0 1 {name=p_206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 2040 0 0 {name=Cw_pa_n model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 2010 0 1 {name=p_207 sig_type=std_logic lab=pa_n}
-C {devices/lab_pin.sym} 2600 2070 0 1 {name=p_208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=Cw_tail model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2210 0 1 {name=p_209 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 0 2270 0 1 {name=p_210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 2240 0 0 {name=Cw_lat_a model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 260 2210 0 1 {name=p_211 sig_type=std_logic lab=lat_a}
-C {devices/lab_pin.sym} 260 2270 0 1 {name=p_212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 2240 0 0 {name=Cw_lat_b model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 520 2210 0 1 {name=p_213 sig_type=std_logic lab=lat_b}
-C {devices/lab_pin.sym} 520 2270 0 1 {name=p_214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 2240 0 0 {name=Cw_set_a model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 780 2210 0 1 {name=p_215 sig_type=std_logic lab=set_a}
-C {devices/lab_pin.sym} 780 2270 0 1 {name=p_216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2240 0 0 {name=Cw_set_b model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2210 0 1 {name=p_217 sig_type=std_logic lab=set_b}
-C {devices/lab_pin.sym} 1040 2270 0 1 {name=p_218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2240 0 0 {name=Cw_cmp_int model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2210 0 1 {name=p_219 sig_type=std_logic lab=cmp_int}
-C {devices/lab_pin.sym} 1300 2270 0 1 {name=p_220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 2240 0 0 {name=Cw_cmp_b model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2210 0 1 {name=p_221 sig_type=std_logic lab=cmp_b}
-C {devices/lab_pin.sym} 1560 2270 0 1 {name=p_222 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 2240 0 0 {name=Cw_cal_en model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2210 0 1 {name=p_223 sig_type=std_logic lab=cal_en}
-C {devices/lab_pin.sym} 1820 2270 0 1 {name=p_224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 2240 0 0 {name=Cw_clk model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2080 2210 0 1 {name=p_225 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2080 2270 0 1 {name=p_226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 500 0 0 {name=Ckick_p model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 470 0 1 {name=p_77 sig_type=std_logic lab=pa_p}
+C {devices/lab_pin.sym} 2600 530 0 1 {name=p_78 sig_type=std_logic lab=vss}
+T {1 pF, keeps the latch's kick off the target taps} 2560 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=Ckick_n model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 670 0 1 {name=p_79 sig_type=std_logic lab=pa_n}
+C {devices/lab_pin.sym} 0 730 0 1 {name=p_80 sig_type=std_logic lab=vss}
+T {---- StrongARM latch ----} 0 960 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=Mt w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=p_81 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=p_82 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=p_83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=p_84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=Mia w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1050 0 1 {name=p_85 sig_type=std_logic lab=di_a}
+C {devices/lab_pin.sym} 240 1080 0 0 {name=p_86 sig_type=std_logic lab=pa_p}
+C {devices/lab_pin.sym} 280 1110 0 1 {name=p_87 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 1080 0 1 {name=p_88 sig_type=std_logic lab=vss}
+T {W*L 32 um2: latch offset under preamp gain} 220 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=Mib w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1050 0 1 {name=p_89 sig_type=std_logic lab=di_b}
+C {devices/lab_pin.sym} 500 1080 0 0 {name=p_90 sig_type=std_logic lab=pa_n}
+C {devices/lab_pin.sym} 540 1110 0 1 {name=p_91 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 540 1080 0 1 {name=p_92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1080 0 0 {name=Mna w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1050 0 1 {name=p_93 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 760 1080 0 0 {name=p_94 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 800 1110 0 1 {name=p_95 sig_type=std_logic lab=di_a}
+C {devices/lab_pin.sym} 800 1080 0 1 {name=p_96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=Mnb w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1050 0 1 {name=p_97 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 1020 1080 0 0 {name=p_98 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 1060 1110 0 1 {name=p_99 sig_type=std_logic lab=di_b}
+C {devices/lab_pin.sym} 1060 1080 0 1 {name=p_100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1080 0 0 {name=Mpa w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1110 0 1 {name=p_101 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 1280 1080 0 0 {name=p_102 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 1320 1050 0 1 {name=p_103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1080 0 1 {name=p_104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=Mpb w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1110 0 1 {name=p_105 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 1540 1080 0 0 {name=p_106 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 1580 1050 0 1 {name=p_107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1080 0 1 {name=p_108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1080 0 0 {name=Mra w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1110 0 1 {name=p_109 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 1800 1080 0 0 {name=p_110 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1840 1050 0 1 {name=p_111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1840 1080 0 1 {name=p_112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1080 0 0 {name=Mrb w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1110 0 1 {name=p_113 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 2060 1080 0 0 {name=p_114 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2100 1050 0 1 {name=p_115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 1080 0 1 {name=p_116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1080 0 0 {name=Mrda w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1110 0 1 {name=p_117 sig_type=std_logic lab=di_a}
+C {devices/lab_pin.sym} 2320 1080 0 0 {name=p_118 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2360 1050 0 1 {name=p_119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2360 1080 0 1 {name=p_120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1080 0 0 {name=Mrdb w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1110 0 1 {name=p_121 sig_type=std_logic lab=di_b}
+C {devices/lab_pin.sym} 2580 1080 0 0 {name=p_122 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2620 1050 0 1 {name=p_123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 1080 0 1 {name=p_124 sig_type=std_logic lab=vdd}
+T {---- Latch buffers and SR latch ----} 0 1540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=Mia1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1690 0 1 {name=p_125 sig_type=std_logic lab=set_a}
+C {devices/lab_pin.sym} -20 1660 0 0 {name=p_126 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=p_127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1660 0 1 {name=p_128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1660 0 0 {name=Mia2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=p_129 sig_type=std_logic lab=set_a}
+C {devices/lab_pin.sym} 240 1660 0 0 {name=p_130 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 280 1690 0 1 {name=p_131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1660 0 1 {name=p_132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1660 0 0 {name=Mib1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1690 0 1 {name=p_133 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 500 1660 0 0 {name=p_134 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=p_135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1660 0 1 {name=p_136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1660 0 0 {name=Mib2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1630 0 1 {name=p_137 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 760 1660 0 0 {name=p_138 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 800 1690 0 1 {name=p_139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1660 0 1 {name=p_140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1660 0 0 {name=Mq1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1690 0 1 {name=p_141 sig_type=std_logic lab=q_s1}
+C {devices/lab_pin.sym} 1020 1660 0 0 {name=p_142 sig_type=std_logic lab=set_a}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=p_143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 1660 0 1 {name=p_144 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1660 0 0 {name=Mq2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1690 0 1 {name=p_145 sig_type=std_logic lab=q_s2}
+C {devices/lab_pin.sym} 1280 1660 0 0 {name=p_146 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=p_147 sig_type=std_logic lab=q_s1}
+C {devices/lab_pin.sym} 1320 1660 0 1 {name=p_148 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1660 0 0 {name=Mq3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1690 0 1 {name=p_149 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 1540 1660 0 0 {name=p_150 sig_type=std_logic lab=cal_en_b}
+C {devices/lab_pin.sym} 1580 1630 0 1 {name=p_151 sig_type=std_logic lab=q_s2}
+C {devices/lab_pin.sym} 1580 1660 0 1 {name=p_152 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1660 0 0 {name=Mq4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1630 0 1 {name=p_153 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 1800 1660 0 0 {name=p_154 sig_type=std_logic lab=set_a}
+C {devices/lab_pin.sym} 1840 1690 0 1 {name=p_155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1840 1660 0 1 {name=p_156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1660 0 0 {name=Mq5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1630 0 1 {name=p_157 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 2060 1660 0 0 {name=p_158 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 2100 1690 0 1 {name=p_159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 1660 0 1 {name=p_160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1660 0 0 {name=Mq6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1630 0 1 {name=p_161 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 2320 1660 0 0 {name=p_162 sig_type=std_logic lab=cal_en_b}
+C {devices/lab_pin.sym} 2360 1690 0 1 {name=p_163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2360 1660 0 1 {name=p_164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1660 0 0 {name=Mh1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1690 0 1 {name=p_165 sig_type=std_logic lab=h_s1}
+C {devices/lab_pin.sym} 2580 1660 0 0 {name=p_166 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 2620 1630 0 1 {name=p_167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 1660 0 1 {name=p_168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1860 0 0 {name=Mh2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1890 0 1 {name=p_169 sig_type=std_logic lab=h_s2}
+C {devices/lab_pin.sym} -20 1860 0 0 {name=p_170 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=p_171 sig_type=std_logic lab=h_s1}
+C {devices/lab_pin.sym} 20 1860 0 1 {name=p_172 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1860 0 0 {name=Mh3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1890 0 1 {name=p_173 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 240 1860 0 0 {name=p_174 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1830 0 1 {name=p_175 sig_type=std_logic lab=h_s2}
+C {devices/lab_pin.sym} 280 1860 0 1 {name=p_176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1860 0 0 {name=Mh4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=p_177 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 500 1860 0 0 {name=p_178 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 540 1890 0 1 {name=p_179 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1860 0 1 {name=p_180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1860 0 0 {name=Mh5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1830 0 1 {name=p_181 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 760 1860 0 0 {name=p_182 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 800 1890 0 1 {name=p_183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1860 0 1 {name=p_184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1860 0 0 {name=Mh6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1830 0 1 {name=p_185 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 1020 1860 0 0 {name=p_186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1890 0 1 {name=p_187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1860 0 1 {name=p_188 sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1300 1860 0 0 {name=xbuf VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 1340 1860 0 1 {name=p_189 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1260 1860 0 0 {name=p_190 sig_type=std_logic lab=cmp_int}
+T {---- Estimated wire loads ----} 0 2120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=Cw_out_p model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2210 0 1 {name=p_191 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 0 2270 0 1 {name=p_192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 2240 0 0 {name=Cw_out_n model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 260 2210 0 1 {name=p_193 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 260 2270 0 1 {name=p_194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 2240 0 0 {name=Cw_ref_p model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 520 2210 0 1 {name=p_195 sig_type=std_logic lab=ref_p}
+C {devices/lab_pin.sym} 520 2270 0 1 {name=p_196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 2240 0 0 {name=Cw_ref_n model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 780 2210 0 1 {name=p_197 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 780 2270 0 1 {name=p_198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 2240 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2210 0 1 {name=p_199 sig_type=std_logic lab=icmp}
+C {devices/lab_pin.sym} 1040 2270 0 1 {name=p_200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 2240 0 0 {name=Cw_nbias model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2210 0 1 {name=p_201 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1300 2270 0 1 {name=p_202 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 2240 0 0 {name=Cw_ncascode model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1560 2210 0 1 {name=p_203 sig_type=std_logic lab=ncascode}
+C {devices/lab_pin.sym} 1560 2270 0 1 {name=p_204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1820 2240 0 0 {name=Cw_src_a model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2210 0 1 {name=p_205 sig_type=std_logic lab=src_a}
+C {devices/lab_pin.sym} 1820 2270 0 1 {name=p_206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 2240 0 0 {name=Cw_src_b model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2080 2210 0 1 {name=p_207 sig_type=std_logic lab=src_b}
+C {devices/lab_pin.sym} 2080 2270 0 1 {name=p_208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2340 2240 0 0 {name=Cw_pa_p model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2340 2210 0 1 {name=p_209 sig_type=std_logic lab=pa_p}
+C {devices/lab_pin.sym} 2340 2270 0 1 {name=p_210 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 2240 0 0 {name=Cw_pa_n model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2600 2210 0 1 {name=p_211 sig_type=std_logic lab=pa_n}
+C {devices/lab_pin.sym} 2600 2270 0 1 {name=p_212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2440 0 0 {name=Cw_tail model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2410 0 1 {name=p_213 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 0 2470 0 1 {name=p_214 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 2440 0 0 {name=Cw_lat_a model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 260 2410 0 1 {name=p_215 sig_type=std_logic lab=lat_a}
+C {devices/lab_pin.sym} 260 2470 0 1 {name=p_216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 2440 0 0 {name=Cw_lat_b model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 520 2410 0 1 {name=p_217 sig_type=std_logic lab=lat_b}
+C {devices/lab_pin.sym} 520 2470 0 1 {name=p_218 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 2440 0 0 {name=Cw_set_a model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 780 2410 0 1 {name=p_219 sig_type=std_logic lab=set_a}
+C {devices/lab_pin.sym} 780 2470 0 1 {name=p_220 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 2440 0 0 {name=Cw_set_b model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2410 0 1 {name=p_221 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 1040 2470 0 1 {name=p_222 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 2440 0 0 {name=Cw_cmp_int model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2410 0 1 {name=p_223 sig_type=std_logic lab=cmp_int}
+C {devices/lab_pin.sym} 1300 2470 0 1 {name=p_224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 2440 0 0 {name=Cw_cmp_b model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1560 2410 0 1 {name=p_225 sig_type=std_logic lab=cmp_b}
+C {devices/lab_pin.sym} 1560 2470 0 1 {name=p_226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1820 2440 0 0 {name=Cw_cal_en model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2410 0 1 {name=p_227 sig_type=std_logic lab=cal_en}
+C {devices/lab_pin.sym} 1820 2470 0 1 {name=p_228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 2440 0 0 {name=Cw_clk model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2080 2410 0 1 {name=p_229 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2080 2470 0 1 {name=p_230 sig_type=std_logic lab=vss}

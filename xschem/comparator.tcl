@@ -11,12 +11,14 @@ set pins(nmos)  {{20 -30} {-20 0} {20 30} {20 0}}
 set pins(pmos)  {{20 30} {-20 0} {20 -30} {20 0}}
 set pins(rppd)  {{0 -30} {0 30}}
 set pins(cpara) {{0 -30} {0 30}}
+set pins(cmim)  {{0 -30} {0 30}}
 set pins(buf)   {{40 0} {-40 0}}
 
 set symbol(nmos)  sg13g2_pr/sg13_lv_nmos.sym
 set symbol(pmos)  sg13g2_pr/sg13_lv_pmos.sym
 set symbol(rppd)  sg13g2_pr/rppd.sym
 set symbol(cpara) sg13g2_pr/cap_cpara.sym
+set symbol(cmim)  sg13g2_pr/cap_cmim.sym
 set symbol(buf)   sg13g2_stdcells/sg13g2_buf_1.sym
 
 # ---- ports, in subcircuit order ----------------------------------------------
@@ -52,6 +54,8 @@ set groups {
         nmos Mb2    {w=120u l=1u ng=24}  {pa_n ref_n src_b vss}           {}
         rppd Rlp    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_p}              {R: 10k, 0.25 V drop at 25 uA}
         rppd Rln    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_n}              {}
+        cmim Ckick_p {w=26u l=26u}       {pa_p vss}                       {1 pF, keeps the latch's kick off the target taps}
+        cmim Ckick_n {w=26u l=26u}       {pa_n vss}                       {}
     }
     {StrongARM latch} {
         nmos Mt     {w=8u l=0.13u ng=2}  {tail clk vss vss}               {}
@@ -117,6 +121,7 @@ proc attributes {kind name size} {
         pmos  { return "name=$name $size m=1 model=sg13_lv_pmos spiceprefix=X" }
         rppd  { return "name=$name $size m=1 model=rppd spiceprefix=X" }
         cpara { return "name=$name model=cparasitic $size spiceprefix=X" }
+        cmim  { return "name=$name model=cap_cmim $size m=1 spiceprefix=X" }
         buf   { return "name=$name VDD=vdd VSS=vss prefix=sg13g2_" }
     }
 }
