@@ -126,6 +126,7 @@ proc powerup::transient {setup name tone} {
         analog  [file join $folder ${name}_vdd.dat] \
         digital [file join $folder ${name}_dvdd.dat] \
         replica [file join $folder ${name}_replica.dat] \
+        decision [file join $folder ${name}_decision.dat] \
         output  [file join $folder ${name}_output.dat]]
 
     set dut [join [list \
@@ -144,7 +145,7 @@ proc powerup::transient {setup name tone} {
         "option method=gear reltol=1e-4" \
         "save v(clk) v(rst_n) v(done) v(rf_out) v(vdd) v(dvdd) i(vsupply) i(vdsupply)\
               [join $codes] v(xdut.xanalog.cmp_clk) v(xdut.xanalog.cmp_p) v(xdut.xanalog.cmp_n)\
-              v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n)" \
+              v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n) v(xdut.cmp)" \
         "tran 1n $stop 0 1n" \
         "set wr_singlescale" \
         "wrdata [dict get $files control] v(clk) v(rst_n) v(done)" \
@@ -154,6 +155,7 @@ proc powerup::transient {setup name tone} {
         "wrdata [dict get $files digital] v(dvdd) i(vdsupply)" \
         "let residual = (v(xdut.xanalog.cmp_p) - v(xdut.xanalog.ref_p)) - (v(xdut.xanalog.cmp_n) - v(xdut.xanalog.ref_n))" \
         "wrdata [dict get $files replica] residual" \
+        "wrdata [dict get $files decision] v(xdut.cmp)" \
         "wrdata [dict get $files output] v(rf_out)" \
         ".endc" \
         ".end"]
@@ -207,8 +209,9 @@ proc powerup::code_of {levels supply} {
     return $code
 }
 
-# Figures of the calibration: cycles, settled code, the time done rose, and
-# the replica's residual at the last strobe.
+# Figures of the calibration: cycles, settled code, the time done rose, the
+# replica's residual at the last strobe and the comparator's trip in each
+# search.
 proc powerup::calibration {setup files} {
     variable code_bits
     set dvdd [dict get $setup dvdd]
@@ -235,6 +238,30 @@ proc powerup::calibration {setup files} {
     set strobe [lindex $strobes end]
     set residual [table [dict get $files replica] 1]
     dict set figures residual_mv [expr {1e3 * [value_at $residual 1 [expr {$strobe - 1e-9}]]}]
+
+    # Trip of each search, bracketed by its strobes in the replica's frame.
+    # The second search reverses the step and exchanges the target taps, so
+    # its residual and its decision are both inverted there.
+    variable period
+    set bits [llength $code_bits]
+    if {[llength $strobes] != 2 * $bits} {
+        error "powerup: [llength $strobes] strobes, not the [expr {2 * $bits}] of two searches"
+    }
+    set decision [table [dict get $files decision] 1]
+    set trips {}
+    foreach search {first second} sign {1 -1} first [list 0 $bits] {
+        set pairs {}
+        foreach time [lrange $strobes $first [expr {$first + $bits - 1}]] {
+            set level [value_at $decision 1 [expr {$time + $period / 2}]]
+            set below [expr {($level > [dict get $setup vdd] / 2) == ($sign > 0)}]
+            lappend pairs [list [expr {$sign * 1e3 * [value_at $residual 1 [expr {$time - 1e-9}]]}] $below]
+        }
+        lassign [transient::trip_bracket $pairs] lower upper
+        set trip [expr {($lower + $upper) / 2.0}]
+        dict set figures trip_${search}_mv $trip
+        lappend trips $trip
+    }
+    dict set figures trip_residual_mv [expr {([lindex $trips 0] + [lindex $trips 1]) / 2.0}]
     return $figures
 }
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval transient {
-    namespace export read_table cycles last_rise average cycle_count supply_power
+    namespace export read_table cycles last_rise average cycle_count supply_power trip_bracket
 }
 
 # ---- data files -------------------------------------------------------------
@@ -192,4 +192,36 @@ proc transient::supply_power {path start stop {sign 1}} {
         list $time [expr {$sign * $voltage * $current}]
     }]
     average $power $start $stop
+}
+
+# ---- comparator trip ----------------------------------------------------------
+
+# Bracket of a comparator's trip from a search's strobes, each a pair
+# {residual below} with below 1 where the comparator read the input under
+# its reference. Returns {lower upper}: the largest residual read below and
+# the smallest read above. A search that read one way only has no bracket.
+proc transient::trip_bracket {strobes} {
+    set lower ""
+    set upper ""
+    foreach strobe $strobes {
+        if {[llength $strobe] != 2} {
+            error "transient: strobe '$strobe' is not a residual and a decision"
+        }
+        lassign $strobe residual below
+        if {![string is double -strict $residual] || [regexp -nocase {nan|inf} $residual]} {
+            error "transient: strobe residual '$residual' is not a number"
+        }
+        if {$below ni {0 1}} {
+            error "transient: strobe decision '$below' is neither 0 nor 1"
+        }
+        if {$below} {
+            if {$lower eq "" || $residual > $lower} { set lower $residual }
+        } else {
+            if {$upper eq "" || $residual < $upper} { set upper $residual }
+        }
+    }
+    if {$lower eq "" || $upper eq ""} {
+        error "transient: the strobes read one way only, so the trip has no bracket"
+    }
+    list $lower $upper
 }

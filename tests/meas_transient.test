@@ -171,6 +171,40 @@ test power-backwards {time goes back} -body {
     transient::supply_power [write_rows back.dat {{0 1.2 1e-3} {2e-9 1.2 1e-3} {1e-9 1.2 1e-3}}] 0 1e-9
 } -returnCodes error -match glob -result {*back in time*}
 
+# ---- comparator trip ----------------------------------------------------------
+
+# The strobes of a search at tt as the loop reads them, in mV: the trip lies
+# between the last residual read below and the first read above.
+set search {{6.81 0} {-5.70 1} {1.04 0} {-2.19 1} {-0.54 1}}
+
+test trip-bracket {bracket from a search's strobes} -body {
+    transient::trip_bracket $search
+} -result {-0.54 1.04}
+
+test trip-bracket-order {the same strobes in reverse order} -body {
+    transient::trip_bracket [lreverse $search]
+} -result {-0.54 1.04}
+
+test trip-bracket-crossed {a below read above an above read} -body {
+    transient::trip_bracket {{4.04 1} {1.06 1} {5.45 0} {6.81 0} {-5.70 1}}
+} -result {4.04 5.45}
+
+test trip-bracket-one-way {a railed search has no bracket} -body {
+    transient::trip_bracket {{6.81 0} {2.5 0} {1.0 0}}
+} -returnCodes error -match glob -result {*one way only*}
+
+test trip-bracket-garbled {a decision that is not 0 or 1} -body {
+    transient::trip_bracket {{1.0 0} {-1.0 high}}
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test trip-bracket-nan {a residual that is not a number} -body {
+    transient::trip_bracket {{1.0 0} {nan 1}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test trip-bracket-short {a strobe without its decision} -body {
+    transient::trip_bracket {{1.0 0} {-1.0}}
+} -returnCodes error -match glob -result {*not a residual and a decision*}
+
 # ---- result -----------------------------------------------------------------
 
 set failed $::tcltest::numTests(Failed)
