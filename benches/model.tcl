@@ -100,6 +100,20 @@ foreach row $sweep {
     set replica_error [expr {max($replica_error, abs([lindex $row 7] / $spice - 1.0))}]
 }
 
+# ---- model against the calibration transient ------------------------------------
+
+# The whole circuit calibrates once on transistors, and the model's code at
+# zero comparator offset and its calibrated gain are held against the code
+# it settled at and the transistors' gain there.
+set calibration [powerup::calibration $setup [powerup::transient $setup calibration 0]]
+set settled [dict get $calibration cal_code]
+report settled_code $settled
+report code_error [expr {[dict get $printed model_code] - $settled}]
+foreach key {1g9 2g4} {
+    set spice [lindex [dict get $core $key] $settled 1]
+    report calgain_error_${key}_db [expr {[dict get $printed model_calgain_${key}_db] - $spice}]
+}
+
 # ---- figures ------------------------------------------------------------------------
 
 report gain_error_db     $gain_error
