@@ -304,3 +304,38 @@ Fix
    A fourth step at −4 dBm. The 1 dB points of the four corners run with
    the earlier staircase spanned −15.7 dBm (slow_hot, code 28) to −8.1 dBm
    (fast_hot, code 4), inside −16 to −4 dBm.
+
+1.16 Comparator tripping above the replica's balance
+----------------------------------------------------
+
+Seen
+   The cal bench at tt settled at code 14, three codes above the replica's
+   DC crossing. Its strobes show the comparator reading "below target" at
+   residuals of +1.06 and +4.04 mV in the first search and the same in the
+   second, so the two searches kept the error. On its own bench, with the
+   loop's common modes and source resistances of 7 kΩ and 14 kΩ on the
+   target taps, the same comparator tripped within 1.5 mV of balance.
+
+Cause
+   The residual jumps by 20 to 45 mV at each strobe. When the StrongARM
+   fires, its input devices pull the preamplifier outputs down, and this
+   kick reaches the preamplifier's input gates through their Cgd. The
+   replica's outputs are held by 137 Ω and recover at once, while the
+   target taps sit behind the string and the swap gates and keep the kick
+   through the decision. The two taps do not sit behind equal impedances,
+   and the two pairs do not have equal gains where their common modes
+   differ, so the kick moves the trip. Swapping the step and the taps
+   mirrors both effects, so they keep their sign in the replica's frame and
+   the mean of the two searches does not cancel them.
+
+Fix
+   Ckick_p and Ckick_n, 1 pF of cap_cmim on each preamplifier output, take
+   the latch's kick before it reaches the inputs. The preamplifier's output
+   pole moves to about 16 MHz, well inside the two cycles a trial settles.
+   The cal bench then settled at code 11 at tt with the trip bracketed
+   between −0.54 and +1.04 mV in both searches, and at code 12 at fast_hot
+   with the trip bracketed between −0.04 and +1.46 mV. The comparator
+   strobed inside the held circuit at its loop voltages, with iref ramped
+   through balance, trips at +0.17 mV at tt and +0.09 mV at fast_hot
+   (comparator_loop bench). The 30-sample offset at tt went from 1.43 to
+   1.23 mV σ.

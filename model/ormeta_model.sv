@@ -134,13 +134,18 @@ module ormeta_model;
 
     // ---- replica and target ---------------------------------------------------
 
-    // Replica with rppd loads and an rppd bridge: 1/A = r0 + r1/gm, with gm
-    // one finger's, r0 the bridge over twice the load, and r1 one over the
-    // load times the fingers of a side.
+    // Replica with rppd loads and an rppd bridge: 1/A = r0 + r1/gm + r2/gm^2,
+    // with gm one finger's, r0 the bridge over twice the load, and r1 one over
+    // the load times the fingers of a side. r2 takes the bow that the first
+    // two terms leave over the code range, 0.5 % at the crossing at fast_hot,
+    // which was enough to move the calibrated code by one.
     function automatic real replica_gain(input int code);
         real bridge;
-        bridge = REPLICA_R0 * (1.0 + replica_bridge_error);
-        return (1.0 + replica_load_error) / (bridge + REPLICA_R1 / replica_gm(code));
+        real inverse_gm;
+        bridge     = REPLICA_R0 * (1.0 + replica_bridge_error);
+        inverse_gm = 1.0 / replica_gm(code);
+        return (1.0 + replica_load_error)
+             / (bridge + REPLICA_R1 * inverse_gm + REPLICA_R2 * inverse_gm * inverse_gm);
     endfunction
 
     // Comparator input, replica output less target plus the comparator's

@@ -163,9 +163,10 @@ proc params::derive {core replica compression} {
     dict set values REPLICA_I_SPEC $i_spec
     set inverse [inverse_gms $currents [dict get $values REPLICA_FINGER_RATIO] $n_ut $i_spec]
     set reciprocal [lmap gain $gains {expr {1.0 / $gain}}]
-    lassign [fit::polynomial $inverse $reciprocal 1] r0 r1
+    lassign [fit::polynomial $inverse $reciprocal 2] r0 r1 r2
     dict set values REPLICA_R0 $r0
     dict set values REPLICA_R1 $r1
+    dict set values REPLICA_R2 $r2
     return $values
 }
 
