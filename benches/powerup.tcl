@@ -15,12 +15,18 @@ namespace eval powerup {
     variable period       50e-9
     variable supply_ramp  100e-9
     variable reset_time   300e-9
-    variable tone_start   2.5e-6
-    variable tone_settle  20e-9
-    variable tone_window  100e-9
+    variable power_window 100e-9
+    variable max_step     5e-9
+
+    # The tone starts late enough for a search of 40 cycles, the
+    # specification's limit, to leave the power window after done. Its
+    # window holds whole periods, or the DC of rf_out leaks into the
+    # correlation.
+    variable tone_start   2.45e-6
+    variable tone_settle  4e-9
+    variable tone_periods 30
     variable tone_hz      2.44e9
     variable tone_emf     5e-3
-    variable power_window 100e-9
 
     variable code_bits {code4 code3 code2 code1 code0}
 }
@@ -96,9 +102,10 @@ proc powerup::transient {setup name tone} {
     variable period
     variable tone_start
     variable tone_settle
-    variable tone_window
+    variable tone_periods
     variable tone_hz
     variable tone_emf
+    variable max_step
     variable code_bits
     set folder [dict get $setup folder]
     set vvp [file join $root build sar sar.vvp]
@@ -111,12 +118,25 @@ proc powerup::transient {setup name tone} {
     # runs, is named by a relative path in lower case.
     file copy -force $vvp [file join $folder sar.vvp]
 
+    # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. The
+    # search runs at the stock 7, which moves no strobe's residual by more
+    # than 1 uV, and the tone's window goes back to 1, because gear reads the
+    # tone gain 0.17 dB low at 7. The step limit thins the idle stretches
+    # while edges and strobes keep their fine steps. It moves some strobes by
+    # 0.3 ns, since the SAR sees the clock's 1 ns edge at the analog time
+    # points.
     if {$tone} {
-        set stop [expr {$tone_start + $tone_settle + $tone_window + 1e-9}]
+        set stop [expr {$tone_start + $tone_settle + double($tone_periods) / $tone_hz}]
         set source "vemf emf 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)"
+        set analysis [list \
+            "stop when time = $tone_start" \
+            "tran 1n $stop 0 $max_step" \
+            "unset xtrtol" \
+            "resume"]
     } else {
         set stop $tone_start
         set source "vemf emf 0 dc 0"
+        set analysis [list "tran 1n $stop 0 $max_step"]
     }
     set codes [lmap bit $code_bits {string cat "v(xdut.xanalog.$bit)"}]
     set files [dict create \
@@ -142,10 +162,11 @@ proc powerup::transient {setup name tone} {
         ".control" \
         "set num_threads=1" \
         "option method=gear reltol=1e-4" \
+        "set xtrtol=7" \
         "save v(clk) v(rst_n) v(done) v(rf_out) v(vdd) v(dvdd) i(vsupply) i(vdsupply)\
               [join $codes] v(xdut.xanalog.cmp_clk) v(xdut.xanalog.cmp_p) v(xdut.xanalog.cmp_n)\
               v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n)" \
-        "tran 1n $stop 0 1n" \
+        {*}$analysis \
         "set wr_singlescale" \
         "wrdata [dict get $files control] v(clk) v(rst_n) v(done)" \
         "wrdata [dict get $files strobe] v(xdut.xanalog.cmp_clk)" \
@@ -256,7 +277,7 @@ proc powerup::power_mw {files done_time} {
 proc powerup::tone_gain_db {files done_time} {
     variable tone_start
     variable tone_settle
-    variable tone_window
+    variable tone_periods
     variable tone_hz
     variable tone_emf
     if {$done_time >= $tone_start} {
@@ -264,7 +285,8 @@ proc powerup::tone_gain_db {files done_time} {
     }
     set samples [transient::read_table [dict get $files output] 2]
     set start [expr {$tone_start + $tone_settle}]
-    set amplitude [tone::amplitude $samples $tone_hz $start [expr {$start + $tone_window}]]
+    set stop  [expr {$start + double($tone_periods) / $tone_hz}]
+    set amplitude [tone::amplitude $samples $tone_hz $start $stop]
     expr {20.0 * log10(2.0 * $amplitude / $tone_emf)}
 }
 

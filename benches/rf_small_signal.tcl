@@ -40,29 +40,44 @@ proc rfss::run {folder name text} {
     puts $handle $text
     close $handle
 
-    # bash's times reports the CPU time of the ngspice child, which the
-    # bench adds up into its cpu_s figure.
     # ngspice runs inside the work folder, so that a deck can name a file
     # there by a relative path (d_cosim's logic). Its output is line
     # buffered, or a note on stderr can land inside a printed number.
     set status [catch {exec bash -c {cd "$3" && stdbuf -oL ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} \
         bash $deck $log $folder} message]
-    if {[regexp {\n?\S+\s+\S+\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $message -> um us sm ss]} {
-        variable cpu_seconds
-        set cpu_seconds [expr {$cpu_seconds + 60 * $um + $us + 60 * $sm + $ss}]
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
     if {$status} {
         error "rfss: ngspice failed on $deck ($message), see $log"
     }
-    foreach pattern {{^Error} {aborted} {doAnalyses:} {Timestep too small} {singular matrix}} {
-        if {[regexp -line -nocase -- $pattern $output line]} {
-            error "rfss: $deck: $line"
-        }
+    variable cpu_seconds
+    set cpu_seconds [expr {$cpu_seconds + [child_seconds $message]}]
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    set line [fault_line $output]
+    if {$line ne ""} {
+        error "rfss: $deck: $line"
     }
     return $output
+}
+
+# User and system time of the children from the output of bash's times,
+# which the bench adds up into its cpu_s figure.
+proc rfss::child_seconds {message} {
+    if {![regexp {\S+\s+\S+\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $message -> um us sm ss]} {
+        error "rfss: no CPU time of ngspice in '$message'"
+    }
+    expr {60 * $um + $us + 60 * $sm + $ss}
+}
+
+# The first report of an error, an abort or a failed analysis in an ngspice
+# log, or an empty string. The pause of a stop command is no failure.
+proc rfss::fault_line {output} {
+    foreach pattern {{^Error} {aborted} {doAnalyses:(?! pause requested)} {Timestep too small} {singular matrix}} {
+        if {[regexp -line -nocase -- $pattern $output line]} {
+            return $line
+        }
+    }
+    return ""
 }
 
 # Reads "name = value" lines that a deck printed.

@@ -60,6 +60,72 @@ test printed-garbled {a garbled value is an error} -body {
     rfss::printed "value0 = nan\n" value0
 } -returnCodes error -match glob -result {*no value*}
 
+# ---- CPU time and log faults -----------------------------------------------
+
+test cpu-child {the children's user and system time are added} -body {
+    rfss::child_seconds "0m0.004s 0m0.001s\n2m1.50s 0m0.25s\n"
+} -result 121.75
+
+test cpu-shell-only {the shell's own line alone is an error} -body {
+    rfss::child_seconds "0m0.004s 0m0.001s\n"
+} -returnCodes error -match glob -result {*no CPU time*}
+
+test cpu-garbled {output with no times is an error} -body {
+    rfss::child_seconds "child process exited abnormally"
+} -returnCodes error -match glob -result {*no CPU time*}
+
+test fault-pause {the pause of a stop command is no fault} -body {
+    rfss::fault_line "doAnalyses: pause requested\ntran simulation interrupted\n"
+} -result {}
+
+test fault-failed-analysis {a failed analysis is a fault} -body {
+    rfss::fault_line "doAnalyses: TRAN:  Timestep too small; time = 2e-06\n"
+} -match glob -result {doAnalyses:*}
+
+test fault-error {an error line is a fault} -body {
+    rfss::fault_line "Circuit: x\nError: no such vector v(out)\n"
+} -result Error
+
+test fault-clean {a clean log has no fault} -body {
+    rfss::fault_line "Circuit: x\nNo. of Data Rows : 40\n"
+} -result {}
+
+# ---- tone gain -------------------------------------------------------------
+
+# rf_out as the transient writes it: a DC level and the tone at a given
+# gain, on a grid whose step alternates between two lengths.
+proc tone_output {gain_db} {
+    set pi [expr {acos(-1.0)}]
+    set amplitude [expr {0.5 * $powerup::tone_emf * 10 ** ($gain_db / 20.0)}]
+    set omega [expr {2 * $pi * $powerup::tone_hz}]
+    set time [expr {$powerup::tone_start - 1e-9}]
+    set stop [expr {$powerup::tone_start + 40e-9}]
+    set lines {}
+    set toggle 0
+    while {$time <= $stop} {
+        lappend lines "$time [expr {0.7 + $amplitude * sin($omega * $time + 0.4)}]"
+        set time [expr {$time + ($toggle ? 3e-12 : 8e-12)}]
+        set toggle [expr {!$toggle}]
+    }
+    makeFile [join $lines \n] tone_output.dat
+}
+
+test tone-gain-known {a tone at 14 dB over a DC level reads 14 dB} -body {
+    set path [tone_output 14.0]
+    set gain [powerup::tone_gain_db [dict create output $path] 2.2e-6]
+    expr {abs($gain - 14.0) < 0.01}
+} -cleanup {
+    removeFile tone_output.dat
+} -result 1
+
+test tone-gain-late-done {done after the tone's start is an error} -body {
+    powerup::tone_gain_db [dict create output nofile.dat] $powerup::tone_start
+} -returnCodes error -match glob -result {*after the tone started*}
+
+test tone-gain-missing {a missing output file is an error} -body {
+    powerup::tone_gain_db [dict create output [file join [temporaryDirectory] nofile.dat]] 2.2e-6
+} -returnCodes error -match glob -result {*cannot read*}
+
 # ---- logic under d_cosim ---------------------------------------------------
 
 proc case_text {name} {
