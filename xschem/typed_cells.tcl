@@ -103,20 +103,36 @@ lappend devices [pmos Mdac_p [um [expr {8*$pmos_w}]] $pmos_l 8 ndac ndac vdd "re
 lappend devices [pmos Mbias_p [um [expr {32*$pmos_w}]] $pmos_l 32 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
 lappend devices [pmos Mcas_p [um [expr {8*$pmos_w}]] $pmos_l 8 vcas ndac vdd]
 lappend devices [pmos Mtail_p [um [expr {8*$pmos_w}]] $pmos_l 8 ntail_source ndac vdd]
-lappend devices [pmos Mtail_switch 10u 0.13u 2 ntail cal_en_b ntail_source]
+lappend devices [nmos Mtail_switch 10u 0.13u 2 ntail_source cal_en ntail_drain "NMOS, so Mtail_p keeps the Vds of Mdac_p"]
 lappend devices [pmos Mrcas_p [um [expr {2*$pmos_w}]] $pmos_l 2 nrcas_source ndac vdd "a quarter of the DAC current"]
 lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
 lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-lappend devices [nmos Mtail_diode 192u $cascode_l 48 ntail ntail vss "wide, tails saturate near 0.1 V"]
+lappend devices [nmos Mtail_diode 192u $cascode_l 48 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
 lappend devices [nmos Mtail_sink_p 1176u $cascode_l 294 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
 lappend devices [nmos Mtail_sink_n 1176u $cascode_l 294 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
+
+# The tail sinks run in weak inversion at 0.5 um, where their current moves
+# about 1 % for 10 mV of drain voltage. A small amplifier drives the mirror's
+# gate so that the diode's drain sits at the mean of the two tails. A series
+# device cannot do it, because the gate sits below the tails at low codes
+# and at fast_hot.
+lappend devices [pmos Mhold_source [um [expr {$pmos_w/2.0}]] $pmos_l 1 nhold_source ndac vdd "a sixteenth of the DAC current, for over 50 degrees of phase margin"]
+lappend devices [pmos Mhold_switch 2u 0.13u 1 nhold cal_en_b nhold_source]
+lappend devices [pmos Mhold_drain_1 5u 1u 1 nhold_load ntail_drain nhold "long pair for a small offset"]
+lappend devices [pmos Mhold_drain_2 5u 1u 1 nhold_load ntail_drain nhold]
+lappend devices [pmos Mhold_tail_p 5u 1u 1 ntail tail_p nhold "one gate a tail, so the pair sees their mean"]
+lappend devices [pmos Mhold_tail_n 5u 1u 1 ntail tail_n nhold]
+lappend devices [nmos Mhold_load 4u 2u 1 nhold_load nhold_load vss "long, small offset from the load"]
+lappend devices [nmos Mhold_out 4u 2u 1 ntail nhold_load vss]
+lappend devices [nmos Mtail_off 1u 0.13u 1 ntail cal_en_b vss "holds the sinks off with calibration off"]
 lappend devices [cmim Cbias 26u 26u vbias vss "1 pF, RF through Rbias stays off Mb"]
 lappend devices [cmim Ccas 26u 26u vcas vss]
-foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f rcas 5f icmp 10f vstring 5f nmb 10f} {
+foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f rcas 5f icmp 10f vstring 5f nmb 10f
+                 ntail 10f ntail_drain 5f} {
   lappend devices [wire $net $c]
 }
 write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
