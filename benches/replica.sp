@@ -108,10 +108,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   let cascode_mv = 1000*min(@n.xcas_p.nsg13_lv_nmos[vds] - @n.xcas_p.nsg13_lv_nmos[vdss], @n.xcas_n.nsg13_lv_nmos[vds] - @n.xcas_n.nsg13_lv_nmos[vdss])
   let tail_mv = 1000*min(@n.xdac.xmtail_sink_p.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_p.nsg13_lv_nmos[vdss], @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vdss])
+  * tail sinks per side against the DAC current, over the design 6.125
+  let tail_ratio = 0.5*(@n.xdac.xmtail_sink_p.nsg13_lv_nmos[ids] + @n.xdac.xmtail_sink_n.nsg13_lv_nmos[ids]) / abs(@n.xdac.xmdac_p.nsg13_lv_pmos[ids]) / 6.125
+  if $code = 0
+    set ratio_0 = "$&tail_ratio"
+  end
+  if $code = 16
+    set ratio_16 = "$&tail_ratio"
+  end
+  if $code = 31
+    set ratio_31 = "$&tail_ratio"
+  end
+
   let output_mv = output*1000
   let target_mv = target*1000
   let margin_mv = margin*1000
-  echo "code $code output_mv $&output_mv target_mv $&target_mv margin_mv $&margin_mv cascode_mv $&cascode_mv tail_mv $&tail_mv rout_p $&v(rout_p) rout_n $&v(rout_n) ref_p $&v(ref_p) rin_p $&v(rin_p) rin_n $&v(rin_n) tail_p $&v(rtail_p)"
+  echo "code $code output_mv $&output_mv target_mv $&target_mv margin_mv $&margin_mv cascode_mv $&cascode_mv tail_mv $&tail_mv tail_ratio $&tail_ratio ntail $&v(xdac.ntail) diode_drain $&v(xdac.ntail_drain) rcas $&v(rcas) rout_p $&v(rout_p) rout_n $&v(rout_n) ref_p $&v(ref_p) rin_p $&v(rin_p) rin_n $&v(rin_n) tail_p $&v(rtail_p)"
 end
 
 * ---- figures ----------------------------------------------------------------
@@ -119,6 +131,9 @@ let headroom = $worst*1000
 echo "headroom_mv = $&headroom"
 echo "monotonic = $monotonic"
 echo "cross_code = $cross"
+echo "tail_ratio_0 = $ratio_0"
+echo "tail_ratio_16 = $ratio_16"
+echo "tail_ratio_31 = $ratio_31"
 
 * ---- supply with calibration off --------------------------------------------
 alter vacal dc = 0
