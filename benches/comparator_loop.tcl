@@ -98,7 +98,7 @@ proc comparator_loop::strobed {setup code swap} {
         "set num_threads=1" \
         "option method=gear reltol=1e-4" \
         "save v(xdut.cmp_clk) v(cmp) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.ref_p) v(xdut.ref_n)" \
-        "tran 1n $stop 0 1n" \
+        "tran 1n $stop 0 5n" \
         "set wr_singlescale" \
         "let residual = v(xdut.cmp_p) - v(xdut.cmp_n) - v(xdut.ref_p) + v(xdut.ref_n)" \
         "wrdata [dict get $files strobe] v(xdut.cmp_clk)" \
