@@ -195,13 +195,15 @@ write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typ
 # target taps beside the replica's outputs at balance. The lower part rests
 # on the diode, so the replica's tails sit at a fixed height whatever the
 # supply and the reference current, and the PMOS takes up the rest. Its gate
-# comes from a copy of the upper part in bias_dac.
+# comes from a copy of the upper part in bias_dac. Thirteen bottom segments
+# lift the tails far enough for their sinks at code 31 at slow_hot_bcs, where
+# the held tail ratio no longer takes a fifth off the tail current.
 set string {
   top     14 ref_hi  3.6u
   target  14 ref_lo  3.6u
   -        0 rin_hi  -
   step    16 rin_lo  3.6u
-  bottom  10 nlevel  15u
+  bottom  13 nlevel  15u
 }
 set devices {}
 set node vdd
