@@ -33,7 +33,7 @@ set files [powerup::transient $setup calibration 0]
 set calibration [powerup::calibration $setup $files]
 set code [dict get $calibration cal_code]
 
-foreach name {cal_code cal_cycles residual_mv trip_first_mv trip_second_mv trip_residual_mv} {
+foreach name {cal_code cal_cycles residual_mv trip_first_mv trip_second_mv trip_lower_mv trip_upper_mv trip_residual_mv} {
     report $name [dict get $calibration $name]
 }
 

@@ -269,7 +269,8 @@ proc powerup::calibration {setup files} {
         error "powerup: [llength $strobes] strobes, not the [expr {2 * $bits}] of two searches"
     }
     set decision [table [dict get $files decision] 1]
-    set trips {}
+    set lowers {}
+    set uppers {}
     foreach search {first second} sign {1 -1} first [list 0 $bits] {
         set pairs {}
         foreach time [lrange $strobes $first [expr {$first + $bits - 1}]] {
@@ -278,11 +279,19 @@ proc powerup::calibration {setup files} {
             lappend pairs [list [expr {$sign * 1e3 * [value_at $residual 1 [expr {$time - 1e-9}]]}] $below]
         }
         lassign [transient::trip_bracket $pairs] lower upper
-        set trip [expr {($lower + $upper) / 2.0}]
-        dict set figures trip_${search}_mv $trip
-        lappend trips $trip
+        dict set figures trip_${search}_mv [expr {($lower + $upper) / 2.0}]
+        lappend lowers $lower
+        lappend uppers $upper
     }
-    dict set figures trip_residual_mv [expr {([lindex $trips 0] + [lindex $trips 1]) / 2.0}]
+
+    # The searches' mean trip lies between the means of their bounds, a
+    # bracket about one code step wide. The trip residual is the point of
+    # that bracket nearest balance, zero where the bracket holds balance.
+    set lower [expr {([lindex $lowers 0] + [lindex $lowers 1]) / 2.0}]
+    set upper [expr {([lindex $uppers 0] + [lindex $uppers 1]) / 2.0}]
+    dict set figures trip_lower_mv $lower
+    dict set figures trip_upper_mv $upper
+    dict set figures trip_residual_mv [expr {$lower > 0 ? $lower : ($upper < 0 ? $upper : 0.0)}]
     return $figures
 }
 

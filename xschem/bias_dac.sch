@@ -166,7 +166,7 @@ C {lab_pin.sym} 660 840 0 0 {name=l_660_840 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rcopy_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 810 0 0 {name=l_960_810 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=ncopy_1}
-T {28 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
+T {29 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rcopy_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=ncopy_1}
 C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=ncopy_2}
@@ -247,190 +247,193 @@ C {lab_pin.sym} 1600 1590 0 0 {name=l_1600_1590 sig_type=std_logic lab=ncopy_26}
 C {lab_pin.sym} 1600 1650 0 0 {name=l_1600_1650 sig_type=std_logic lab=ncopy_27}
 C {sg13g2_pr/rppd.sym} 1920 1620 0 0 {name=Rcopy_28 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1590 0 0 {name=l_1920_1590 sig_type=std_logic lab=ncopy_27}
-C {lab_pin.sym} 1920 1650 0 0 {name=l_1920_1650 sig_type=std_logic lab=ncopy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1620 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1650 0 0 {name=l_2260_1650 sig_type=std_logic lab=vstring}
-C {lab_pin.sym} 2220 1620 0 0 {name=l_2220_1620 sig_type=std_logic lab=vstring}
-C {lab_pin.sym} 2260 1590 0 0 {name=l_2260_1590 sig_type=std_logic lab=ncopy}
-C {lab_pin.sym} 2260 1620 0 0 {name=l_2260_1620 sig_type=std_logic lab=vdd}
-T {copy of the string's source, its gate drives it} 2180 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1650 0 0 {name=l_1920_1650 sig_type=std_logic lab=ncopy_28}
+C {sg13g2_pr/rppd.sym} 2240 1620 0 0 {name=Rcopy_29 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1590 0 0 {name=l_2240_1590 sig_type=std_logic lab=ncopy_28}
+C {lab_pin.sym} 2240 1650 0 0 {name=l_2240_1650 sig_type=std_logic lab=ncopy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vdd}
-T {return mirror diode} -60 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=vbias}
+T {copy of the string's source, its gate drives it} -60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vdd}
-T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 260 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vcas}
+T {return mirror diode} 260 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=ntail_source}
+T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 580 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mtail_switch model=sg13_lv_nmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vss}
-T {NMOS, so Mtail_p keeps the Vds of Mdac_p} 1220 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1880 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vdd}
-T {a quarter of the DAC current} 1540 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1880 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=nrcas_source}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=Mtail_switch model=sg13_lv_nmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vss}
+T {NMOS, so Mtail_p keeps the Vds of Mdac_p} 1540 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1880 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 1880 0 0 {name=l_1940_1880 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1880 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vss}
-T {M2 scaled 1:5, holds Mb at M1 Vds} 2180 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 0 {name=l_20_2110 sig_type=std_logic lab=vcas}
+T {a quarter of the DAC current} 1860 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1880 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l_20_2110 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} -20 2140 0 0 {name=l_-20_2140 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 20 2170 0 0 {name=l_20_2170 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 20 2170 0 0 {name=l_20_2170 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 20 2140 0 0 {name=l_20_2140 sig_type=std_logic lab=vss}
-T {M2 Vgs at M2 density} -60 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2140 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 2110 0 0 {name=l_340_2110 sig_type=std_logic lab=ncas}
+T {M2 scaled 1:5, holds Mb at M1 Vds} -60 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2140 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 2110 0 0 {name=l_340_2110 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 300 2140 0 0 {name=l_300_2140 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 340 2170 0 0 {name=l_340_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 2170 0 0 {name=l_340_2170 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 340 2140 0 0 {name=l_340_2140 sig_type=std_logic lab=vss}
-T {triode, sets M1 Vds near Vdsat + 70 mV} 260 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 2110 0 0 {name=l_660_2110 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=ntail}
+T {M2 Vgs at M2 density} 260 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2140 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 2110 0 0 {name=l_660_2110 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 660 2170 0 0 {name=l_660_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2140 0 0 {name=l_660_2140 sig_type=std_logic lab=vss}
-T {wide, tails saturate near 0.1 V} 580 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=tail_p}
+T {triode, sets M1 Vds near Vdsat + 70 mV} 580 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=ntail_drain}
 C {lab_pin.sym} 940 2140 0 0 {name=l_940_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 980 2170 0 0 {name=l_980_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2140 0 0 {name=l_980_2140 sig_type=std_logic lab=vss}
-T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 900 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_n}
+T {wide, tails saturate near 0.1 V} 900 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1260 2140 0 0 {name=l_1260_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1300 2170 0 0 {name=l_1300_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 2140 0 0 {name=l_1300_2140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=cal_en}
+T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1620 2170 0 0 {name=l_1620_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2140 0 0 {name=l_1620_2140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2140 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 2170 0 0 {name=l_1940_2170 sig_type=std_logic lab=cal_en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2140 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 2110 0 0 {name=l_1940_2110 sig_type=std_logic lab=cal_en_b}
 C {lab_pin.sym} 1900 2140 0 0 {name=l_1900_2140 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1940 2110 0 0 {name=l_1940_2110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 2140 0 0 {name=l_1940_2140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2140 0 0 {name=Mhold_source model=sg13_lv_pmos w=2.5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 2170 0 0 {name=l_2260_2170 sig_type=std_logic lab=nhold_source}
-C {lab_pin.sym} 2220 2140 0 0 {name=l_2220_2140 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1940 2170 0 0 {name=l_1940_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 2140 0 0 {name=l_1940_2140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2140 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 2170 0 0 {name=l_2260_2170 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2220 2140 0 0 {name=l_2220_2140 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 2260 2110 0 0 {name=l_2260_2110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 2140 0 0 {name=l_2260_2140 sig_type=std_logic lab=vdd}
-T {a sixteenth of the DAC current, for over 50 degrees of phase margin} 2180 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mhold_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l_20_2430 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} -20 2400 0 0 {name=l_-20_2400 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 20 2370 0 0 {name=l_20_2370 sig_type=std_logic lab=nhold_source}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mhold_source model=sg13_lv_pmos w=2.5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l_20_2430 sig_type=std_logic lab=nhold_source}
+C {lab_pin.sym} -20 2400 0 0 {name=l_-20_2400 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 20 2370 0 0 {name=l_20_2370 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2400 0 0 {name=l_20_2400 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2400 0 0 {name=Mhold_drain_1 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 2430 0 0 {name=l_340_2430 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 300 2400 0 0 {name=l_300_2400 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 340 2370 0 0 {name=l_340_2370 sig_type=std_logic lab=nhold}
+T {a sixteenth of the DAC current, for over 50 degrees of phase margin} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2400 0 0 {name=Mhold_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 2430 0 0 {name=l_340_2430 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 300 2400 0 0 {name=l_300_2400 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 340 2370 0 0 {name=l_340_2370 sig_type=std_logic lab=nhold_source}
 C {lab_pin.sym} 340 2400 0 0 {name=l_340_2400 sig_type=std_logic lab=vdd}
-T {long pair for a small offset} 260 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2400 0 0 {name=Mhold_drain_2 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2400 0 0 {name=Mhold_drain_1 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 2430 0 0 {name=l_660_2430 sig_type=std_logic lab=nhold_load}
 C {lab_pin.sym} 620 2400 0 0 {name=l_620_2400 sig_type=std_logic lab=ntail_drain}
 C {lab_pin.sym} 660 2370 0 0 {name=l_660_2370 sig_type=std_logic lab=nhold}
 C {lab_pin.sym} 660 2400 0 0 {name=l_660_2400 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=Mhold_tail_p model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 2430 0 0 {name=l_980_2430 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 940 2400 0 0 {name=l_940_2400 sig_type=std_logic lab=tail_p}
+T {long pair for a small offset} 580 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=Mhold_drain_2 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 2430 0 0 {name=l_980_2430 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 940 2400 0 0 {name=l_940_2400 sig_type=std_logic lab=ntail_drain}
 C {lab_pin.sym} 980 2370 0 0 {name=l_980_2370 sig_type=std_logic lab=nhold}
 C {lab_pin.sym} 980 2400 0 0 {name=l_980_2400 sig_type=std_logic lab=vdd}
-T {one gate a tail, so the pair sees their mean} 900 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2400 0 0 {name=Mhold_tail_n model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2400 0 0 {name=Mhold_tail_p model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2430 0 0 {name=l_1300_2430 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1260 2400 0 0 {name=l_1260_2400 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1260 2400 0 0 {name=l_1260_2400 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1300 2370 0 0 {name=l_1300_2370 sig_type=std_logic lab=nhold}
 C {lab_pin.sym} 1300 2400 0 0 {name=l_1300_2400 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=Mhold_load model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 0 {name=l_1620_2370 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 1580 2400 0 0 {name=l_1580_2400 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 1620 2430 0 0 {name=l_1620_2430 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 2400 0 0 {name=l_1620_2400 sig_type=std_logic lab=vss}
-T {long, small offset from the load} 1540 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2400 0 0 {name=Mhold_out model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 2370 0 0 {name=l_1940_2370 sig_type=std_logic lab=ntail}
+T {one gate a tail, so the pair sees their mean} 1220 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=Mhold_tail_n model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2430 0 0 {name=l_1620_2430 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1580 2400 0 0 {name=l_1580_2400 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1620 2370 0 0 {name=l_1620_2370 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 1620 2400 0 0 {name=l_1620_2400 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2400 0 0 {name=Mhold_load model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 2370 0 0 {name=l_1940_2370 sig_type=std_logic lab=nhold_load}
 C {lab_pin.sym} 1900 2400 0 0 {name=l_1900_2400 sig_type=std_logic lab=nhold_load}
 C {lab_pin.sym} 1940 2430 0 0 {name=l_1940_2430 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 2400 0 0 {name=l_1940_2400 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2400 0 0 {name=Mtail_off model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+T {long, small offset from the load} 1860 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2400 0 0 {name=Mhold_out model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2260 2370 0 0 {name=l_2260_2370 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 2220 2400 0 0 {name=l_2220_2400 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2220 2400 0 0 {name=l_2220_2400 sig_type=std_logic lab=nhold_load}
 C {lab_pin.sym} 2260 2430 0 0 {name=l_2260_2430 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 2400 0 0 {name=l_2260_2400 sig_type=std_logic lab=vss}
-T {holds the sinks off with calibration off} 2180 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2660 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2630 0 0 {name=l_0_2630 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 0 2690 0 0 {name=l_0_2690 sig_type=std_logic lab=vss}
-T {1 pF, RF through Rbias stays off Mb} -60 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 2660 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 2630 0 0 {name=l_320_2630 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2660 0 0 {name=Mtail_off model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 0 {name=l_20_2630 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -20 2660 0 0 {name=l_-20_2660 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 20 2690 0 0 {name=l_20_2690 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2660 0 0 {name=l_20_2660 sig_type=std_logic lab=vss}
+T {holds the sinks off with calibration off} -60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2660 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 2630 0 0 {name=l_320_2630 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 320 2690 0 0 {name=l_320_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2660 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 2630 0 0 {name=l_640_2630 sig_type=std_logic lab=vbias}
+T {1 pF, RF through Rbias stays off Mb} 260 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2660 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2630 0 0 {name=l_640_2630 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 640 2690 0 0 {name=l_640_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2660 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 960 2630 0 0 {name=l_960_2630 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/cap_cpara.sym} 960 2660 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 2630 0 0 {name=l_960_2630 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 960 2690 0 0 {name=l_960_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2660 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1280 2630 0 0 {name=l_1280_2630 sig_type=std_logic lab=ndac}
+C {sg13g2_pr/cap_cpara.sym} 1280 2660 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1280 2630 0 0 {name=l_1280_2630 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1280 2690 0 0 {name=l_1280_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2660 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 2630 0 0 {name=l_1600_2630 sig_type=std_logic lab=iref}
+C {sg13g2_pr/cap_cpara.sym} 1600 2660 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1600 2630 0 0 {name=l_1600_2630 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1600 2690 0 0 {name=l_1600_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 2660 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 2630 0 0 {name=l_1920_2630 sig_type=std_logic lab=vcn}
+C {sg13g2_pr/cap_cpara.sym} 1920 2660 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1920 2630 0 0 {name=l_1920_2630 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1920 2690 0 0 {name=l_1920_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 2660 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2240 2630 0 0 {name=l_2240_2630 sig_type=std_logic lab=tail_p}
+C {sg13g2_pr/cap_cpara.sym} 2240 2660 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 2630 0 0 {name=l_2240_2630 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2240 2690 0 0 {name=l_2240_2690 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2920 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 2890 0 0 {name=l_0_2890 sig_type=std_logic lab=tail_n}
+C {sg13g2_pr/cap_cpara.sym} 0 2920 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2890 0 0 {name=l_0_2890 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 0 2950 0 0 {name=l_0_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2920 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 2890 0 0 {name=l_320_2890 sig_type=std_logic lab=rcas}
+C {sg13g2_pr/cap_cpara.sym} 320 2920 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 2890 0 0 {name=l_320_2890 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 320 2950 0 0 {name=l_320_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2920 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2890 0 0 {name=l_640_2890 sig_type=std_logic lab=icmp}
+C {sg13g2_pr/cap_cpara.sym} 640 2920 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 2890 0 0 {name=l_640_2890 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 640 2950 0 0 {name=l_640_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2920 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2890 0 0 {name=l_960_2890 sig_type=std_logic lab=vstring}
+C {sg13g2_pr/cap_cpara.sym} 960 2920 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 2890 0 0 {name=l_960_2890 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 960 2950 0 0 {name=l_960_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2920 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2890 0 0 {name=l_1280_2890 sig_type=std_logic lab=nmb}
+C {sg13g2_pr/cap_cpara.sym} 1280 2920 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 2890 0 0 {name=l_1280_2890 sig_type=std_logic lab=vstring}
 C {lab_pin.sym} 1280 2950 0 0 {name=l_1280_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2920 0 0 {name=Cw_ntail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2890 0 0 {name=l_1600_2890 sig_type=std_logic lab=ntail}
+C {sg13g2_pr/cap_cpara.sym} 1600 2920 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 2890 0 0 {name=l_1600_2890 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 1600 2950 0 0 {name=l_1600_2950 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 2920 0 0 {name=Cw_ntail_drain model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 2890 0 0 {name=l_1920_2890 sig_type=std_logic lab=ntail_drain}
+C {sg13g2_pr/cap_cpara.sym} 1920 2920 0 0 {name=Cw_ntail model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1920 2890 0 0 {name=l_1920_2890 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1920 2950 0 0 {name=l_1920_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 2920 0 0 {name=Cw_ntail_drain model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 2890 0 0 {name=l_2240_2890 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 2240 2950 0 0 {name=l_2240_2950 sig_type=std_logic lab=vss}

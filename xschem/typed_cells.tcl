@@ -92,10 +92,10 @@ lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparat
 lappend devices [nmos Msink_string [um [expr {4*$unit_w}]] $unit_l 4 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
 lappend devices [nmos Mcascode_string [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_string vcn nsink_string]
 lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string]
-for {set index 1} {$index <= 28} {incr index} {
+for {set index 1} {$index <= 29} {incr index} {
   set from [expr {$index == 1 ? "vdd" : "ncopy_[expr {$index - 1}]"}]
-  set next [expr {$index == 28 ? "ncopy" : "ncopy_$index"}]
-  set note [expr {$index == 1 ? "28 x 500 ohm, copy of the string above its source" : ""}]
+  set next [expr {$index == 29 ? "ncopy" : "ncopy_$index"}]
+  set note [expr {$index == 1 ? "29 x 500 ohm, copy of the string above its source" : ""}]
   lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
 }
 lappend devices [pmos Mcopy 8u 0.5u 2 vstring vstring ncopy "copy of the string's source, its gate drives it"]
@@ -197,10 +197,12 @@ write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typ
 # supply and the reference current, and the PMOS takes up the rest. Its gate
 # comes from a copy of the upper part in bias_dac. Thirteen bottom segments
 # lift the tails far enough for their sinks at code 31 at slow_hot_bcs, where
-# the held tail ratio no longer takes a fifth off the tail current.
+# the held tail ratio no longer takes a fifth off the tail current. A target
+# of 15 segments on a step of 16 puts the typical code near the middle of the
+# DAC's range.
 set string {
   top     14 ref_hi  3.6u
-  target  14 ref_lo  3.6u
+  target  15 ref_lo  3.6u
   -        0 rin_hi  -
   step    16 rin_lo  3.6u
   bottom  13 nlevel  15u
