@@ -67,8 +67,9 @@ proc model_runs::complete {rows what} {
 # copy of one M1 finger and the DAC's return diode read at each code. The
 # gain is the ratio of output to input noise, which is the transfer from the
 # EMF to rf_out, so one noise point a code serves both. Returns rows of
-# {code gain_db nf_db m1_ids m1_gm dac_a dac_gm}, the last two the return
-# diode's current and transconductance.
+# {code gain_db nf_db m1_ids m1_gm dac_a dac_gm sink_ids sink_gm}, dac_a and
+# dac_gm the return diode's current and transconductance, and the last two
+# those of the DAC's iref diode, at the density of its unit sinks.
 proc model_runs::core_sweep {setup key} {
     variable codes
     lassign [rfss::band_of $key] centre low high band_pin
@@ -76,6 +77,7 @@ proc model_runs::core_sweep {setup key} {
     set deck [dict merge $setup [dict create dut $dut]]
     set m1  "@n.xprobe_m1.nsg13_lv_nmos"
     set dac "@n.xdut.xbias.xmdac_p.nsg13_lv_pmos"
+    set sink "@n.xdut.xbias.xmreference.nsg13_lv_nmos"
     set lines [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
         ".control" \
         "set num_threads=1" \
@@ -89,16 +91,18 @@ proc model_runs::core_sweep {setup key} {
         "  let m1_gm = ${m1}\[gm\]" \
         "  let dac_a = abs(${dac}\[ids\])" \
         "  let dac_gm = abs(${dac}\[gm\])" \
-        "  echo \"core \$code \$&gain \$&inoise_spectrum \$&m1_ids \$&m1_gm \$&dac_a \$&dac_gm\"" \
+        "  let sink_ids = ${sink}\[ids\]" \
+        "  let sink_gm = ${sink}\[gm\]" \
+        "  echo \"core \$code \$&gain \$&inoise_spectrum \$&m1_ids \$&m1_gm \$&dac_a \$&dac_gm \$&sink_ids \$&sink_gm\"" \
         "  destroy all" \
         "end" \
         ".endc" ".end"]
     set output [rfss::run [dict get $setup folder] core_$key [join $lines \n]]
-    set rows [rows $output core 7]
+    set rows [rows $output core 9]
     complete $rows "core, $key"
     lmap row $rows {
-        lassign $row code magnitude noise ids gm dac dac_gm
-        list $code [rf::db20 $magnitude] [rf::nf_db $noise 50.0] $ids $gm $dac $dac_gm
+        lassign $row code magnitude noise ids gm dac dac_gm sink_ids sink_gm
+        list $code [rf::db20 $magnitude] [rf::nf_db $noise 50.0] $ids $gm $dac $dac_gm $sink_ids $sink_gm
     }
 }
 

@@ -34,7 +34,12 @@ module ormeta_model;
     localparam real RETURN_CORE_W     = 160.0;
     localparam real RETURN_TAIL_W     = 40.0;
     localparam real RETURN_L          = 1.0;
-    localparam int  TARGET_SEGMENTS   = 14;
+    localparam real DAC_REFERENCE_W   = 32.0;  // iref diode, 16 units
+    localparam real DAC_BASE_W        = 42.0;  // base sink, 21 units
+    localparam real DAC_UNIT_W        = 2.0;   // bit b sinks 2 << b units
+    localparam real DAC_L             = 1.0;
+    localparam int  DAC_BITS          = 5;
+    localparam int  TARGET_SEGMENTS   = 15;
     localparam int  STEP_SEGMENTS     = 16;
     localparam real STRING_W          = 2.0;
     localparam real STRING_L          = 3.6;
@@ -55,6 +60,8 @@ module ormeta_model;
     real replica_bridge_error    = 0.0;   // bridge resistance
     real string_ratio_error      = 0.0;   // target over step
     real comparator_offset_error = 0.0;
+    real dac_base_error          = 0.0;   // DAC sinks against the iref diode
+    real dac_bit_error [DAC_BITS];
 
     function automatic void clear_errors();
         core_current_error      = 0.0;
@@ -66,12 +73,21 @@ module ormeta_model;
         replica_bridge_error    = 0.0;
         string_ratio_error      = 0.0;
         comparator_offset_error = 0.0;
+        dac_base_error          = 0.0;
+        for (int index = 0; index < DAC_BITS; index++)
+            dac_bit_error[index] = 0.0;
     endfunction
 
     // ---- DAC and device law ------------------------------------------------
 
+    // Base sink plus the binary bits, each with its own error.
     function automatic real dac_current(input int code);
-        return DAC_ZERO_A + DAC_STEP_A * code;
+        real current;
+        current = DAC_ZERO_A * (1.0 + dac_base_error);
+        for (int index = 0; index < DAC_BITS; index++)
+            if ((code >> index) & 1)
+                current = current + DAC_STEP_A * (1 << index) * (1.0 + dac_bit_error[index]);
+        return current;
     endfunction
 
     // EKV transconductance of one finger at current i, from weak to strong
@@ -243,8 +259,8 @@ module ormeta_model;
 
     // One sample of the devices that set the calibrated gain: M1 and Mb, the
     // replica's fingers, loads and bridge, the string's target and step
-    // segments, the comparator, and the mirrors that split the DAC current
-    // between Mb and the replica's tails, drawn per instance. The offsets are
+    // segments, the comparator, the DAC's sinks, and the mirrors that split
+    // the DAC current between Mb and the replica's tails, drawn per instance. The offsets are
     // referred at the code given, near where the loop balances.
     function automatic void draw(input real comparator_sigma, input int code);
         real vt_core, vt_mirror, beta_core, beta_mirror;
@@ -255,6 +271,8 @@ module ormeta_model;
         real i_core, gm_core, i_replica, gm_replica, gain;
         real return_core, return_tail, tail_diode_vt, tail_diode_beta;
         real tail_side [2];
+        real reference_vt, reference_beta, base_error;
+        real bit_error [DAC_BITS];
 
         vt_core = 0.0; beta_core = 0.0;
         for (int k = 0; k < CORE_INSTANCES; k++) begin
@@ -286,6 +304,15 @@ module ormeta_model;
             tail_side[side] = beta_error(TAIL_SINK_W, TAIL_L) - tail_diode_beta
                             - TAIL_GM_ID * (vt_error(TAIL_SINK_W, TAIL_L) - tail_diode_vt);
 
+        // Each DAC sink is one instance against the iref diode.
+        reference_vt   = vt_error(DAC_REFERENCE_W, DAC_L);
+        reference_beta = beta_error(DAC_REFERENCE_W, DAC_L);
+        base_error = beta_error(DAC_BASE_W, DAC_L) - reference_beta
+                   - SINK_GM_ID * (vt_error(DAC_BASE_W, DAC_L) - reference_vt);
+        for (int index = 0; index < DAC_BITS; index++)
+            bit_error[index] = beta_error(DAC_UNIT_W * (2 << index), DAC_L) - reference_beta
+                             - SINK_GM_ID * (vt_error(DAC_UNIT_W * (2 << index), DAC_L) - reference_vt);
+
         bridge_sum = mean_rppd_error(BRIDGE_SEGMENTS, BRIDGE_W, BRIDGE_L);
         target_sum = mean_rppd_error(TARGET_SEGMENTS, STRING_W, STRING_L);
         step_sum   = mean_rppd_error(STEP_SEGMENTS, STRING_W, STRING_L);
@@ -314,6 +341,9 @@ module ormeta_model;
         replica_bridge_error    = bridge_sum;
         string_ratio_error      = target_sum - step_sum;
         comparator_offset_error = normal(comparator_sigma);
+        dac_base_error          = base_error;
+        for (int index = 0; index < DAC_BITS; index++)
+            dac_bit_error[index] = bit_error[index];
     endfunction
 
 endmodule

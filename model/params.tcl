@@ -66,7 +66,7 @@ proc params::read_file {path} {
 # ---- fits from the block runs ---------------------------------------------------
 
 # core: dict of band key -> rows {code gain_db nf_db m1_ids m1_gm dac_a
-# dac_gm}; replica: rows {swap code output target step input_ids input_gm
+# dac_gm sink_ids sink_gm}; replica: rows {swap code output target step input_ids input_gm
 # dac_a tail_ids tail_gm};
 # compression: rows {code iip3_dbm p1db_dbm gain_db}. Returns a dict of
 # parameters.
@@ -81,6 +81,7 @@ proc params::derive {core replica compression} {
     set m1_ids   [lmap row $rows {lindex $row 3}]
     set m1_gm    [lmap row $rows {lindex $row 4}]
     dict set values RETURN_GM_ID [mean [lmap row $rows {expr {[lindex $row 6] / [lindex $row 5]}}]]
+    dict set values SINK_GM_ID [mean [lmap row $rows {expr {[lindex $row 8] / [lindex $row 7]}}]]
     lassign [fit::polynomial $codes $dac 1] zero step
     dict set values DAC_ZERO_A $zero
     dict set values DAC_STEP_A $step
