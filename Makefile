@@ -9,6 +9,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := band_switch input_bias
+BLOCKS   := lna_core $(DRAWN)
+DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
 .PHONY: all netlists sar flow layout test main signoff crossings model-typical plots clean
@@ -17,7 +20,7 @@ all: netlists sar layout
 
 # ---- leaf schematics --------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN_NETLISTS) build/xschem/comparator_schematic.spice
 
 # xschem exits without a netlist when HOME has no .xschem folder, so one is
 # made inside build/ for every run.
@@ -28,22 +31,37 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
 
-# ---- drawn core -------------------------------------------------------------
+# The drawn blocks are matched against their netlists less the estimated
+# wire loads, which their schematics still carry for the schematic runs.
+build/xschem/drawn/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	awk 'tolower($$4) != "cparasitic"' $< > $@
+
+# The comparator's offset row stays on its schematic after it is drawn,
+# through a copy under another name that its deck includes.
+build/xschem/comparator_schematic.spice: build/xschem/comparator.spice
+	sed 's/^\.subckt comparator /.subckt comparator_schematic /' $< > $@
+	@grep -q "^\.subckt comparator_schematic " $@
+
+# ---- drawn blocks -----------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-layout: build/layout/lna_core.gds
+layout: $(LAYOUTS)
 
-# Magic writes the generated device cells beside the top cell, so it runs
-# inside the output folder.
-build/layout/lna_core.gds: layout/lna_core.tcl
-	@rm -rf $(@D)
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+# Magic writes the generated device cells beside the top cell, so each block
+# is drawn inside a folder of its own and its GDS is copied up beside the
+# others.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@! grep -B2 -A6 "^Error" $(@D)/magic.log
-	@grep "^lna_core" $(@D)/magic.log
-	@test -s $@
+	@! grep -B2 -A6 "^Error" build/layout/$*/magic.log
+	@grep "^$*" build/layout/$*/magic.log
+	@test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # ---- calibration logic for d_cosim ------------------------------------------
 
