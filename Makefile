@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := band_switch input_bias
+DRAWN    := band_switch input_bias comparator
 BLOCKS   := lna_core $(DRAWN)
 DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
@@ -120,15 +120,16 @@ model-typical: all
 # The plots read a run's lna curves at tt, slow_hot and fast_hot, the cal
 # bench's mismatch samples and the model bench's files, by default those of
 # the whole sign-off. LNA_RUN, CAL_RUN and MODEL_RUN name another run for
-# each, and PLOTS picks some of the plots. Where no Python on the machine has
-# matplotlib, it is installed from PyPI into a virtual environment under
-# build/.
+# each, and PLOTS picks some of the plots: core and each drawn block's name
+# are pictures of their GDS. Where no Python on the machine has matplotlib,
+# it is installed from PyPI into a virtual environment under build/.
 RUN        ?= build/signoff/ormeta
-PLOTS      ?= curves spread core
+PLOTS      ?= curves spread core $(DRAWN)
 PLOTS_OUT  ?= doc/plots
 PLOTS_VENV := build/plots-venv
 PYTHON_EXE ?= python3
-CHARTS     := $(filter-out core,$(PLOTS))
+CHARTS     := $(filter-out core $(DRAWN),$(PLOTS))
+PICTURES   := $(patsubst core,lna_core,$(filter core $(DRAWN),$(PLOTS)))
 
 plots:
 	@mkdir -p $(PLOTS_OUT)
@@ -144,7 +145,8 @@ ifneq ($(CHARTS),)
 	$$python tools/plots.py $(RUN) $(PLOTS_OUT) $(CHARTS) \
 	  $(if $(LNA_RUN),--lna $(LNA_RUN)) $(if $(CAL_RUN),--cal $(CAL_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN))
 endif
-ifneq ($(filter core,$(PLOTS)),)
-	@test -s build/layout/lna_core.gds || { echo "plots: build/layout/lna_core.gds is missing, run make layout"; exit 1; }
-	$(PYTHON_EXE) tools/core_picture.py build/layout/lna_core.gds $(PLOTS_OUT)/lna_core.png
-endif
+	@for block in $(PICTURES); do \
+	  test -s build/layout/$$block.gds || { echo "plots: build/layout/$$block.gds is missing, run make layout"; exit 1; }; \
+	  echo "$(PYTHON_EXE) tools/core_picture.py build/layout/$$block.gds $(PLOTS_OUT)/$$block.png"; \
+	  $(PYTHON_EXE) tools/core_picture.py build/layout/$$block.gds $(PLOTS_OUT)/$$block.png || exit 1; \
+	done

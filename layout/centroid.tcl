@@ -1,16 +1,44 @@
 # ----------------------------------------------------------------------------
-# centroid.tcl        Centroids of the input and replica fingers
+# centroid.tcl        Centroids of interleaved and common-centroid fingers
 # ----------------------------------------------------------------------------
 
 package require Tcl 8.6
 
 namespace eval centroid {
-    # Instance names of each group
-    variable groups {
-        m1         {^xm1_[0-9]+$}
-        replica_p  {^xminput_p[0-9]+$}
-        replica_n  {^xminput_n[0-9]+$}
-        bias       {^xmb_[0-9]+$}
+    # Instance names of each group, groups that may be absent, and the pairs
+    # whose centroids are compared, for each drawn row
+    variable sets {
+        core {
+            groups {
+                m1         {^xm1_[0-9]+$}
+                replica_p  {^xminput_p[0-9]+$}
+                replica_n  {^xminput_n[0-9]+$}
+                bias       {^xmb_[0-9]+$}
+            }
+            optional {bias}
+            pairs {
+                m1         replica_p  m1_p
+                m1         replica_n  m1_n
+                replica_p  replica_n  p_n
+            }
+        }
+        comparator {
+            groups {
+                ma1        {^xma1_[0-9]+$}
+                ma2        {^xma2_[0-9]+$}
+                mb1        {^xmb1_[0-9]+$}
+                mb2        {^xmb2_[0-9]+$}
+            }
+            optional {}
+            pairs {
+                ma1        ma2        a1_a2
+                mb1        mb2        b1_b2
+                ma1        mb1        a1_b1
+                ma1        mb2        a1_b2
+                ma2        mb1        a2_b1
+                ma2        mb2        a2_b2
+            }
+        }
     }
 
     # Magic layers that are transistor gates
@@ -251,15 +279,30 @@ proc centroid::pitch {uses folder} {
 # ---- report ----------------------------------------------------------------
 
 proc centroid::figure {name value} {
-    puts [format "%-24s = %.4f" $name $value]
+    variable prefix
+    puts [format "%-24s = %.4f" $prefix$name $value]
 }
 
 proc centroid::main {arguments} {
-    variable groups
-    if {[llength $arguments] != 1} {
-        error "usage: centroid.tcl CELL.mag"
+    variable sets
+    variable prefix ""
+    set usage "usage: centroid.tcl CELL.mag ?-set core|comparator? ?-prefix TEXT?"
+    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
+        error $usage
     }
     set path [lindex $arguments 0]
+    set chosen core
+    foreach {option value} [lrange $arguments 1 end] {
+        switch -- $option {
+            -set    { set chosen $value }
+            -prefix { set prefix $value }
+            default { error $usage }
+        }
+    }
+    if {![dict exists $sets $chosen]} {
+        error "centroid: no set '$chosen', only [join [dict keys $sets] {, }]"
+    }
+    set groups [dict get $sets $chosen groups]
     set cell [read_mag $path]
     set unit [unit_um $cell]
 
@@ -278,7 +321,7 @@ proc centroid::main {arguments} {
     }
     dict for {group pattern} $groups {
         if {![dict exists $members $group]} {
-            if {$group ne "bias"} {
+            if {$group ni [dict get $sets $chosen optional]} {
                 error "centroid: no instance matches $pattern in $path"
             }
             dict set members $group {}
@@ -287,23 +330,25 @@ proc centroid::main {arguments} {
     set pitch [expr {[pitch $row [file dirname $path]] * $unit}]
 
     set centroids {}
-    foreach group {m1 replica_p replica_n} {
-        set sum_x 0.0
-        set sum_y 0.0
-        set uses [dict get $members $group]
-        foreach use $uses {
-            lassign [centre $use] x y
-            set sum_x [expr {$sum_x + $x}]
-            set sum_y [expr {$sum_y + $y}]
+    foreach {first second name} [dict get $sets $chosen pairs] {
+        foreach group [list $first $second] {
+            set sum_x 0.0
+            set sum_y 0.0
+            set uses [dict get $members $group]
+            foreach use $uses {
+                lassign [centre $use] x y
+                set sum_x [expr {$sum_x + $x}]
+                set sum_y [expr {$sum_y + $y}]
+            }
+            dict set centroids $group [list [expr {$sum_x / [llength $uses]}] [expr {$sum_y / [llength $uses]}]]
         }
-        dict set centroids $group [list [expr {$sum_x / [llength $uses]}] [expr {$sum_y / [llength $uses]}]]
     }
 
     dict for {group pattern} $groups {
-        puts [format "%-24s = %d" ${group}_instances [llength [dict get $members $group]]]
+        puts [format "%-24s = %d" $prefix${group}_instances [llength [dict get $members $group]]]
     }
     set offset 0.0
-    foreach {first second name} {m1 replica_p m1_p m1 replica_n m1_n replica_p replica_n p_n} {
+    foreach {first second name} [dict get $sets $chosen pairs] {
         lassign [dict get $centroids $first] x0 y0
         lassign [dict get $centroids $second] x1 y1
         set distance [expr {hypot($x1 - $x0, $y1 - $y0) * $unit}]

@@ -65,40 +65,48 @@ proc stub {net x y side} {
 
 # Signal-path tracks keep a wider space to their neighbours, which holds
 # their side-wall coupling down over the length of the row.
-proc track_space {previous net} {
+proc track_space {previous lane} {
   global rf_nets rf_gap track_gap
-  if {$previous in $rf_nets || $net in $rf_nets} { return $rf_gap }
+  foreach net [concat $previous $lane] {
+    if {$net in $rf_nets} { return $rf_gap }
+  }
   return $track_gap
+}
+
+# A terminal goes to its net's track on the side that net_side names, by
+# default the side of the terminal.
+proc net_side {net side} {
+  global sides
+  if {[info exists sides($net)]} { return $sides($net) }
+  return $side
 }
 
 # Track centres and widths from top_order upwards of top_base and from
 # bottom_order downwards of bottom_base, into track(net,side) and
-# track_w(net,side); sets top_edge and bottom_edge.
+# track_w(net,side); sets top_edge and bottom_edge. An entry of either
+# order is a lane: nets that share one height side by side.
 proc lay_tracks {bottom_base} {
   global top_order bottom_order top_base heavy_nets heavy_width track_width
   global track track_w top_edge bottom_edge
-  set y $top_base
-  set previous ""
-  foreach net $top_order {
-    if {$previous ne ""} { set y [expr {$y + [track_space $previous $net]}] }
-    set width [expr {$net in $heavy_nets ? $heavy_width : $track_width}]
-    set track($net,top) [expr {$y + $width / 2.0}]
-    set track_w($net,top) $width
-    set y [expr {$y + $width}]
-    set previous $net
+  foreach side {top bottom} order [list $top_order $bottom_order] \
+          base [list $top_base $bottom_base] sign {1 -1} {
+    set y $base
+    set previous ""
+    foreach lane $order {
+      if {$previous ne ""} { set y [expr {$y + $sign * [track_space $previous $lane]}] }
+      set width $track_width
+      foreach net $lane {
+        if {$net in $heavy_nets} { set width $heavy_width }
+      }
+      foreach net $lane {
+        set track($net,$side) [expr {$y + $sign * $width / 2.0}]
+        set track_w($net,$side) $width
+      }
+      set y [expr {$y + $sign * $width}]
+      set previous $lane
+    }
+    set ${side}_edge $y
   }
-  set top_edge $y
-  set y $bottom_base
-  set previous ""
-  foreach net $bottom_order {
-    if {$previous ne ""} { set y [expr {$y - [track_space $previous $net]}] }
-    set width [expr {$net in $heavy_nets ? $heavy_width : $track_width}]
-    set track($net,bottom) [expr {$y - $width / 2.0}]
-    set track_w($net,bottom) $width
-    set y [expr {$y - $width}]
-    set previous $net
-  }
-  set bottom_edge $y
 }
 
 # Stubs onto their tracks, then each track from its first to its last
@@ -116,31 +124,144 @@ proc draw_tracks {} {
     via via2 $x $ty
     lappend reach($net,$side) $x
   }
-  foreach net [concat $top_order $bottom_order] {
-    set side [expr {$net in $top_order ? "top" : "bottom"}]
-    set xs {}
-    if {[info exists reach($net,$side)]} { set xs $reach($net,$side) }
-    if {[info exists track_end($net)]} { lappend xs $track_end($net) }
-    if {[info exists track_start($net)]} { lappend xs $track_start($net) }
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    set half_width [expr {$track_w($net,$side) / 2.0}]
-    set ty $track($net,$side)
-    rect m2 $left [expr {$ty - $half_width}] $right [expr {$ty + $half_width}]
-    set label_at($net) [list $left [expr {$ty - $half_width}] \
-                            [expr {$left + 0.5}] [expr {$ty + $half_width}]]
+  foreach side {top bottom} order [list $top_order $bottom_order] {
+    foreach lane $order {
+      set ends {}
+      foreach net $lane {
+        set xs {}
+        if {[info exists reach($net,$side)]} { set xs $reach($net,$side) }
+        if {[info exists track_end($net)]} { lappend xs $track_end($net) }
+        if {[info exists track_start($net)]} { lappend xs $track_start($net) }
+        lappend ends [list $net [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] \
+                          [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+      }
+      set ends [lsort -real -index 1 $ends]
+      foreach first [lrange $ends 0 end-1] second [lrange $ends 1 end] {
+        if {[lindex $second 1] - [lindex $first 2] < 1.0} {
+          error "[lindex $first 0] and [lindex $second 0] overlap in one lane"
+        }
+      }
+    }
+    foreach net [concat {*}$order] {
+      set xs {}
+      if {[info exists reach($net,$side)]} { set xs $reach($net,$side) }
+      if {[info exists track_end($net)]} { lappend xs $track_end($net) }
+      if {[info exists track_start($net)]} { lappend xs $track_start($net) }
+      set left [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+      set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+      set half_width [expr {$track_w($net,$side) / 2.0}]
+      set ty $track($net,$side)
+      rect m2 $left [expr {$ty - $half_width}] $right [expr {$ty + $half_width}]
+      set label_at($net) [list $left [expr {$ty - $half_width}] \
+                              [expr {$left + 0.5}] [expr {$ty + $half_width}]]
+    }
+  }
+}
+
+# Left-edge packing: nets sorted by their leftmost stub go into the first
+# lane whose last track ends short of them by at least gap.
+proc pack_lanes {nets side gap} {
+  global stubs
+  foreach item $stubs {
+    lassign $item net x y stub_side
+    if {$stub_side ne $side || $net ni $nets} { continue }
+    lappend reach($net) $x
+  }
+  set spans {}
+  foreach net $nets {
+    set left [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
+    set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+    lappend spans [list $net $left $right]
+  }
+  set lanes {}
+  set ends {}
+  foreach span [lsort -real -index 1 $spans] {
+    lassign $span net left right
+    set placed 0
+    for {set i 0} {$i < [llength $lanes]} {incr i} {
+      if {[lindex $ends $i] + $gap <= $left} {
+        lset lanes $i [concat [lindex $lanes $i] $net]
+        lset ends $i $right
+        set placed 1
+        break
+      }
+    }
+    if {!$placed} {
+      lappend lanes [list $net]
+      lappend ends $right
+    }
+  }
+  return $lanes
+}
+
+# Metal3 stubs must not meet. A stub from y to its track spans that
+# height; two that overlap in height keep 0.45 um apart, unless they are of
+# one net and lie on one line.
+proc stub_span {item} {
+  global track
+  lassign $item net x y side
+  set ty $track($net,$side)
+  return [list $net $x [expr {min($y, $ty) - 0.145}] [expr {max($y, $ty) + 0.145}]]
+}
+
+proc stub_clash {net x low high} {
+  global stubs
+  foreach item $stubs {
+    lassign [stub_span $item] other ox olow ohigh
+    set apart [expr {abs($ox - $x)}]
+    if {$apart >= 0.45 || ($other eq $net && $apart < 0.001)} { continue }
+    if {$olow < $high + 0.21 && $low < $ohigh + 0.21} { return 1 }
+  }
+  return 0
+}
+
+# Smallest shift, in 0.05 um steps up to 20 um either way, that clears a
+# set of stubs {net x y side}
+proc clear_shift {items} {
+  global track
+  for {set step 0} {$step <= 400} {incr step} {
+    foreach shift [list [expr {$step * 0.05}] [expr {-$step * 0.05}]] {
+      set clash 0
+      foreach item $items {
+        lassign [stub_span $item] net x low high
+        if {[stub_clash $net [expr {$x + $shift}] $low $high]} { set clash 1; break }
+      }
+      if {!$clash} { return $shift }
+    }
+  }
+  error "no clear place for the stubs of [lindex $items 0 0]"
+}
+
+proc check_stubs {} {
+  global stubs
+  set count [llength $stubs]
+  for {set i 0} {$i < $count} {incr i} {
+    lassign [stub_span [lindex $stubs $i]] net x low high
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+      lassign [stub_span [lindex $stubs $j]] other ox olow ohigh
+      set apart [expr {abs($ox - $x)}]
+      if {$apart >= 0.41 || ($other eq $net && $apart < 0.001)} { continue }
+      if {$olow < $high + 0.21 && $low < $ohigh + 0.21} {
+        error "stubs of $net and $other meet at x = $x"
+      }
+    }
   }
 }
 
 # ---- row devices ------------------------------------------------------------
-# An entry is {name width fingers up gate down length type}. Columns
-# alternate down (even) and up (odd) terminals. The gate bar joins the gate
+# An entry is {name width fingers up gate down length type mirror}.
+# Columns alternate down (even) and up (odd) terminals, counted from the
+# left, or from the right where mirror is set. The gate bar joins the gate
 # pads in Metal2 and leaves through a down column, whose Metal3 above the
 # row is free.
-proc mos_entry {name width fingers up gate down {length ""} {type nmos}} {
+proc mos_entry {name width fingers up gate down {length ""} {type nmos} {mirror 0}} {
   if {$length eq ""} { set length $::length }
-  return [list $name $width $fingers $up $gate $down $length $type]
+  return [list $name $width $fingers $up $gate $down $length $type $mirror]
 }
+
+# The gate bar lies over the generator's gate vias. bar_lift raises it
+# where the generator's drain vias reach too near them.
+set bar_lift 0.0
 
 # Finger pitch of the kit's generator
 proc mos_pitch {length} { return [expr {$length + 0.38}] }
@@ -151,11 +272,12 @@ proc mos_span {fingers {pitch ""}} {
 }
 
 proc draw_mos {entry x_left} {
-  global track track_w
-  lassign $entry name width fingers up gate down length type
+  global track track_w bar_lift
+  lassign $entry name width fingers up gate down length type mirror
+  set mirror [expr {$mirror eq "" ? 0 : $mirror}]
   set pitch [mos_pitch $length]
   set dummy [expr {$up eq "vss"}]
-  set small [expr {$width < 1.0}]
+  set small [expr {$width < 1.5}]
   set span [mos_span $fingers $pitch]
   set x [expr {$x_left + $span / 2.0}]
   set diff_top [expr {$width / 2.0 - 0.095}]
@@ -177,15 +299,19 @@ proc draw_mos {entry x_left} {
                   guard 0 topc 1 botc 0 doports 0]
     set strip_top [expr {$diff_top - 0.135}]
     set strip_bottom [expr {$diff_bottom + 0.135}]
-    set bar_bottom [expr {$diff_top + 0.075}]
+    set bar_bottom [expr {$diff_top + 0.075 + $bar_lift}]
   } else {
+    # The generator's source columns are the even ones from the left, so a
+    # mirrored device with an odd finger count swaps the via ends.
     set coverage [expr {int(ceil(80.0 / ($width - 0.35)))}]
+    set sign [expr {$mirror && $fingers % 2 ? "+" : "-"}]
+    set other [expr {$sign eq "+" ? "-" : "+"}]
     set cell [device_cell sg13_lv_$type w $width l $length nf $fingers \
                   guard 0 topc 1 botc 0 doports 0 \
-                  viasrc -$coverage viadrn +$coverage]
+                  viasrc $sign$coverage viadrn $other$coverage]
     set via_top [expr {$diff_top - 0.235 - 0.145}]
     set via_bottom [expr {$diff_bottom + 0.235 + 0.145}]
-    set bar_bottom [expr {$diff_top + 0.075}]
+    set bar_bottom [expr {$diff_top + 0.075 + $bar_lift}]
   }
   place $cell $name $x 0
   set bar_center [expr {$bar_bottom + 0.145}]
@@ -195,6 +321,7 @@ proc draw_mos {entry x_left} {
   set last_finger [expr {$x + ($fingers - 1) * $pitch / 2.0}]
   set gate_column [expr {2 * int(($fingers + 1) / 4)}]
   set first_column [expr {$x - $fingers * $pitch / 2.0}]
+  if {$mirror} { set gate_column [expr {$fingers - $gate_column}] }
   set gate_x [expr {$first_column + $gate_column * $pitch}]
   if {$small} {
     for {set finger 0} {$finger < $fingers} {incr finger} {
@@ -212,24 +339,32 @@ proc draw_mos {entry x_left} {
   if {$dummy} {
     # gate, drain and source straight onto the vss track
     set rail [expr {$track(vss,bottom) + $track_w(vss,bottom) / 2.0}]
-    rect m2 [expr {$gate_x - 0.1}] $strip_top [expr {$gate_x + 0.1}] $bar_bottom
+    if {$bar_lift > 0} {
+      # a lifted bar would leave a notch beside the gate strip, so the
+      # dummy's top is one plate
+      rect m2 [expr {$x - $span / 2.0 + 0.05}] $strip_top \
+          [expr {$x + $span / 2.0 - 0.05}] $bar_bottom
+    } else {
+      rect m2 [expr {$gate_x - 0.1}] $strip_top [expr {$gate_x + 0.1}] $bar_bottom
+    }
     for {set column 0} {$column <= $fingers} {incr column} {
       set cx [expr {$first_column + $column * $pitch}]
       rect m2 [expr {$cx - 0.1}] [expr {$rail - 0.1}] [expr {$cx + 0.1}] $strip_bottom
     }
   } else {
     for {set column 0} {$column <= $fingers} {incr column} {
-      set cx [expr {$first_column + $column * $pitch}]
+      set place_column [expr {$mirror ? $fingers - $column : $column}]
+      set cx [expr {$first_column + $place_column * $pitch}]
       if {$column % 2} {
-        stub $up $cx $via_top top
+        stub $up $cx $via_top [net_side $up top]
       } else {
-        stub $down $cx $via_bottom bottom
+        stub $down $cx $via_bottom [net_side $down bottom]
       }
       if {$small} {
         rect m2 [expr {$cx - 0.1}] [expr {$strip_top - 0.75}] [expr {$cx + 0.1}] $strip_top
       }
     }
-    stub $gate $gate_x $bar_center top
+    stub $gate $gate_x $bar_center [net_side $gate top]
   }
   return [expr {$x_left + $span}]
 }
@@ -253,12 +388,13 @@ proc spread {counts} {
 }
 
 # ---- substrate ties -----------------------------------------------------------
-# A pSD strip along the row, joined to the Metal2 track over it by one
-# long Via1
-proc tie_strip {left right center} {
-  rect psd $left [expr {$center - 0.2}] $right [expr {$center + 0.2}]
+# A tie strip along the row, pSD to the substrate or nSD inside an NWell,
+# joined to the Metal2 track over it by one long Via1
+proc tie_strip {left right center {type psd}} {
+  set contact [dict get {psd psc nsd nsc} $type]
+  rect $type $left [expr {$center - 0.2}] $right [expr {$center + 0.2}]
   rect m1 $left [expr {$center - 0.13}] $right [expr {$center + 0.13}]
-  rect psc [expr {$left + 0.12}] [expr {$center - 0.08}] \
+  rect $contact [expr {$left + 0.12}] [expr {$center - 0.08}] \
       [expr {$right - 0.12}] [expr {$center + 0.08}]
   via_area via1 [expr {$left + 0.2}] [expr {$center - 0.1}] \
       [expr {$right - 0.2}] [expr {$center + 0.1}]

@@ -177,19 +177,32 @@ proc rules::units {value dbu} {
 }
 
 proc rules::figure {name value} {
-    puts [format "%-20s = %.4f" $name $value]
+    variable prefix
+    puts [format "%-20s = %.4f" $prefix$name $value]
+}
+
+proc rules::count {name value} {
+    variable prefix
+    puts [format "%-20s = %d" $prefix$name $value]
 }
 
 proc rules::main {arguments} {
     variable layers
     variable spacing
     variable tolerance_um
+    variable prefix ""
 
+    set usage "usage: rules.tcl LAYOUT.gds ?-top CELL? ?-prefix TEXT?"
+    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
+        error $usage
+    }
     set top ""
-    if {[llength $arguments] == 3 && [lindex $arguments 1] eq "-top"} {
-        set top [lindex $arguments 2]
-    } elseif {[llength $arguments] != 1} {
-        error "usage: rules.tcl LAYOUT.gds ?-top CELL?"
+    foreach {option value} [lrange $arguments 1 end] {
+        switch -- $option {
+            -top    { set top $value }
+            -prefix { set prefix $value }
+            default { error $usage }
+        }
     }
     lassign [gds::layers [lindex $arguments 0] [dict values $layers] $top] dbu shapes
     set shape {}
@@ -212,17 +225,19 @@ proc rules::main {arguments} {
         [concat [dict get $shape psd] [dict get $shape nsd_block] $outside_pwell] not]]
     set pactive [region::rectangles [region::combine [dict get $shape activ] [dict get $shape psd] and]]
     set ties [region::rectangles [region::combine $pactive $outside_pwell not]]
-    if {![llength $nplus]} {
-        error "rules: no N+ Activ outside NWell"
-    }
     if {![llength $ties]} {
         error "rules: no substrate tie"
     }
-    lassign [tie_distance $nplus $ties [units $tolerance_um $dbu]] distance x y
-    # Rounded up to 0.1 nm, so that the printed figure stays an upper bound
-    figure lub_distance_um [expr {ceil($distance * $dbu * 1e4 - 1e-6) / 1e4}]
-    figure lub_x_um [expr {$x * $dbu}]
-    figure lub_y_um [expr {$y * $dbu}]
+
+    # A block of passives has no N+ for LU.b to hold; it prints the count alone
+    count lub_nplus_rectangles [llength $nplus]
+    if {[llength $nplus]} {
+        lassign [tie_distance $nplus $ties [units $tolerance_um $dbu]] distance x y
+        # Rounded up to 0.1 nm, so that the printed figure stays an upper bound
+        figure lub_distance_um [expr {ceil($distance * $dbu * 1e4 - 1e-6) / 1e4}]
+        figure lub_x_um [expr {$x * $dbu}]
+        figure lub_y_um [expr {$y * $dbu}]
+    }
 
     # Wide-metal spacing
     set topmetal2 [region::rectangles [region::combine [dict get $shape topmetal2] [dict get $shape ind] not]]
@@ -230,7 +245,7 @@ proc rules::main {arguments} {
     foreach {rule layer space width run} $spacing {
         lassign [spacing_margin [dict get $shape $layer] [units $space $dbu] \
             [units $width $dbu] [units $run $dbu]] pairs margin x y
-        puts [format "%-20s = %d" ${rule}_pairs $pairs]
+        count ${rule}_pairs $pairs
         if {$pairs} {
             figure ${rule}_margin_um [expr {$margin * $dbu}]
             figure ${rule}_x_um [expr {$x * $dbu}]

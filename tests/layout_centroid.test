@@ -9,9 +9,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root layout centroid.tcl]
 set cases [file join $root tests cases mag]
 
-proc check {name} {
+proc check {name args} {
     global script cases
-    exec [info nameofexecutable] $script [file join $cases $name.mag]
+    exec [info nameofexecutable] $script [file join $cases $name.mag] {*}$args
 }
 
 proc figure {text name} {
@@ -63,7 +63,41 @@ test pitch-tight-right {the closest neighbours (90 units) at the right end set t
     figure [check tight_right] finger_pitch_um
 } -result 0.4500
 
+test quad-centred {a comparator quad with every group on 0 reads zero} -body {
+    set text [check quad_centred -set comparator]
+    list [figure $text ma1_instances] [figure $text centroid_offset_um] \
+         [figure $text finger_pitch_um]
+} -result {2 0.0000 0.5000}
+
+test quad-apart {Ma1 0.51 um right and Mb2 1.02 um left of the rest gives 1.53 um} -body {
+    set text [check quad_apart -set comparator]
+    list [figure $text offset_a1_a2_um] [figure $text offset_b1_b2_um] \
+         [figure $text offset_a1_b2_um] [figure $text offset_a2_b1_um] \
+         [figure $text centroid_offset_um] [figure $text centroid_offset_pitches]
+} -result {0.5100 1.0200 1.5300 0.0000 1.5300 3.0600}
+
+test quad-apart-reversed {the same quad written in reverse order} -body {
+    figure [check quad_apart_reversed -set comparator] centroid_offset_um
+} -result 1.5300
+
+test quad-prefix {-prefix names every figure of the block} -body {
+    set text [check quad_apart -set comparator -prefix comparator_]
+    list [figure $text comparator_centroid_offset_um] [regexp -line {^centroid} $text]
+} -result {1.5300 0}
+
 # ---- broken inputs ---------------------------------------------------------
+
+test quad-no-group {a quad without Mb2 fails} -body {
+    check quad_no_mb2 -set comparator
+} -returnCodes error -match glob -result {*xmb2_*}
+
+test quad-core-set {the core's groups are not found in a comparator quad} -body {
+    check quad_centred
+} -returnCodes error -match glob -result {*xm1_*}
+
+test centroid-unknown-set {a set that the check does not know fails} -body {
+    check quad_centred -set latch
+} -returnCodes error -match glob -result {*no set 'latch'*}
 
 test centroid-missing {a missing file fails} -body {
     check absent

@@ -14,10 +14,10 @@ source [file join $root tests cases gds_cases.tcl]
 set script [file join $root layout rules.tcl]
 
 # Writes the named case, runs the check on it and returns its figures
-proc check {name} {
+proc check {name args} {
     global script output
     set path [cases::write [file join $output $name.gds] [dict get $cases::layouts $name]]
-    exec [info nameofexecutable] $script $path
+    exec [info nameofexecutable] $script $path {*}$args
 }
 
 proc figure {text name} {
@@ -82,6 +82,21 @@ test lub-rotated {a finger turned by 90 degrees reads 12} -body {
 test lub-mirrored {a mirrored finger reads hypot(1, 12)} -body {
     bound [figure [check mirrored] lub_distance_um] [expr {hypot(1, 12)}]
 } -result 1
+
+test lub-no-nplus {a tie with no N+ prints a count of 0 and no distance} -body {
+    set text [check no_nplus]
+    list [figure $text lub_nplus_rectangles] [regexp -line {^lub_distance_um} $text]
+} -result {0 0}
+
+test lub-count {the two N+ rectangles of the 16 um case are counted} -body {
+    figure [check worst_last] lub_nplus_rectangles
+} -result 2
+
+test lub-prefix {-prefix names every figure of the block} -body {
+    set text [check tie_12 -prefix block_]
+    list [near [figure $text block_lub_distance_um] 12.0] [figure $text block_m1_e_pairs] \
+         [regexp -line {^lub_} $text]
+} -result {1 0 0}
 
 test lub-no-tie {a layout with no substrate tie fails} -body {
     check no_tie
@@ -181,5 +196,9 @@ test input-slanted {a 45-degree edge on Activ fails} -body {
 test input-no-metal1 {a layout without Metal1 fails} -body {
     check no_metal1
 } -returnCodes error -match glob -result {*no Metal1*}
+
+test input-bad-option {an option that the check does not know fails} -body {
+    check tie_12 -scale 2
+} -returnCodes error -match glob -result {*usage*}
 
 cleanupTests

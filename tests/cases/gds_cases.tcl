@@ -224,6 +224,9 @@ namespace eval cases {
     # No tie at all
     dict set layouts no_tie [solo {{box activ 0 0 2 2}}]
 
+    # A tie and no N+, as in a block of passives
+    dict set layouts no_nplus [solo {{box activ -11 0 -10 2} {box psd -11 0 -10 2}}]
+
     # No Metal1 at all
     dict set layouts no_metal1 [list top [device]]
 

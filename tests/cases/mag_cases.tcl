@@ -96,7 +96,20 @@ write tight_left [row [concat $m1 {{xminput_p1 -1590} {xminput_n1 -1500}
 write tight_right [row [concat $m1 {{xminput_p1 -1600} {xminput_n1 -1500}
                                     {xminput_n2 1500} {xminput_p2 1590}}]]
 
+# Comparator quad, every group centred on 0, gates 100 units apart
+write quad_centred [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                         {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -400} {xmb2_2 400}}]
+
+# Ma1's centroid 102 units right and Mb2's 204 left, in both orders
+set instances {{xma1_1 -300} {xma1_2 504} {xma2_1 -200} {xma2_2 200}
+               {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -808} {xmb2_2 400}}
+write quad_apart [row $instances]
+write quad_apart_reversed [row [lreverse $instances]]
+
 # ---- broken inputs ---------------------------------------------------------
+
+write quad_no_mb2 [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                        {xmb1_1 -100} {xmb1_2 100}}]
 
 write no_replica_n [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300}}]]
 write nokit [row [concat $m1 {{xminput_p1 -300} {xminput_n1 300}}] nokit]
