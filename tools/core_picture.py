@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
-# core_picture.py     Picture of the drawn lna_core for the datasheet
+# core_picture.py     Picture of a drawn block for the datasheet
 # ----------------------------------------------------------------------------
 
-# Generates doc/plots/lna_core.png. Run through `make plots`, with the Python
-# that has the klayout module (PYTHON_EXE).
+# Generates doc/plots/NAME.png from build/layout/NAME.gds. Run through
+# `make plots`, with the Python that has the klayout module (PYTHON_EXE).
 
 import os
 import sys
@@ -11,7 +11,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1400
+PIXELS_PER_UM = 4
+WIDTH_RANGE   = (400, 1400)
 
 
 def fail(message):
@@ -42,10 +43,13 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
+    # Small blocks are drawn at a few pixels a micrometre, which keeps their
+    # MIM stipple from filling the file.
     cell = view.active_cellview().cell
     box = cell.dbbox()
-    height = max(200, round(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(out, WIDTH, height, 1, 1, 0, db.DBox(), False)
+    width = min(max(round(PIXELS_PER_UM * box.width()), WIDTH_RANGE[0]), WIDTH_RANGE[1])
+    height = max(200, round(width * box.height() / box.width()))
+    view.save_image_with_options(out, width, height, 1, 1, 0, db.DBox(), False)
     print(f"core_picture: {out}, {box.width():.1f} x {box.height():.1f} um")
 
 
