@@ -10,13 +10,14 @@ source [file join $powerup_root meas noise.tcl]
 
 # Glob patterns on ngspice's noise names. The drawn core's devices are
 # renumbered in its extracted netlist, so M1, M2 and R_L are found there by
-# the nets on their terminals. Everything else, such as the bias network, Cdc
-# and the supply, is the rest.
+# the nets on their terminals. input_bias is drawn too, and Rbias is its only
+# noisy device. Everything else, such as the bias network, Cdc and the
+# supply, is the rest.
 set contributors {
     lg     {r.xpackage.rg}
     ls     {r.xpackage.rs}
     switch {*.xdut.xband.*}
-    rbias  {n.xdut.xinput.xrbias.*}
+    rbias  {n.xdut.xinput.*}
 }
 
 proc report {name value} {
