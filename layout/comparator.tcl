@@ -101,12 +101,12 @@ set heavy_nets {vss vdd}
 set rf_nets    {}
 
 # Tracks, nearest the row first. The preamplifier's outputs lie between
-# vdd and vss, then come the input gates in mirror order; over the latch
-# the same heights carry each side's latch node between its own set node
-# and the other side's, so that neither side couples more to the clock.
-# Below the row the latch's inner nodes lie between vss and vdd. vdd and
-# vss are reached from both sides and rise at the right end; the rest share
-# lanes.
+# vss and vdd, then come the input gates in mirror order. Over the latch the
+# same heights carry the two latch nodes side by side, each with its own set
+# node beyond it, and the clock lies far above, so that neither side couples
+# more to it. Below the row the latch's inner nodes lie between vss and
+# vdd. vdd and vss are reached from both sides and rise at the right end;
+# the rest share lanes.
 set top_first    {vss pa_p pa_n vdd {out_p set_a} {ref_p lat_a} {ref_n lat_b} {out_n set_b}
                   nbias ncascode}
 set top_packed   {tail_a tail_b icmp cal_en cal_en_b tail clk cmp_int cmp_b cmp}

@@ -109,7 +109,8 @@ The tests of the measurement procedures:
 
 `.ci/run` installs what is missing, builds everything, runs the tests, runs
 the calibration bench once from a clone whose path holds capitals, runs the
-whole `signoff run` of the drawn core (signoff/lna_core.toml) and of the IP
+whole `signoff run` of each drawn block (signoff/lna_core.toml,
+band_switch.toml, input_bias.toml and comparator.toml) and of the IP
 (signoff/ormeta.toml), and prints signoff/pending and each bench's CPU time.
 
 The SAR goes from RTL to a routed block through the stock OpenROAD flow for
@@ -150,7 +151,7 @@ The folders hold the following.
 | rtl | the SAR |
 | model | the real-number model, its parameter writer and fits, the typical parameters for the SAR's testbench |
 | flow | the SAR's stock-flow settings, constraints, script and timing script |
-| layout | the Magic script that draws lna_core from the kit's device generators, and the project's own rule and interleaving measures |
+| layout | the Magic scripts that draw lna_core, band_switch, input_bias and the comparator from the kit's device generators, their shared drawing procedures, and the project's own rule and centroid measures |
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
