@@ -9,6 +9,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := band_switch input_bias comparator
+BLOCKS   := lna_core $(DRAWN)
+DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 
 .PHONY: all netlists sar flow layout test main signoff crossings model-typical plots clean
@@ -17,7 +20,7 @@ all: netlists sar layout
 
 # ---- leaf schematics --------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN_NETLISTS) build/xschem/comparator_schematic.spice
 
 # xschem exits without a netlist when HOME has no .xschem folder, so one is
 # made inside build/ for every run.
@@ -28,22 +31,37 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
 
-# ---- drawn core -------------------------------------------------------------
+# The drawn blocks are matched against their netlists less the estimated
+# wire loads, which their schematics still carry for the schematic runs.
+build/xschem/drawn/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	awk 'tolower($$4) != "cparasitic"' $< > $@
+
+# The comparator's offset row stays on its schematic after it is drawn,
+# through a copy under another name that its deck includes.
+build/xschem/comparator_schematic.spice: build/xschem/comparator.spice
+	sed 's/^\.subckt comparator /.subckt comparator_schematic /' $< > $@
+	@grep -q "^\.subckt comparator_schematic " $@
+
+# ---- drawn blocks -----------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-layout: build/layout/lna_core.gds
+layout: $(LAYOUTS)
 
-# Magic writes the generated device cells beside the top cell, so it runs
-# inside the output folder.
-build/layout/lna_core.gds: layout/lna_core.tcl
-	@rm -rf $(@D)
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+# Magic writes the generated device cells beside the top cell, so each block
+# is drawn inside a folder of its own and its GDS is copied up beside the
+# others.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@! grep -B2 -A6 "^Error" $(@D)/magic.log
-	@grep "^lna_core" $(@D)/magic.log
-	@test -s $@
+	@! grep -B2 -A6 "^Error" build/layout/$*/magic.log
+	@grep "^$*" build/layout/$*/magic.log
+	@test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # ---- calibration logic for d_cosim ------------------------------------------
 
@@ -102,15 +120,16 @@ model-typical: all
 # The plots read a run's lna curves at tt, slow_hot and fast_hot, the cal
 # bench's mismatch samples and the model bench's files, by default those of
 # the whole sign-off. LNA_RUN, CAL_RUN and MODEL_RUN name another run for
-# each, and PLOTS picks some of the plots. Where no Python on the machine has
-# matplotlib, it is installed from PyPI into a virtual environment under
-# build/.
+# each, and PLOTS picks some of the plots: core and each drawn block's name
+# are pictures of their GDS. Where no Python on the machine has matplotlib,
+# it is installed from PyPI into a virtual environment under build/.
 RUN        ?= build/signoff/ormeta
-PLOTS      ?= curves spread core
+PLOTS      ?= curves spread core $(DRAWN)
 PLOTS_OUT  ?= doc/plots
 PLOTS_VENV := build/plots-venv
 PYTHON_EXE ?= python3
-CHARTS     := $(filter-out core,$(PLOTS))
+CHARTS     := $(filter-out core $(DRAWN),$(PLOTS))
+PICTURES   := $(patsubst core,lna_core,$(filter core $(DRAWN),$(PLOTS)))
 
 plots:
 	@mkdir -p $(PLOTS_OUT)
@@ -126,7 +145,8 @@ ifneq ($(CHARTS),)
 	$$python tools/plots.py $(RUN) $(PLOTS_OUT) $(CHARTS) \
 	  $(if $(LNA_RUN),--lna $(LNA_RUN)) $(if $(CAL_RUN),--cal $(CAL_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN))
 endif
-ifneq ($(filter core,$(PLOTS)),)
-	@test -s build/layout/lna_core.gds || { echo "plots: build/layout/lna_core.gds is missing, run make layout"; exit 1; }
-	$(PYTHON_EXE) tools/core_picture.py build/layout/lna_core.gds $(PLOTS_OUT)/lna_core.png
-endif
+	@for block in $(PICTURES); do \
+	  test -s build/layout/$$block.gds || { echo "plots: build/layout/$$block.gds is missing, run make layout"; exit 1; }; \
+	  echo "$(PYTHON_EXE) tools/core_picture.py build/layout/$$block.gds $(PLOTS_OUT)/$$block.png"; \
+	  $(PYTHON_EXE) tools/core_picture.py build/layout/$$block.gds $(PLOTS_OUT)/$$block.png || exit 1; \
+	done
