@@ -5,7 +5,7 @@ Comparator decisions 3 mV either side of the target
 
 * ---- stimulus ---------------------------------------------------------------
 
-.param vtarget = 0.0875
+.param vtarget = 0.09375
 .param vcm     = {vdd-0.12}
 .param step    = 3m
 .param tfirst  = 400n

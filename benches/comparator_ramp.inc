@@ -4,7 +4,7 @@
 
 * ---- stimulus ---------------------------------------------------------------
 
-.param vtarget = 0.0875
+.param vtarget = 0.09375
 .param vcm     = {vdd-0.12}
 .param ramp    = 15m
 .param tfirst  = 400n

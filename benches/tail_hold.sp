@@ -53,7 +53,9 @@ set worst = 0
 
 * ---- codes 0, 16 and 31 ------------------------------------------------------
 * A second-order loop with 45 degrees of phase margin overshoots about 23 %,
-* so the largest overshoot of ntail stands for the loop's stability.
+* so the largest overshoot of ntail stands for the loop's stability. The
+* step moves ntail by under 0.1 mV, so the run takes a tight reltol, which
+* default tolerances read low.
 foreach code 0 16 31
   let bit4 = floor($code/16)
   let bit3 = floor($code/8) - 2*floor($code/16)
@@ -65,6 +67,7 @@ foreach code 0 16 31
   alter va2 dc = bit2*$supply
   alter va1 dc = bit1*$supply
   alter va0 dc = bit0*$supply
+  option reltol=1e-6
   tran 0.2n 700n 0 0.2n
   meas tran before find v(xdac.ntail) at=199n
   meas tran after  find v(xdac.ntail) at=690n

@@ -339,3 +339,104 @@ Fix
    through balance, trips at +0.17 mV at tt and +0.09 mV at fast_hot
    (comparator_loop bench). The 30-sample offset at tt went from 1.43 to
    1.23 mV σ.
+
+1.17 Power-up transient over its CPU budget
+-------------------------------------------
+
+Seen
+   The lna bench took 322 s of CPU at tt (lna bench, tt). A rerun of its
+   power-up deck spent 167 s of 227 s in the 121 ns tone window, at steps
+   of about 7 ps. A 5 ns maximum step before the tone saved only 10 % of the
+   search's Newton iterations.
+
+Cause
+   ngspice lowers the truncation error factor trtol from 7 to 1 in any deck
+   with XSPICE devices, and d_cosim is one. The search and the tone therefore
+   ran seven times tighter than in a plain deck. At trtol 7 throughout, gear
+   reads the tone gain 0.17 dB low.
+
+Fix
+   The search runs at trtol 7 (set xtrtol=7) with a 5 ns maximum step. A
+   stop at the tone's start returns trtol to 1 for the tone, which starts at
+   2.45 µs and is read over 30 periods after 4 ns of settling. The bench then
+   took 126 s at tt with the code, the cycle count and the small-signal
+   figures unchanged, the tone gain 0.002 dB and the power 0.007 % off, and
+   every strobe's residual within 0.3 µV (lna bench, tt, lna_core alone
+   drawn).
+
+1.18 Replica tail mirror away from the tails' level
+---------------------------------------------------
+
+Seen
+   Over its design value of 6.125 DAC currents, the tail sinks' current
+   ranged from 0.74 (slow_cold, code 31) to 1.23 (fast_hot, code 0) in the
+   replica bench, and from 0.79 to 1.07 at code 16.
+
+Cause
+   The sinks run in weak inversion at 0.5 µm, where barrier lowering moves
+   their current by about 1 % for 10 mV of drain voltage. The mirror's diode
+   had its drain at its own gate, 0.17 to 0.39 V over the corners and codes,
+   while the tails sit between 0.21 and 0.33 V.
+
+Attempts
+   A series NMOS on the diode's drain was not built, because the mirror's
+   gate sits below the tails at low codes and at fast_hot. A first amplifier
+   on the mirror's gate still left the ratio 5 to 6 % low at code 31 at the
+   slow corners, where the PMOS switch under the PMOS copy, its gate at
+   ground, pushed the copy into triode. With an eighth of the DAC current in
+   the amplifier the loop's phase margin was 45° at slow_cold, code 0.
+
+Fix
+   A PMOS-input amplifier, fed a sixteenth of the DAC current, drives the
+   mirror's gate so that the diode's drain sits at the mean of the two tails,
+   and the copy's switch is an NMOS driven from cal_en. The ratio then lies
+   within 0.8 % of tt at codes 0, 16 and 31 at all five corners, and a loop
+   broken outside CI showed 54° or more of phase margin. With the ratio held
+   the tails carry up to a fifth more current at code 31 at the slow corners,
+   and the tail sinks' margin fell to 9 mV at slow_hot_bcs. Thirteen bottom
+   segments in the cal_ref string, where there were ten, gave the replica
+   43 mV or more over codes 0 to 31 at every corner (replica bench, five
+   corners).
+
+1.19 Extracted comparator deciding the wrong way
+------------------------------------------------
+
+Seen
+   The first drawn comparator read the ramp's early strobes the wrong way
+   with 31 mV at the latch's inputs, so the offset deck found no flip.
+
+Cause
+   Left-edge packing put the clock track beside lat_b alone (10 fF from clk
+   to lat_b, almost none to lat_a), and the b side's devices were not
+   mirrored, so the two latch nodes had different neighbours.
+
+Fix
+   Fixed lanes carry lat_a and lat_b side by side, each with its own set
+   node beyond it, with the clock far above. The b side and the right-hand
+   tails are drawn as mirror images. The extracted offset at tt became
+   −1.32 mV against the schematic's −1.30 mV.
+
+1.20 Notes from drawing the comparator and the RF path
+------------------------------------------------------
+
+Output buffer left unconnected
+   LVS found the kit buffer's pins on nets of their own. Magic drops a Via1
+   where a Via2 is painted on the same square, and a 0.19 µm Via1 area gives
+   no cut. Each pin gets a 0.2 µm Via1, and the stub's Via2 sits along a
+   Metal2 pad.
+
+Metal2 space under the gate bar
+   M2.b errors came up on two-finger and long comparator devices, because
+   the generator puts the drain vias' Metal2 0.205 µm under the gate vias.
+   The comparator lifts the gate bar by 0.04 µm, and its dummies get one
+   Metal2 plate over their top.
+
+Wire loads refused by LVS
+   band_switch failed LVS on an ideal element, its estimated wire load. The
+   three drawn blocks are matched against netlists that the Makefile writes
+   without those loads, while the schematic runs keep them.
+
+Noise breakdown after drawing input_bias
+   The Rbias group matched the resistor's schematic name, which the extracted
+   netlist renumbers, so the bench would have stopped on an empty group. The
+   group is now the block's instance, since Rbias is its only noisy device.
