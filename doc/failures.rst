@@ -440,3 +440,35 @@ Noise breakdown after drawing input_bias
    The Rbias group matched the resistor's schematic name, which the extracted
    netlist renumbers, so the bench would have stopped on an empty group. The
    group is now the block's instance, since Rbias is its only noisy device.
+
+1.21 Calibrated gain short of the 0.3 dB goals
+----------------------------------------------
+
+Seen
+   With the comparator tripping at balance and the tail ratio held, the
+   calibrated gain at the band centres moved from tt by −0.49 dB (1.89 GHz)
+   and −0.35 dB (2.44 GHz) at slow_cold, and −0.45 and −0.21 dB at
+   slow_hot (cal bench, five corners). Each error had been hiding part of
+   the other, as the design review's DR22 expected.
+
+Attempts
+   1. Both fixes, target of 14 segments and 13 bottom segments: spreads of
+      0.49 dB (1.89 GHz) and 0.35 dB (2.44 GHz), codes 5 to 15.
+   2. Twelve bottom segments, so that the string sags less at 1.08 V: the
+      same codes and gains at every corner, so the sag is not the cause.
+   3. A target of 15 segments, which puts the code near the middle of the
+      DAC's range: spreads of 0.44 dB and 0.29 dB, codes 8 to 21.
+
+Cause
+   The loop holds gm·ρ of the replica, and the remaining spread follows the
+   passive corner: the two wcs corners sit 0.42 to 0.44 dB low in the DECT
+   band and slow_hot_bcs, with ss devices and bcs passives, within 0.01 dB
+   of tt. The DECT match also moves with Cband's cap_cmim corner, which no
+   DC replica sees. Over 30 samples at tt the calibrated gain's σ is 0.128
+   and 0.122 dB, against 0.079 and 0.076 dB at code 16, so 3σ is 0.38 and
+   0.37 dB (cal bench, 30 samples, blocks other than lna_core on their
+   schematics).
+
+Fix
+   None yet. Attempt 3 is kept. The 0.5 dB goals hold at every corner, and
+   the 0.3 dB goals stand in the pending list with their best figures.
