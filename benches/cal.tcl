@@ -33,8 +33,11 @@ set files [powerup::transient $setup calibration 0]
 set calibration [powerup::calibration $setup $files]
 set code [dict get $calibration cal_code]
 
-foreach name {cal_code cal_cycles residual_mv trip_first_mv trip_second_mv trip_lower_mv trip_upper_mv trip_residual_mv} {
-    report $name [dict get $calibration $name]
+# A railed search leaves a bound of the trip's bracket open, and unprinted.
+foreach name {cal_code cal_cycles residual_mv trip_lower_mv trip_upper_mv trip_residual_mv} {
+    if {[dict exists $calibration $name]} {
+        report $name [dict get $calibration $name]
+    }
 }
 
 # ---- gain at the settled code and at mid-scale ----------------------------------

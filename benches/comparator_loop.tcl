@@ -9,8 +9,8 @@ namespace eval comparator_loop {
     # ---- strobes and reference ramp
     variable settle     400e-9
     variable period     100e-9
-    variable strobes    12
-    variable iref_swing 0.08
+    variable strobes    24
+    variable iref_swing 0.3
 }
 
 proc report {name value} {
@@ -55,9 +55,11 @@ proc comparator_loop::nearest {rows} {
 # ---- strobed transient ----------------------------------------------------------
 
 # The held circuit at one code and swap state, its comparator strobed by a
-# bench clock while iref ramps up and back down by iref_swing, which moves
-# the replica's gain through the target. Returns the strobes as pairs of
-# {residual below}, residual in mV in the replica's frame.
+# bench clock while iref ramps from 1 - iref_swing to 1 + iref_swing of its
+# value, which moves the replica's gain through the target by about 8 mV
+# either way. The drawn comparator's own offset reaches 7 mV in one search
+# state at slow_hot_bcs, so the ramp is that wide. Returns the strobes as
+# pairs of {residual below}, residual in mV in the replica's frame.
 proc comparator_loop::strobed {setup code swap} {
     variable settle
     variable period
@@ -66,8 +68,7 @@ proc comparator_loop::strobed {setup code swap} {
     set dvdd  [dict get $setup dvdd]
     set iref  [dict get $setup iref]
     set sign  [expr {$swap ? -1 : 1}]
-    set turn  [expr {$settle + $strobes * $period}]
-    set stop  [expr {$settle + 2 * $strobes * $period}]
+    set stop  [expr {$settle + $strobes * $period}]
     set low   [expr {$iref * (1 - $iref_swing)}]
     set high  [expr {$iref * (1 + $iref_swing)}]
 
@@ -78,7 +79,7 @@ proc comparator_loop::strobed {setup code swap} {
         {vswap_r    swap_r 0 0} \
             "vswap_r    swap_r 0 [expr {$swap * $dvdd}]" \
         "iiref    0 iref dc $iref" \
-            "iiref    0 iref pwl(0 $low $settle $low $turn $high $stop $low)"] {
+            "iiref    0 iref pwl(0 $low $settle $low $stop $high)"] {
         set at [string first $pattern $dut]
         if {$at < 0} {
             error "comparator_loop: the held circuit has no line '$pattern'"
@@ -108,8 +109,8 @@ proc comparator_loop::strobed {setup code swap} {
     rfss::run $folder $name [join $lines \n]
 
     set times [transient::crossings [powerup::table [dict get $files strobe] 1] 1 [expr {$dvdd / 2}] rise]
-    if {[llength $times] != 2 * $strobes} {
-        error "comparator_loop: [llength $times] strobes in swap state $swap, not [expr {2 * $strobes}]"
+    if {[llength $times] != $strobes} {
+        error "comparator_loop: [llength $times] strobes in swap state $swap, not $strobes"
     }
     set residual [powerup::table [dict get $files replica] 1]
     set decision [powerup::table [dict get $files decision] 1]

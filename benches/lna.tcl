@@ -30,8 +30,10 @@ set done_time [dict get $calibration done_time]
 report cal_cycles      [dict get $calibration cal_cycles]
 report cal_code        $code
 report residual_mv     [dict get $calibration residual_mv]
-foreach name {trip_first_mv trip_second_mv trip_lower_mv trip_upper_mv trip_residual_mv} {
-    report $name [dict get $calibration $name]
+foreach name {trip_lower_mv trip_upper_mv trip_residual_mv} {
+    if {[dict exists $calibration $name]} {
+        report $name [dict get $calibration $name]
+    }
 }
 report power_mw        [powerup::power_mw $files $done_time]
 report tone_gain_db    [powerup::tone_gain_db $files $done_time]

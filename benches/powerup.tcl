@@ -269,29 +269,29 @@ proc powerup::calibration {setup files} {
         error "powerup: [llength $strobes] strobes, not the [expr {2 * $bits}] of two searches"
     }
     set decision [table [dict get $files decision] 1]
-    set lowers {}
-    set uppers {}
-    foreach search {first second} sign {1 -1} first [list 0 $bits] {
+    set brackets {}
+    foreach sign {1 -1} first [list 0 $bits] {
         set pairs {}
         foreach time [lrange $strobes $first [expr {$first + $bits - 1}]] {
             set level [value_at $decision 1 [expr {$time + $period / 2}]]
             set below [expr {($level > [dict get $setup vdd] / 2) == ($sign > 0)}]
             lappend pairs [list [expr {$sign * 1e3 * [value_at $residual 1 [expr {$time - 1e-9}]]}] $below]
         }
-        lassign [transient::trip_bracket $pairs] lower upper
-        dict set figures trip_${search}_mv [expr {($lower + $upper) / 2.0}]
-        lappend lowers $lower
-        lappend uppers $upper
+        lappend brackets [transient::trip_bracket $pairs]
     }
 
     # The searches' mean trip lies between the means of their bounds, a
-    # bracket about one code step wide. The trip residual is the point of
-    # that bracket nearest balance, zero where the bracket holds balance.
-    set lower [expr {([lindex $lowers 0] + [lindex $lowers 1]) / 2.0}]
-    set upper [expr {([lindex $uppers 0] + [lindex $uppers 1]) / 2.0}]
-    dict set figures trip_lower_mv $lower
-    dict set figures trip_upper_mv $upper
-    dict set figures trip_residual_mv [expr {$lower > 0 ? $lower : ($upper < 0 ? $upper : 0.0)}]
+    # bracket about one code step wide, and the trip residual is the point
+    # of that bracket nearest balance. A search that read one way only, as
+    # a railed loop does, leaves its side of the bracket open.
+    foreach side {0 1} name {trip_lower_mv trip_upper_mv} {
+        lassign [lmap bracket $brackets {lindex $bracket $side}] one two
+        set bound($side) [expr {$one eq "" || $two eq "" ? "" : ($one + $two) / 2.0}]
+        if {$bound($side) ne ""} {
+            dict set figures $name $bound($side)
+        }
+    }
+    dict set figures trip_residual_mv [transient::nearest_balance $bound(0) $bound(1)]
     return $figures
 }
 

@@ -559,20 +559,58 @@ describes the method and the changes that the breakdown led to.
 7 Layout
 --------
 
-lna_core is drawn by a Magic Tcl script from the kit's device generators. M1,
-Mb and the replica's two sides are one row of 80 interleaved devices with a
-dummy finger at each end, and the replica's loads and bridge share one
-common-centroid row. The core measures about 351 µm by 99 µm (R3), and
-signoff gives its area as 34,649 µm² (R2). It passes DRC and LVS in R2. The
-project's own measures of the LU.b tie distance, of the wide-metal spacing
-rules and of the finger centroids are rows of the sign-off (layout_measures
-bench).
+Four blocks are drawn by Magic Tcl scripts from the kit's device generators,
+with drawing procedures shared in layout/draw.tcl. bias_dac and cal_ref are
+still schematics with estimated wire loads. Each drawn block passes DRC and
+LVS in its own configuration of run R2, where signoff gives the areas of the
+following table, and every bench of R1 simulates its extracted netlist
+(capacitance only).
 
-The picture below was rendered from the GDS of R3 with the kit's KLayout
-layer properties, through `make plots`.
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+     - Matching and wiring
+   * - lna_core
+     - 34,649
+     - M1, Mb and the replica's two sides in one row of 80 interleaved
+       devices with a dummy finger at each end; the replica's loads and
+       bridge in one common-centroid row
+   * - comparator
+     - 21,429
+     - the four input devices of the two pairs in common centroid (order
+       A1 A2 B1 B2 repeated and then mirrored) with dummy fingers at both
+       ends; the StrongARM and SR latches drawn as mirror images about the
+       centre line; the kick capacitors beside the preamplifier loads
+   * - input_bias
+     - 4,099
+     - Cdc and Rbias with short, wide RF wiring
+   * - band_switch
+     - 828
+     - Cband, the NMOS switch and the bleed resistor with short, wide
+       RF wiring
+
+Each block's own row is held at the five corners in R2: the DC block's
+capacitance and Rbias's resistance, the band switch's added capacitance in
+both states, the comparator's decisions at ±3 mV, and the core's headroom at
+a fixed bias. The project's own measures of the LU.b tie distance, of the
+wide-metal spacing rules and of the centroids of the interleaved and
+common-centroid devices run on every drawn block (layout_measures bench of
+R1). The pictures below were rendered from the GDS of R3 with the kit's
+KLayout layer properties, through `make plots`.
 
 .. image:: plots/lna_core.png
    :alt: drawn lna_core
+
+.. image:: plots/comparator.png
+   :alt: drawn comparator
+
+.. image:: plots/input_bias.png
+   :alt: drawn input_bias
+
+.. image:: plots/band_switch.png
+   :alt: drawn band_switch
 
 8 Real-number model
 -------------------

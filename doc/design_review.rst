@@ -345,34 +345,37 @@ test or run that covers each.
        (fast_hot). Calibration holds the replica's current, so M1's current
        moves by the inverse ratio, which no calibration sees.
      - serious
-     - None in this cut. The whole-circuit runs include this drift, and the
-       calibrated gain holds within −0.26 and +0.36 dB of tt over the five
-       corners. A cascoded tail sink is the fix if the goals lose margin.
-     - goals cal_tracking_1g9_db and cal_tracking_2g4_db on the extracted
-       core at every corner.
+     - Closed. A PMOS-input amplifier in bias_dac, fed a sixteenth of the
+       DAC current and switched with cal_en, drives the mirror's gate so
+       that the diode's drain sits at the mean of tail_p and tail_n, and the
+       PMOS copy that feeds the diode is switched by an NMOS. A series device
+       on the diode's drain cannot do this, because the mirror's gate sits
+       below the tails at low codes and at fast_hot. Over its design value
+       the ratio lies within 0.8 % of tt at codes 0, 16 and 31 at all five
+       corners, where it ranged from 0.74 to 1.23. The tails then needed 13
+       bottom segments in the string to keep 30 mV at code 31 (Design
+       failures, section 1.18).
+     - replica bench at five corners (tail_ratio_0, tail_ratio_16 and
+       tail_ratio_31) and the goals tail_ratio_spread_0, _16 and _31;
+       tail_hold bench (hold_overshoot_pct, at most 20 %); replica_headroom.
    * - C3
      - The swap exchanges both comparator pairs together, so the ratio of
        their gains is not cancelled. At ±87.5 mV each pair runs at 17 % of
        its small-signal slope at slow_cold, and a tail ratio error δ moves
        the balance by 3.6 δ.
      - moderate
-     - None in this cut. For mismatch with both pairs at one common mode the
-       case is small. The comparator bench was run outside CI at slow_cold
-       over 30 samples, once as it stands and once with its target and ramp
-       negated as in the second search (sample 18 of that run stopped with
-       a time step too small and is left out). Half the difference of the
-       two states, which is what the searches leave, has σ 0.12 mV against
-       0.98 mV for one state, at the resolution of the bench's 0.5 mV ramp
-       steps. In the loop the pairs sit at different common modes, and the
-       whole circuit's strobes show a trip point that is the same in both
-       searches: residuals of +4.7 mV at tt, +3.3 mV at slow_hot, +8.8 mV
-       at fast_hot and about 0 at slow_cold. The loop settles 3 and 8 codes
-       above the replica's DC crossing at tt and fast_hot. Exchanging rout
-       and ref between the pairs in the second search is the fix, and is
-       open.
-     - comparator bench at tt in CI; the two slow_cold runs named here; the
-       model bench's code against the lna bench's at every corner
-       (Datasheet, section 8.2).
+     - Closed. The whole circuit's strobes showed the trip 1 to 9 mV above
+       balance in both searches (+4.7 mV at tt, +8.8 mV at fast_hot). Its
+       cause was the latch's kick, which reached the target taps through
+       the preamplifier's Cgd and recovered there far more slowly than on
+       the replica's outputs (Design failures, section 1.16). An exchange
+       between the pairs cannot remove it (DR20). 1 pF kick capacitors on
+       the preamplifier outputs bring the trip within the strobes' one-code
+       resolution at every corner, and the comparator strobed in the held
+       circuit trips within 0.2 mV of balance.
+     - rows lna_trip_residual and cal_trip_residual at every corner;
+       comparator_loop bench (comparator_loop_trip, within ±1 mV at every
+       corner); fault kick_capacitors.patch; model_code_agreement.
    * - C4
      - At slow_hot_bcs with iref at 40 µA the code is near 29, and with
        3.4 codes of offset σ a search can rail at 31, which biases the mean
@@ -403,3 +406,159 @@ test or run that covers each.
      - model bench, cal_spread_db and code_sigma against the cal bench's 30
        samples.
 
+
+1.6 Review of the trip, the tail mirror and the drawn blocks
+------------------------------------------------------------
+
+One reviewer with no part in the design was given only the specification
+and a plan of the changes of this section's cases C2 and C3: the kick
+capacitors, the strobe brackets and the comparator_loop bench, the tail
+mirror's hold amplifier, the longer string, the model's new replica term
+and comparisons, the cheaper power-up transient and the three drawn blocks,
+with the figures of single-corner runs. The reviewer worked the cases by
+hand and with small runs of kit devices. The preamplifier's settling with
+the kick capacitors (the 14 kΩ tap settles in about 6 ns, the swap in under
+0.1 mV by its strobe), the 38-cycle schedule, the cancellation of the
+offsets by the two searches, the hold amplifier's start-up, its offset
+(0.2 % of ratio), its switching off, the string's ratio at 1.08 V and the
+return to trtol 1 for the tone held. The table gives the faults found,
+their severity, the fix or the reason for none, and the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Each search's bracket is one code wide, 1.56 mV at fast_hot's code
+       17. The strobe row holds the bracket's point nearest balance within
+       ±1 mV, so a trip of −2.5 mV, bracketed by −2.56 and −1.00 mV, passes
+       it. The row is sure to catch only errors above 1 mV plus one code,
+       about 0.23 dB of gain.
+     - moderate
+     - The ±1 mV limit is held on the comparator_loop bench's trip, which
+       resolves about 0.3 mV, at every corner, and the strobe rows stay as
+       the whole circuit's coarse check with their reach stated beside them.
+       The comparator_loop bench strobes every 100 ns with iref ramped, not
+       at the search's own timing with the code stepped, which is open.
+     - comparator_loop_trip at every corner; lna_trip_residual and
+       cal_trip_residual; fault kick_capacitors.patch, which the strobe row
+       catches at fast_hot (2.77 mV).
+   * - D2
+     - The step test's 7 % overshoot stands for about 62° of phase margin,
+       more than the 54° that the loop broken outside CI found at its worst
+       case, and at default tolerances a small step reads the overshoot of
+       a sink-mirror servo low by up to a seventh.
+     - minor
+     - The step test runs at reltol 1e-6 with a 0.2 ns step limit, where it
+       gave the same 4.9 % at slow_cold and 7.2 % at fast_hot. A loop broken
+       in CI needs a probe in the schematic and is not built.
+     - tail_hold bench at every corner.
+   * - D3
+     - The string's targets, the tail sinks' margin, the power and the
+       comparator_loop figures of the plan were taken before the target
+       grew to 15 segments.
+     - minor
+     - Every figure in the datasheet is from the clean-clone sign-off run
+       named there.
+     - the sign-off run of the datasheet's section 9.
+   * - D4
+     - Four benches now run the whole-circuit transient at each of five
+       corners (lna, cal, the model bench's calibration and comparator_loop),
+       at least 42 minutes of CPU, against CI's 30 minutes on 8 cores.
+     - minor
+     - Benches share no results, so the model bench runs its own
+       calibration. CI prints each bench's CPU time.
+     - tools/cpu_time.tcl in CI.
+   * - D5
+     - The specification's offset row is on the schematic, and every bench
+       now simulates the comparator extracted.
+     - minor
+     - The offset deck includes a renamed copy of the schematic netlist,
+       and comparator_extracted prints the extracted comparator's offset at
+       tt beside it.
+     - comparator_offset (schematic, 30 samples) and
+       comparator_offset_extracted.
+
+1.7 Third review of the plan
+----------------------------
+
+A third reading of the plan after the model and the drawn core, and one
+fresh reviewer of its next steps, gave the cases below. Each names the row
+or run that covers it. DR23 and DR24 concern the low-gain mode and the
+drawing of bias_dac and cal_ref, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR16
+     - The comparator trips 4.7 mV (tt) to 8.8 mV (fast_hot) above balance
+       in both searches, and the loop settles 3 to 8 codes above the
+       replica's crossing.
+     - serious
+     - Kick capacitors on the preamplifier outputs (case C3).
+     - lna_trip_residual, cal_trip_residual, comparator_loop_trip; fault
+       kick_capacitors.patch.
+   * - DR17
+     - The model calibrates to code 11 at tt where the transistors settle
+       at 14, so its 200-seed gains lie 0.5 dB below the 30 samples.
+     - serious
+     - With the trip at balance the two agree. The replica law gains a
+       1/gm² term, and the model draws the DAC's sinks.
+     - model_code_agreement, model_calgain_1g9 and model_calgain_2g4 at
+       every corner; model_code_sigma_error.
+   * - DR18
+     - The tail ratio moves 0.86 to 1.08 over the corners.
+     - serious
+     - The hold amplifier (case C2).
+     - tail ratio rows and goals; tail_hold_stability.
+   * - DR19
+     - The power-up transient costs 290 s of the lna bench's 340 s.
+     - moderate
+     - trtol 7 until the tone and a 30-period tone window (Design
+       failures, section 1.17).
+     - goal lna_cpu_tt_s, which the drawn blocks' extraction misses
+       (pending list).
+   * - DR20
+     - Exchanging the pairs in the second search restores the first
+       search's wiring while the SAR still inverts its decision.
+     - serious
+     - Not built. The second search keeps its reversal, and the residual
+       is removed at the kick's source.
+     - comparator_loop bench in both swap states at every corner.
+   * - DR21
+     - A cascode on the tail sinks needs about 0.26 V under tails that sit
+       about 0.24 V up.
+     - serious
+     - Not built. The hold amplifier works on the reference side only.
+     - replica_headroom at every corner.
+   * - DR22
+     - Either fix alone widens the corner spread.
+     - moderate
+     - Both landed together. The spread is 0.44 dB in the DECT band,
+       inside the 0.5 dB goal and outside the 0.3 dB goal (Design failures,
+       section 1.21).
+     - goals cal_tracking_1g9_db, cal_tracking_2g4_db and their 0.3 dB
+       twins.
+   * - DR23
+     - Low-gain steering moves M1's current.
+     - serious
+     - The low-gain mode is not built yet.
+     - none yet.
+   * - DR24
+     - Capacitance-only extraction misses the straps of bias_dac and the
+       links of cal_ref.
+     - moderate
+     - bias_dac and cal_ref are not drawn yet.
+     - none yet.

@@ -338,7 +338,12 @@ Fix
    strobed inside the held circuit at its loop voltages, with iref ramped
    through balance, trips at +0.17 mV at tt and +0.09 mV at fast_hot
    (comparator_loop bench). The 30-sample offset at tt went from 1.43 to
-   1.23 mV σ.
+   1.23 mV σ. Once the comparator was drawn, its trip at slow_hot_bcs rose
+   to between +0.77 and +1.61 mV, and the loop settled two codes above the
+   model there (first clean-clone sign-off of the drawn blocks). With 2 pF
+   on each output the bracket fell to +0.39 to +1.24 mV and the code to 22,
+   one above the model (cal bench, slow_hot_bcs). The pole at 8 MHz still
+   settles a trial to 0.7 % of its step in its 100 ns.
 
 1.17 Power-up transient over its CPU budget
 -------------------------------------------

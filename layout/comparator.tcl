@@ -80,7 +80,7 @@ set load_width        2       ;# Rlp and Rln, 10 kohm: 0.25 V at 25 uA
 set load_length       77
 set cascode_width     1       ;# Rcascode, 4 kohm: cascode gates 0.2 V over the diode
 set cascode_length    15
-set kick_side         26      ;# Ckick_p and Ckick_n, 1 pF each
+set kick_side         36.5    ;# Ckick_p and Ckick_n, 2 pF each
 
 # ---- drawing rules ----------------------------------------------------------
 set length            0.13

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval transient {
-    namespace export read_table cycles last_rise average cycle_count supply_power trip_bracket
+    namespace export read_table cycles last_rise average cycle_count supply_power trip_bracket nearest_balance
 }
 
 # ---- data files -------------------------------------------------------------
@@ -199,8 +199,12 @@ proc transient::supply_power {path start stop {sign 1}} {
 # Bracket of a comparator's trip from a search's strobes, each a pair
 # {residual below} with below 1 where the comparator read the input under
 # its reference. Returns {lower upper}: the largest residual read below and
-# the smallest read above. A search that read one way only has no bracket.
+# the smallest read above. A search that read one way only leaves that
+# side's bound empty, since the trip lies beyond all it read.
 proc transient::trip_bracket {strobes} {
+    if {![llength $strobes]} {
+        error "transient: no strobes to bracket the trip"
+    }
     set lower ""
     set upper ""
     foreach strobe $strobes {
@@ -220,8 +224,16 @@ proc transient::trip_bracket {strobes} {
             if {$upper eq "" || $residual < $upper} { set upper $residual }
         }
     }
-    if {$lower eq "" || $upper eq ""} {
-        error "transient: the strobes read one way only, so the trip has no bracket"
-    }
     list $lower $upper
+}
+
+# Point of a trip bracket nearest balance, zero where the bracket holds
+# balance. An empty bound is open on that side.
+proc transient::nearest_balance {lower upper} {
+    if {$lower eq "" && $upper eq ""} {
+        error "transient: a trip bracket with no bound"
+    }
+    if {$lower ne "" && $lower > 0} { return $lower }
+    if {$upper ne "" && $upper < 0} { return $upper }
+    return 0.0
 }

@@ -189,9 +189,45 @@ test trip-bracket-crossed {a below read above an above read} -body {
     transient::trip_bracket {{4.04 1} {1.06 1} {5.45 0} {6.81 0} {-5.70 1}}
 } -result {4.04 5.45}
 
-test trip-bracket-one-way {a railed search has no bracket} -body {
-    transient::trip_bracket {{6.81 0} {2.5 0} {1.0 0}}
-} -returnCodes error -match glob -result {*one way only*}
+test trip-bracket-one-way {a search that read above only leaves its lower bound open} -body {
+    transient::trip_bracket {{-30.2 0} {-14.1 0} {-6.9 0}}
+} -result {{} -30.2}
+
+test trip-bracket-below-only {a search that read below only leaves its upper bound open} -body {
+    transient::trip_bracket {{20.4 1} {31.0 1} {26.3 1}}
+} -result {31.0 {}}
+
+test trip-bracket-empty {no strobes} -body {
+    transient::trip_bracket {}
+} -returnCodes error -match glob -result {*no strobes*}
+
+test nearest-inside {a bracket that holds balance} -body {
+    transient::nearest_balance -0.54 1.04
+} -result 0.0
+
+test nearest-above {a bracket above balance gives its lower bound} -body {
+    transient::nearest_balance 2.77 4.08
+} -result 2.77
+
+test nearest-below {a bracket below balance gives its upper bound} -body {
+    transient::nearest_balance -4.08 -2.77
+} -result -2.77
+
+test nearest-open-low {an open lower side below balance} -body {
+    transient::nearest_balance {} -30.2
+} -result -30.2
+
+test nearest-open-high {an open upper side above balance} -body {
+    transient::nearest_balance 31.0 {}
+} -result 31.0
+
+test nearest-open-holds {an open side that reaches balance} -body {
+    transient::nearest_balance {} 1.5
+} -result 0.0
+
+test nearest-none {no bound at all} -body {
+    transient::nearest_balance {} {}
+} -returnCodes error -match glob -result {*no bound*}
 
 test trip-bracket-garbled {a decision that is not 0 or 1} -body {
     transient::trip_bracket {{1.0 0} {-1.0 high}}

@@ -109,11 +109,11 @@ T {R: 10k, 0.25 V drop at 25 uA} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2340 500 0 0 {name=Rln w=2e-6 l=77e-6 b=0 body=vss m=1 model=rppd spiceprefix=X}
 C {devices/lab_pin.sym} 2340 470 0 1 {name=p_75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2340 530 0 1 {name=p_76 sig_type=std_logic lab=pa_n}
-C {sg13g2_pr/cap_cmim.sym} 2600 500 0 0 {name=Ckick_p model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 500 0 0 {name=Ckick_p model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 470 0 1 {name=p_77 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 2600 530 0 1 {name=p_78 sig_type=std_logic lab=vss}
-T {1 pF, keeps the latch's kick off the target taps} 2560 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=Ckick_n model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {2 pF, keeps the latch's kick off the target taps} 2560 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=Ckick_n model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 670 0 1 {name=p_79 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 0 730 0 1 {name=p_80 sig_type=std_logic lab=vss}
 T {---- StrongARM latch ----} 0 960 0 0 0.4 0.4 {}

@@ -54,8 +54,8 @@ set groups {
         nmos Mb2    {w=120u l=1u ng=24}  {pa_n ref_n src_b vss}           {}
         rppd Rlp    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_p}              {R: 10k, 0.25 V drop at 25 uA}
         rppd Rln    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_n}              {}
-        cmim Ckick_p {w=26u l=26u}       {pa_p vss}                       {1 pF, keeps the latch's kick off the target taps}
-        cmim Ckick_n {w=26u l=26u}       {pa_n vss}                       {}
+        cmim Ckick_p {w=36.5u l=36.5u}   {pa_p vss}                       {2 pF, keeps the latch's kick off the target taps}
+        cmim Ckick_n {w=36.5u l=36.5u}     {pa_n vss}                       {}
     }
     {StrongARM latch} {
         nmos Mt     {w=8u l=0.13u ng=2}  {tail clk vss vss}               {}
