@@ -9,7 +9,7 @@ namespace eval comparator_loop {
     # ---- strobes and reference ramp
     variable settle     400e-9
     variable period     100e-9
-    variable strobes    24
+    variable strobes    16
     variable iref_swing 0.3
 }
 

@@ -206,8 +206,9 @@ value at tt and its highest value, with the specification's limit. Gain is the
 voltage gain from the available voltage of the 50 Ω source to the mixer
 input, and the band figures are the worst over each band at the code that the
 whole circuit settled at in its own power-up transient. "Extracted" means
-that lna_core was simulated from its extracted netlist (capacitance only) and
-the other blocks from their schematics with estimated wire loads. signoff's
+that lna_core, the comparator, band_switch and input_bias were simulated
+from their extracted netlists (capacitance only) and bias_dac and cal_ref
+from their schematics with estimated wire loads. signoff's
 own tables label these figures "on the schematic". Run R1 is described in
 section 9.
 
@@ -223,72 +224,72 @@ section 9.
      - Limit
      - Source
    * - tone gain at 2.44 GHz, after calibration
-     - 14.65
-     - 14.74
-     - 14.94
+     - 14.33
+     - 14.57
+     - 14.70
      - dB
      - ≥ 12
      - R1, extracted
    * - gain, DECT band, lowest
-     - 15.30
-     - 15.57
-     - 15.93
+     - 15.11
+     - 15.55
+     - 15.77
      - dB
      - ≥ 12
      - R1, extracted
    * - gain, Bluetooth band, lowest
-     - 14.50
-     - 14.59
-     - 14.82
+     - 14.14
+     - 14.43
+     - 14.52
      - dB
      - ≥ 12
      - R1, extracted
    * - S11 at 1.89 GHz
-     - −11.8
-     - −11.0
-     - −10.3
+     - −11.6
+     - −10.9
+     - −10.1
      - dB
      - ≤ −8
      - R1, extracted
    * - S11 at 2.44 GHz
-     - −14.1
-     - −12.5
-     - −11.6
+     - −13.1
+     - −11.9
+     - −11.1
      - dB
      - ≤ −8
      - R1, extracted
    * - NF, DECT band, highest
-     - 1.96
+     - 2.01
      - 2.19
-     - 2.72
+     - 2.73
      - dB
      - ≤ 4
      - R1, extracted
    * - NF, Bluetooth band, highest
-     - 1.92
-     - 2.24
-     - 2.59
+     - 2.00
+     - 2.28
+     - 2.63
      - dB
      - ≤ 4
      - R1, extracted
    * - Rollett K, DECT band, lowest
-     - 12.1
+     - 12.3
      - 14.2
-     - 17.7
+     - 18.2
      -
      - > 1
      - R1, extracted
    * - Rollett K, Bluetooth band, lowest
-     - 9.5
-     - 10.6
-     - 12.5
+     - 9.8
+     - 10.9
+     - 13.2
      -
      - > 1
      - R1, extracted
    * - K, 50 MHz to 30 GHz, DECT state
      - 2.33
      - 2.61
-     - 3.01
+     - 3.11
      -
      - ≥ 1
      - R1, extracted
@@ -300,9 +301,9 @@ section 9.
      - ≥ 1
      - R1, extracted
    * - K, 50 MHz to 30 GHz, Bluetooth state
-     - 2.99
-     - 3.45
-     - 3.91
+     - 2.98
+     - 3.43
+     - 4.03
      -
      - ≥ 1
      - R1, extracted
@@ -316,14 +317,14 @@ section 9.
    * - headroom of M1 and M2, after calibration
      - 88
      - 97
-     - 114
+     - 113
      - mV
      - ≥ 0
      - R1, extracted
    * - replica headroom, codes 0 to 31
-     - 32
-     - 85
-     - 85
+     - 43
+     - 99
+     - 130
      - mV
      - ≥ 30
      - R1, extracted
@@ -336,13 +337,13 @@ section 9.
      - R1, extracted
    * - IIP3 at 2.44 GHz
      -
-     - +2.4
+     - +2.6
      -
      - dBm
      - ≥ −10 (stretch)
      - R1, extracted
 
-The noise figure is at most 2.72 dB at every corner, so the 3 dB stretch of
+The noise figure is at most 2.73 dB at every corner, so the 3 dB stretch of
 the specification is met as well. The noise figures come from .noise at the
 settled code, with the register outputs held by DC sources and the
 calibration circuits off. ngspice has no periodic noise analysis, so noise
@@ -351,7 +352,7 @@ coupled from the running clock is not included.
 4.2 Curves
 ~~~~~~~~~~
 
-The curves below were written by the lna bench in run R1, at the settled code
+The curves below were written by the lna bench in run R4, at the settled code
 of each corner, from 1.0 to 3.5 GHz in 50 MHz steps, with the package loss
 set at the centre of the band state's own band. The shaded bars are the
 bands and the black lines the specification's limits.
@@ -393,30 +394,32 @@ of a fixed mirror. All figures are from R1, extracted.
      - Gain at code 16 (dB)
    * - tt
      - 14
-     - 14.59
-     - 14.89
+     - 14.43
+     - 14.73
    * - slow_cold
-     - 9
-     - 14.50
-     - 15.68
+     - 8
+     - 14.14
+     - 15.54
    * - slow_hot
      - 14
-     - 14.56
-     - 14.84
+     - 14.42
+     - 14.70
    * - fast_hot
-     - 19
-     - 14.82
-     - 14.44
+     - 18
+     - 14.52
+     - 14.26
    * - slow_hot_bcs
      - 22
-     - 14.64
+     - 14.45
      - not held by a row
 
-After calibration the lowest gain lies within 0.36 dB of tt in the DECT band
-and 0.23 dB in the Bluetooth band over the five corners, against the
-specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 0.79 dB
-from its tt value over the four corners of the limits file. The code moves from 9 to 22 over
-the corners, inside the row's range of 3 to 28.
+After calibration the lowest gain lies within 0.43 dB of tt in the DECT band
+and 0.28 dB in the Bluetooth band over the five corners, against the
+specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 0.81 dB
+from its tt value over the four corners of the limits file. The code moves
+from 8 to 22 over the corners, inside the row's range of 3 to 28. The DECT
+band's spread comes from the wcs passive corners, which the replica does not
+see (Design failures, section 1.21).
 
 5.3 Gain against reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,16 +435,16 @@ Bluetooth gain at tt with iref at 40, 50 and 60 µA (R1, extracted).
      - Settled code
      - Gain, Bluetooth band (dB)
    * - 40
-     - 19
-     - 14.50
+     - 20
+     - 14.46
    * - 50
      - 14
-     - 14.59
+     - 14.43
    * - 60
-     - 11
-     - 14.75
+     - 10
+     - 14.41
 
-The gain stays within 0.16 dB of its value at 50 µA.
+The gain stays within 0.04 dB of its value at 50 µA.
 
 5.4 Mismatch
 ~~~~~~~~~~~~
@@ -458,32 +461,34 @@ The results are given in the following table.
      - Value
      - Source
    * - settled code over 30 samples
-     - 14 to 16
+     - 13 to 16
      - R1, extracted
    * - σ of the calibrated gain at 1.89 GHz
-     - 0.106 dB
+     - 0.116 dB
      - R1, extracted
    * - σ of the calibrated gain at 2.44 GHz
-     - 0.102 dB
+     - 0.111 dB
      - R1, extracted
    * - σ of the gain at code 16 at 1.89 GHz
-     - 0.078 dB
+     - 0.093 dB
      - R1, extracted
    * - σ of the gain at code 16 at 2.44 GHz
-     - 0.075 dB
+     - 0.089 dB
      - R1, extracted
    * - comparator input offset σ, before calibration
-     - 1.43 mV
+     - 1.25 mV
      - R1, schematic
 
-Under mismatch alone the calibrated gain spreads by about a third more than
-the gain at code 16 of the same samples. Three σ of the calibrated gain is
-0.32 dB at 1.89 GHz and 0.31 dB at 2.44 GHz, well inside the 1.5 dB of the
-specification. The plot below draws the calibrated gain of the model's 200
-seeds (section 8.3) beside these 30 samples, both from R1. The two spreads
-are alike, 0.128 and 0.123 dB σ for the model against 0.106 and 0.102 dB.
-The model's gains sit about 0.4 dB lower, because its code at zero
-comparator offset is 11 where the whole circuit settles at 14 (section 8.2).
+Under mismatch alone the calibrated gain spreads by about a quarter more
+than the gain at code 16 of the same samples. Three σ of the calibrated gain
+is 0.35 dB at 1.89 GHz and 0.33 dB at 2.44 GHz, well inside the 1.5 dB of the
+specification and outside the project's 0.3 dB goals. The two searches
+cancel the offsets: the bracket of the mean trip held balance in every
+sample. The plot below draws the calibrated gain of the model's 200 seeds
+(section 8.3) beside the 30 samples of run R4, on the design before the
+kick capacitors and the tail mirror's hold amplifier, and has not been
+remade from R1. The model's code at zero comparator offset is now the whole
+circuit's code at tt (section 8.2).
 
 .. image:: plots/cal_spread.png
    :alt: calibrated gain of the model's 200 seeds and of 30 transistor samples
@@ -491,7 +496,7 @@ comparator offset is 11 where the whole circuit settles at 14 (section 8.2).
 6 Noise contributions
 ---------------------
 
-The noise_breakdown bench of R1 split the output noise at each band centre
+The noise_breakdown bench of R4 split the output noise at each band centre
 on the extracted core, at the settled code. The table below gives each
 group's share of the output noise power and the fall of the noise figure if
 that group alone were noiseless (its step). The Noise breakdown document
@@ -680,25 +685,25 @@ circuit settled at in its own power-up transient (R1).
      - Model code
      - Whole-circuit code
    * - tt
-     - 0.058
-     - 0.007
-     - 11
+     - 0.060
+     - 0.008
+     - 14
      - 14
    * - slow_cold
-     - 0.127
+     - 0.125
      - 0.007
-     - 9
-     - 9
+     - 8
+     - 8
    * - slow_hot
      - 0.212
      - 0.010
-     - 12
+     - 13
      - 14
    * - fast_hot
-     - 0.056
+     - 0.059
      - 0.004
-     - 11
-     - 19
+     - 18
+     - 18
    * - slow_hot_bcs
      - 0.126
      - 0.006
@@ -706,18 +711,21 @@ circuit settled at in its own power-up transient (R1).
      - 22
 
 The gain agrees within 0.21 dB at every corner, against the specification's
-0.5 dB. The model's code is the replica's DC crossing of its target, since
-it takes the comparator's offset as an input. The whole circuit settles 0 to
-3 codes above it at four corners and 8 codes above it at fast_hot. The
-strobes of the power-up transient show why. The comparator trips with the
-replica's output about 8.8 mV above the target at fast_hot and 4.7 mV above
-it at tt, and it does so in both searches, so the mean of the two codes
-does not cancel it (Design review, section 1.5, case C3). In the model's
-terms it is an error of the target's ratio, about 10 % at fast_hot, and not
-a comparator offset, which the two searches do cancel.
+0.5 dB. The model's code is the replica's crossing of its target with no
+comparator offset, and it meets the whole circuit's code at three corners
+and lies one below it at slow_hot and slow_hot_bcs. There the drawn
+comparator's offset, about ±2.5 mV in the two search states, splits the
+searches about the crossing, and their mean rounds up. The model's
+calibrated gain at slow_hot is therefore 0.23 dB below the transistors' at
+their code, outside the project's 0.2 dB row, which stands in the pending
+list. Before the comparator's kick was removed, the whole circuit settled 3
+codes above the model at tt and 8 above at fast_hot (Design review, section
+1.5, case C3). The replica's gain law carries a 1/gm² term and the model
+draws the DAC's sinks, both fitted or taken from the block runs of each
+corner.
 
 At tt the model puts IIP3 at +3.5, +1.3 and −2.0 dBm and the 1 dB point at
-−9.1, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R1). Each figure meets
+−9.1, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R4). Each figure meets
 its transient within 0.08 dB at tt and within 0.36 dB at every corner. The
 output figures pass through the three codes, and what is left is the
 difference between the model's gain at 2.44 GHz and the transient's gain at
@@ -731,14 +739,14 @@ comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
 ΔW and ΔL of M1, Mb, the replica's fingers, the replica's tail mirror and
 the PMOS return mirror, and the rppd errors of the replica's loads and
 bridge and of the string's target and step segments, from the kit's
-mismatch parameters. The results are given in the following table (R1).
+mismatch parameters. The results are given in the following table (R4).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model, 200 seeds
-     - Transistors, 30 samples (R1)
+     - Transistors, 30 samples (R4)
    * - calibrated gain, largest distance from typical
      - 0.33 dB
      - 0.32 dB at 3σ
@@ -795,30 +803,34 @@ in the following table.
      - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
        at tt
-     - commit 9e72533
+     - commit 4cfce3f
    * - R2
-     - `signoff run signoff/lna_core.toml`, in the same run of `.ci/run`
+     - `signoff run` of signoff/lna_core.toml, comparator.toml,
+       input_bias.toml and band_switch.toml, in the same run of `.ci/run`
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs
-     - commit 9e72533
+     - commit 4cfce3f
    * - R3
      - `make layout`
      -
-     - commit 5472e86
+     - commit 4cfce3f
+   * - R4
+     - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
+       at tt
+     - commit 9e72533, before the kick capacitors, the tail mirror's hold
+       amplifier, the 15-segment target and the drawn comparator,
+       band_switch and input_bias
 
-The layout script is the same in both commits. R1 and R2 are the runs whose
-figures the README gives.
+R1 and R2 are the runs whose figures the README gives. The curves of
+section 4.2, the noise breakdown of section 6 and the model's compression
+and mismatch figures of sections 8.2 and 8.3 are from R4 and were not
+remade for R1. The layout pictures are from R3.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
-tools/core_picture.py through `make plots`. The curves and the spread were
-made from R1, and the picture of section 7 from R3, by
-
-::
-
-    make plots RUN=<clone of R1>/build/signoff/ormeta PLOTS="curves spread"
-    make layout
-    make plots PLOTS=core
-
-After a whole `signoff run signoff/ormeta.toml`, `make plots` alone reads
-its folder build/signoff/ormeta and writes every plot, the spread of the
-calibrated gain included. LNA_RUN, CAL_RUN and MODEL_RUN name another run
-for the curves, the mismatch samples and the model.
+tools/core_picture.py through `make plots`. After a whole `signoff run
+signoff/ormeta.toml`, `make plots` alone reads its folder
+build/signoff/ormeta and writes every plot, the spread of the calibrated gain
+included, and `make layout` followed by
+`make plots PLOTS="core band_switch input_bias comparator"` draws the
+pictures of the drawn blocks. LNA_RUN, CAL_RUN and MODEL_RUN name another
+run for the curves, the mismatch samples and the model.

@@ -26,68 +26,90 @@ replica, the string and the comparator down.
 ## Results
 
 The figures below are from `signoff run signoff/ormeta.toml`, run by
-`.ci/run` on a clean clone of this commit's design, read from
-build/signoff/ormeta/spec/values.csv. lna_core is drawn and every bench
-simulates its extracted netlist (capacitance only); the other blocks are
-schematics with estimated wire loads. The calibrated rows hold the code that
-the whole circuit settled at in its own power-up transient at that corner.
+`.ci/run` on a clean clone of commit 4cfce3f, read from the run's
+values.csv and bench logs. lna_core, the comparator, band_switch and
+input_bias are drawn and every bench simulates their extracted netlists
+(capacitance only); bias_dac and cal_ref are schematics with estimated wire
+loads. The calibrated rows hold the code that the whole circuit settled at
+in its own power-up transient at that corner. The commit that follows
+4cfce3f shortens the comparator_loop bench from 24 to 16 strobes a search
+state, so its trips in this README are of 24 strobes.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.74 | 14.65 | 14.70 | 14.94 | 14.76 |
-| Settled code | 3 to 28 | 14 | 9 | 14 | 19 | 22 |
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.57 | 14.33 | 14.55 | 14.70 | 14.61 |
+| Settled code | 3 to 28 | 14 | 8 | 14 | 18 | 22 |
 | Cycles from reset release to done | ≤ 40 | 38 | 38 | 38 | 38 | 38 |
-| S11 at 1.89 GHz (dB) | ≤ −8 | −11.0 | −10.3 | −10.5 | −11.8 | −11.7 |
-| S11 at 2.44 GHz (dB) | ≤ −8 | −12.5 | −11.6 | −12.2 | −13.8 | −14.1 |
-| Gain, DECT band, lowest (dB) | ≥ 12 | 15.57 | 15.35 | 15.30 | 15.93 | 15.67 |
-| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.59 | 14.50 | 14.56 | 14.82 | 14.64 |
-| NF, DECT band, highest (dB) | ≤ 4 | 2.19 | 1.96 | 2.72 | 2.29 | 2.36 |
-| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.24 | 1.92 | 2.59 | 2.43 | 2.44 |
-| Rollett K, DECT band, lowest | > 1 | 14.2 | 17.7 | 13.5 | 12.1 | 12.2 |
-| Rollett K, Bluetooth band, lowest | > 1 | 10.6 | 12.5 | 9.5 | 9.5 | 9.5 |
-| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.01 | 2.33 | 2.40 | 2.43 |
+| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | −0.22 | −0.04 | −0.47 | −0.43 | −0.11 |
+| Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | 0 | 0 | 0 | 0 | +0.39 |
+| S11 at 1.89 GHz (dB) | ≤ −8 | −10.9 | −10.1 | −10.5 | −11.5 | −11.6 |
+| S11 at 2.44 GHz (dB) | ≤ −8 | −11.9 | −11.1 | −11.7 | −12.7 | −13.1 |
+| Gain, DECT band, lowest (dB) | ≥ 12 | 15.55 | 15.11 | 15.29 | 15.77 | 15.63 |
+| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.43 | 14.14 | 14.42 | 14.52 | 14.45 |
+| NF, DECT band, highest (dB) | ≤ 4 | 2.19 | 2.01 | 2.73 | 2.34 | 2.37 |
+| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.28 | 2.00 | 2.63 | 2.51 | 2.48 |
+| Rollett K, DECT band, lowest | > 1 | 14.2 | 18.2 | 13.5 | 12.4 | 12.3 |
+| Rollett K, Bluetooth band, lowest | > 1 | 10.9 | 13.2 | 9.8 | 10.0 | 9.8 |
+| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.11 | 2.33 | 2.46 | 2.44 |
 | μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.45 | 3.91 | 2.99 | 3.23 | 3.22 |
+| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.43 | 4.03 | 2.98 | 3.29 | 3.21 |
 | μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 90 | 88 | 114 | 90 |
-| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 85 | 73 | 46 | 67 | 32 |
+| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 89 | 88 | 113 | 90 |
+| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 99 | 45 | 46 | 130 | 43 |
+| Tail ratio at code 16, over its design value | within 2 % of tt | 1.0133 | 1.0085 | 1.0076 | 1.0196 | 1.0079 |
 
-Power after calibration is 4.67 mW at tt (limit 11 mW). The calibrated gain,
-lowest over each band, lies within 0.36 dB of tt in the DECT band and 0.23 dB
-in the Bluetooth band over the five corners, where the gain at the fixed code
-16 moves by up to 0.79 dB over the four locked corners. With iref at 40 and
-60 µA the code moves to 19 and 11 and the Bluetooth gain stays within
-0.16 dB of its 50 µA value. Over 30 fixed-seed mismatch samples at tt the
-code settles at 14 to 16 and the calibrated gain has σ of 0.106 dB at
-1.89 GHz and 0.102 dB at 2.44 GHz, against 0.078 and 0.075 dB at code 16. The
-comparator's offset σ is 1.43 mV over 30 samples, and IIP3 at tt is
-+2.4 dBm. The drawn core passes DRC and LVS in
-`signoff run signoff/lna_core.toml` (34,649 µm²). The crossings outside the
-sign-off corners hold every row as well (Crossings document).
+The comparator trips at the replica's balance: 2 pF kick capacitors on its
+preamplifier outputs keep the latch's kick off the target taps, where it had
+moved the trip 4.7 mV (tt) to 8.8 mV (fast_hot) above balance. A hold
+amplifier keeps the replica's tail mirror at the tails' level, so the tail
+ratio holds within 0.8 % of tt at codes 0, 16 and 31 at every corner, where
+it ranged from 0.74 to 1.23. Power after calibration is 4.67 mW at tt (limit
+11 mW). The calibrated gain, lowest over each band, lies within 0.43 dB of tt
+in the DECT band and 0.28 dB in the Bluetooth band over the five corners,
+where the Bluetooth gain at the fixed code 16 moves by up to 0.81 dB over the
+four locked corners. The 0.5 dB tracking goals are met, and the 0.3 dB goal
+of the DECT band is not (signoff/pending). With iref at 40 and 60 µA the code
+moves to 20 and 10 and the Bluetooth gain stays within 0.04 dB of its 50 µA
+value. Over 30 fixed-seed mismatch samples at tt the code settles at 13 to 16
+and the calibrated gain has σ of 0.116 dB at 1.89 GHz and 0.111 dB at
+2.44 GHz, against 0.093 and 0.089 dB at code 16, so 3σ misses the 0.3 dB
+goals (0.35 and 0.33 dB). The comparator's offset σ is 1.25 mV over 30
+samples on the schematic, the extracted comparator's offset at tt is
+−1.32 mV, and IIP3 at tt is +2.6 dBm. Each drawn block passes DRC and LVS in
+its own configuration (lna_core 34,649 µm², comparator 21,429 µm²,
+input_bias 4,099 µm², band_switch 828 µm²). The crossings outside the
+sign-off corners were run on the design before these blocks were drawn and
+have not been run again (Crossings document).
 
 The real-number model is fitted at each corner by the model bench of the
-same run, from block runs of the whole circuit with lna_core extracted and
-the code held, and is then compared with those runs over codes 0 to 31 in
-both bands. Its code is the replica's DC crossing of the target, with no
-comparator offset.
+same run, from block runs of the whole circuit with the drawn blocks
+extracted and the code held, and is then compared with those runs over codes
+0 to 31 in both bands and with the code that the whole circuit settled at in
+the bench's own calibration transient. Its code is the replica's crossing of
+the target with no comparator offset.
 
 | Model figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Gain error against the extracted core (dB) | ≤ 0.5 | 0.058 | 0.127 | 0.212 | 0.056 | 0.126 |
-| Noise figure error against the extracted core (dB) | | 0.007 | 0.007 | 0.010 | 0.004 | 0.006 |
-| Calibrated code, no comparator offset | 10 to 18 at tt | 11 | 9 | 12 | 11 | 21 |
+| Model code less settled code | −1 to +1 | 0 | 0 | −1 | 0 | −1 |
+| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | +0.011 | −0.014 | −0.233 | +0.005 | −0.113 |
+| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | +0.015 | −0.018 | −0.225 | +0.008 | −0.111 |
+| Model gain error over codes 0 to 31 (dB) | ≤ 0.5 | 0.060 | 0.125 | 0.212 | 0.059 | 0.126 |
+| Model code, no comparator offset |  | 14 | 8 | 13 | 18 | 21 |
 
+At slow_hot the whole circuit settles one code above the model: the drawn
+comparator's offset splits the two searches about the crossing and their
+mean rounds up. The model's calibrated gain there is 0.23 dB below the
+transistors', against the 0.2 dB of its row, which stays in signoff/pending.
 Over the model's 200 fixed seeds at tt the calibrated gain stays within
-0.33 dB of typical (limit 1.5 dB), against 0.23 dB for the same seeds at code
-16. No seed reaches code 0 or 31, and the code's σ is 0.44 against 0.55 over
-the cal bench's 30 transistor samples. The SAR's testbench ran 800 searches
-against the model's comparator and the reset test with no failure and no
-unknown output. The stock flow routed the SAR with no violation (the chip's
-density rules are left to its assembly) and left 0.889 ns of slack at the
-slow corner and 0.224 ns at the fast corner. Each of the five planted faults
-is caught, the degeneration fault once on the model's code row and once on
-the cal bench's. What is not met or not built yet is listed in
-signoff/pending, which CI prints; it is empty.
+0.34 dB of typical (limit 1.5 dB), and the code's σ is 0.61 against 0.74 over
+the cal bench's 30 transistor samples. No seed reaches code 0 or 31. The
+SAR's testbench ran its searches against the model's comparator and the
+reset test with no failure and no unknown output. The stock flow routed the
+SAR with no violation and left 0.889 ns of slack at the slow corner and
+0.224 ns at the fast corner. Each of the seven planted faults is caught,
+among them the kick capacitors left out, which the strobe row catches at
+fast_hot. What is not met or not built yet is listed in signoff/pending,
+which CI prints.
 
 ## Set-up
 
