@@ -5,6 +5,11 @@
 1 Crossings
 ===========
 
+The runs of this document were made on commit 9e72533, before the kick
+capacitors, the tail mirror's hold amplifier, the 15-segment target and the
+drawn comparator, band_switch and input_bias. They have not been run again
+on the present design, so the crossings are open for it.
+
 The sign-off runs Ormeta at five corners. The specification's ranges of
 process, supply, temperature and passives also allow crossings that none of
 those corners covers, and each of them was run once outside CI with the

@@ -331,7 +331,9 @@ test or run that covers each.
        current is 16 % low (10.5 µA). The step shrinks to about 85 mV and
        the replica's inputs sit 42 mV low.
      - serious
-     - None in this cut. The target and step are counts of segments of one
+     - None in this cut. The string has since grown by three bottom
+       segments and one target segment (cases C2 and C3), and at 1.08 V its
+       current is about a fifth low. The target and step are counts of segments of one
        current, so the balance does not move with the current, and the
        offsets that grow against the smaller step are cancelled by the two
        searches. The whole circuit settles at code 9 at slow_cold with the
@@ -354,7 +356,8 @@ test or run that covers each.
        the ratio lies within 0.8 % of tt at codes 0, 16 and 31 at all five
        corners, where it ranged from 0.74 to 1.23. The tails then needed 13
        bottom segments in the string to keep 30 mV at code 31 (Design
-       failures, section 1.18).
+       failures, section 1.18). Sign-off run of 4cfce3f: ratio 1.008 to
+       1.020 at code 16, replica headroom 43 mV or more.
      - replica bench at five corners (tail_ratio_0, tail_ratio_16 and
        tail_ratio_31) and the goals tail_ratio_spread_0, _16 and _31;
        tail_hold bench (hold_overshoot_pct, at most 20 %); replica_headroom.
@@ -369,10 +372,11 @@ test or run that covers each.
        cause was the latch's kick, which reached the target taps through
        the preamplifier's Cgd and recovered there far more slowly than on
        the replica's outputs (Design failures, section 1.16). An exchange
-       between the pairs cannot remove it (DR20). 1 pF kick capacitors on
+       between the pairs cannot remove it (DR20). 2 pF kick capacitors on
        the preamplifier outputs bring the trip within the strobes' one-code
        resolution at every corner, and the comparator strobed in the held
-       circuit trips within 0.2 mV of balance.
+       circuit trips within 0.5 mV of balance at every corner (sign-off run
+       of 4cfce3f, Datasheet, section 9, R1).
      - rows lna_trip_residual and cal_trip_residual at every corner;
        comparator_loop bench (comparator_loop_trip, within ±1 mV at every
        corner); fault kick_capacitors.patch; model_code_agreement.
