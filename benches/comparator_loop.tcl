@@ -112,14 +112,8 @@ proc comparator_loop::strobed {setup code swap} {
     if {[llength $times] != $strobes} {
         error "comparator_loop: [llength $times] strobes in swap state $swap, not $strobes"
     }
-    set residual [powerup::table [dict get $files replica] 1]
-    set decision [powerup::table [dict get $files decision] 1]
-    set threshold [expr {[dict get $setup vdd] / 2}]
-    lmap time $times {
-        set level [powerup::value_at $decision 1 [expr {$time + $period / 2}]]
-        list [expr {$sign * 1e3 * [powerup::value_at $residual 1 [expr {$time - 1e-9}]]}] \
-             [expr {($level > $threshold) == ($sign > 0)}]
-    }
+    powerup::strobe_pairs $times [powerup::table [dict get $files replica] 1] \
+        [powerup::table [dict get $files decision] 1] $sign [dict get $setup vdd] $period
 }
 
 # ---- figures ----------------------------------------------------------------------

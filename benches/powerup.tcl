@@ -271,12 +271,8 @@ proc powerup::calibration {setup files} {
     set decision [table [dict get $files decision] 1]
     set brackets {}
     foreach sign {1 -1} first [list 0 $bits] {
-        set pairs {}
-        foreach time [lrange $strobes $first [expr {$first + $bits - 1}]] {
-            set level [value_at $decision 1 [expr {$time + $period / 2}]]
-            set below [expr {($level > [dict get $setup vdd] / 2) == ($sign > 0)}]
-            lappend pairs [list [expr {$sign * 1e3 * [value_at $residual 1 [expr {$time - 1e-9}]]}] $below]
-        }
+        set times [lrange $strobes $first [expr {$first + $bits - 1}]]
+        set pairs [strobe_pairs $times $residual $decision $sign [dict get $setup vdd] $period]
         lappend brackets [transient::trip_bracket $pairs]
     }
 
@@ -293,6 +289,18 @@ proc powerup::calibration {setup files} {
     }
     dict set figures trip_residual_mv [transient::nearest_balance $bound(0) $bound(1)]
     return $figures
+}
+
+# Strobes as pairs of {residual below} in the replica's frame: the residual
+# (mV) just before each strobe, and the comparator's level half a clock
+# period after it. sign is -1 where the step is reversed and the target taps
+# exchanged, which inverts both.
+proc powerup::strobe_pairs {times residual decision sign supply period} {
+    lmap time $times {
+        set level [value_at $decision 1 [expr {$time + $period / 2}]]
+        list [expr {$sign * 1e3 * [value_at $residual 1 [expr {$time - 1e-9}]]}] \
+             [expr {($level > $supply / 2) == ($sign > 0)}]
+    }
 }
 
 # Idle supply power after done, over the window before the tone starts.

@@ -46,6 +46,25 @@ test value-at-before {a time before the first sample is an error} -body {
     powerup::value_at {{1e-9 2.0}} 1 0.5e-9
 } -returnCodes error -match glob -result {*no sample*}
 
+# ---- strobes ----------------------------------------------------------------
+
+# Two strobes at 100 and 200 ns, the residual 1 ns before each and the
+# comparator's level 25 ns after, on a 50 ns clock.
+set strobe_residual {{0 0} {99e-9 -0.002} {199e-9 0.003}}
+set strobe_decision {{0 0} {125e-9 1.2} {225e-9 0.0}}
+
+test strobe-pairs-first {the first search reads residual and level as they are} -body {
+    powerup::strobe_pairs {100e-9 200e-9} $strobe_residual $strobe_decision 1 1.2 50e-9
+} -result {{-2.0 1} {3.0 0}}
+
+test strobe-pairs-second {the second search inverts both} -body {
+    powerup::strobe_pairs {100e-9 200e-9} $strobe_residual $strobe_decision -1 1.2 50e-9
+} -result {{2.0 0} {-3.0 1}}
+
+test strobe-pairs-early {a strobe before the first sample is an error} -body {
+    powerup::strobe_pairs {0.5e-9} {{1e-9 0.0} {2e-9 0.0}} $strobe_decision 1 1.2 50e-9
+} -returnCodes error -match glob -result {*no sample*}
+
 # ---- printed figures -------------------------------------------------------
 
 test printed-found {a printed value is read back} -body {
