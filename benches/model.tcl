@@ -23,11 +23,13 @@ foreach key {1g9 2g4} {
     dict set core $key [model_runs::core_sweep $setup $key]
 }
 set replica     [model_runs::replica_sweep $setup]
+set trips       [model_runs::comparator_trips $setup $replica]
 set compression [model_runs::compression $setup]
 
 # ---- parameters -------------------------------------------------------------------
 
-set values [dict merge [params::derive $core $replica $compression] [params::kit_mismatch $kit]]
+set values [dict merge [params::derive $core $replica $compression] [params::comparator $trips] \
+    [params::kit_mismatch $kit]]
 params::write [file join $folder ormeta_model_params.svh] $values $corner
 
 # ---- model runs ---------------------------------------------------------------------
@@ -41,8 +43,8 @@ set output [exec bash -c {cd "$1" && vvp -n model.vvp} bash $folder 2>@1]
 if {![regexp -line {\$finish called} $output]} {
     error "model: the model run did not reach its end:\n$output"
 }
-set model_figures {model_code model_calgain_1g9_db model_calgain_2g4_db cal_spread_db
-                   uncal_spread_db end_codes code_sigma code_mean}
+set model_figures {model_code model_code_zero_offset model_calgain_1g9_db model_calgain_2g4_db
+                   cal_spread_db uncal_spread_db end_codes code_sigma code_mean}
 set printed [dict create]
 foreach name [list seeds {*}$model_figures] {
     if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![rf::finite $value]} {
@@ -102,13 +104,14 @@ foreach row $sweep {
 
 # ---- model against the calibration transient ------------------------------------
 
-# The whole circuit calibrates once on transistors, and the model's code at
-# zero comparator offset and its calibrated gain are held against the code
-# it settled at and the transistors' gain there.
+# The whole circuit calibrates once on transistors. The model's code at zero
+# comparator offset, and its calibrated gain with the extracted comparator's
+# trips, are held against the code it settled at and the transistors' gain
+# there.
 set calibration [powerup::calibration $setup [powerup::transient $setup calibration 0]]
 set settled [dict get $calibration cal_code]
 report settled_code $settled
-report code_error [expr {[dict get $printed model_code] - $settled}]
+report code_error [expr {[dict get $printed model_code_zero_offset] - $settled}]
 foreach key {1g9 2g4} {
     set spice [lindex [dict get $core $key] $settled 1]
     report calgain_error_${key}_db [expr {[dict get $printed model_calgain_${key}_db] - $spice}]
@@ -121,6 +124,8 @@ report nf_error_db       $nf_error
 report iip3_error_db     $iip3_error
 report p1db_error_db     $p1db_error
 report replica_error_pct [expr {100.0 * $replica_error}]
+report comparator_trip_swap0_mv [lindex $trips 0]
+report comparator_trip_swap1_mv [lindex $trips 1]
 foreach name $model_figures {
     report $name [dict get $printed $name]
 }

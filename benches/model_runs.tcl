@@ -227,3 +227,178 @@ proc model_runs::compression {setup} {
     }
     return $rows
 }
+
+# ---- comparator at the loop's node voltages -------------------------------------
+
+# The drawn comparator's own offset differs between the two search states,
+# and the mean of two searches split by it can round a code away from the
+# replica's crossing. Its trip in each state is read on the extracted
+# comparator alone, with its inputs at the held circuit's node voltages and
+# impedances at the balance code, while the replica's difference ramps
+# through the target.
+namespace eval model_runs {
+    variable trip_nodes  {cmp_p cmp_n ref_p ref_n}
+    variable trip_settle 400e-9
+    variable trip_period 100e-9
+    variable trip_strobes 32
+    variable trip_swing  8e-3
+}
+
+# Code of the forward replica rows whose output lies nearest the target.
+proc model_runs::balance_code {replica} {
+    set best ""
+    foreach row $replica {
+        lassign $row swap code output target
+        if {$swap != 0} continue
+        set residual [expr {abs($output - $target)}]
+        if {$best eq "" || $residual < [lindex $best 1]} {
+            set best [list $code $residual]
+        }
+    }
+    if {$best eq ""} {
+        error "model_runs: the replica sweep has no forward rows"
+    }
+    lindex $best 0
+}
+
+# The comparator's inputs at one code and swap state, from an operating
+# point of the held circuit with calibration enabled, and the impedance of
+# each input node at 1 kHz, which sets how far the latch's kick moves it. Returns a dict of icmp (the comparator's bias
+# current) and of each node's {volts ohms}.
+proc model_runs::comparator_inputs {setup code swap} {
+    variable trip_nodes
+    set dut [powerup::held $setup $code 1]
+    set pattern {vswap_r    swap_r 0 0}
+    set at [string first $pattern $dut]
+    if {$at < 0} {
+        error "model_runs: the held circuit has no line '$pattern'"
+    }
+    set dut [string replace $dut $at [expr {$at + [string length $pattern] - 1}] \
+        "vswap_r    swap_r 0 [expr {$swap * [dict get $setup dvdd]}]"]
+    foreach node $trip_nodes {
+        append dut "\niprobe_$node 0 xdut.$node dc 0 ac 0"
+    }
+    set deck [dict merge $setup [dict create dut $dut]]
+    set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "let icmp = @n.xdut.xbias.xmsink_comparator.nsg13_lv_nmos\[ids\]" \
+        "echo \"bias \$&icmp\""]
+    set index 0
+    foreach node $trip_nodes {
+        lappend lines "echo \"node $index \$&v(xdut.$node)\""
+        incr index
+    }
+    set index 0
+    foreach node $trip_nodes {
+        lappend lines "alter iprobe_$node ac = 1" \
+                      "ac lin 1 1e3 1e3" \
+                      "let impedance = abs(v(xdut.$node))" \
+                      "echo \"impedance $index \$&impedance\"" \
+                      "alter iprobe_$node ac = 0" \
+                      "destroy all"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    set output [rfss::run [dict get $setup folder] comparator_inputs_swap$swap [join $lines \n]]
+
+    set bias [rows $output bias 1]
+    set volts [rows $output node 2]
+    set ohms [rows $output impedance 2]
+    set count [llength $trip_nodes]
+    if {[llength $bias] != 1 || [llength $volts] != $count || [llength $ohms] != $count} {
+        error "model_runs: the comparator's inputs in swap state $swap came back incomplete"
+    }
+    set values [dict create icmp [lindex $bias 0 0]]
+    foreach node $trip_nodes volt $volts ohm $ohms {
+        dict set values $node [list [lindex $volt 1] [lindex $ohm 1]]
+    }
+    return $values
+}
+
+# Trip of the extracted comparator in one swap state, in mV of the replica's
+# residual in the replica's frame, as the middle of its strobes' bracket.
+# The replica's outputs ramp apart through the target by trip_swing either
+# way about their balance, one step a strobe.
+proc model_runs::comparator_trip {setup inputs swap} {
+    variable trip_settle
+    variable trip_period
+    variable trip_strobes
+    variable trip_swing
+    set vdd  [dict get $setup vdd]
+    set sign [expr {$swap ? -1 : 1}]
+    set last [expr {$trip_settle + ($trip_strobes - 1) * $trip_period}]
+    set stop [expr {$last + 0.5 * $trip_period}]
+    foreach node {cmp_p cmp_n ref_p ref_n} {
+        lassign [dict get $inputs $node] volts($node) ohms($node)
+    }
+    set balance [expr {$volts(cmp_p) - $volts(cmp_n) - $volts(ref_p) + $volts(ref_n)}]
+
+    # in the replica's frame the ramp runs up; the comparator sees it with
+    # the state's sign
+    set low  [expr {$sign * (-$trip_swing - $sign * $balance) / 2.0}]
+    set high [expr {$sign * ($trip_swing - $sign * $balance) / 2.0}]
+    set name comparator_trip_swap$swap
+    set data [file join [dict get $setup folder] $name.dat]
+    set lines [list \
+        "* Extracted comparator at the loop's node voltages, swap state $swap" \
+        ".include [dict get $setup header]" \
+        ".include [dict get $setup netlist]" \
+        "xdut out_p ref_p out_n ref_n clk cal_en icmp cmp vdd 0 comparator" \
+        "vsupply vdd_source 0 dc $vdd" \
+        "rsupply vdd_source vdd 0.2" \
+        "vout_p out_p_source 0 pwl(0 [expr {$volts(cmp_p) + $low}] $trip_settle [expr {$volts(cmp_p) + $low}] $last [expr {$volts(cmp_p) + $high}])" \
+        "vout_n out_n_source 0 pwl(0 [expr {$volts(cmp_n) - $low}] $trip_settle [expr {$volts(cmp_n) - $low}] $last [expr {$volts(cmp_n) - $high}])" \
+        "vref_p ref_p_source 0 dc $volts(ref_p)" \
+        "vref_n ref_n_source 0 dc $volts(ref_n)" \
+        "rout_p out_p_source out_p $ohms(cmp_p)" \
+        "rout_n out_n_source out_n $ohms(cmp_n)" \
+        "rref_p ref_p_source ref_p $ohms(ref_p)" \
+        "rref_n ref_n_source ref_n $ohms(ref_n)" \
+        "vclock clock_source 0 pulse(0 [dict get $setup dvdd] $trip_settle 1n 1n [expr {$trip_period / 2 - 1e-9}] $trip_period)" \
+        "rclock clock_source clk 50" \
+        "venable enable_source 0 dc [dict get $setup dvdd]" \
+        "renable enable_source cal_en 50" \
+        "iicmp icmp 0 dc [dict get $inputs icmp]" \
+        "cload cmp 0 5f" \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear reltol=1e-4" \
+        "save v(clk) v(cmp) v(out_p) v(out_n) v(ref_p) v(ref_n)" \
+        "tran 1n $stop 0 5n" \
+        "let residual = v(out_p) - v(out_n) - v(ref_p) + v(ref_n)" \
+        "set wr_singlescale" \
+        "wrdata $data v(clk) residual v(cmp)" \
+        ".endc" ".end"]
+    rfss::run [dict get $setup folder] $name [join $lines \n]
+
+    set rows [transient::read_table $data 4]
+    set clock    [lmap row $rows {list [lindex $row 0] [lindex $row 1]}]
+    set residual [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]
+    set decision [lmap row $rows {list [lindex $row 0] [lindex $row 3]}]
+    set times [transient::crossings $clock 1 [expr {[dict get $setup dvdd] / 2}] rise]
+    if {[llength $times] != $trip_strobes} {
+        error "model_runs: [llength $times] strobes of the comparator in swap state $swap, not $trip_strobes"
+    }
+    lassign [transient::trip_bracket [powerup::strobe_pairs $times $residual $decision $sign $vdd $trip_period]] \
+        lower upper
+    if {$lower eq "" || $upper eq ""} {
+        error "model_runs: the comparator did not flip across the ramp in swap state $swap"
+    }
+    expr {($lower + $upper) / 2.0}
+}
+
+# Trips of the extracted comparator in both search states at the balance
+# code, {swap0 swap1} in mV. The second state exchanges the taps and
+# reverses the step, so the nominal circuit gives it the first state's
+# inputs with p and n exchanged.
+proc model_runs::comparator_trips {setup replica} {
+    set forward [comparator_inputs $setup [balance_code $replica] 0]
+    set reverse [dict create icmp [dict get $forward icmp]]
+    foreach {node mirror} {cmp_p cmp_n cmp_n cmp_p ref_p ref_n ref_n ref_p} {
+        dict set reverse $node [dict get $forward $mirror]
+    }
+    list [comparator_trip $setup $forward 0] [comparator_trip $setup $reverse 1]
+}

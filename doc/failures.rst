@@ -477,3 +477,38 @@ Cause
 Fix
    None yet. Attempt 3 is kept. The 0.5 dB goals hold at every corner, and
    the 0.3 dB goals stand in the pending list with their best figures.
+
+1.22 Model one code below the whole circuit at slow_hot
+-------------------------------------------------------
+
+Seen
+   At slow_hot the whole circuit settled at code 14 and the model at 13, so
+   the model's calibrated gain lay 0.23 dB below the transistors' at their
+   code, against the project's 0.2 dB row (model bench, slow_hot).
+
+Cause
+   The replica's residual crosses zero between codes 13 and 14, at about
+   1.3 mV a code. In the power-up transient the first search kept code 12,
+   with its trip bracketed between −2.10 and −0.73 mV, and the second kept
+   code 15, with its trip between +1.82 and +3.08 mV, so the mean rounded up
+   to 14. The drawn comparator's offset reverses between the two search
+   states and splits the searches about the crossing, which a model at zero
+   comparator offset does not see.
+
+Attempts
+   1. Model at zero comparator offset: code 13 (one code low).
+   2. The model bench reads the extracted comparator's trip in each search
+      state from a block run of the comparator alone, with its inputs at the
+      held circuit's node voltages and impedances at the balance code. The
+      trips came out at −1.75 and +1.87 mV at slow_hot, inside both brackets
+      of the transient, and −1.13 and +1.43 mV at tt. The model keeps the
+      half difference as an offset that reverses with the search and the
+      mean as a trip that both share. It still settles at 13, because the
+      replica's residual at code 15 is 1.88 mV in the block run's operating
+      point, 0.01 mV above the trip, while the transient read 1.82 mV at its
+      strobe.
+
+Fix
+   None yet. Attempt 2 is kept, because it gives the model the drawn
+   comparator's offsets at every corner and the model's code at tt did not
+   move. The two rows stand in the pending list with their best figures.

@@ -63,6 +63,14 @@ module ormeta_model;
     real dac_base_error          = 0.0;   // DAC sinks against the iref diode
     real dac_bit_error [DAC_BITS];
 
+    // ---- drawn comparator's own trips --------------------------------------
+
+    // From the extracted comparator's block run at this corner: an offset
+    // that reverses between the searches and a trip that both share. Both
+    // are zeroed for the code at zero comparator offset.
+    real comparator_offset_v = COMPARATOR_OFFSET_V;
+    real comparator_trip_v   = COMPARATOR_TRIP_V;
+
     function automatic void clear_errors();
         core_current_error      = 0.0;
         core_beta_error         = 0.0;
@@ -165,7 +173,8 @@ module ormeta_model;
     endfunction
 
     // Comparator input, replica output less target plus the comparator's
-    // offset, at one code. swap reverses the step and exchanges the target.
+    // offsets, at one code. swap reverses the step and exchanges the target,
+    // so the shared trip enters with the step's sense.
     function automatic real comparator_input(input int code, input int swap, input real ratio);
         real sense;
         real output_v;
@@ -173,7 +182,8 @@ module ormeta_model;
         sense    = swap ? -1.0 : 1.0;
         output_v = replica_gain(code) * (sense * STEP_V + REPLICA_OFFSET_V + replica_offset_error);
         target_v = sense * STEP_V * ratio * (1.0 + string_ratio_error) + TARGET_OFFSET_V;
-        return output_v - target_v + comparator_offset_error;
+        return output_v - target_v + comparator_offset_v + comparator_offset_error
+             - sense * comparator_trip_v;
     endfunction
 
     // A search keeps a bit while the replica's gain is below target, so on a

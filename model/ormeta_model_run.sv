@@ -12,7 +12,7 @@ module ormeta_model_run;
     localparam real COMPARATOR_SIGMA = 3e-3;
 
     int  sweep_file, seed_file;
-    int  nominal_code, code, end_codes, steps;
+    int  nominal_code, zero_offset_code, code, end_codes, steps;
     real ratio;
     real nominal_1g9, nominal_2g4, nominal16_1g9, nominal16_2g4;
     real gain_1g9, gain_2g4, gain16_1g9, gain16_2g4;
@@ -38,14 +38,20 @@ module ormeta_model_run;
                       model.iip3_dbm(c), model.p1db_dbm(c), model.replica_gain(c));
         $fclose(sweep_file);
 
-        // ---- nominal calibration
-        ratio         = model.string_ratio();
-        nominal_code  = model.calibrated_code(ratio);
+        // ---- nominal calibration, with and without the comparator's trips
+        ratio                     = model.string_ratio();
+        model.comparator_offset_v = 0.0;
+        model.comparator_trip_v   = 0.0;
+        zero_offset_code          = model.calibrated_code(ratio);
+        model.comparator_offset_v = model.COMPARATOR_OFFSET_V;
+        model.comparator_trip_v   = model.COMPARATOR_TRIP_V;
+        nominal_code              = model.calibrated_code(ratio);
         nominal_1g9   = model.gain_db(1, nominal_code);
         nominal_2g4   = model.gain_db(0, nominal_code);
         nominal16_1g9 = model.gain_db(1, model.MID_CODE);
         nominal16_2g4 = model.gain_db(0, model.MID_CODE);
         $display("model_code = %0d", nominal_code);
+        $display("model_code_zero_offset = %0d", zero_offset_code);
         $display("model_calgain_1g9_db = %.6f", nominal_1g9);
         $display("model_calgain_2g4_db = %.6f", nominal_2g4);
 

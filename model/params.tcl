@@ -171,6 +171,24 @@ proc params::derive {core replica compression} {
     return $values
 }
 
+# The comparator's trips in the two search states, in mV of the replica's
+# residual, as the offset that reverses with the search (it cancels in the
+# mean of the codes) and the trip that both searches share (it does not).
+proc params::comparator {trips} {
+    if {[llength $trips] != 2} {
+        error "params: comparator trips '$trips' are not one a search state"
+    }
+    foreach trip $trips {
+        if {![string is double -strict $trip] || [regexp -nocase {nan|inf} $trip]} {
+            error "params: comparator trip '$trip' is not a number"
+        }
+    }
+    lassign $trips forward reverse
+    dict create \
+        COMPARATOR_OFFSET_V [expr {0.5e-3 * ($reverse - $forward)}] \
+        COMPARATOR_TRIP_V   [expr {0.5e-3 * ($forward + $reverse)}]
+}
+
 # One over the law's finger gm at each DAC current, for a finger that carries
 # ratio times the DAC current.
 proc params::inverse_gms {currents ratio n_ut i_spec} {

@@ -30,6 +30,28 @@ test mismatch-garbled {a mismatch file without the mobility line fails} -body {
     params::kit_mismatch [file join $here cases nokit]
 } -returnCodes error -match glob -result {*factuo_mm is not in*}
 
+# ---- comparator trips
+
+test comparator-terms {trips of -3 and +2 mV give a reversing offset of 2.5 mV and a shared trip of -0.5 mV} -body {
+    set values [params::comparator {-3.0 2.0}]
+    list [near [dict get $values COMPARATOR_OFFSET_V] 2.5e-3 1e-9] \
+         [near [dict get $values COMPARATOR_TRIP_V] -0.5e-3 1e-9]
+} -result {1 1}
+
+test comparator-order {the states taken in the other order reverse the offset and keep the trip} -body {
+    set values [params::comparator {2.0 -3.0}]
+    list [near [dict get $values COMPARATOR_OFFSET_V] -2.5e-3 1e-9] \
+         [near [dict get $values COMPARATOR_TRIP_V] -0.5e-3 1e-9]
+} -result {1 1}
+
+test comparator-one-state {a single trip fails} -body {
+    params::comparator {-3.0}
+} -returnCodes error -match glob -result {*not one a search state*}
+
+test comparator-garbled {a trip that is not a number fails} -body {
+    params::comparator {-3.0 nan}
+} -returnCodes error -match glob -result {*is not a number*}
+
 # ---- fits from synthetic block runs
 
 # Core and replica rows from exact laws: DAC 27 uA + 2.5 uA a code, finger
