@@ -26,9 +26,19 @@ proc centre_gain_db {setup code key} {
     lindex $rows 1 1
 }
 
+# ---- options -----------------------------------------------------------------
+
+set iref 50e-6
+foreach {option value} $argv {
+    switch -- $option {
+        --iref  { set iref $value }
+        default { error "cal: unknown option $option" }
+    }
+}
+
 # ---- calibration -------------------------------------------------------------
 
-set setup [powerup::corner]
+set setup [powerup::corner $iref]
 set files [powerup::transient $setup calibration 0]
 set calibration [powerup::calibration $setup $files]
 set code [dict get $calibration cal_code]

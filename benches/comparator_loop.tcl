@@ -19,25 +19,48 @@ proc report {name value} {
 
 # ---- balance code ---------------------------------------------------------------
 
-# Replica residual at every code, from operating points with calibration
-# enabled and the first search's wiring. Returns rows of {code residual}.
+# Code whose replica residual lies nearest balance, from operating points
+# with calibration enabled and the first search's wiring. The residual rises
+# with the code, so a bisection finds the first code at or above balance in
+# five operating points, and the code below it is read as well. Returns rows
+# of {code residual} of the codes read.
 proc comparator_loop::residuals {setup} {
     set deck [dict merge $setup [dict create dut [powerup::held $setup 0 1]]]
     set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
         ".control" \
         "set num_threads=1" \
-        "option method=gear noopiter" \
+        "option method=gear" \
         "set supply = [dict get $setup dvdd]" \
-        "foreach code [join $model_runs::codes]" \
-        {*}[model_runs::code_lines] \
+        "let low = 0" \
+        "let high = 32" \
+        "while high - low > 1" \
+        "  let middle = floor((low + high) / 2)" \
+        "  set code = \"\$&middle\"" \
+        {*}[lmap line [model_runs::code_lines] {string cat "  " $line}] \
         "  op" \
         "  let residual = v(xdut.cmp_p) - v(xdut.cmp_n) - v(xdut.ref_p) + v(xdut.ref_n)" \
         "  echo \"balance \$code \$&residual\"" \
+        "  if residual >= 0" \
+        "    let high = middle" \
+        "  else" \
+        "    let low = middle" \
+        "  end" \
         "  destroy all" \
+        "end" \
+        "foreach code \$&low \$&high" \
+        "  if \$code < 32" \
+        {*}[lmap line [model_runs::code_lines] {string cat "    " $line}] \
+        "    op" \
+        "    let residual = v(xdut.cmp_p) - v(xdut.cmp_n) - v(xdut.ref_p) + v(xdut.ref_n)" \
+        "    echo \"balance \$code \$&residual\"" \
+        "    destroy all" \
+        "  end" \
         "end" \
         ".endc" ".end"]
     set rows [model_runs::rows [rfss::run [dict get $setup folder] balance [join $lines \n]] balance 2]
-    model_runs::complete $rows balance
+    if {[llength $rows] < 6} {
+        error "comparator_loop: the bisection read [llength $rows] codes"
+    }
     return $rows
 }
 
@@ -49,7 +72,7 @@ proc comparator_loop::nearest {rows} {
             set best $row
         }
     }
-    lindex $best 0
+    expr {int(round([lindex $best 0]))}
 }
 
 # ---- strobed transient ----------------------------------------------------------

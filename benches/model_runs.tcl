@@ -81,7 +81,7 @@ proc model_runs::core_sweep {setup key} {
     set lines [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
         ".control" \
         "set num_threads=1" \
-        "option method=gear noopiter" \
+        "option method=gear" \
         "set supply = [dict get $setup dvdd]" \
         "foreach code [join $codes]" \
         {*}[code_lines] \
@@ -123,7 +123,7 @@ proc model_runs::replica_sweep {setup} {
     set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
         ".control" \
         "set num_threads=1" \
-        "option method=gear noopiter" \
+        "option method=gear" \
         "set supply = [dict get $setup dvdd]" \
         "foreach swap 0 1" \
         "alter vswap_r dc = \$swap*\$supply" \

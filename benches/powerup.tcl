@@ -125,6 +125,12 @@ proc powerup::transient {setup name tone} {
     # while edges and strobes keep their fine steps. It moves some strobes by
     # 0.3 ns, since the SAR sees the clock's 1 ns edge at the analog time
     # points.
+    #
+    # The run integrates by the trapezoidal rule, which takes a fifth fewer
+    # Newton iterations than gear and moved no strobe's residual by more
+    # than 2 uV (cal bench, tt). Gear's damping had read the tone 0.10 dB
+    # under the AC deck's gain at the same code, and trap reads it 0.04 dB
+    # under (lna bench, tt).
     if {$tone} {
         set stop [expr {$tone_start + $tone_settle + double($tone_periods) / $tone_hz}]
         set source "vemf emf 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)"
@@ -162,7 +168,7 @@ proc powerup::transient {setup name tone} {
         "" \
         ".control" \
         "set num_threads=1" \
-        "option method=gear reltol=1e-4" \
+        "option method=trap reltol=1e-4" \
         "set xtrtol=7" \
         "save v(clk) v(rst_n) v(done) v(rf_out) v(vdd) v(dvdd) i(vsupply) i(vdsupply)\
               [join $codes] v(xdut.xanalog.cmp_clk) v(xdut.xanalog.cmp_p) v(xdut.xanalog.cmp_n)\
@@ -338,8 +344,9 @@ proc powerup::tone_gain_db {files done_time} {
 
 # Text of the analog circuit with the register outputs held by DC sources
 # ahead of the kit buffers, for the small-signal decks. With calibrating set,
-# cal_en is held high as it is at a strobe.
-proc powerup::held {setup code {calibrating 0}} {
+# cal_en is held high as it is at a strobe. The node voltages of the held
+# circuit at mid-scale come with it as nodesets.
+proc powerup::held {setup code {calibrating 0} {nodesets 1}} {
     variable code_bits
     set dvdd [dict get $setup dvdd]
     set enable [expr {$calibrating ? $dvdd : 0}]
@@ -357,7 +364,53 @@ proc powerup::held {setup code {calibrating 0}} {
         "vdone_r    done_r 0 $dvdd" \
         "xdut rf_in rf_src rf_out band iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
               cmp_clk_r cal_en_r swap_r done_r cmp done vdd dvdd 0 ormeta_analog"
+    if {$nodesets} {
+        lappend lines ".include [nodesets $setup $calibrating]"
+    }
     join $lines \n
+}
+
+# Nodesets of the held circuit at mid-scale, calibrating or not, written once
+# into the work folder from an operating point found the usual way. From
+# zero the first Newton step of the whole circuit gives NaN, so every
+# operating point went through gmin stepping, about 860 iterations; from the
+# nodesets it takes 4 to 15, and reaches the same solution. Internal device
+# nodes are left to the models.
+proc powerup::nodesets {setup calibrating} {
+    set folder [dict get $setup folder]
+    set path [file join $folder nodesets_cal$calibrating.inc]
+    if {[file exists $path]} {
+        return $path
+    }
+    set listing [file join $folder nodesets_cal$calibrating.txt]
+    set deck [dict merge $setup [dict create dut [held $setup 16 $calibrating 0]]]
+    set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
+        ".control" \
+        "set num_threads=1" \
+        "option method=gear" \
+        "op" \
+        "print all > $listing" \
+        ".endc" ".end"]
+    rfss::run $folder nodesets_cal$calibrating [join $lines \n]
+
+    set handle [open $listing r]
+    set text [read $handle]
+    close $handle
+    set cards {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([\w.]+)\s*=\s*(\S+)\s*$} $line -> node volts]} continue
+        if {![rf::finite $volts]} {
+            error "powerup: node $node holds '$volts' in the mid-scale operating point"
+        }
+        lappend cards ".nodeset v($node)=$volts"
+    }
+    if {[llength $cards] < 100} {
+        error "powerup: only [llength $cards] node voltages in $listing"
+    }
+    set handle [open $path w]
+    puts $handle [join $cards \n]
+    close $handle
+    return $path
 }
 
 # Saturation probes for the held circuit. The drawn core's devices are

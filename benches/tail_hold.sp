@@ -43,7 +43,7 @@ Cref_n  ref_n   0       20f
 * ---- step into the diode's drain --------------------------------------------
 * 2 uA, about 1.5 % of the DAC current at mid-scale, through the bench's own
 * current source into the node that the hold amplifier regulates.
-Istep   0       xdac.ntail_drain pwl(0 0 200n 0 201n 2u)
+Istep   0       xdac.ntail_drain pwl(0 0 20n 0 21n 2u)
 
 .control
 set num_threads=1
@@ -68,11 +68,11 @@ foreach code 0 16 31
   alter va1 dc = bit1*$supply
   alter va0 dc = bit0*$supply
   option reltol=1e-6
-  tran 0.2n 700n 0 0.2n
-  meas tran before find v(xdac.ntail) at=199n
-  meas tran after  find v(xdac.ntail) at=690n
-  meas tran high   max  v(xdac.ntail) from=201n to=690n
-  meas tran low    min  v(xdac.ntail) from=201n to=690n
+  tran 0.2n 520n 0 0.2n
+  meas tran before find v(xdac.ntail) at=19n
+  meas tran after  find v(xdac.ntail) at=510n
+  meas tran high   max  v(xdac.ntail) from=21n to=510n
+  meas tran low    min  v(xdac.ntail) from=21n to=510n
   let change = after - before
   if change > 0
     let overshoot = 100*(high - after)/change
