@@ -366,19 +366,19 @@ proc powerup::held {setup code {calibrating 0}} {
 # belong to the bench, and its margin is that of every finger like it.
 proc powerup::probes {} {
     set lines {}
-    foreach {name drain gate source} {
-        m1      xdut.xcore.d1       xdut.g    rf_src
-        m2      rf_out              xdut.vcas xdut.xcore.d1
-        input_p xdut.xcore.ndrain_p xdut.rin_p xdut.tail_p
-        input_n xdut.xcore.ndrain_n xdut.rin_n xdut.tail_n
-        cascode_p xdut.cmp_n        xdut.rcas xdut.xcore.ndrain_p
-        cascode_n xdut.cmp_p        xdut.rcas xdut.xcore.ndrain_n
+    foreach {name      drain               gate       source              width} {
+             m1        xdut.xcore.d1       xdut.g     rf_src              5u
+             m2        rf_out              xdut.vcas  xdut.xcore.d1       5u
+             input_p   xdut.xcore.ndrain_p xdut.rin_p xdut.tail_p         5u
+             input_n   xdut.xcore.ndrain_n xdut.rin_n xdut.tail_n         5u
+             cascode_p xdut.cmp_n          xdut.rcas  xdut.xcore.ndrain_p 10u
+             cascode_n xdut.cmp_p          xdut.rcas  xdut.xcore.ndrain_n 10u
     } {
         foreach terminal {drain gate source} {
             lappend lines "eprobe_${name}_$terminal probe_${name}_$terminal 0 [set $terminal] 0 1"
         }
         lappend lines "xprobe_$name probe_${name}_drain probe_${name}_gate probe_${name}_source 0\
-                       sg13_lv_nmos w=5u l=0.13u ng=1 m=1"
+                       sg13_lv_nmos w=$width l=0.13u ng=1 m=1"
     }
     join $lines \n
 }

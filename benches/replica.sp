@@ -46,9 +46,9 @@ Esin_n  probe_sin_n  0  rtail_n        0 1
 Xin_n   probe_din_n probe_gin_n probe_sin_n 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
 Edcas_p probe_dcas_p 0  rout_n         0 1
 Egcas   probe_gcas   0  rcas           0 1
-Xcas_p  probe_dcas_p probe_gcas probe_din_p 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+Xcas_p  probe_dcas_p probe_gcas probe_din_p 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 Edcas_n probe_dcas_n 0  rout_p         0 1
-Xcas_n  probe_dcas_n probe_gcas probe_din_n 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+Xcas_n  probe_dcas_n probe_gcas probe_din_n 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 
 * ---- loads ------------------------------------------------------------------
 * The comparator's bias diode and input gates stand in for the comparator.

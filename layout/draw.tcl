@@ -271,7 +271,8 @@ proc mos_span {fingers {pitch ""}} {
   return [expr {$fingers * $pitch + 0.3}]
 }
 
-proc draw_mos {entry x_left} {
+# A device is centred on the row's axis unless y moves it off.
+proc draw_mos {entry x_left {y 0.0}} {
   global track track_w bar_lift
   lassign $entry name width fingers up gate down length type mirror
   set mirror [expr {$mirror eq "" ? 0 : $mirror}]
@@ -280,8 +281,8 @@ proc draw_mos {entry x_left} {
   set small [expr {$width < 1.5}]
   set span [mos_span $fingers $pitch]
   set x [expr {$x_left + $span / 2.0}]
-  set diff_top [expr {$width / 2.0 - 0.095}]
-  set diff_bottom [expr {-$width / 2.0 - 0.095}]
+  set diff_top [expr {$y + $width / 2.0 - 0.095}]
+  set diff_bottom [expr {$y - $width / 2.0 - 0.095}]
 
   # Terminal vias sit only at the wired end of each strip (up columns at
   # the top, down columns at the bottom), which keeps Metal2 off the
@@ -313,7 +314,7 @@ proc draw_mos {entry x_left} {
     set via_bottom [expr {$diff_bottom + 0.235 + 0.145}]
     set bar_bottom [expr {$diff_top + 0.075 + $bar_lift}]
   }
-  place $cell $name $x 0
+  place $cell $name $x $y
   set bar_center [expr {$bar_bottom + 0.145}]
 
   # gate pads joined in Metal1 and Metal2

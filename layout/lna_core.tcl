@@ -18,8 +18,8 @@ set m2_units          6       ;# M2 as parallel instances
 set m2_fingers        10
 set m2_finger_width   5
 set cascode_units     8       ;# replica cascode, instances a side
-set cascode_fingers   12
-set cascode_width     5
+set cascode_fingers   6
+set cascode_width     10      ;# off the RF path, wide fingers halve the extracted devices
 set rcas_gate_width   3.75    ;# two fingers
 set rcas_gate_fingers 2
 set rcas_drop_width   0.5
@@ -97,6 +97,9 @@ if {$replica_bias} {
 }
 
 # replica cascodes, ABBA, sources up onto ndrain
+# Their fingers are wider than the row is tall, so they are raised to share
+# its lower edge, which keeps them clear of the tie strip below it.
+set cascode_lift [expr {($cascode_width - $finger_width) / 2.0}]
 set index(p) 0
 set index(n) 0
 for {set unit 0} {$unit < 2 * $cascode_units} {incr unit} {
@@ -104,7 +107,7 @@ for {set unit 0} {$unit < 2 * $cascode_units} {incr unit} {
   set other [expr {$side eq "p" ? "n" : "p"}]
   incr index($side)
   set x [draw_mos [mos_entry xmcascode_${side}_$index($side) $cascode_width \
-                       $cascode_fingers ndrain_$side rcas rout_$other] $x]
+                       $cascode_fingers ndrain_$side rcas rout_$other] $x $cascode_lift]
   set x [expr {$x + $group_gap}]
 }
 

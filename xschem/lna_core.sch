@@ -323,7 +323,7 @@ C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=ndrain_p}
 C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=rin_p}
 C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=rtail_p}
 C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mcascode_p model=sg13_lv_nmos w=480u l=0.13u ng=96 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1880 0 0 {name=Mcascode_p model=sg13_lv_nmos w=480u l=0.13u ng=48 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=rout_n}
 C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ndrain_p}
@@ -463,7 +463,7 @@ C {lab_pin.sym} 20 2890 0 0 {name=l_20_2890 sig_type=std_logic lab=ndrain_n}
 C {lab_pin.sym} -20 2920 0 0 {name=l_-20_2920 sig_type=std_logic lab=rin_n}
 C {lab_pin.sym} 20 2950 0 0 {name=l_20_2950 sig_type=std_logic lab=rtail_n}
 C {lab_pin.sym} 20 2920 0 0 {name=l_20_2920 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2920 0 0 {name=Mcascode_n model=sg13_lv_nmos w=480u l=0.13u ng=96 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2920 0 0 {name=Mcascode_n model=sg13_lv_nmos w=480u l=0.13u ng=48 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 2890 0 0 {name=l_340_2890 sig_type=std_logic lab=rout_p}
 C {lab_pin.sym} 300 2920 0 0 {name=l_300_2920 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 340 2950 0 0 {name=l_340_2950 sig_type=std_logic lab=ndrain_n}

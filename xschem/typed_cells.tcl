@@ -164,7 +164,7 @@ foreach side {p n} other {n p} {
     set note [expr {$finger == 1 ? "M1 finger, $replica_fingers a side at M1 density" : ""}]
     lappend devices [nmos Minput_${side}$finger 5u 0.13u 1 ndrain_$side rin_$side rtail_$side $note]
   }
-  lappend devices [nmos Mcascode_$side 480u 0.13u 96 rout_$other rcas ndrain_$side "a fifth of M2 density, low Vgs leaves the input its Vds at code 31"]
+  lappend devices [nmos Mcascode_$side 480u 0.13u 48 rout_$other rcas ndrain_$side "a fifth of M2 density, low Vgs leaves the input its Vds at code 31"]
   for {set segment 1} {$segment <= 4} {incr segment} {
     set note [expr {$segment == 1 ? "4 x 550 ohm, A(1+y) near 1.7" : ""}]
     lappend devices [rppd Rload_${side}$segment 2u 4.0u vdd rout_$side $note]
