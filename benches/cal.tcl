@@ -44,7 +44,10 @@ set calibration [powerup::calibration $setup $files]
 set code [dict get $calibration cal_code]
 
 # A railed search leaves a bound of the trip's bracket open, and unprinted.
-foreach name {cal_code cal_cycles residual_mv trip_lower_mv trip_upper_mv trip_residual_mv} {
+report first_search_code  [lindex [dict get $calibration search_codes] 0]
+report second_search_code [lindex [dict get $calibration search_codes] 1]
+foreach name {cal_code cal_cycles residual_mv common_mv common_worst_mv trip_lower_mv trip_upper_mv
+              trip_residual_mv open_searches} {
     if {[dict exists $calibration $name]} {
         report $name [dict get $calibration $name]
     }

@@ -30,6 +30,7 @@ set done_time [dict get $calibration done_time]
 report cal_cycles      [dict get $calibration cal_cycles]
 report cal_code        $code
 report residual_mv     [dict get $calibration residual_mv]
+report common_mv       [dict get $calibration common_mv]
 foreach name {trip_lower_mv trip_upper_mv trip_residual_mv} {
     if {[dict exists $calibration $name]} {
         report $name [dict get $calibration $name]

@@ -181,7 +181,8 @@ proc powerup::transient {setup name tone} {
         "wrdata [dict get $files analog] v(vdd) i(vsupply)" \
         "wrdata [dict get $files digital] v(dvdd) i(vdsupply)" \
         "let residual = (v(xdut.xanalog.cmp_p) - v(xdut.xanalog.ref_p)) - (v(xdut.xanalog.cmp_n) - v(xdut.xanalog.ref_n))" \
-        "wrdata [dict get $files replica] residual" \
+        "let common = (v(xdut.xanalog.cmp_p) + v(xdut.xanalog.cmp_n) - v(xdut.xanalog.ref_p) - v(xdut.xanalog.ref_n)) / 2" \
+        "wrdata [dict get $files replica] residual common" \
         "wrdata [dict get $files decision] v(xdut.cmp)" \
         "wrdata [dict get $files output] v(rf_out)" \
         ".endc" \
@@ -263,8 +264,15 @@ proc powerup::calibration {setup files} {
         error "powerup: the comparator was never strobed"
     }
     set strobe [lindex $strobes end]
-    set residual [table [dict get $files replica] 1]
+    set residual [table [dict get $files replica] 2]
     dict set figures residual_mv [expr {1e3 * [value_at $residual 1 [expr {$strobe - 1e-9}]]}]
+
+    # Replica outputs' common mode less the target taps', at the last strobe
+    # and the largest at any strobe.
+    dict set figures common_mv [expr {1e3 * [value_at $residual 2 [expr {$strobe - 1e-9}]]}]
+    dict set figures common_worst_mv [tcl::mathfunc::max {*}[lmap time $strobes {
+        expr {1e3 * abs([value_at $residual 2 [expr {$time - 1e-9}]])}
+    }]]
 
     # Trip of each search, bracketed by its strobes in the replica's frame.
     # The second search reverses the step and exchanges the target taps, so
@@ -276,11 +284,21 @@ proc powerup::calibration {setup files} {
     }
     set decision [table [dict get $files decision] 1]
     set brackets {}
+    set ends {}
     foreach sign {1 -1} first [list 0 $bits] {
         set times [lrange $strobes $first [expr {$first + $bits - 1}]]
         set pairs [strobe_pairs $times $residual $decision $sign [dict get $setup vdd] $period]
         lappend brackets [transient::trip_bracket $pairs]
+
+        # each search's own code, from its last trial and decision
+        set levels {}
+        for {set index 1} {$index <= $bits} {incr index} {
+            lappend levels [value_at $codes $index [expr {[lindex $times end] - 1e-9}]]
+        }
+        lappend ends [search_end [code_of $levels $dvdd] [lindex $pairs end 1]]
     }
+    dict set figures search_codes $ends
+    dict set figures open_searches [open_searches $brackets $ends $bits]
 
     # The searches' mean trip lies between the means of their bounds, a
     # bracket about one code step wide, and the trip residual is the point
@@ -295,6 +313,37 @@ proc powerup::calibration {setup files} {
     }
     dict set figures trip_residual_mv [transient::nearest_balance $bound(0) $bound(1)]
     return $figures
+}
+
+# Code a search ends at, from its last trial, whose least significant bit
+# is set, and that trial's reading: a bit is kept while the replica reads
+# below the target.
+proc powerup::search_end {trial below} {
+    if {![string is integer -strict $trial] || !($trial & 1)} {
+        error "powerup: the last trial '$trial' of a search does not set the least significant bit"
+    }
+    if {$below ni {0 1}} {
+        error "powerup: the last reading '$below' is neither 0 nor 1"
+    }
+    expr {$below ? $trial : $trial - 1}
+}
+
+# Searches that leave the replica's crossing unbracketed: those that read
+# one way only, so a side of their trip bracket is open, and those that end
+# at an end of the code range.
+proc powerup::open_searches {brackets ends bits} {
+    if {[llength $brackets] != [llength $ends] || ![llength $ends]} {
+        error "powerup: [llength $brackets] brackets for [llength $ends] searches"
+    }
+    set top [expr {(1 << $bits) - 1}]
+    set count 0
+    foreach bracket $brackets end $ends {
+        lassign $bracket lower upper
+        if {$lower eq "" || $upper eq "" || $end <= 0 || $end >= $top} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Strobes as pairs of {residual below} in the replica's frame: the residual

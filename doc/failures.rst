@@ -512,3 +512,36 @@ Fix
    None yet. Attempt 2 is kept, because it gives the model the drawn
    comparator's offsets at every corner and the model's code at tt did not
    move. The two rows stand in the pending list with their best figures.
+
+1.23 Bench cost levers that did not pay
+---------------------------------------
+
+Seen
+   Before any change, the calibration transient of one cal sample at tt ran
+   3,531 time points and 11,532 Newton iterations in 52.9 s, of which 45.5 s
+   went to loading the matrix (device evaluation), 4.2 s to factoring and
+   0.7 s to solving (ngspice rusage, cal bench, tt). Every operating point of
+   the held circuit took about 860 iterations, because Newton's method from
+   zero does not converge on the whole circuit and ngspice falls back to gmin
+   stepping.
+
+Levers measured and left out
+   - KLU in place of Sparse cut the transient to 50.5 s, since factoring is
+     a small share of the time. It was not adopted, because KLU breaks
+     .noise and .sp decks and its gain does not pay for a second solver in
+     the project's decks.
+   - reltol 1e-3 took 40 % fewer iterations, but the second search took
+     another path: the last strobe's residual moved from −1.09 to −4.02 mV
+     and the trip bracket by 0.7 mV, far beyond a tenth of the trip row's
+     1 mV.
+   - A 10 ns step limit saved 1.5 % of the iterations.
+   - Gear at 10 ps steps in the two-tone run read IIP3 0.15 dB higher than
+     at 5 ps. Trapezoidal integration at 10 ps read it within 0.03 dB and
+     is used.
+   - The model's replica sweep was rewritten as a DC sweep, so that each
+     code starts from the last code's solution. Each code step switches DAC
+     gates by a full logic swing through the kit buffers, and Newton's
+     method from the previous code still failed at 48 of 64 points, which
+     took 9,516 iterations for 32 codes, about as many as separate operating
+     points. Nodesets from mid-scale converge only near code 16 in the first
+     search state. The sweep keeps one operating point a code.

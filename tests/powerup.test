@@ -145,6 +145,35 @@ test tone-gain-missing {a missing output file is an error} -body {
     powerup::tone_gain_db [dict create output [file join [temporaryDirectory] nofile.dat]] 2.2e-6
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ---- ends of the searches ----------------------------------------------------
+
+test search-end-kept {a last trial read below is kept} -body {
+    list [powerup::search_end 13 1] [powerup::search_end 13 0] [powerup::search_end 31 1] [powerup::search_end 1 0]
+} -result {13 12 31 0}
+
+test search-end-even {a last trial without its least significant bit is an error} -body {
+    powerup::search_end 12 1
+} -returnCodes error -match glob -result {*least significant bit*}
+
+test search-end-garbled {a reading that is not 0 or 1 is an error} -body {
+    powerup::search_end 13 0.5
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test open-none {two bracketed searches inside the range are closed} -body {
+    powerup::open_searches {{-1.2 0.3} {-0.4 1.1}} {12 15} 5
+} -result 0
+
+test open-sides {an open side or a rail opens a search, in either order} -body {
+    list [powerup::open_searches {{-1.2 0.3} {15.9 {}}} {12 31} 5] \
+         [powerup::open_searches {{{} -2.0} {-0.4 1.1}} {0 15} 5] \
+         [powerup::open_searches {{-1.2 0.3} {-0.4 1.1}} {12 31} 5] \
+         [powerup::open_searches {{{} 0.3} {0.2 {}}} {0 31} 5]
+} -result {1 1 1 2}
+
+test open-count {brackets and codes of unequal counts are an error} -body {
+    powerup::open_searches {{-1.2 0.3}} {12 15} 5
+} -returnCodes error -match glob -result {*brackets for 2 searches*}
+
 # ---- logic under d_cosim ---------------------------------------------------
 
 proc case_text {name} {
