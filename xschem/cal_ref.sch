@@ -25,10 +25,10 @@ C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 60 0 0 {name=l_20_60 sig_type=std_logic lab=vdd}
 T {pass device in weak inversion, 10 to 190 mV at 25 uA} -60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 60 0 0 {name=Rtop model=rppd body=vss w=0.5u l=19u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 60 0 0 {name=Rtop model=rppd body=vss w=0.5u l=8.8u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l_320_30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 90 0 0 {name=l_320_90 sig_type=std_logic lab=ref_hi}
-T {10 kohm, bounds the loop gain where Mtop saturates, 250 mV at most} 260 110 0 0 0.2 0.2 {}
+T {4.6 kohm, holds the drop to 115 mV when Mtop is off} 260 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 60 0 0 {name=Rref_lo_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 30 0 0 {name=l_640_30 sig_type=std_logic lab=ref_hi}
 C {lab_pin.sym} 640 90 0 0 {name=l_640_90 sig_type=std_logic lab=nref_lo_1}

@@ -210,7 +210,7 @@ set string {
 }
 set devices {}
 lappend devices [pmos Mtop 200u 0.5u 40 ref_hi vcm vdd "pass device in weak inversion, 10 to 190 mV at 25 uA"]
-lappend devices [rppd Rtop 0.5u 19u vdd ref_hi "10 kohm, bounds the loop gain where Mtop saturates, 250 mV at most"]
+lappend devices [rppd Rtop 0.5u 8.8u vdd ref_hi "4.6 kohm, holds the drop to 115 mV when Mtop is off"]
 set node ref_hi
 foreach {name count tap length} $string {
   if {$name eq "-"} {
