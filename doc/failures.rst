@@ -512,3 +512,35 @@ Fix
    None yet. Attempt 2 is kept, because it gives the model the drawn
    comparator's offsets at every corner and the model's code at tt did not
    move. The two rows stand in the pending list with their best figures.
+
+1.23 Drawn comparator off balance after widening its fingers
+------------------------------------------------------------
+
+Seen
+   With its multi-finger devices redrawn at 8 and 10 µm a finger, the input
+   pairs at ng=12, the extracted comparator read the first strobe 3 mV below
+   the target as above it (decide bench of comparator.toml, fast_hot, one
+   wrong decision in 24). A strobe once through the same deck tripped at
+   −3.4 mV of input, against −2.9 mV on the previous drawing.
+
+Cause
+   The latch had been 4.5 mV off balance at pa_p and pa_n at fast_hot on
+   the previous drawing as well, because lat_b carried 0.6 fF more than
+   lat_a. The stubs of lat_b and set_b crossed tracks that those of lat_a
+   and set_a did not, lat_a lay nearer the vdd track, pa_p and pa_n ran over
+   the a half of the latch only, and di_b had a lane further out than di_a.
+   At fast_hot the latch moves by about 3 mV of input for each femtofarad
+   of difference between its two nodes. The wider fingers then took the
+   preamplifier's gain at fast_hot from 1.57 to 1.33, since the pairs work
+   near triode there and the wider fingers' lower threshold raised their
+   sources by 15 mV (schematic, operating point at fast_hot).
+
+Fix
+   The stubs of lat_a, lat_b and set_a run on to set_b's track, di_a and
+   di_b share one lane, a vdd shield lies as far above lat_b as the vdd
+   track lies below lat_a, and pa_p and pa_n run on to the latch's right
+   end. lat_a and lat_b now differ by 0.1 fF. The once-strobed deck trips
+   between 0.0 and +0.3 mV at the five corners, where the previous drawing
+   tripped between −0.8 and −2.9 mV. The kick capacitors were also moved
+   off the latch to sit side by side above the loads, because the one over
+   the latch coupled 2.3 fF from clk into pa_n alone.

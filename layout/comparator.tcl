@@ -5,6 +5,8 @@
 # ---- devices ----------------------------------------------------------------
 # name, type, finger width, fingers, length, then the nets of the up
 # columns, the gate and the down columns. Generator widths are per finger.
+# Fingers are up to 10 um wide because the extraction gives every finger an
+# instance of its own, and the whole-circuit benches spend their time there.
 proc device {name type finger fingers length up gate down} {
   global devices mirrored
   dict set devices $name [list $name $finger $fingers $up $gate $down $length $type \
@@ -16,24 +18,24 @@ proc device {name type finger fingers length up gate down} {
 set mirrored {xmtb xmtcb xmib xmnb xmpb xmrb xmrdb xmib1 xmib2 xmh1 xmh2 xmh3 xmh4 xmh5 xmh6}
 
 # bias and power-down
-device xmpd    pmos 5   2  1    icmp     icmp     vdd   ;# 50 uA diode, long for matching
-device xmpm    pmos 5   2  1    ncascode icmp     vdd
+device xmpd    pmos 10  1  1    icmp     icmp     vdd   ;# 50 uA diode, long for matching
+device xmpm    pmos 10  1  1    ncascode icmp     vdd
 device xmpoff  pmos 1   1  0.13 icmp     cal_en   vdd
 device xmpinv  pmos 1   1  0.13 cal_en_b cal_en   vdd
-device xmnd    nmos 5   8  1    nbias    nbias    vss   ;# diode for the 25 uA tails
+device xmnd    nmos 10  4  1    nbias    nbias    vss   ;# diode for the 25 uA tails
 device xmnoff  nmos 1   1  0.13 nbias    cal_en_b vss
 device xmninv  nmos 0.5 1  0.13 cal_en_b cal_en   vss
 
 # preamplifier tails; each cascode's source goes up to its sink's drain
-device xmta    nmos 5   4  1    tail_a   nbias    vss
-device xmtb    nmos 5   4  1    tail_b   nbias    vss
-device xmtca   nmos 5   4  0.5  tail_a   ncascode src_a ;# holds the pairs a target apart in common mode
-device xmtcb   nmos 5   4  0.5  tail_b   ncascode src_b
+device xmta    nmos 10  2  1    tail_a   nbias    vss
+device xmtb    nmos 10  2  1    tail_b   nbias    vss
+device xmtca   nmos 10  2  0.5  tail_a   ncascode src_a ;# holds the pairs a target apart in common mode
+device xmtcb   nmos 10  2  0.5  tail_b   ncascode src_b
 
 # StrongARM latch
 device xmt     nmos 4   2  0.13 tail     clk      vss
-device xmia    nmos 4   16 0.5  tail     pa_p     di_a  ;# 32 um2: latch offset under the preamplifier's gain
-device xmib    nmos 4   16 0.5  tail     pa_n     di_b
+device xmia    nmos 8   8  0.5  tail     pa_p     di_a  ;# 32 um2: latch offset under the preamplifier's gain
+device xmib    nmos 8   8  0.5  tail     pa_n     di_b
 device xmna    nmos 4   2  0.5  lat_a    lat_b    di_a
 device xmnb    nmos 4   2  0.5  lat_b    lat_a    di_b
 device xmpa    pmos 4   2  0.5  lat_a    lat_b    vdd
@@ -62,11 +64,11 @@ device xmh5    nmos 0.5 1  0.13 cmp_b    cmp_int  vss
 device xmh6    nmos 0.5 1  0.13 cmp_b    vss      vss
 
 # ---- input pairs ------------------------------------------------------------
-# Ma1, Ma2, Mb1 and Mb2, 24 fingers each, drawn as two-finger units in
+# Ma1, Ma2, Mb1 and Mb2, 12 fingers each, drawn as two-finger units in
 # one common-centroid row
-set input_width       5       ;# 120 um2 a device: 0.36 mV Vt sigma
+set input_width       10      ;# 120 um2 a device: 0.36 mV Vt sigma
 set input_length      1
-set input_units       12
+set input_units       6
 set input_fingers     2
 set input_nets {
   a1 {pa_n out_p src_a}
@@ -93,9 +95,16 @@ set track_gap         0.5     ;# over the 0.24 um wide-metal space
 set rf_gap            0.5
 set track_width       0.8
 set heavy_width       1.2     ;# supply tracks
-set top_base          4.2     ;# lower edge of the first track above the row
-set tap_center       -3.3     ;# substrate tie strip and the vss track over it
 set lift              1.5     ;# from the top tracks to the passives
+
+# The first track above the row and the tie strip below it keep the same
+# clearance from the widest finger as they had from a 5 um one.
+set widest_finger $input_width
+dict for {name entry} $devices {
+  set widest_finger [expr {max($widest_finger, [lindex $entry 1])}]
+}
+set top_base   [expr {$widest_finger / 2.0 + 1.7}]  ;# lower edge of the first track above the row
+set tap_center [expr {-$widest_finger / 2.0 - 0.8}] ;# substrate tie strip and the vss track over it
 
 set heavy_nets {vss vdd}
 set rf_nets    {}
@@ -104,13 +113,13 @@ set rf_nets    {}
 # vss and vdd, then come the input gates in mirror order. Over the latch the
 # same heights carry the two latch nodes side by side, each with its own set
 # node beyond it, and the clock lies far above, so that neither side couples
-# more to it. Below the row the latch's inner nodes lie between vss and
-# vdd. vdd and vss are reached from both sides and rise at the right end;
-# the rest share lanes.
+# more to it. Below the row the latch's two inner nodes share one lane
+# between vss and vdd. vdd and vss are reached from both sides and rise at
+# the right end; the rest share lanes.
 set top_first    {vss pa_p pa_n vdd {out_p set_a} {ref_p lat_a} {ref_n lat_b} {out_n set_b}
                   nbias ncascode}
 set top_packed   {tail_a tail_b icmp cal_en cal_en_b tail clk cmp_int cmp_b cmp}
-set bottom_first {vss {src_a di_a} {src_b di_b} vdd}
+set bottom_first {vss {src_a di_a di_b} src_b vdd}
 set bottom_packed {q_s1 q_s2 h_s1 h_s2}
 foreach net {src_a src_b di_a di_b q_s1 q_s2 h_s1 h_s2} { set sides($net) bottom }
 set port_order {out_p ref_p out_n ref_n clk cal_en icmp cmp vdd vss}
@@ -118,6 +127,12 @@ set port_order {out_p ref_p out_n ref_n clk cal_en icmp cmp vdd vss}
 # ---- helpers ----------------------------------------------------------------
 set top_cell comparator
 source [file join [file dirname [info script]] draw.tcl]
+
+# Stubs of both latch nodes and of set_a run on to set_b's track, so that
+# the a and b sides cross the same tracks. With each stub ending at its own
+# track, lat_b carried 0.6 fF more than lat_a, and the latch alone was
+# 4.5 mV off balance at fast_hot.
+set stub_reach {lat_a set_b lat_b set_b set_a set_b}
 
 # Two-finger and long devices get their drain vias right under the gate
 # vias, so the gate bar is lifted 0.04 um to keep 0.21 um of Metal2 space.
@@ -279,11 +294,26 @@ foreach net $riser_nets {
   stub $net $riser($net) $track($net,top) top
 }
 
+# A vdd shield lies as far above lat_b as the vdd track lies below lat_a,
+# and the preamplifier's outputs run on to its right end, so that both
+# latch halves see the same tracks.
+set latch_xs {}
+foreach item $stubs {
+  lassign $item net x
+  if {$net in {lat_a lat_b}} { lappend latch_xs $x }
+}
+set shield_left  [expr {[tcl::mathfunc::min {*}$latch_xs] - 1.0}]
+set shield_right [expr {[tcl::mathfunc::max {*}$latch_xs] + 2.0}]
+set shield_y     $track(nbias,top)
+rect m2 $shield_left [expr {$shield_y - 0.4}] $shield_right [expr {$shield_y + 0.4}]
+stub vdd [expr {$shield_right - 0.3}] $shield_y top
+foreach net {pa_p pa_n} { set track_end($net) [expr {$shield_right - 1.0}] }
+
 # ---- passives ---------------------------------------------------------------
-# Above the top tracks: the loads side by side over the input row with a
-# kick capacitor at each end beside its own load's drain end, and
-# Rcascode over the bias devices. Each group is moved along x by the least
-# step that keeps its stubs clear of the stubs below.
+# Above the top tracks: the loads side by side over the input row, the two
+# kick capacitors side by side above them, and Rcascode over the bias
+# devices. Each group is moved along x by the least step that keeps its
+# stubs clear of the stubs below.
 set base [expr {$top_edge + $lift}]
 
 proc resistor {name width length x y} {
@@ -318,8 +348,6 @@ set high_x [expr {$high_x + [place_group [list \
     [list pa_n [expr {$high_x + $pad}] $high_y top]]]}]
 resistor xrlp $load_width $load_length $low_x $low_y
 resistor xrln $load_width $load_length $high_x $high_y
-set loads_left [expr {min($low_x, $high_x) - $pad - 1.0}]
-set loads_right [expr {max($low_x, $high_x) + $pad + 1.0}]
 
 # Rcascode, its ncascode end left
 set bias_centre [expr {$row_left + 10.0}]
@@ -330,22 +358,24 @@ set shift [place_group [list \
     [list nbias [expr {$bias_centre + $pad}] $cascode_y top]]]
 resistor xrcascode $cascode_width $cascode_length [expr {$bias_centre + $shift}] $cascode_y
 
-# Kick capacitors: the top plate comes down on TopMetal1 to an island
-# left of the cap's centre, the bottom plate on Metal5 to one right of it.
-# The islands' Metal3 stubs reach the tracks.
-set island_bottom $base
-set island_top [expr {$base + 3.0}]
+# Kick capacitors: the top plate comes down on TopMetal1 to an island on
+# the outer side of the cap's centre, the bottom plate on Metal5 to one on
+# the inner side. The islands' Metal3 stubs reach the tracks. Both caps
+# stay over the input row, because one over the latch coupled the clock
+# into its own plate and so into one latch input alone.
+set island_bottom [expr {$high_y + $load_width / 2.0 + 1.5}]
+set island_top [expr {$island_bottom + 3.0}]
 set cap_offset [expr {$island_top + 1.0 + 0.6 + $kick_side / 2.0}]
-proc kick_cap {name x top_net} {
+proc kick_cap {name x top_net outer} {
   global kick_side island_bottom island_top cap_offset
   set island_y [expr {($island_bottom + $island_top) / 2.0}]
-  set shift [place_group [list [list $top_net [expr {$x - 4.0}] $island_y top] \
-                             [list vss [expr {$x + 4.0}] $island_y top]]]
+  set shift [place_group [list [list $top_net [expr {$x + 4.0 * $outer}] $island_y top] \
+                             [list vss [expr {$x - 4.0 * $outer}] $island_y top]]]
   set x [expr {$x + $shift}]
   mim_cap $name $kick_side $kick_side $x $cap_offset
   set plate_low [expr {$cap_offset - $kick_side / 2.0}]
 
-  set tx [expr {$x - 4.0}]
+  set tx [expr {$x + 4.0 * $outer}]
   rect m6 [expr {$tx - 2.0}] [expr {$island_bottom - 0.5}] [expr {$tx + 2.0}] $plate_low
   foreach layer {m2 m3 m4 m5} {
     rect $layer [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
@@ -355,16 +385,19 @@ proc kick_cap {name x top_net} {
   via_area via4 [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
   via_area via3 [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
 
-  set bx [expr {$x + 4.0}]
+  set bx [expr {$x - 4.0 * $outer}]
   rect m5 [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] [expr {$plate_low - 0.6}]
   foreach layer {m2 m3 m4} {
     rect $layer [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] $island_top
   }
   via_area via4 [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] $island_top
   via_area via3 [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] $island_top
+  return $x
 }
-kick_cap xckick_p [expr {$loads_left - 5.0 - $kick_side / 2.0 - 0.6}] pa_p
-kick_cap xckick_n [expr {$loads_right + 5.0 + $kick_side / 2.0 + 0.6}] pa_n
+set cap_reach [expr {$kick_side / 2.0 + 0.6 + 1.0}]
+set left_cap [kick_cap xckick_p [expr {$centre - $cap_reach}] pa_p -1]
+set right_cap [kick_cap xckick_n [expr {$centre + $cap_reach}] pa_n 1]
+if {$right_cap - $left_cap < 2.0 * $cap_reach - 0.01} { error "the kick capacitors overlap" }
 
 # ---- stubs, tracks and ports ------------------------------------------------
 check_stubs

@@ -117,9 +117,8 @@ proc draw_tracks {} {
   foreach item $stubs {
     lassign $item net x y side
     set ty $track($net,$side)
-    set y1 [expr {min($y, $ty) - 0.145}]
-    set y2 [expr {max($y, $ty) + 0.145}]
-    rect m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    lassign [stub_ends $net $y $side] y1 y2
+    rect m3 [expr {$x - 0.1}] [expr {$y1 - 0.145}] [expr {$x + 0.1}] [expr {$y2 + 0.145}]
     via via2 $x $y
     via via2 $x $ty
     lappend reach($net,$side) $x
@@ -198,10 +197,22 @@ proc pack_lanes {nets side gap} {
 # height; two that overlap in height keep 0.45 um apart, unless they are of
 # one net and lie on one line.
 proc stub_span {item} {
-  global track
   lassign $item net x y side
-  set ty $track($net,$side)
-  return [list $net $x [expr {min($y, $ty) - 0.145}] [expr {max($y, $ty) + 0.145}]]
+  lassign [stub_ends $net $y $side] low high
+  return [list $net $x [expr {$low - 0.145}] [expr {$high + 0.145}]]
+}
+
+# Lowest and highest point of a stub's Metal3. A net named in stub_reach
+# carries its stubs on to that other net's track, so that two matched nets
+# on different tracks cross the same tracks.
+set stub_reach {}
+proc stub_ends {net y side} {
+  global track stub_reach
+  set ys [list $y $track($net,$side)]
+  if {[dict exists $stub_reach $net]} {
+    lappend ys $track([dict get $stub_reach $net],$side)
+  }
+  return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
 proc stub_clash {net x low high} {

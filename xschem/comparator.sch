@@ -18,13 +18,13 @@ C {devices/opin.sym} 840 -120 0 0 {name=p_8 lab=cmp}
 C {devices/iopin.sym} 960 -120 0 0 {name=p_9 lab=vdd}
 C {devices/iopin.sym} 1080 -120 0 0 {name=p_10 lab=vss}
 T {---- Bias and power-down ----} 0 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mpd w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mpd w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 1 {name=p_11 sig_type=std_logic lab=icmp}
 C {devices/lab_pin.sym} -20 120 0 0 {name=p_12 sig_type=std_logic lab=icmp}
 C {devices/lab_pin.sym} 20 90 0 1 {name=p_13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 120 0 1 {name=p_14 sig_type=std_logic lab=vdd}
 T {W: 50 uA diode, L 1u for matching} -40 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 120 0 0 {name=Mpm w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 120 0 0 {name=Mpm w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 150 0 1 {name=p_15 sig_type=std_logic lab=ncascode}
 C {devices/lab_pin.sym} 240 120 0 0 {name=p_16 sig_type=std_logic lab=icmp}
 C {devices/lab_pin.sym} 280 90 0 1 {name=p_17 sig_type=std_logic lab=vdd}
@@ -33,7 +33,7 @@ C {sg13g2_pr/rppd.sym} 520 120 0 0 {name=Rcascode w=1e-6 l=15e-6 b=0 body=vss m=
 C {devices/lab_pin.sym} 520 90 0 1 {name=p_19 sig_type=std_logic lab=ncascode}
 C {devices/lab_pin.sym} 520 150 0 1 {name=p_20 sig_type=std_logic lab=nbias}
 T {R: 4k, cascode gates 0.2 V above the diode} 480 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 120 0 0 {name=Mnd w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 120 0 0 {name=Mnd w=40u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 90 0 1 {name=p_21 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 760 120 0 0 {name=p_22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 150 0 1 {name=p_23 sig_type=std_logic lab=vss}
@@ -60,44 +60,44 @@ C {devices/lab_pin.sym} 1800 120 0 0 {name=p_38 sig_type=std_logic lab=cal_en}
 C {devices/lab_pin.sym} 1840 150 0 1 {name=p_39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 120 0 1 {name=p_40 sig_type=std_logic lab=vss}
 T {---- Two-pair preamplifier ----} 0 380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mta w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mta w=20u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=p_41 sig_type=std_logic lab=tail_a}
 C {devices/lab_pin.sym} -20 500 0 0 {name=p_42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 530 0 1 {name=p_43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=p_44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 500 0 0 {name=Mtb w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 500 0 0 {name=Mtb w=20u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 470 0 1 {name=p_45 sig_type=std_logic lab=tail_b}
 C {devices/lab_pin.sym} 240 500 0 0 {name=p_46 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 280 530 0 1 {name=p_47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 500 0 1 {name=p_48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=Mtca w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=Mtca w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 470 0 1 {name=p_49 sig_type=std_logic lab=src_a}
 C {devices/lab_pin.sym} 500 500 0 0 {name=p_50 sig_type=std_logic lab=ncascode}
 C {devices/lab_pin.sym} 540 530 0 1 {name=p_51 sig_type=std_logic lab=tail_a}
 C {devices/lab_pin.sym} 540 500 0 1 {name=p_52 sig_type=std_logic lab=vss}
 T {cascode: the pairs sit a target apart in common mode} 480 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=Mtcb w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 500 0 0 {name=Mtcb w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 470 0 1 {name=p_53 sig_type=std_logic lab=src_b}
 C {devices/lab_pin.sym} 760 500 0 0 {name=p_54 sig_type=std_logic lab=ncascode}
 C {devices/lab_pin.sym} 800 530 0 1 {name=p_55 sig_type=std_logic lab=tail_b}
 C {devices/lab_pin.sym} 800 500 0 1 {name=p_56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 500 0 0 {name=Ma1 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 500 0 0 {name=Ma1 w=120u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=p_57 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=p_58 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=p_59 sig_type=std_logic lab=src_a}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=p_60 sig_type=std_logic lab=vss}
 T {W*L 120 um2: 0.36 mV Vt sigma} 1000 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Ma2 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Ma2 w=120u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=p_61 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=p_62 sig_type=std_logic lab=ref_p}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=p_63 sig_type=std_logic lab=src_a}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=p_64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=Mb1 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=Mb1 w=120u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=p_65 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=p_66 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1580 530 0 1 {name=p_67 sig_type=std_logic lab=src_b}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=p_68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 500 0 0 {name=Mb2 w=120u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 500 0 0 {name=Mb2 w=120u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 470 0 1 {name=p_69 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 1800 500 0 0 {name=p_70 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 1840 530 0 1 {name=p_71 sig_type=std_logic lab=src_b}
@@ -122,13 +122,13 @@ C {devices/lab_pin.sym} 20 1050 0 1 {name=p_81 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=p_82 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 1110 0 1 {name=p_83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=p_84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=Mia w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=Mia w=64u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1050 0 1 {name=p_85 sig_type=std_logic lab=di_a}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=p_86 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 280 1110 0 1 {name=p_87 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 1080 0 1 {name=p_88 sig_type=std_logic lab=vss}
 T {W*L 32 um2: latch offset under preamp gain} 220 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=Mib w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=Mib w=64u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 1050 0 1 {name=p_89 sig_type=std_logic lab=di_b}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=p_90 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 540 1110 0 1 {name=p_91 sig_type=std_logic lab=tail}

@@ -34,24 +34,24 @@ set ports {
 
 set groups {
     {Bias and power-down} {
-        pmos Mpd    {w=10u l=1u ng=2}    {icmp icmp vdd vdd}              {W: 50 uA diode, L 1u for matching}
-        pmos Mpm    {w=10u l=1u ng=2}    {ncascode icmp vdd vdd}          {}
+        pmos Mpd    {w=10u l=1u ng=1}    {icmp icmp vdd vdd}              {W: 50 uA diode, L 1u for matching}
+        pmos Mpm    {w=10u l=1u ng=1}    {ncascode icmp vdd vdd}          {}
         rppd Rcascode {w=1e-6 l=15e-6 b=0 body=vss} {ncascode nbias}      {R: 4k, cascode gates 0.2 V above the diode}
-        nmos Mnd    {w=40u l=1u ng=8}    {nbias nbias vss vss}            {W: diode for 25 uA tails}
+        nmos Mnd    {w=40u l=1u ng=4}    {nbias nbias vss vss}            {W: diode for 25 uA tails}
         pmos Mpoff  {w=1u l=0.13u ng=1}  {icmp cal_en vdd vdd}            {}
         nmos Mnoff  {w=1u l=0.13u ng=1}  {nbias cal_en_b vss vss}         {}
         pmos Mpinv  {w=1u l=0.13u ng=1}  {cal_en_b cal_en vdd vdd}        {}
         nmos Mninv  {w=0.5u l=0.13u ng=1} {cal_en_b cal_en vss vss}       {}
     }
     {Two-pair preamplifier} {
-        nmos Mta    {w=20u l=1u ng=4}    {tail_a nbias vss vss}           {}
-        nmos Mtb    {w=20u l=1u ng=4}    {tail_b nbias vss vss}           {}
-        nmos Mtca   {w=20u l=0.5u ng=4}  {src_a ncascode tail_a vss}      {cascode: the pairs sit a target apart in common mode}
-        nmos Mtcb   {w=20u l=0.5u ng=4}  {src_b ncascode tail_b vss}      {}
-        nmos Ma1    {w=120u l=1u ng=24}  {pa_n out_p src_a vss}           {W*L 120 um2: 0.36 mV Vt sigma}
-        nmos Ma2    {w=120u l=1u ng=24}  {pa_p ref_p src_a vss}           {}
-        nmos Mb1    {w=120u l=1u ng=24}  {pa_p out_n src_b vss}           {}
-        nmos Mb2    {w=120u l=1u ng=24}  {pa_n ref_n src_b vss}           {}
+        nmos Mta    {w=20u l=1u ng=2}    {tail_a nbias vss vss}           {}
+        nmos Mtb    {w=20u l=1u ng=2}    {tail_b nbias vss vss}           {}
+        nmos Mtca   {w=20u l=0.5u ng=2}  {src_a ncascode tail_a vss}      {cascode: the pairs sit a target apart in common mode}
+        nmos Mtcb   {w=20u l=0.5u ng=2}  {src_b ncascode tail_b vss}      {}
+        nmos Ma1    {w=120u l=1u ng=12}  {pa_n out_p src_a vss}           {W*L 120 um2: 0.36 mV Vt sigma}
+        nmos Ma2    {w=120u l=1u ng=12}  {pa_p ref_p src_a vss}           {}
+        nmos Mb1    {w=120u l=1u ng=12}  {pa_p out_n src_b vss}           {}
+        nmos Mb2    {w=120u l=1u ng=12}  {pa_n ref_n src_b vss}           {}
         rppd Rlp    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_p}              {R: 10k, 0.25 V drop at 25 uA}
         rppd Rln    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_n}              {}
         cmim Ckick_p {w=36.5u l=36.5u}   {pa_p vss}                       {2 pF, keeps the latch's kick off the target taps}
@@ -59,8 +59,8 @@ set groups {
     }
     {StrongARM latch} {
         nmos Mt     {w=8u l=0.13u ng=2}  {tail clk vss vss}               {}
-        nmos Mia    {w=64u l=0.5u ng=16} {di_a pa_p tail vss}             {W*L 32 um2: latch offset under preamp gain}
-        nmos Mib    {w=64u l=0.5u ng=16} {di_b pa_n tail vss}             {}
+        nmos Mia    {w=64u l=0.5u ng=8}  {di_a pa_p tail vss}             {W*L 32 um2: latch offset under preamp gain}
+        nmos Mib    {w=64u l=0.5u ng=8}  {di_b pa_n tail vss}             {}
         nmos Mna    {w=8u l=0.5u ng=2}   {lat_a lat_b di_a vss}           {}
         nmos Mnb    {w=8u l=0.5u ng=2}   {lat_b lat_a di_b vss}           {}
         pmos Mpa    {w=8u l=0.5u ng=2}   {lat_a lat_b vdd vdd}            {}
