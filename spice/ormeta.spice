@@ -15,7 +15,7 @@ xdrivers    code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r do
 +           sar_drivers
 
 xbias       iref code4 code3 code2 code1 code0 cal_en vbias vcas nmb tail_p tail_n
-+           icmp rcas vstring icm vdd vss
++           icmp rcas vstring vdd vss
 +           bias_dac
 
 xinput      rf_in g vbias vss                                   input_bias
@@ -26,8 +26,7 @@ xcore       g rf_src rf_out vcas vbias nmb rin_p rin_n cmp_p cmp_n tail_p tail_n
 +           rcas vdd vss
 +           lna_core
 
-xreference  swap vstring rin_p rin_n ref_p ref_n cmp_p cmp_n cal_en icm vdd vss
-+           cal_ref
+xreference  swap vstring rin_p rin_n ref_p ref_n vdd vss        cal_ref
 
 xcomparator cmp_p ref_p cmp_n ref_n cmp_clk cal_en icmp cmp vdd vss
 +           comparator

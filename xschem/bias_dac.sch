@@ -22,9 +22,8 @@ C {devices/opin.sym} 1320 -120 0 0 {name=p_tail_n lab=tail_n}
 C {devices/opin.sym} 1440 -120 0 0 {name=p_icmp lab=icmp}
 C {devices/opin.sym} 1560 -120 0 0 {name=p_rcas lab=rcas}
 C {devices/opin.sym} 1680 -120 0 0 {name=p_vstring lab=vstring}
-C {devices/opin.sym} 1800 -120 0 0 {name=p_icm lab=icm}
-C {devices/iopin.sym} 1920 -120 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} 2040 -120 0 0 {name=p_vss lab=vss}
+C {devices/iopin.sym} 1800 -120 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 1920 -120 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mreference model=sg13_lv_nmos w=32u l=1u ng=16 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=iref}
@@ -164,203 +163,277 @@ C {lab_pin.sym} 660 810 0 0 {name=l_660_810 sig_type=std_logic lab=vstring}
 C {lab_pin.sym} 620 840 0 0 {name=l_620_840 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 660 870 0 0 {name=l_660_870 sig_type=std_logic lab=nswitch_string}
 C {lab_pin.sym} 660 840 0 0 {name=l_660_840 sig_type=std_logic lab=vss}
-T {sinks the string's copy in cal_ref} 580 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 840 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 870 0 0 {name=l_980_870 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 940 840 0 0 {name=l_940_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 980 810 0 0 {name=l_980_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 840 0 0 {name=l_980_840 sig_type=std_logic lab=vdd}
-T {return mirror diode} 900 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 840 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l_1300_870 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1260 840 0 0 {name=l_1260_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1300 810 0 0 {name=l_1300_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 840 0 0 {name=l_1300_840 sig_type=std_logic lab=vdd}
-T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 1220 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 840 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 0 {name=l_1620_870 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1580 840 0 0 {name=l_1580_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1620 810 0 0 {name=l_1620_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 840 0 0 {name=l_1620_840 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 840 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 870 0 0 {name=l_1940_870 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 1900 840 0 0 {name=l_1900_840 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1940 810 0 0 {name=l_1940_810 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 840 0 0 {name=l_1940_840 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 840 0 0 {name=Mtail_switch model=sg13_lv_nmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 810 0 0 {name=l_2260_810 sig_type=std_logic lab=ntail_source}
-C {lab_pin.sym} 2220 840 0 0 {name=l_2220_840 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 2260 870 0 0 {name=l_2260_870 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 2260 840 0 0 {name=l_2260_840 sig_type=std_logic lab=vss}
-T {NMOS, so Mtail_p keeps the Vds of Mdac_p} 2180 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l_20_1130 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 20 1070 0 0 {name=l_20_1070 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1100 0 0 {name=l_20_1100 sig_type=std_logic lab=vdd}
-T {a quarter of the DAC current} -60 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1100 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1130 0 0 {name=l_340_1130 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 300 1100 0 0 {name=l_300_1100 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 340 1070 0 0 {name=l_340_1070 sig_type=std_logic lab=nrcas_source}
-C {lab_pin.sym} 340 1100 0 0 {name=l_340_1100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 0 {name=l_660_1070 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 620 1100 0 0 {name=l_620_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 660 1130 0 0 {name=l_660_1130 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 660 1100 0 0 {name=l_660_1100 sig_type=std_logic lab=vss}
-T {M2 scaled 1:5, holds Mb at M1 Vds} 580 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l_980_1070 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 940 1100 0 0 {name=l_940_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 980 1130 0 0 {name=l_980_1130 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 980 1100 0 0 {name=l_980_1100 sig_type=std_logic lab=vss}
-T {M2 Vgs at M2 density} 900 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 0 {name=l_1300_1070 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1260 1100 0 0 {name=l_1260_1100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1300 1130 0 0 {name=l_1300_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1100 0 0 {name=l_1300_1100 sig_type=std_logic lab=vss}
-T {triode, sets M1 Vds near Vdsat + 70 mV} 1220 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l_1620_1070 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 1580 1100 0 0 {name=l_1580_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1620 1130 0 0 {name=l_1620_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1100 0 0 {name=l_1620_1100 sig_type=std_logic lab=vss}
-T {wide, tails saturate near 0.1 V} 1540 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1070 0 0 {name=l_1940_1070 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1900 1100 0 0 {name=l_1900_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1940 1130 0 0 {name=l_1940_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 1100 0 0 {name=l_1940_1100 sig_type=std_logic lab=vss}
-T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1860 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1100 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1070 0 0 {name=l_2260_1070 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 2220 1100 0 0 {name=l_2220_1100 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 2260 1130 0 0 {name=l_2260_1130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2260 1100 0 0 {name=l_2260_1100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1360 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l_20_1330 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} -20 1360 0 0 {name=l_-20_1360 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 20 1390 0 0 {name=l_20_1390 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1360 0 0 {name=l_20_1360 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1360 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1390 0 0 {name=l_340_1390 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 300 1360 0 0 {name=l_300_1360 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 340 1330 0 0 {name=l_340_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1360 0 0 {name=l_340_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1360 0 0 {name=Msink_common model=sg13_lv_nmos w=8u l=1u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1330 0 0 {name=l_660_1330 sig_type=std_logic lab=nsink_common}
-C {lab_pin.sym} 620 1360 0 0 {name=l_620_1360 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 660 1390 0 0 {name=l_660_1390 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1360 0 0 {name=l_660_1360 sig_type=std_logic lab=vss}
-T {12.5 uA, tail of cal_ref's common-mode amplifier} 580 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1360 0 0 {name=Mcascode_common model=sg13_lv_nmos w=8u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1330 0 0 {name=l_980_1330 sig_type=std_logic lab=nswitch_common}
-C {lab_pin.sym} 940 1360 0 0 {name=l_940_1360 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 980 1390 0 0 {name=l_980_1390 sig_type=std_logic lab=nsink_common}
-C {lab_pin.sym} 980 1360 0 0 {name=l_980_1360 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1360 0 0 {name=Mswitch_common model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1330 0 0 {name=l_1300_1330 sig_type=std_logic lab=icm}
-C {lab_pin.sym} 1260 1360 0 0 {name=l_1260_1360 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 1300 1390 0 0 {name=l_1300_1390 sig_type=std_logic lab=nswitch_common}
-C {lab_pin.sym} 1300 1360 0 0 {name=l_1300_1360 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1360 0 0 {name=Mhold_source model=sg13_lv_pmos w=2.5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1390 0 0 {name=l_1620_1390 sig_type=std_logic lab=nhold_source}
-C {lab_pin.sym} 1580 1360 0 0 {name=l_1580_1360 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 1620 1330 0 0 {name=l_1620_1330 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 1360 0 0 {name=l_1620_1360 sig_type=std_logic lab=vdd}
-T {a sixteenth of the DAC current, for over 50 degrees of phase margin} 1540 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1360 0 0 {name=Mhold_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 1390 0 0 {name=l_1940_1390 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} 1900 1360 0 0 {name=l_1900_1360 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1940 1330 0 0 {name=l_1940_1330 sig_type=std_logic lab=nhold_source}
-C {lab_pin.sym} 1940 1360 0 0 {name=l_1940_1360 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1360 0 0 {name=Mhold_drain_1 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1390 0 0 {name=l_2260_1390 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 2220 1360 0 0 {name=l_2220_1360 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 2260 1330 0 0 {name=l_2260_1330 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} 2260 1360 0 0 {name=l_2260_1360 sig_type=std_logic lab=vdd}
-T {long pair for a small offset} 2180 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mhold_drain_2 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 0 {name=l_20_1650 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} -20 1620 0 0 {name=l_-20_1620 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 20 1590 0 0 {name=l_20_1590 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} 20 1620 0 0 {name=l_20_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1620 0 0 {name=Mhold_tail_p model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1650 0 0 {name=l_340_1650 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 300 1620 0 0 {name=l_300_1620 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 340 1590 0 0 {name=l_340_1590 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} 340 1620 0 0 {name=l_340_1620 sig_type=std_logic lab=vdd}
-T {one gate a tail, so the pair sees their mean} 260 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1620 0 0 {name=Mhold_tail_n model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1650 0 0 {name=l_660_1650 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 620 1620 0 0 {name=l_620_1620 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 660 1590 0 0 {name=l_660_1590 sig_type=std_logic lab=nhold}
-C {lab_pin.sym} 660 1620 0 0 {name=l_660_1620 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1620 0 0 {name=Mhold_load model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1590 0 0 {name=l_980_1590 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 940 1620 0 0 {name=l_940_1620 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 980 1650 0 0 {name=l_980_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1620 0 0 {name=l_980_1620 sig_type=std_logic lab=vss}
-T {long, small offset from the load} 900 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1620 0 0 {name=Mhold_out model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 0 {name=l_1300_1590 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1260 1620 0 0 {name=l_1260_1620 sig_type=std_logic lab=nhold_load}
-C {lab_pin.sym} 1300 1650 0 0 {name=l_1300_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 1620 0 0 {name=l_1300_1620 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1620 0 0 {name=Mtail_off model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 1590 0 0 {name=l_1620_1590 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1580 1620 0 0 {name=l_1580_1620 sig_type=std_logic lab=cal_en_b}
-C {lab_pin.sym} 1620 1650 0 0 {name=l_1620_1650 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1620 0 0 {name=l_1620_1620 sig_type=std_logic lab=vss}
-T {holds the sinks off with calibration off} 1540 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 1620 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1590 0 0 {name=l_1920_1590 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1920 1650 0 0 {name=l_1920_1650 sig_type=std_logic lab=vss}
-T {1 pF, RF through Rbias stays off Mb} 1860 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 1620 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 1590 0 0 {name=l_2240_1590 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 2240 1650 0 0 {name=l_2240_1650 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1880 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1850 0 0 {name=l_0_1850 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 0 1910 0 0 {name=l_0_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1880 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 320 1850 0 0 {name=l_320_1850 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 1910 0 0 {name=l_320_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1880 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 640 1850 0 0 {name=l_640_1850 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 640 1910 0 0 {name=l_640_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1880 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1850 0 0 {name=l_960_1850 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 960 1910 0 0 {name=l_960_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1880 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1850 0 0 {name=l_1280_1850 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1280 1910 0 0 {name=l_1280_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1880 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 1850 0 0 {name=l_1600_1850 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1600 1910 0 0 {name=l_1600_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1880 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1920 1850 0 0 {name=l_1920_1850 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1920 1910 0 0 {name=l_1920_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1880 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 1850 0 0 {name=l_2240_1850 sig_type=std_logic lab=rcas}
-C {lab_pin.sym} 2240 1910 0 0 {name=l_2240_1910 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2140 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2110 0 0 {name=l_0_2110 sig_type=std_logic lab=icmp}
-C {lab_pin.sym} 0 2170 0 0 {name=l_0_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2140 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 2110 0 0 {name=l_320_2110 sig_type=std_logic lab=vstring}
-C {lab_pin.sym} 320 2170 0 0 {name=l_320_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2140 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2110 0 0 {name=l_640_2110 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 640 2170 0 0 {name=l_640_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2140 0 0 {name=Cw_ntail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 2110 0 0 {name=l_960_2110 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 960 2170 0 0 {name=l_960_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2140 0 0 {name=Cw_ntail_drain model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 0 {name=l_1280_2110 sig_type=std_logic lab=ntail_drain}
-C {lab_pin.sym} 1280 2170 0 0 {name=l_1280_2170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2140 0 0 {name=Cw_icm model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2110 0 0 {name=l_1600_2110 sig_type=std_logic lab=icm}
-C {lab_pin.sym} 1600 2170 0 0 {name=l_1600_2170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rcopy_1 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 810 0 0 {name=l_960_810 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 870 0 0 {name=l_960_870 sig_type=std_logic lab=ncopy_1}
+T {29 x 500 ohm, copy of the string above its source} 900 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 840 0 0 {name=Rcopy_2 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 810 0 0 {name=l_1280_810 sig_type=std_logic lab=ncopy_1}
+C {lab_pin.sym} 1280 870 0 0 {name=l_1280_870 sig_type=std_logic lab=ncopy_2}
+C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rcopy_3 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 810 0 0 {name=l_1600_810 sig_type=std_logic lab=ncopy_2}
+C {lab_pin.sym} 1600 870 0 0 {name=l_1600_870 sig_type=std_logic lab=ncopy_3}
+C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=Rcopy_4 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 810 0 0 {name=l_1920_810 sig_type=std_logic lab=ncopy_3}
+C {lab_pin.sym} 1920 870 0 0 {name=l_1920_870 sig_type=std_logic lab=ncopy_4}
+C {sg13g2_pr/rppd.sym} 2240 840 0 0 {name=Rcopy_5 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 810 0 0 {name=l_2240_810 sig_type=std_logic lab=ncopy_4}
+C {lab_pin.sym} 2240 870 0 0 {name=l_2240_870 sig_type=std_logic lab=ncopy_5}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=Rcopy_6 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=l_0_1070 sig_type=std_logic lab=ncopy_5}
+C {lab_pin.sym} 0 1130 0 0 {name=l_0_1130 sig_type=std_logic lab=ncopy_6}
+C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=Rcopy_7 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l_320_1070 sig_type=std_logic lab=ncopy_6}
+C {lab_pin.sym} 320 1130 0 0 {name=l_320_1130 sig_type=std_logic lab=ncopy_7}
+C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=Rcopy_8 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 0 {name=l_640_1070 sig_type=std_logic lab=ncopy_7}
+C {lab_pin.sym} 640 1130 0 0 {name=l_640_1130 sig_type=std_logic lab=ncopy_8}
+C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=Rcopy_9 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1070 0 0 {name=l_960_1070 sig_type=std_logic lab=ncopy_8}
+C {lab_pin.sym} 960 1130 0 0 {name=l_960_1130 sig_type=std_logic lab=ncopy_9}
+C {sg13g2_pr/rppd.sym} 1280 1100 0 0 {name=Rcopy_10 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 0 {name=l_1280_1070 sig_type=std_logic lab=ncopy_9}
+C {lab_pin.sym} 1280 1130 0 0 {name=l_1280_1130 sig_type=std_logic lab=ncopy_10}
+C {sg13g2_pr/rppd.sym} 1600 1100 0 0 {name=Rcopy_11 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 0 {name=l_1600_1070 sig_type=std_logic lab=ncopy_10}
+C {lab_pin.sym} 1600 1130 0 0 {name=l_1600_1130 sig_type=std_logic lab=ncopy_11}
+C {sg13g2_pr/rppd.sym} 1920 1100 0 0 {name=Rcopy_12 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1070 0 0 {name=l_1920_1070 sig_type=std_logic lab=ncopy_11}
+C {lab_pin.sym} 1920 1130 0 0 {name=l_1920_1130 sig_type=std_logic lab=ncopy_12}
+C {sg13g2_pr/rppd.sym} 2240 1100 0 0 {name=Rcopy_13 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1070 0 0 {name=l_2240_1070 sig_type=std_logic lab=ncopy_12}
+C {lab_pin.sym} 2240 1130 0 0 {name=l_2240_1130 sig_type=std_logic lab=ncopy_13}
+C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=Rcopy_14 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1330 0 0 {name=l_0_1330 sig_type=std_logic lab=ncopy_13}
+C {lab_pin.sym} 0 1390 0 0 {name=l_0_1390 sig_type=std_logic lab=ncopy_14}
+C {sg13g2_pr/rppd.sym} 320 1360 0 0 {name=Rcopy_15 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1330 0 0 {name=l_320_1330 sig_type=std_logic lab=ncopy_14}
+C {lab_pin.sym} 320 1390 0 0 {name=l_320_1390 sig_type=std_logic lab=ncopy_15}
+C {sg13g2_pr/rppd.sym} 640 1360 0 0 {name=Rcopy_16 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1330 0 0 {name=l_640_1330 sig_type=std_logic lab=ncopy_15}
+C {lab_pin.sym} 640 1390 0 0 {name=l_640_1390 sig_type=std_logic lab=ncopy_16}
+C {sg13g2_pr/rppd.sym} 960 1360 0 0 {name=Rcopy_17 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1330 0 0 {name=l_960_1330 sig_type=std_logic lab=ncopy_16}
+C {lab_pin.sym} 960 1390 0 0 {name=l_960_1390 sig_type=std_logic lab=ncopy_17}
+C {sg13g2_pr/rppd.sym} 1280 1360 0 0 {name=Rcopy_18 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1330 0 0 {name=l_1280_1330 sig_type=std_logic lab=ncopy_17}
+C {lab_pin.sym} 1280 1390 0 0 {name=l_1280_1390 sig_type=std_logic lab=ncopy_18}
+C {sg13g2_pr/rppd.sym} 1600 1360 0 0 {name=Rcopy_19 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1330 0 0 {name=l_1600_1330 sig_type=std_logic lab=ncopy_18}
+C {lab_pin.sym} 1600 1390 0 0 {name=l_1600_1390 sig_type=std_logic lab=ncopy_19}
+C {sg13g2_pr/rppd.sym} 1920 1360 0 0 {name=Rcopy_20 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1330 0 0 {name=l_1920_1330 sig_type=std_logic lab=ncopy_19}
+C {lab_pin.sym} 1920 1390 0 0 {name=l_1920_1390 sig_type=std_logic lab=ncopy_20}
+C {sg13g2_pr/rppd.sym} 2240 1360 0 0 {name=Rcopy_21 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1330 0 0 {name=l_2240_1330 sig_type=std_logic lab=ncopy_20}
+C {lab_pin.sym} 2240 1390 0 0 {name=l_2240_1390 sig_type=std_logic lab=ncopy_21}
+C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=Rcopy_22 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1590 0 0 {name=l_0_1590 sig_type=std_logic lab=ncopy_21}
+C {lab_pin.sym} 0 1650 0 0 {name=l_0_1650 sig_type=std_logic lab=ncopy_22}
+C {sg13g2_pr/rppd.sym} 320 1620 0 0 {name=Rcopy_23 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 0 {name=l_320_1590 sig_type=std_logic lab=ncopy_22}
+C {lab_pin.sym} 320 1650 0 0 {name=l_320_1650 sig_type=std_logic lab=ncopy_23}
+C {sg13g2_pr/rppd.sym} 640 1620 0 0 {name=Rcopy_24 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1590 0 0 {name=l_640_1590 sig_type=std_logic lab=ncopy_23}
+C {lab_pin.sym} 640 1650 0 0 {name=l_640_1650 sig_type=std_logic lab=ncopy_24}
+C {sg13g2_pr/rppd.sym} 960 1620 0 0 {name=Rcopy_25 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1590 0 0 {name=l_960_1590 sig_type=std_logic lab=ncopy_24}
+C {lab_pin.sym} 960 1650 0 0 {name=l_960_1650 sig_type=std_logic lab=ncopy_25}
+C {sg13g2_pr/rppd.sym} 1280 1620 0 0 {name=Rcopy_26 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1590 0 0 {name=l_1280_1590 sig_type=std_logic lab=ncopy_25}
+C {lab_pin.sym} 1280 1650 0 0 {name=l_1280_1650 sig_type=std_logic lab=ncopy_26}
+C {sg13g2_pr/rppd.sym} 1600 1620 0 0 {name=Rcopy_27 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1590 0 0 {name=l_1600_1590 sig_type=std_logic lab=ncopy_26}
+C {lab_pin.sym} 1600 1650 0 0 {name=l_1600_1650 sig_type=std_logic lab=ncopy_27}
+C {sg13g2_pr/rppd.sym} 1920 1620 0 0 {name=Rcopy_28 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1590 0 0 {name=l_1920_1590 sig_type=std_logic lab=ncopy_27}
+C {lab_pin.sym} 1920 1650 0 0 {name=l_1920_1650 sig_type=std_logic lab=ncopy_28}
+C {sg13g2_pr/rppd.sym} 2240 1620 0 0 {name=Rcopy_29 model=rppd body=vss w=2u l=3.6u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1590 0 0 {name=l_2240_1590 sig_type=std_logic lab=ncopy_28}
+C {lab_pin.sym} 2240 1650 0 0 {name=l_2240_1650 sig_type=std_logic lab=ncopy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=Mcopy model=sg13_lv_pmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1910 0 0 {name=l_20_1910 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vdd}
+T {copy of the string's source, its gate drives it} -60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vdd}
+T {return mirror diode} 260 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=32 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vdd}
+T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 580 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=8 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1880 0 0 {name=l_1300_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1880 0 0 {name=Mtail_switch model=sg13_lv_nmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 1850 0 0 {name=l_1620_1850 sig_type=std_logic lab=ntail_source}
+C {lab_pin.sym} 1580 1880 0 0 {name=l_1580_1880 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1620 1910 0 0 {name=l_1620_1910 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 1620 1880 0 0 {name=l_1620_1880 sig_type=std_logic lab=vss}
+T {NMOS, so Mtail_p keeps the Vds of Mdac_p} 1540 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1880 0 0 {name=Mrcas_p model=sg13_lv_pmos w=10u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 1910 0 0 {name=l_1940_1910 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 1900 1880 0 0 {name=l_1900_1880 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1940 1850 0 0 {name=l_1940_1850 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 1880 0 0 {name=l_1940_1880 sig_type=std_logic lab=vdd}
+T {a quarter of the DAC current} 1860 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1880 0 0 {name=Mrcas_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 1910 0 0 {name=l_2260_1910 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 2220 1880 0 0 {name=l_2220_1880 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2260 1850 0 0 {name=l_2260_1850 sig_type=std_logic lab=nrcas_source}
+C {lab_pin.sym} 2260 1880 0 0 {name=l_2260_1880 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=Mb_cascode model=sg13_lv_nmos w=60u l=0.13u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l_20_2110 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} -20 2140 0 0 {name=l_-20_2140 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 2170 0 0 {name=l_20_2170 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 20 2140 0 0 {name=l_20_2140 sig_type=std_logic lab=vss}
+T {M2 scaled 1:5, holds Mb at M1 Vds} -60 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2140 0 0 {name=Mcas_gate model=sg13_lv_nmos w=15u l=0.13u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 2110 0 0 {name=l_340_2110 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 300 2140 0 0 {name=l_300_2140 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 340 2170 0 0 {name=l_340_2170 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 340 2140 0 0 {name=l_340_2140 sig_type=std_logic lab=vss}
+T {M2 Vgs at M2 density} 260 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2140 0 0 {name=Mcas_drop model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 2110 0 0 {name=l_660_2110 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 660 2170 0 0 {name=l_660_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2140 0 0 {name=l_660_2140 sig_type=std_logic lab=vss}
+T {triode, sets M1 Vds near Vdsat + 70 mV} 580 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 940 2140 0 0 {name=l_940_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 980 2170 0 0 {name=l_980_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2140 0 0 {name=l_980_2140 sig_type=std_logic lab=vss}
+T {wide, tails saturate near 0.1 V} 900 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1260 2140 0 0 {name=l_1260_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1300 2170 0 0 {name=l_1300_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 2140 0 0 {name=l_1300_2140 sig_type=std_logic lab=vss}
+T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=294 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1620 2170 0 0 {name=l_1620_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2140 0 0 {name=l_1620_2140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2140 0 0 {name=Minverter_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 2110 0 0 {name=l_1940_2110 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 1900 2140 0 0 {name=l_1900_2140 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1940 2170 0 0 {name=l_1940_2170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 2140 0 0 {name=l_1940_2140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2140 0 0 {name=Minverter_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 2170 0 0 {name=l_2260_2170 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2220 2140 0 0 {name=l_2220_2140 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 2260 2110 0 0 {name=l_2260_2110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 2140 0 0 {name=l_2260_2140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mhold_source model=sg13_lv_pmos w=2.5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l_20_2430 sig_type=std_logic lab=nhold_source}
+C {lab_pin.sym} -20 2400 0 0 {name=l_-20_2400 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 20 2370 0 0 {name=l_20_2370 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2400 0 0 {name=l_20_2400 sig_type=std_logic lab=vdd}
+T {a sixteenth of the DAC current, for over 50 degrees of phase margin} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2400 0 0 {name=Mhold_switch model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 2430 0 0 {name=l_340_2430 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 300 2400 0 0 {name=l_300_2400 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 340 2370 0 0 {name=l_340_2370 sig_type=std_logic lab=nhold_source}
+C {lab_pin.sym} 340 2400 0 0 {name=l_340_2400 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2400 0 0 {name=Mhold_drain_1 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 2430 0 0 {name=l_660_2430 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 620 2400 0 0 {name=l_620_2400 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 660 2370 0 0 {name=l_660_2370 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 660 2400 0 0 {name=l_660_2400 sig_type=std_logic lab=vdd}
+T {long pair for a small offset} 580 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=Mhold_drain_2 model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 2430 0 0 {name=l_980_2430 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 940 2400 0 0 {name=l_940_2400 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 980 2370 0 0 {name=l_980_2370 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 980 2400 0 0 {name=l_980_2400 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2400 0 0 {name=Mhold_tail_p model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2430 0 0 {name=l_1300_2430 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1260 2400 0 0 {name=l_1260_2400 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1300 2370 0 0 {name=l_1300_2370 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 1300 2400 0 0 {name=l_1300_2400 sig_type=std_logic lab=vdd}
+T {one gate a tail, so the pair sees their mean} 1220 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=Mhold_tail_n model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 2430 0 0 {name=l_1620_2430 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1580 2400 0 0 {name=l_1580_2400 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1620 2370 0 0 {name=l_1620_2370 sig_type=std_logic lab=nhold}
+C {lab_pin.sym} 1620 2400 0 0 {name=l_1620_2400 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2400 0 0 {name=Mhold_load model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 2370 0 0 {name=l_1940_2370 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 1900 2400 0 0 {name=l_1900_2400 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 1940 2430 0 0 {name=l_1940_2430 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 2400 0 0 {name=l_1940_2400 sig_type=std_logic lab=vss}
+T {long, small offset from the load} 1860 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2400 0 0 {name=Mhold_out model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 2370 0 0 {name=l_2260_2370 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2220 2400 0 0 {name=l_2220_2400 sig_type=std_logic lab=nhold_load}
+C {lab_pin.sym} 2260 2430 0 0 {name=l_2260_2430 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 2400 0 0 {name=l_2260_2400 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2660 0 0 {name=Mtail_off model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 0 {name=l_20_2630 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -20 2660 0 0 {name=l_-20_2660 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 20 2690 0 0 {name=l_20_2690 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2660 0 0 {name=l_20_2660 sig_type=std_logic lab=vss}
+T {holds the sinks off with calibration off} -60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2660 0 0 {name=Cbias model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 2630 0 0 {name=l_320_2630 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 320 2690 0 0 {name=l_320_2690 sig_type=std_logic lab=vss}
+T {1 pF, RF through Rbias stays off Mb} 260 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2660 0 0 {name=Ccas model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2630 0 0 {name=l_640_2630 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 640 2690 0 0 {name=l_640_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 2660 0 0 {name=Cw_vbias model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 2630 0 0 {name=l_960_2630 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 960 2690 0 0 {name=l_960_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2660 0 0 {name=Cw_vcas model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1280 2630 0 0 {name=l_1280_2630 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1280 2690 0 0 {name=l_1280_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2660 0 0 {name=Cw_ndac model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1600 2630 0 0 {name=l_1600_2630 sig_type=std_logic lab=ndac}
+C {lab_pin.sym} 1600 2690 0 0 {name=l_1600_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 2660 0 0 {name=Cw_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1920 2630 0 0 {name=l_1920_2630 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1920 2690 0 0 {name=l_1920_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 2660 0 0 {name=Cw_vcn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 2630 0 0 {name=l_2240_2630 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2240 2690 0 0 {name=l_2240_2690 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2920 0 0 {name=Cw_tail_p model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2890 0 0 {name=l_0_2890 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 0 2950 0 0 {name=l_0_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 2920 0 0 {name=Cw_tail_n model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 2890 0 0 {name=l_320_2890 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 320 2950 0 0 {name=l_320_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 2920 0 0 {name=Cw_rcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 2890 0 0 {name=l_640_2890 sig_type=std_logic lab=rcas}
+C {lab_pin.sym} 640 2950 0 0 {name=l_640_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 2920 0 0 {name=Cw_icmp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 2890 0 0 {name=l_960_2890 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 960 2950 0 0 {name=l_960_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2920 0 0 {name=Cw_vstring model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 2890 0 0 {name=l_1280_2890 sig_type=std_logic lab=vstring}
+C {lab_pin.sym} 1280 2950 0 0 {name=l_1280_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2920 0 0 {name=Cw_nmb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 2890 0 0 {name=l_1600_2890 sig_type=std_logic lab=nmb}
+C {lab_pin.sym} 1600 2950 0 0 {name=l_1600_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 2920 0 0 {name=Cw_ntail model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1920 2890 0 0 {name=l_1920_2890 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1920 2950 0 0 {name=l_1920_2950 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 2920 0 0 {name=Cw_ntail_drain model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 2890 0 0 {name=l_2240_2890 sig_type=std_logic lab=ntail_drain}
+C {lab_pin.sym} 2240 2950 0 0 {name=l_2240_2950 sig_type=std_logic lab=vss}

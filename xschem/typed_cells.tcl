@@ -91,7 +91,14 @@ lappend devices [nmos Mcascode_comparator [um [expr {16*$unit_w}]] $cascode_l 16
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
 lappend devices [nmos Msink_string [um [expr {4*$unit_w}]] $unit_l 4 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
 lappend devices [nmos Mcascode_string [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_string vcn nsink_string]
-lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string "sinks the string's copy in cal_ref"]
+lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string]
+for {set index 1} {$index <= 29} {incr index} {
+  set from [expr {$index == 1 ? "vdd" : "ncopy_[expr {$index - 1}]"}]
+  set next [expr {$index == 29 ? "ncopy" : "ncopy_$index"}]
+  set note [expr {$index == 1 ? "29 x 500 ohm, copy of the string above its source" : ""}]
+  lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
+}
+lappend devices [pmos Mcopy 8u 0.5u 2 vstring vstring ncopy "copy of the string's source, its gate drives it"]
 lappend devices [pmos Mdac_p [um [expr {8*$pmos_w}]] $pmos_l 8 ndac ndac vdd "return mirror diode"]
 lappend devices [pmos Mbias_p [um [expr {32*$pmos_w}]] $pmos_l 32 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
 lappend devices [pmos Mcas_p [um [expr {8*$pmos_w}]] $pmos_l 8 vcas ndac vdd]
@@ -107,9 +114,6 @@ lappend devices [nmos Mtail_sink_p 1176u $cascode_l 294 tail_p ntail vss "6 DAC 
 lappend devices [nmos Mtail_sink_n 1176u $cascode_l 294 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
-lappend devices [nmos Msink_common [um [expr {4*$unit_w}]] $unit_l 4 nsink_common iref vss "12.5 uA, tail of cal_ref's common-mode amplifier"]
-lappend devices [nmos Mcascode_common [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_common vcn nsink_common]
-lappend devices [nmos Mswitch_common 1u 0.13u 1 icm cal_en nswitch_common]
 
 # The tail sinks run in weak inversion at 0.5 um, where their current moves
 # about 1 % for 10 mV of drain voltage. A small amplifier drives the mirror's
@@ -128,13 +132,13 @@ lappend devices [nmos Mtail_off 1u 0.13u 1 ntail cal_en_b vss "holds the sinks o
 lappend devices [cmim Cbias 26u 26u vbias vss "1 pF, RF through Rbias stays off Mb"]
 lappend devices [cmim Ccas 26u 26u vcas vss]
 foreach {net c} {vbias 20f vcas 20f ndac 8f iref 5f vcn 5f tail_p 20f tail_n 20f rcas 5f icmp 10f vstring 5f nmb 10f
-                 ntail 10f ntail_drain 5f icm 10f} {
+                 ntail 10f ntail_drain 5f} {
   lappend devices [wire $net $c]
 }
 write_cell bias_dac.sch "Bias mirror and 5-bit DAC, typed by typed_cells.tcl" {
   ipin iref ipin code4 ipin code3 ipin code2 ipin code1 ipin code0 ipin cal_en
   opin vbias opin vcas iopin nmb opin tail_p opin tail_n opin icmp
-  opin rcas opin vstring opin icm iopin vdd iopin vss} $devices
+  opin rcas opin vstring iopin vdd iopin vss} $devices
 
 # ---- lna_core: core, bias diode and replica pair ----------------------------
 # The replica and Mb share the drawn cell with M1 so that their fingers can be
@@ -191,27 +195,20 @@ write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typ
 # target taps beside the replica's outputs at balance. The lower part rests
 # on the diode, so the replica's tails sit at a fixed height whatever the
 # supply and the reference current, and the PMOS takes up the rest. Its gate
-# comes from a copy of the target hung from the same node, so it moves with
-# the taps. Above the target a PMOS, not a fixed run of segments, hangs the
-# taps from vdd: a small amplifier sets its gate so that the taps' common
-# mode sits at the replica outputs' at every code. With fixed
-# segments the two common modes drifted 30 mV apart at slow_hot and 80 to
-# 130 mV away from balance, which steered both of the comparator's
-# preamplifier pairs fully. Thirteen bottom segments
+# comes from a copy of the upper part in bias_dac. Thirteen bottom segments
 # lift the tails far enough for their sinks at code 31 at slow_hot_bcs, where
 # the held tail ratio no longer takes a fifth off the tail current. A target
 # of 15 segments on a step of 16 puts the typical code near the middle of the
 # DAC's range.
 set string {
+  top     14 ref_hi  3.6u
   target  15 ref_lo  3.6u
   -        0 rin_hi  -
   step    16 rin_lo  3.6u
   bottom  13 nlevel  15u
 }
 set devices {}
-lappend devices [pmos Mtop 200u 0.5u 40 ref_hi vcm vdd "pass device in weak inversion, 10 to 190 mV at 25 uA"]
-lappend devices [rppd Rtop 0.5u 8.8u vdd ref_hi "4.6 kohm, holds the drop to 115 mV when Mtop is off"]
-set node ref_hi
+set node vdd
 foreach {name count tap length} $string {
   if {$name eq "-"} {
     lappend devices [pmos Mstring 8u 0.5u 2 rin_hi vstring ref_lo "the string's one current, 12.5 uA"]
@@ -227,13 +224,6 @@ foreach {name count tap length} $string {
   }
 }
 lappend devices [nmos Mlevel 2u 0.13u 1 nlevel nlevel vss "near a replica finger's density"]
-for {set index 1} {$index <= 15} {incr index} {
-  set from [expr {$index == 1 ? "ref_hi" : "ncopy_[expr {$index - 1}]"}]
-  set next [expr {$index == 15 ? "ncopy" : "ncopy_$index"}]
-  set note [expr {$index == 1 ? "15 x 500 ohm, copy of the target" : ""}]
-  lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
-}
-lappend devices [pmos Mcopy 8u 0.5u 2 vstring vstring ncopy "sunk by bias_dac, copies Mstring's source"]
 foreach {name from_off from_on} {rin_p rin_hi rin_lo rin_n rin_lo rin_hi ref_p ref_hi ref_lo ref_n ref_lo ref_hi} {
   set note [expr {$name eq "rin_p" ? "transmission gates, swap reverses step and target" : ""}]
   lappend devices [nmos Mswap_${name}_n0 2u 0.13u 1 $name swap_b $from_off $note]
@@ -243,26 +233,9 @@ foreach {name from_off from_on} {rin_p rin_hi rin_lo rin_n rin_lo rin_hi ref_p r
 }
 lappend devices [nmos Minverter_n 1u 0.13u 1 swap_b swap vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 swap_b swap vdd]
-
-# common-mode amplifier
-# The inputs sit within 0.2 V of vdd, so the mirror runs in weak inversion
-# to leave the input devices their Vds. Its output swings about 0.3 V, so
-# Mtop runs in weak inversion too, where that span moves its current a
-# thousandfold.
-lappend devices [nmos Mcommon_ref_p 4u 0.5u 1 ncommon_mirror ref_p icm "taps' mean"]
-lappend devices [nmos Mcommon_ref_n 4u 0.5u 1 ncommon_mirror ref_n icm]
-lappend devices [nmos Mcommon_out_p 4u 0.5u 1 vcm out_p icm "replica outputs' mean"]
-lappend devices [nmos Mcommon_out_n 4u 0.5u 1 vcm out_n icm]
-lappend devices [pmos Mcommon_mirror 40u 0.5u 8 ncommon_mirror ncommon_mirror vdd "wide, Vsg near 0.3 V, taps above the outputs raise vcm"]
-lappend devices [pmos Mcommon_source 40u 0.5u 8 vcm ncommon_mirror vdd]
-lappend devices [cmim Ccommon 45u 45u vcm vss "3 pF, dominant pole of the loop"]
-lappend devices [nmos Mcommon_off 1u 0.13u 1 vcm cal_en_b vss "Mtop fully on with calibration off"]
-lappend devices [nmos Menable_n 1u 0.13u 1 cal_en_b cal_en vss]
-lappend devices [pmos Menable_p 2u 0.13u 1 cal_en_b cal_en vdd]
-foreach {net c} {ref_hi 5f ref_lo 5f rin_hi 5f rin_lo 5f rin_p 10f rin_n 10f ref_p 5f ref_n 5f vcm 10f
-                 ncommon_mirror 3f icm 3f} {
+foreach {net c} {ref_hi 5f ref_lo 5f rin_hi 5f rin_lo 5f rin_p 10f rin_n 10f ref_p 5f ref_n 5f} {
   lappend devices [wire $net $c]
 }
 write_cell cal_ref.sch "Step and target string with swap gates, typed by typed_cells.tcl" {
-  ipin swap iopin vstring opin rin_p opin rin_n opin ref_p opin ref_n
-  ipin out_p ipin out_n ipin cal_en iopin icm iopin vdd iopin vss} $devices
+  ipin swap ipin vstring opin rin_p opin rin_n opin ref_p opin ref_n
+  iopin vdd iopin vss} $devices
