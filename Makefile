@@ -13,8 +13,9 @@ DRAWN    := band_switch input_bias comparator
 BLOCKS   := lna_core $(DRAWN)
 DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
+comma    := ,
 
-.PHONY: all netlists sar flow layout test main signoff crossings model-typical plots clean
+.PHONY: all netlists sar flow layout test main signoff crossings mismatch-corners model-typical plots clean
 
 all: netlists sar layout
 
@@ -106,6 +107,21 @@ crossings: all
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/run \
 	  | tee build/crossings/summary.txt
+
+# ---- calibration over mismatch at every corner, outside CI ----------------------
+
+# The cal bench's fixed-seed mismatch run with 60 samples at each of the five
+# corners, and its table: samples whose searches leave the crossing open,
+# code and trip ranges, and the sigma of the calibrated gain beside that at
+# code 16 in both bands.
+MISMATCH_CORNERS := tt slow_cold slow_hot fast_hot slow_hot_bcs
+
+mismatch-corners: all
+	@mkdir -p build/mismatch
+	signoff sim signoff/ormeta.toml cal --corner $(subst $(eval) ,$(comma),$(MISMATCH_CORNERS)) \
+	  --samples 60 --out build/mismatch/run > build/mismatch/summary.txt \
+	  || echo "signoff sim exited with $$?, rows missed are in summary.txt" | tee -a build/mismatch/summary.txt
+	tclsh tools/mismatch_table.tcl build/mismatch/run $(MISMATCH_CORNERS) | tee build/mismatch/table.txt
 
 # ---- typical model parameters -------------------------------------------------
 
