@@ -566,3 +566,133 @@ drawing of bias_dac and cal_ref, which are not built yet.
      - moderate
      - bias_dac and cal_ref are not drawn yet.
      - none yet.
+
+1.8 Fourth review: mismatch away from tt, the ESD input and CI on two cores
+---------------------------------------------------------------------------
+
+A mismatch run away from tt and one fresh reviewer of the next steps (the
+ESD-aware input, the low-gain mode's switching and CI on two cores) gave
+the cases below. DR26, DR27 and DR30 concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - 5 of 60 samples at slow_hot and 9 of 60 at fast_hot hold one
+       decision through the second search from code 16 to code 31.
+     - serious
+     - The drawn comparator's latch balanced (Design failures, section
+       1.25). A common-mode loop on the taps was tried and taken out.
+     - cal_open_searches and cal_open_searches_mismatch,
+       cal_trip_residual_mismatch; make mismatch-corners, recorded in the
+       datasheet with its commit.
+   * - DR26
+     - A positive discharge lifts vdd and, through Cdc, M1's gate.
+     - serious
+     - The ESD-aware input is not built yet.
+     - none yet.
+   * - DR27
+     - The kit's supply clamp returns to iovss.
+     - serious
+     - The ESD-aware input is not built yet.
+     - none yet.
+   * - DR28
+     - The clean clone summed 197 CPU-minutes, and the parts still to come
+       bring it to about 250.
+     - serious
+     - Nodesets of the held circuit, trapezoidal transients, the loop
+       action rows on the cal bench, fewer extracted fingers, the balance
+       code by bisection, faults at one corner, shares for every bench
+       (CI cost document).
+     - .ci/run prints every bench's and step's CPU; a clean-clone run
+       restricted to two cores.
+   * - DR29
+     - KLU breaks .noise and .sp decks and turns failed operating points
+       into transient ones.
+     - moderate
+     - KLU is not used: it saved 4.5 % of one transient (Design failures,
+       section 1.23).
+     - none needed.
+   * - DR30
+     - Toggling the low-gain mode pulls vcas down.
+     - serious
+     - The low-gain mode is not built yet.
+     - none yet.
+   * - DR31
+     - An empty input layer would let a rule measure pass.
+     - moderate
+     - The measures stay in Tcl. The tie distance fails with no substrate
+       tie, and a spacing rule with no qualifying pair prints its pair
+       count and has no row. A failure on an empty Metal layer is not
+       built.
+     - tests/layout_rules.test (lub-no-tie, lub-no-nplus).
+
+1.9 Review of a common-mode loop on the target taps
+---------------------------------------------------
+
+A change that held the target taps' common mode at the replica outputs' by
+an amplifier and a PMOS pass device went to one fresh reviewer, given only
+the specification and the change. Its findings are below. The loop was
+built, and its attempts are in Design failures, section 1.25. It was taken
+out again, so the findings are closed by its removal, and findings 1 and 7
+are the reason it could not stay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The pass device must drop 168 to 218 mV at codes 24 to 31 at
+       slow_hot, against the 20 to 100 mV budgeted, and cannot reach the
+       taps' height at code 0.
+     - serious
+     - Loop removed. Built, the string's current fell with the drop.
+     - replica bench at slow_cold and slow_hot_bcs (attempts 1 to 3).
+   * - R2
+     - The amplifier's output cannot fall below its tail, which sets the
+       pass device's size.
+     - serious
+     - Loop removed. Built, a weak-inversion pass device of 200 µm was
+       used.
+     - none now.
+   * - R3
+     - The plant gain spreads about 450 times over the codes, so one
+       capacitor cannot give both speed and margin.
+     - serious
+     - Loop removed. Built, a shunt resistor bounded the gain and a broken
+       loop showed 52° at code 16 at tt.
+     - none now.
+   * - R4
+     - The first trial must wait for the amplifier to slew from vss.
+     - moderate
+     - Loop removed.
+     - none now.
+   * - R5
+     - The common-mode check ran only at the balance code.
+     - moderate
+     - The cal bench prints the common-mode difference at the last strobe
+       and the largest at any strobe (common_mv, common_worst_mv).
+     - cal bench at every corner.
+   * - R6
+     - A mismatch row of a few fresh samples may miss every failing seed.
+     - moderate
+     - The 14 failing samples were rerun by seed, and the recorded sweep
+       runs 60 samples at every corner.
+     - make mismatch-corners.
+   * - R7
+     - The copy's sink loses headroom at code 31, and the string's current
+       falls.
+     - minor
+     - Loop removed; this is the failure of attempt 1.
+     - replica bench at slow_cold.

@@ -577,3 +577,59 @@ Fix
    tripped between −0.8 and −2.9 mV. The kick capacitors were also moved
    off the latch to sit side by side above the loads, because the one over
    the latch coupled 2.3 fF from clk into pa_n alone.
+
+1.25 Second search that never flips
+-----------------------------------
+
+Seen
+   In fixed-seed mismatch runs of the cal bench with 60 samples on the
+   design before this note, samples 33, 40, 43, 47 and 50 at slow_hot and 9,
+   16, 33, 35, 40, 43, 47, 50 and 55 at fast_hot ended their second search
+   at code 31. Sample 47 at slow_hot, rerun alone, settled at code 21 with
+   15.53 dB at 2.44 GHz, against 14.51 dB at the corner's own code.
+
+Cause
+   The strobes of sample 47 at slow_hot were read with the comparator's
+   inputs, preamplifier outputs and tails. The first search tripped between
+   −3.8 and −2.3 mV. At the first strobe of the second search (code 16) the
+   comparator read a residual of −2.3 mV (comparator frame) the wrong way,
+   because its offset in the second search state sat below −2.3 mV. The
+   search went on to code 24. There the replica outputs' common mode lay 81
+   to 92 mV below the target taps' (out_p − ref_p = −91.6 mV, out_n − ref_n
+   = −81.2 mV), and at codes 28 to 31 up to 131 mV below. Both
+   preamplifier pairs were steered fully, their output difference shrank
+   from −5.9 to −1.5 mV as the code rose, and it no longer followed the
+   residual of −10 to −16 mV. The latch read the same way at every strobe.
+   Two things made it: the taps hang from vdd while the replica's common
+   mode falls with the code, so away from balance each pair carries the
+   common-mode difference as a standing input; and the drawn comparator's
+   latch nodes were loaded unequally (Design failures, section 1.24), which
+   gave it a state-dependent offset of a few mV at the hot corners.
+
+Attempts
+   1. An amplifier held the taps' common mode at the replica outputs' through
+      a PMOS pass device above the target, with the string's copy hung from
+      the same node. The five slow_hot samples bracketed, but the string's
+      current fell wherever the pass device dropped more than the fixed
+      segments had, since the string runs from vdd to a diode with its PMOS
+      nearly in triode at the slow corners. The replica's headroom fell to
+      2.7 mV at slow_cold and 0.9 mV at slow_hot_bcs, and its output was no
+      longer monotonic at slow_cold (replica bench).
+   2. The same loop with a 4.6 kΩ shunt, which holds the drop to 115 mV:
+      headroom 27.9 mV at slow_hot_bcs, under the 30 mV row.
+   3. A 4.1 kΩ shunt (100 mV): every row met at the five corners, but with
+      the rebalanced comparator sample 16 at fast_hot ended its first search
+      at code 31 and sample 47 at fast_hot tripped at −2.06 mV.
+
+Fix
+   The comparator's latch balanced in the drawing (lat_a and lat_b within
+   0.1 fF, one-strobe trip within 0 to +0.3 mV at the five corners), with
+   the taps hung from vdd as before. Rerun alone, every one of the fourteen
+   samples above and sample 40 at tt bracketed the crossing with the mean of
+   its brackets within ±1 mV of balance, and settled at codes 13 to 14
+   (slow_hot) and 17 to 18 (fast_hot) (cal bench, those samples). The
+   common-mode difference at the strobes still reaches 40 to 86 mV in
+   these samples, so the preamplifier's tolerance of it stays the margin
+   that the mismatch rows watch. The model's comparator is linear and takes
+   its trips from the extracted comparator's block run, so it needs no term
+   for the saturation, which the fix keeps the searches away from.

@@ -133,7 +133,10 @@ The tests of the measurement procedures:
 the calibration bench once from a clone whose path holds capitals, runs the
 whole `signoff run` of each drawn block (signoff/lna_core.toml,
 band_switch.toml, input_bias.toml and comparator.toml) and of the IP
-(signoff/ormeta.toml), and prints signoff/pending and each bench's CPU time.
+(signoff/ormeta.toml), and prints signoff/pending. It runs as many jobs at a
+time as `nproc` gives, times every step with GNU time, and ends with
+`tools/cpu_time.tcl`, which prints the CPU of every bench and fault rerun
+and of every step, and their sum.
 
 The SAR goes from RTL to a routed block through the stock OpenROAD flow for
 ihp-sg13g2, OpenROAD-flow-scripts under `FLOW_HOME` (with Yosys, whose
@@ -150,7 +153,11 @@ copied into model/typical by
 
 The crossings of the corner ranges that the sign-off leaves out run outside
 CI, once, with `make crossings`, and the Crossings document in doc records
-them.
+them. The calibration's fixed-seed mismatch run with 60 samples at each of
+the five corners also runs outside CI, once, and writes its table into
+build/mismatch/table.txt:
+
+    make mismatch-corners
 
 The datasheet's plots are written into doc/plots from a run folder, by
 default that of the whole `signoff run` of signoff/ormeta.toml:
@@ -177,6 +184,6 @@ The folders hold the following.
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
-| tools | CPU time report of a sign-off run, the crossings' configuration, the datasheet's plots |
+| tools | CPU time report of CI, the crossings' configuration, the mismatch sweep's table, the datasheet's plots |
 | signoff | configuration, the locked limits and the pending list |
 | doc | datasheet and its plots, design review, design failures, noise breakdown, crossings |
