@@ -633,3 +633,15 @@ Fix
    that the mismatch rows watch. The model's comparator is linear and takes
    its trips from the extracted comparator's block run, so it needs no term
    for the saturation, which the fix keeps the searches away from.
+
+Still open
+   The recorded sweep of 60 samples at each corner (make mismatch-corners at
+   commit ecbcd65) found no open search at tt, slow_cold, slow_hot and
+   fast_hot. At slow_hot_bcs 10 of 60 samples ran their first search from
+   code 16 to code 31 with the replica outputs' common mode 84 to 88 mV under
+   the taps', and settled at codes 23 and 24, two or three above the
+   corner's 21. The saturation of the preamplifier away from balance is
+   still the mechanism there. A preamplifier that keeps its pairs linear
+   over about ±150 mV of standing input, for example by degenerating them,
+   is the next step, and it must keep the comparator's offset row. The
+   corner stands in the pending list with its count.
