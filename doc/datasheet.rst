@@ -656,12 +656,19 @@ finger's transconductance at the DAC current I(code).
      - 1 / A = r0 + r1 / gm
      - replica output in both swap states, codes 0 to 31
    * - search
-     - first search below target while A (Vs + Vr) < T − Vc, second while
-       A (Vs − Vr) ≤ T + Vc; code = (c1 + c2 + 1) / 2, rounded down
-     - step Vs and target T from the same sweep
+     - first search below target while A (Vs + Vr) < T − Vc + Vt, second
+       while A (Vs − Vr) ≤ T + Vc + Vt; code = (c1 + c2 + 1) / 2, rounded
+       down
+     - step Vs and target T from the same sweep; the comparator's offset
+       Vc, which reverses with the search, and its shared trip Vt from the
+       extracted comparator's block run
 
+The comparator's two trips come from a block run of the extracted
+comparator alone, with its four inputs at the held circuit's node voltages
+and impedances at the code nearest balance, while the replica's difference
+ramps through the target by ±8 mV over 32 strobes in each search state.
 The block runs are made by the model bench at each corner on the whole
-circuit with lna_core extracted and the register outputs held, and
+circuit with the drawn blocks extracted and the register outputs held, and
 model/params.tcl fits the parameters with the least-squares procedures of
 model/fit.tcl and writes them into ormeta_model_params.svh in the bench's
 run folder. The compression transients use two tones of −24 dBm at 2.40 and
