@@ -209,7 +209,7 @@ whole circuit settled at in its own power-up transient. "Extracted" means
 that lna_core, the comparator, band_switch and input_bias were simulated
 from their extracted netlists (capacitance only) and bias_dac and cal_ref
 from their schematics with estimated wire loads. signoff's
-own tables label these figures "on the schematic". Run R1 is described in
+own tables label these figures "on the schematic". Run R5 is described in
 section 9.
 
 .. list-table::
@@ -224,126 +224,126 @@ section 9.
      - Limit
      - Source
    * - tone gain at 2.44 GHz, after calibration
-     - 14.33
-     - 14.57
-     - 14.70
+     - 14.35
+     - 14.61
+     - 14.61
      - dB
      - ≥ 12
-     - R1, extracted
+     - R5, extracted
    * - gain, DECT band, lowest
      - 15.11
      - 15.55
-     - 15.77
+     - 15.64
      - dB
      - ≥ 12
-     - R1, extracted
+     - R5, extracted
    * - gain, Bluetooth band, lowest
      - 14.14
      - 14.43
-     - 14.52
+     - 14.43
      - dB
      - ≥ 12
-     - R1, extracted
+     - R5, extracted
    * - S11 at 1.89 GHz
-     - −11.6
+     - −11.5
      - −10.9
      - −10.1
      - dB
      - ≤ −8
-     - R1, extracted
+     - R5, extracted
    * - S11 at 2.44 GHz
-     - −13.1
+     - −13.0
      - −11.9
      - −11.1
      - dB
      - ≤ −8
-     - R1, extracted
+     - R5, extracted
    * - NF, DECT band, highest
      - 2.01
      - 2.19
-     - 2.73
+     - 2.77
      - dB
      - ≤ 4
-     - R1, extracted
+     - R5, extracted
    * - NF, Bluetooth band, highest
      - 2.00
      - 2.28
-     - 2.63
+     - 2.68
      - dB
      - ≤ 4
-     - R1, extracted
+     - R5, extracted
    * - Rollett K, DECT band, lowest
-     - 12.3
+     - 12.5
      - 14.2
      - 18.2
      -
      - > 1
-     - R1, extracted
+     - R5, extracted
    * - Rollett K, Bluetooth band, lowest
-     - 9.8
+     - 9.9
      - 10.9
      - 13.2
      -
      - > 1
-     - R1, extracted
+     - R5, extracted
    * - K, 50 MHz to 30 GHz, DECT state
-     - 2.33
+     - 2.39
      - 2.61
      - 3.11
      -
      - ≥ 1
-     - R1, extracted
+     - R5, extracted
    * - μ, 50 MHz to 30 GHz, DECT state
      - 1.044
      - 1.051
      - 1.058
      -
      - ≥ 1
-     - R1, extracted
+     - R5, extracted
    * - K, 50 MHz to 30 GHz, Bluetooth state
-     - 2.98
+     - 3.06
      - 3.43
      - 4.03
      -
      - ≥ 1
-     - R1, extracted
+     - R5, extracted
    * - μ, 50 MHz to 30 GHz, Bluetooth state
      - 1.044
      - 1.051
      - 1.058
      -
      - ≥ 1
-     - R1, extracted
+     - R5, extracted
    * - headroom of M1 and M2, after calibration
      - 88
      - 97
-     - 113
+     - 111
      - mV
      - ≥ 0
-     - R1, extracted
+     - R5, extracted
    * - replica headroom, codes 0 to 31
-     - 43
-     - 99
-     - 130
+     - 45
+     - 115
+     - 131
      - mV
      - ≥ 30
-     - R1, extracted
+     - R5, extracted
    * - power after calibration, Bluetooth band
      -
      - 4.67
      -
      - mW
      - ≤ 11
-     - R1, extracted
+     - R5, extracted
    * - IIP3 at 2.44 GHz
      -
      - +2.6
      -
      - dBm
      - ≥ −10 (stretch)
-     - R1, extracted
+     - R5, extracted
 
-The noise figure is at most 2.73 dB at every corner, so the 3 dB stretch of
+The noise figure is at most 2.77 dB at every corner, so the 3 dB stretch of
 the specification is met as well. The noise figures come from .noise at the
 settled code, with the register outputs held by DC sources and the
 calibration circuits off. ngspice has no periodic noise analysis, so noise
@@ -375,7 +375,7 @@ bands and the black lines the specification's limits.
 When rst_n is released, the SAR raises cal_en, which powers the replica, the
 string and the comparator, and runs its two searches on the 20 MHz clock. It
 then holds the mean code, lowers cal_en and raises done. The whole circuit
-reached done 38 cycles after the release of rst_n at every corner of R1,
+reached done 38 cycles after the release of rst_n at every corner of R5,
 against the limit of 40 cycles. The code is held until the next reset.
 
 5.2 Code and gain against corner
@@ -383,7 +383,7 @@ against the limit of 40 cycles. The code is held until the next reset.
 
 The table below gives the settled code at each corner and the lowest gain in
 the Bluetooth band after calibration and with the code held at 16, the code
-of a fixed mirror. All figures are from R1, extracted.
+of a fixed mirror. All figures are from R5, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -401,23 +401,23 @@ of a fixed mirror. All figures are from R1, extracted.
      - 14.14
      - 15.54
    * - slow_hot
-     - 14
-     - 14.42
+     - 13
+     - 14.26
      - 14.70
    * - fast_hot
-     - 18
-     - 14.52
+     - 17
+     - 14.39
      - 14.26
    * - slow_hot_bcs
-     - 22
-     - 14.45
-     - not held by a row
+     - 21
+     - 14.36
+     - 13.77
 
 After calibration the lowest gain lies within 0.43 dB of tt in the DECT band
 and 0.28 dB in the Bluetooth band over the five corners, against the
 specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 0.81 dB
 from its tt value over the four corners of the limits file. The code moves
-from 8 to 22 over the corners, inside the row's range of 3 to 28. The DECT
+from 8 to 21 over the corners, inside the row's range of 3 to 28. The DECT
 band's spread comes from the wcs passive corners, which the replica does not
 see (Design failures, section 1.21).
 
@@ -425,31 +425,32 @@ see (Design failures, section 1.21).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop sets the bias from the ratio of the string, not from the reference
-current's value. The table below gives the settled code and the lowest
-Bluetooth gain at tt with iref at 40, 50 and 60 µA (R1, extracted).
+current's value. The table below gives the settled code and the gain at
+the Bluetooth band's centre at tt with iref at 40, 50 and 60 µA, from the
+cal bench (R5, extracted).
 
 .. list-table::
    :header-rows: 1
 
    * - iref (µA)
      - Settled code
-     - Gain, Bluetooth band (dB)
+     - Gain at 2.44 GHz (dB)
    * - 40
-     - 20
-     - 14.46
+     - 19
+     - 14.58
    * - 50
      - 14
-     - 14.43
+     - 14.67
    * - 60
      - 10
-     - 14.41
+     - 14.65
 
-The gain stays within 0.04 dB of its value at 50 µA.
+The gain stays within 0.09 dB of its value at 50 µA.
 
 5.4 Mismatch
 ~~~~~~~~~~~~
 
-The cal bench ran 30 fixed-seed mismatch samples at tt in R1, each a whole
+The cal bench ran 30 fixed-seed mismatch samples at tt in R5, each a whole
 calibration transient followed by the gain at both band centres at the
 settled code and at code 16. The comparator bench ran 30 samples of its own.
 The results are given in the following table.
@@ -461,34 +462,85 @@ The results are given in the following table.
      - Value
      - Source
    * - settled code over 30 samples
-     - 13 to 16
-     - R1, extracted
+     - 13 to 15
+     - R5, extracted
+   * - searches leaving the crossing unbracketed
+     - none
+     - R5, extracted
+   * - trip of the two searches' mean bracket, point nearest balance
+     - 0 mV in every sample
+     - R5, extracted
    * - σ of the calibrated gain at 1.89 GHz
-     - 0.116 dB
-     - R1, extracted
+     - 0.102 dB
+     - R5, extracted
    * - σ of the calibrated gain at 2.44 GHz
-     - 0.111 dB
-     - R1, extracted
+     - 0.098 dB
+     - R5, extracted
    * - σ of the gain at code 16 at 1.89 GHz
-     - 0.093 dB
-     - R1, extracted
+     - 0.090 dB
+     - R5, extracted
    * - σ of the gain at code 16 at 2.44 GHz
-     - 0.089 dB
-     - R1, extracted
+     - 0.086 dB
+     - R5, extracted
    * - comparator input offset σ, before calibration
      - 1.25 mV
-     - R1, schematic
+     - R5, schematic
 
-Under mismatch alone the calibrated gain spreads by about a quarter more
-than the gain at code 16 of the same samples. Three σ of the calibrated gain
-is 0.35 dB at 1.89 GHz and 0.33 dB at 2.44 GHz, well inside the 1.5 dB of the
-specification and outside the project's 0.3 dB goals. The two searches
-cancel the offsets: the bracket of the mean trip held balance in every
-sample. The plot below draws the calibrated gain of the model's 200 seeds
-(section 8.3) beside the 30 samples of run R4, on the design before the
-kick capacitors and the tail mirror's hold amplifier, and has not been
-remade from R1. The model's code at zero comparator offset is now the whole
-circuit's code at tt (section 8.2).
+Under mismatch alone the calibrated gain spreads by about a seventh more
+than the gain at code 16 of the same samples. Three σ of the calibrated
+gain is 0.305 dB at 1.89 GHz and 0.293 dB at 2.44 GHz, well inside the 1.5
+dB of the specification, against the project's 0.3 dB goals.
+
+The same run at 60 samples at each of the five corners (R6) is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples with an open search
+     - Codes
+     - Trip (mV)
+     - σ calibrated, 1.89 / 2.44 GHz (dB)
+     - σ at code 16, 1.89 / 2.44 GHz (dB)
+   * - tt
+     - none of 60
+     - 13 to 15
+     - 0 to +0.25
+     - 0.101 / 0.097
+     - 0.094 / 0.090
+   * - slow_cold
+     - none of 60
+     - 7 to 9
+     - 0 to +0.17
+     - 0.132 / 0.128
+     - 0.101 / 0.097
+   * - slow_hot
+     - none of 60
+     - 12 to 15
+     - 0 to +0.53
+     - 0.114 / 0.109
+     - 0.084 / 0.079
+   * - fast_hot
+     - none of 60
+     - 16 to 19
+     - −0.95 to 0
+     - 0.106 / 0.101
+     - 0.080 / 0.076
+   * - slow_hot_bcs
+     - 10 of 60
+     - 20 to 24
+     - 0 to +1.88
+     - 0.132 / 0.127
+     - 0.086 / 0.082
+
+A search is open where it read one way only or ended at code 0 or 31. At
+slow_hot_bcs ten samples run their first search from code 16 to code 31,
+with the replica outputs' common mode up to 88 mV under the target taps',
+where both preamplifier pairs are steered fully, and settle two or three
+codes high (Design failures, section 1.25). The plot below draws the
+calibrated gain of the model's 200 seeds (section 8.3) beside the 30
+samples of R5.
 
 .. image:: plots/cal_spread.png
    :alt: calibrated gain of the model's 200 seeds and of 30 transistor samples
@@ -567,8 +619,8 @@ describes the method and the changes that the breakdown led to.
 Four blocks are drawn by Magic Tcl scripts from the kit's device generators,
 with drawing procedures shared in layout/draw.tcl. bias_dac and cal_ref are
 still schematics with estimated wire loads. Each drawn block passes DRC and
-LVS in its own configuration of run R2, where signoff gives the areas of the
-following table, and every bench of R1 simulates its extracted netlist
+LVS in its own configuration of run R7, where signoff gives the areas of the
+following table, and every bench of R5 simulates its extracted netlist
 (capacitance only).
 
 .. list-table::
@@ -578,16 +630,19 @@ following table, and every bench of R1 simulates its extracted netlist
      - Area (µm²)
      - Matching and wiring
    * - lna_core
-     - 34,649
+     - 29,822
      - M1, Mb and the replica's two sides in one row of 80 interleaved
        devices with a dummy finger at each end; the replica's loads and
-       bridge in one common-centroid row
+       bridge in one common-centroid row; the replica's cascodes as 48
+       fingers of 10 µm, ABBA
    * - comparator
-     - 21,429
+     - 18,711
      - the four input devices of the two pairs in common centroid (order
        A1 A2 B1 B2 repeated and then mirrored) with dummy fingers at both
-       ends; the StrongARM and SR latches drawn as mirror images about the
-       centre line; the kick capacitors beside the preamplifier loads
+       ends, in fingers of 10 µm; the StrongARM and SR latches drawn as
+       mirror images about the centre line, with the latch nodes loaded
+       within 0.1 fF of each other; the kick capacitors side by side above
+       the preamplifier loads
    * - input_bias
      - 4,099
      - Cdc and Rbias with short, wide RF wiring
@@ -596,13 +651,14 @@ following table, and every bench of R1 simulates its extracted netlist
      - Cband, the NMOS switch and the bleed resistor with short, wide
        RF wiring
 
-Each block's own row is held at the five corners in R2: the DC block's
+Each block's own row is held at the five corners in R7: the DC block's
 capacitance and Rbias's resistance, the band switch's added capacitance in
 both states, the comparator's decisions at ±3 mV, and the core's headroom at
 a fixed bias. The project's own measures of the LU.b tie distance, of the
 wide-metal spacing rules and of the centroids of the interleaved and
 common-centroid devices run on every drawn block (layout_measures bench of
-R1). The pictures below were rendered from the GDS of R3 with the kit's
+R5). The pictures of lna_core and the comparator were rendered from the GDS
+of R7, and those of input_bias and band_switch from R3, with the kit's
 KLayout layer properties, through `make plots`.
 
 .. image:: plots/lna_core.png
@@ -680,8 +736,10 @@ run folder. The compression transients use two tones of −24 dBm at 2.40 and
 
 The model is compared with the extracted transistors over all 32 codes in
 both bands at every corner. The table below gives the largest differences,
-the model's code at zero comparator offset and the code that the whole
-circuit settled at in its own power-up transient (R1).
+the extracted comparator's trips in the two search states from the model
+bench's block run, the model's code with those trips and at zero comparator
+offset, and the code that the whole circuit settled at in its own power-up
+transient (R5).
 
 .. list-table::
    :header-rows: 1
@@ -689,51 +747,62 @@ circuit settled at in its own power-up transient (R1).
    * - Corner
      - Gain error (dB)
      - NF error (dB)
+     - Trips (mV)
      - Model code
+     - Model code, zero offset
      - Whole-circuit code
    * - tt
      - 0.060
      - 0.008
+     - +0.41 / −0.10
+     - 14
      - 14
      - 14
    * - slow_cold
      - 0.125
      - 0.007
+     - −0.16 / −0.17
+     - 8
      - 8
      - 8
    * - slow_hot
      - 0.212
      - 0.010
+     - +0.35 / −0.18
      - 13
-     - 14
+     - 13
+     - 13
    * - fast_hot
      - 0.059
      - 0.004
+     - −0.33 / −0.85
+     - 17
      - 18
-     - 18
+     - 17
    * - slow_hot_bcs
      - 0.126
      - 0.006
+     - +0.38 / −0.16
      - 21
-     - 22
+     - 20
+     - 21
 
 The gain agrees within 0.21 dB at every corner, against the specification's
-0.5 dB. The model's code is the replica's crossing of its target with no
-comparator offset, and it meets the whole circuit's code at three corners
-and lies one below it at slow_hot and slow_hot_bcs. There the drawn
-comparator's offset, about ±2.5 mV in the two search states, splits the
-searches about the crossing, and their mean rounds up. The model's
-calibrated gain at slow_hot is therefore 0.23 dB below the transistors' at
-their code, outside the project's 0.2 dB row, which stands in the pending
-list. Before the comparator's kick was removed, the whole circuit settled 3
-codes above the model at tt and 8 above at fast_hot (Design review, section
-1.5, case C3). The replica's gain law carries a 1/gm² term and the model
-draws the DAC's sinks, both fitted or taken from the block runs of each
-corner.
+0.5 dB. With the comparator's trips the model's code is the whole circuit's
+at every corner, and its calibrated gain lies within 0.08 dB of the
+transistors' at their code in both bands (rows model_calgain_1g9 and
+model_calgain_2g4, ±0.2 dB). The trips enter the searches as an offset that
+reverses with the search and a trip that both share. With the drawn
+comparator as it was before its latch was balanced, the trips reached
+−1.75 and +1.87 mV at slow_hot and the model settled one code below the
+whole circuit there (Design failures, section 1.22). The replica's gain law
+carries a 1/gm² term and the model draws the DAC's sinks, both fitted or
+taken from the block runs of each corner.
 
-At tt the model puts IIP3 at +3.5, +1.3 and −2.0 dBm and the 1 dB point at
-−9.1, −11.0 and −13.3 dBm for codes 4, 16 and 28 (R4). Each figure meets
-its transient within 0.08 dB at tt and within 0.36 dB at every corner. The
+At tt the model's compression transients put IIP3 at +4.2, +1.5 and
+−1.8 dBm and the 1 dB point at −8.8, −10.9 and −13.1 dBm for codes 4, 16
+and 28 (R5). The model meets each within 0.08 dB at tt and within 0.33 dB
+at every corner. The
 output figures pass through the three codes, and what is left is the
 difference between the model's gain at 2.44 GHz and the transient's gain at
 2.40 GHz.
@@ -746,30 +815,33 @@ comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
 ΔW and ΔL of M1, Mb, the replica's fingers, the replica's tail mirror and
 the PMOS return mirror, and the rppd errors of the replica's loads and
 bridge and of the string's target and step segments, from the kit's
-mismatch parameters. The results are given in the following table (R4).
+mismatch parameters, about the comparator's trips from its block run. The
+results are given in the following table (R5).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model, 200 seeds
-     - Transistors, 30 samples (R4)
+     - Transistors, 30 samples (R5)
    * - calibrated gain, largest distance from typical
-     - 0.33 dB
-     - 0.32 dB at 3σ
+     - 0.32 dB
+     - 0.31 dB at 3σ (1.89 GHz)
    * - gain at code 16, largest distance from typical
-     - 0.23 dB
-     - 0.23 dB at 3σ
+     - 0.29 dB
+     - 0.27 dB at 3σ (1.89 GHz)
    * - σ of the settled code
-     - 0.44
-     - 0.55
+     - 0.62
+     - 0.69
    * - seeds at code 0 or 31
      - 0
      - none of the 30
 
-The calibrated spread is 0.33 dB against the specification's 1.5 dB. The
-model's code σ lies 19 % under the transistors', inside the project goal of
-30 %.
+The calibrated spread is 0.32 dB against the specification's 1.5 dB. The
+model's code σ lies 11 % under the transistors', inside the project goal of
+30 %. The model's comparator is linear, so it does not show the searches
+that railed at slow_hot_bcs (section 5.4), which run where the preamplifier
+saturates.
 
 8.4 Using the model
 ~~~~~~~~~~~~~~~~~~~
@@ -820,6 +892,23 @@ in the following table.
      - `make layout`
      -
      - commit 4cfce3f
+   * - R5
+     - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
+       restricted to two cores
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
+       at tt
+     - commit 05c061b
+   * - R6
+     - `make mismatch-corners`
+     - 60 mismatch samples at each of tt, slow_cold, slow_hot, fast_hot and
+       slow_hot_bcs
+     - commit ecbcd65, whose circuits are those of 05c061b
+   * - R7
+     - `signoff run` of signoff/lna_core.toml, comparator.toml,
+       input_bias.toml and band_switch.toml, in the same run of `.ci/run`
+       as R5, and `make layout` on the same commit for the pictures
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs
+     - commit 05c061b
    * - R4
      - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
@@ -828,10 +917,12 @@ in the following table.
        amplifier, the 15-segment target and the drawn comparator,
        band_switch and input_bias
 
-R1 and R2 are the runs whose figures the README gives. The curves of
-section 4.2, the noise breakdown of section 6 and the model's compression
-and mismatch figures of sections 8.2 and 8.3 are from R4 and were not
-remade for R1. The layout pictures are from R3.
+R5, R6 and R7 are the runs whose figures the README gives. R1 to R3 made
+the figures of earlier issues of this datasheet, on commit 4cfce3f, and are
+kept for the sections that still cite them. The curves of section 4.2 and
+the noise breakdown of section 6 are from R4 and were not remade. The spread
+plot of section 5.4 was remade from R5, and the pictures of lna_core and the
+comparator from R7.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
 tools/core_picture.py through `make plots`. After a whole `signoff run

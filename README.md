@@ -26,90 +26,101 @@ replica, the string and the comparator down.
 ## Results
 
 The figures below are from `signoff run signoff/ormeta.toml`, run by
-`.ci/run` on a clean clone of commit 4cfce3f, read from the run's
-values.csv and bench logs. lna_core, the comparator, band_switch and
-input_bias are drawn and every bench simulates their extracted netlists
-(capacitance only); bias_dac and cal_ref are schematics with estimated wire
-loads. The calibrated rows hold the code that the whole circuit settled at
-in its own power-up transient at that corner. The commit that follows
-4cfce3f shortens the comparator_loop bench from 24 to 16 strobes a search
-state, so its trips in this README are of 24 strobes.
+`.ci/run` on a clean clone of commit 05c061b restricted to two cores
+(`taskset -c 0,1`), read from the run's values.csv and bench logs. The
+whole `.ci/run` took 39 min 16 s of wall time and 74.3 CPU-minutes by
+`tools/cpu_time.tcl` (the CI cost document in doc gives every bench's
+share). lna_core, the comparator, band_switch and input_bias are drawn and
+every bench simulates their extracted netlists (capacitance only); bias_dac
+and cal_ref are schematics with estimated wire loads. The calibrated rows
+hold the code that the whole circuit settled at in its own power-up
+transient at that corner. That run's only failure was the kick capacitor
+fault's patch, which no longer applied to the rebalanced comparator. The
+patch was remade in the next commit and caught at tt and fast_hot by a cal
+run of its own (5.15 mV at fast_hot).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.57 | 14.33 | 14.55 | 14.70 | 14.61 |
-| Settled code | 3 to 28 | 14 | 8 | 14 | 18 | 22 |
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.61 | 14.35 | 14.42 | 14.58 | 14.56 |
+| Settled code | 3 to 28 | 14 | 8 | 13 | 17 | 21 |
 | Cycles from reset release to done | ≤ 40 | 38 | 38 | 38 | 38 | 38 |
-| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | −0.22 | −0.04 | −0.47 | −0.43 | −0.11 |
-| Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | 0 | 0 | 0 | 0 | +0.39 |
-| S11 at 1.89 GHz (dB) | ≤ −8 | −10.9 | −10.1 | −10.5 | −11.5 | −11.6 |
-| S11 at 2.44 GHz (dB) | ≤ −8 | −11.9 | −11.1 | −11.7 | −12.7 | −13.1 |
-| Gain, DECT band, lowest (dB) | ≥ 12 | 15.55 | 15.11 | 15.29 | 15.77 | 15.63 |
-| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.43 | 14.14 | 14.42 | 14.52 | 14.45 |
-| NF, DECT band, highest (dB) | ≤ 4 | 2.19 | 2.01 | 2.73 | 2.34 | 2.37 |
-| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.28 | 2.00 | 2.63 | 2.51 | 2.48 |
-| Rollett K, DECT band, lowest | > 1 | 14.2 | 18.2 | 13.5 | 12.4 | 12.3 |
-| Rollett K, Bluetooth band, lowest | > 1 | 10.9 | 13.2 | 9.8 | 10.0 | 9.8 |
-| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.11 | 2.33 | 2.46 | 2.44 |
+| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | +0.13 | −0.00 | −0.24 | −0.54 | +0.36 |
+| Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | 0 | 0 | 0 | −0.24 | 0 |
+| S11 at 1.89 GHz (dB) | ≤ −8 | −10.9 | −10.1 | −10.4 | −11.4 | −11.5 |
+| S11 at 2.44 GHz (dB) | ≤ −8 | −11.9 | −11.1 | −11.6 | −12.5 | −13.0 |
+| Gain, DECT band, lowest (dB) | ≥ 12 | 15.55 | 15.11 | 15.13 | 15.64 | 15.53 |
+| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.43 | 14.14 | 14.26 | 14.39 | 14.36 |
+| NF, DECT band, highest (dB) | ≤ 4 | 2.20 | 2.01 | 2.77 | 2.37 | 2.40 |
+| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.28 | 2.00 | 2.68 | 2.55 | 2.51 |
+| Rollett K, DECT band, lowest | > 1 | 14.2 | 18.2 | 13.9 | 12.7 | 12.5 |
+| Rollett K, Bluetooth band, lowest | > 1 | 10.9 | 13.2 | 10.0 | 10.3 | 9.9 |
+| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.11 | 2.39 | 2.52 | 2.49 |
 | μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.43 | 4.03 | 2.98 | 3.29 | 3.21 |
+| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.43 | 4.03 | 3.06 | 3.37 | 3.26 |
 | μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 89 | 88 | 113 | 90 |
-| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 99 | 45 | 46 | 130 | 43 |
-| Tail ratio at code 16, over its design value | within 2 % of tt | 1.0133 | 1.0085 | 1.0076 | 1.0196 | 1.0079 |
+| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 89 | 88 | 111 | 91 |
+| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 115 | 61 | 56 | 131 | 45 |
+| Tail ratio at code 16, over its design value | within 2 % of tt | 1.0132 | 1.0085 | 1.0076 | 1.0195 | 1.0079 |
 
-The comparator trips at the replica's balance: 2 pF kick capacitors on its
-preamplifier outputs keep the latch's kick off the target taps, where it had
-moved the trip 4.7 mV (tt) to 8.8 mV (fast_hot) above balance. A hold
-amplifier keeps the replica's tail mirror at the tails' level, so the tail
-ratio holds within 0.8 % of tt at codes 0, 16 and 31 at every corner, where
-it ranged from 0.74 to 1.23. Power after calibration is 4.67 mW at tt (limit
-11 mW). The calibrated gain, lowest over each band, lies within 0.43 dB of tt
-in the DECT band and 0.28 dB in the Bluetooth band over the five corners,
-where the Bluetooth gain at the fixed code 16 moves by up to 0.81 dB over the
-four locked corners. The 0.5 dB tracking goals are met, and the 0.3 dB goal
-of the DECT band is not (signoff/pending). With iref at 40 and 60 µA the code
-moves to 20 and 10 and the Bluetooth gain stays within 0.04 dB of its 50 µA
-value. Over 30 fixed-seed mismatch samples at tt the code settles at 13 to 16
-and the calibrated gain has σ of 0.116 dB at 1.89 GHz and 0.111 dB at
-2.44 GHz, against 0.093 and 0.089 dB at code 16, so 3σ misses the 0.3 dB
-goals (0.35 and 0.33 dB). The comparator's offset σ is 1.25 mV over 30
-samples on the schematic, the extracted comparator's offset at tt is
-−1.32 mV, and IIP3 at tt is +2.6 dBm. Each drawn block passes DRC and LVS in
-its own configuration (lna_core 34,649 µm², comparator 21,429 µm²,
+The comparator's latch is drawn with its two nodes loaded within 0.1 fF of
+each other, where a 0.6 fF difference had given the drawn comparator a
+state-dependent offset of a few mV at the hot corners. With it, every
+mismatch sample at tt, slow_cold, slow_hot and fast_hot brackets the
+replica's crossing in both searches. At slow_hot_bcs 10 of 60 samples still
+run their first search to code 31 and settle two or three codes high
+(signoff/pending). The table below is the fixed-seed mismatch sweep of
+`make mismatch-corners` at commit ecbcd65, whose circuits are those of
+05c061b.
+
+| Corner | Samples with an open search | Codes | Trip (mV) | σ calibrated, 1.89 / 2.44 GHz (dB) | σ at code 16 (dB) |
+|---|---|---|---|---|---|
+| tt | none of 60 | 13 to 15 | 0 to +0.25 | 0.101 / 0.097 | 0.094 / 0.090 |
+| slow_cold | none of 60 | 7 to 9 | 0 to +0.17 | 0.132 / 0.128 | 0.101 / 0.097 |
+| slow_hot | none of 60 | 12 to 15 | 0 to +0.53 | 0.114 / 0.109 | 0.084 / 0.079 |
+| fast_hot | none of 60 | 16 to 19 | −0.95 to 0 | 0.106 / 0.101 | 0.080 / 0.076 |
+| slow_hot_bcs | 10 of 60 | 20 to 24 | 0 to +1.88 | 0.132 / 0.127 | 0.086 / 0.082 |
+
+Power after calibration is 4.67 mW at tt (limit 11 mW). The calibrated
+gain, lowest over each band, lies within 0.43 dB of tt in the DECT band and
+0.28 dB in the Bluetooth band over the five corners. The 0.5 dB tracking
+goals are met, and the 0.3 dB goal of the DECT band is not. The loop action
+runs on the cal bench: with iref at 40 and 60 µA the code moves to 19 and 10
+and the gain at 2.44 GHz stays within 0.09 dB of its 50 µA value. Over 30
+fixed-seed samples at tt the code settles at 13 to 15, every search
+brackets the crossing with the mean trip at balance, and the calibrated
+gain's σ is 0.102 dB at 1.89 GHz and 0.098 dB at 2.44 GHz, so 3σ is 0.305
+and 0.293 dB against the 0.3 dB goals. The comparator's offset σ is 1.25 mV
+over 30 samples on the schematic, the extracted comparator's offset at tt
+is +0.19 mV, and IIP3 at tt is +2.6 dBm. Each drawn block passes DRC and LVS
+in its own configuration (lna_core 29,822 µm², comparator 18,711 µm²,
 input_bias 4,099 µm², band_switch 828 µm²). The crossings outside the
-sign-off corners were run on the design before these blocks were drawn and
-have not been run again (Crossings document).
+sign-off corners were run on an earlier design and have not been run again
+(Crossings document).
 
 The real-number model is fitted at each corner by the model bench of the
 same run, from block runs of the whole circuit with the drawn blocks
-extracted and the code held, and is then compared with those runs over codes
-0 to 31 in both bands and with the code that the whole circuit settled at in
-the bench's own calibration transient. Its code is the replica's crossing of
-the target with no comparator offset.
+extracted and the code held, including a block run of the extracted
+comparator alone at the loop's node voltages for its trip in each search
+state. It is compared with those runs over codes 0 to 31 in both bands and
+with the code that the whole circuit settled at in the bench's own
+calibration transient.
 
 | Model figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Model code less settled code | −1 to +1 | 0 | 0 | −1 | 0 | −1 |
-| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | +0.011 | −0.014 | −0.233 | +0.005 | −0.113 |
-| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | +0.015 | −0.018 | −0.225 | +0.008 | −0.111 |
+| Model code, no comparator offset, less settled code | −1 to +1 | 0 | 0 | 0 | +1 | −1 |
+| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | +0.011 | −0.014 | −0.073 | +0.011 | −0.011 |
+| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | +0.016 | −0.018 | −0.072 | +0.015 | −0.013 |
 | Model gain error over codes 0 to 31 (dB) | ≤ 0.5 | 0.060 | 0.125 | 0.212 | 0.059 | 0.126 |
-| Model code, no comparator offset |  | 14 | 8 | 13 | 18 | 21 |
+| Model code with the comparator's trips | | 14 | 8 | 13 | 17 | 21 |
 
-At slow_hot the whole circuit settles one code above the model: the drawn
-comparator's offset splits the two searches about the crossing and their
-mean rounds up. The model's calibrated gain there is 0.23 dB below the
-transistors', against the 0.2 dB of its row, which stays in signoff/pending.
 Over the model's 200 fixed seeds at tt the calibrated gain stays within
-0.34 dB of typical (limit 1.5 dB), and the code's σ is 0.61 against 0.74 over
-the cal bench's 30 transistor samples. No seed reaches code 0 or 31. The
-SAR's testbench ran its searches against the model's comparator and the
+0.32 dB of typical (limit 1.5 dB), and the code's σ is 0.62 against 0.69
+over the cal bench's 30 transistor samples. No seed reaches code 0 or 31.
+The SAR's testbench ran its searches against the model's comparator and the
 reset test with no failure and no unknown output. The stock flow routed the
 SAR with no violation and left 0.889 ns of slack at the slow corner and
-0.224 ns at the fast corner. Each of the seven planted faults is caught,
-among them the kick capacitors left out, which the strobe row catches at
-fast_hot. What is not met or not built yet is listed in signoff/pending,
-which CI prints.
+0.224 ns at the fast corner. Each of the seven planted faults is caught. What is
+not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -186,4 +197,4 @@ The folders hold the following.
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
 | tools | CPU time report of CI, the crossings' configuration, the mismatch sweep's table, the datasheet's plots |
 | signoff | configuration, the locked limits and the pending list |
-| doc | datasheet and its plots, design review, design failures, noise breakdown, crossings |
+| doc | datasheet and its plots, design review, design failures, noise breakdown, crossings, CI cost and shares |
