@@ -37,7 +37,11 @@ hold the code that the whole circuit settled at in its own power-up
 transient at that corner. That run's only failure was the kick capacitor
 fault's patch, which no longer applied to the rebalanced comparator. The
 patch was remade in the next commit and caught at tt and fast_hot by a cal
-run of its own (5.15 mV at fast_hot).
+run of its own (5.15 mV at fast_hot). A clean-clone `.ci/run` of commit
+b8a304c on all eight cores of this machine exited 0 in 14 min 28 s with
+81.5 CPU-minutes: SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN
+for the IP with only the pending goals open, its faults 7 of 7 caught, and
+the same figures.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
