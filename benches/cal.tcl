@@ -28,13 +28,7 @@ proc centre_gain_db {setup code key} {
 
 # ---- options -----------------------------------------------------------------
 
-set iref 50e-6
-foreach {option value} $argv {
-    switch -- $option {
-        --iref  { set iref $value }
-        default { error "cal: unknown option $option" }
-    }
-}
+set iref [powerup::iref_option $argv cal]
 
 # ---- calibration -------------------------------------------------------------
 

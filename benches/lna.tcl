@@ -7,13 +7,7 @@ source [file join [file dirname [file normalize [info script]]] powerup.tcl]
 
 # ---- options ---------------------------------------------------------------
 
-set iref 50e-6
-foreach {option value} $argv {
-    switch -- $option {
-        --iref  { set iref $value }
-        default { error "lna: unknown option $option" }
-    }
-}
+set iref [powerup::iref_option $argv lna]
 
 set setup [powerup::corner $iref]
 proc report {name value} {

@@ -58,6 +58,18 @@ proc powerup::corner {{iref 50e-6}} {
                        [file join $root spice ormeta.spice]]
 }
 
+# Reference current from a bench's command line (--iref A), 50 uA by default.
+proc powerup::iref_option {arguments bench} {
+    set iref 50e-6
+    foreach {option value} $arguments {
+        switch -- $option {
+            --iref  { set iref $value }
+            default { error "$bench: unknown option $option" }
+        }
+    }
+    return $iref
+}
+
 # ---- bench sources -------------------------------------------------------
 
 # Supplies, reference current and control pins, each through a real source
