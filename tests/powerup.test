@@ -145,6 +145,16 @@ test tone-gain-missing {a missing output file is an error} -body {
     powerup::tone_gain_db [dict create output [file join [temporaryDirectory] nofile.dat]] 2.2e-6
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ---- command line -------------------------------------------------------------
+
+test iref-option {the default is 50 uA, and --iref sets another current} -body {
+    list [powerup::iref_option {} cal] [powerup::iref_option {--iref 40e-6} cal]
+} -result {50e-6 40e-6}
+
+test iref-option-unknown {an unknown option names the bench and fails} -body {
+    powerup::iref_option {--irf 40e-6} lna
+} -returnCodes error -result {lna: unknown option --irf}
+
 # ---- ends of the searches ----------------------------------------------------
 
 test search-end-kept {a last trial read below is kept} -body {
