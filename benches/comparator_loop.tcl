@@ -64,17 +64,6 @@ proc comparator_loop::residuals {setup} {
     return $rows
 }
 
-# Code whose residual lies nearest balance.
-proc comparator_loop::nearest {rows} {
-    set best [lindex $rows 0]
-    foreach row $rows {
-        if {abs([lindex $row 1]) < abs([lindex $best 1])} {
-            set best $row
-        }
-    }
-    expr {int(round([lindex $best 0]))}
-}
-
 # ---- strobed transient ----------------------------------------------------------
 
 # The held circuit at one code and swap state, its comparator strobed by a
@@ -142,7 +131,7 @@ proc comparator_loop::strobed {setup code swap} {
 # ---- figures ----------------------------------------------------------------------
 
 set setup [powerup::corner]
-set code  [comparator_loop::nearest [comparator_loop::residuals $setup]]
+set code  [model_runs::nearest [comparator_loop::residuals $setup]]
 report balance_code $code
 set trips {}
 foreach swap {0 1} {

@@ -244,21 +244,33 @@ namespace eval model_runs {
     variable trip_swing  8e-3
 }
 
-# Code of the forward replica rows whose output lies nearest the target.
-proc model_runs::balance_code {replica} {
-    set best ""
-    foreach row $replica {
-        lassign $row swap code output target
-        if {$swap != 0} continue
-        set residual [expr {abs($output - $target)}]
-        if {$best eq "" || $residual < [lindex $best 1]} {
-            set best [list $code $residual]
+# Code of rows {code residual} whose residual lies nearest balance.
+proc model_runs::nearest {rows} {
+    if {![llength $rows]} {
+        error "model_runs: no codes to find balance among"
+    }
+    set best [lindex $rows 0]
+    foreach row $rows {
+        if {abs([lindex $row 1]) < abs([lindex $best 1])} {
+            set best $row
         }
     }
-    if {$best eq ""} {
+    expr {int(round([lindex $best 0]))}
+}
+
+# Code of the forward replica rows whose output lies nearest the target.
+proc model_runs::balance_code {replica} {
+    set rows {}
+    foreach row $replica {
+        lassign $row swap code output target
+        if {$swap == 0} {
+            lappend rows [list $code [expr {$output - $target}]]
+        }
+    }
+    if {![llength $rows]} {
         error "model_runs: the replica sweep has no forward rows"
     }
-    lindex $best 0
+    nearest $rows
 }
 
 # The comparator's inputs at one code and swap state, from an operating

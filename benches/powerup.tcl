@@ -249,6 +249,17 @@ proc powerup::code_of {levels supply} {
     return $code
 }
 
+# Code held by the driver outputs at a time, from rows of {time bit4 ...
+# bit0}.
+proc powerup::code_at {codes time supply} {
+    set count [expr {[llength [lindex $codes 0]] - 1}]
+    set levels {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend levels [value_at $codes $index $time]
+    }
+    code_of $levels $supply
+}
+
 # Figures of the calibration: cycles, settled code, the time done rose, the
 # replica's residual at the last strobe and the comparator's trip in each
 # search.
@@ -263,12 +274,7 @@ proc powerup::calibration {setup files} {
 
     # Settled code, read from the driver outputs after done.
     set codes [table [dict get $files codes] [llength $code_bits]]
-    set sample_time [expr {$done_time + 20e-9}]
-    set levels {}
-    for {set index 1} {$index <= [llength $code_bits]} {incr index} {
-        lappend levels [value_at $codes $index $sample_time]
-    }
-    dict set figures cal_code [code_of $levels $dvdd]
+    dict set figures cal_code [code_at $codes [expr {$done_time + 20e-9}] $dvdd]
 
     # Residual just before the last strobe rises.
     set strobes [transient::crossings [table [dict get $files strobe] 1] 1 [expr {$dvdd / 2}] rise]
@@ -303,11 +309,8 @@ proc powerup::calibration {setup files} {
         lappend brackets [transient::trip_bracket $pairs]
 
         # each search's own code, from its last trial and decision
-        set levels {}
-        for {set index 1} {$index <= $bits} {incr index} {
-            lappend levels [value_at $codes $index [expr {[lindex $times end] - 1e-9}]]
-        }
-        lappend ends [search_end [code_of $levels $dvdd] [lindex $pairs end 1]]
+        set trial [code_at $codes [expr {[lindex $times end] - 1e-9}] $dvdd]
+        lappend ends [search_end $trial [lindex $pairs end 1]]
     }
     dict set figures search_codes $ends
     dict set figures open_searches [open_searches $brackets $ends $bits]

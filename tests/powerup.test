@@ -145,6 +145,29 @@ test tone-gain-missing {a missing output file is an error} -body {
     powerup::tone_gain_db [dict create output [file join [temporaryDirectory] nofile.dat]] 2.2e-6
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ---- code on the drivers -------------------------------------------------------
+
+test code-at {the bits held at a time give the code, MSB first} -body {
+    set codes {{0 0 0 0 0 0} {1e-6 1.2 0 1.2 1.2 0} {2e-6 0 1.2 1.2 1.2 1.2}}
+    list [powerup::code_at $codes 1.5e-6 1.2] [powerup::code_at $codes 2e-6 1.2]
+} -result {22 15}
+
+test code-at-early {a time before the first row is an error} -body {
+    powerup::code_at {{1e-6 0 0 0 0 0}} 0.5e-6 1.2
+} -returnCodes error -match glob -result {*no sample*}
+
+test nearest-balance {the code whose residual is smallest in size wins, in either order} -setup {
+    source [file join [file dirname [file normalize [info script]]] .. benches model_runs.tcl]
+} -body {
+    list [model_runs::nearest {{12 -0.004} {13 0.0015} {14 0.003}}] \
+         [model_runs::nearest {{14 0.003} {13 -0.0015} {12 -0.004}}] \
+         [model_runs::nearest {{1.6e+01 0.002} {1.5e+01 -0.001}}]
+} -result {13 13 15}
+
+test nearest-empty {no codes is an error} -body {
+    model_runs::nearest {}
+} -returnCodes error -match glob -result {*no codes*}
+
 # ---- command line -------------------------------------------------------------
 
 test iref-option {the default is 50 uA, and --iref sets another current} -body {
