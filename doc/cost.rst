@@ -140,9 +140,11 @@ did not run; its fast_hot run costs about 35 s.
      - 150
 
 Every present share is met in R5. A clean-clone `.ci/run` of commit
-b8a304c on eight cores took 14 min 28 s of wall time and 81.5 CPU-minutes,
-with all seven faults rerun; several jobs at a time on one machine run each
-job about a tenth slower. The shares of the parts not built yet
+bef8d6c on eight cores took 17 min 48 s of wall time and 96.9 CPU-minutes,
+with all seven faults rerun, because eight jobs at a time on one machine run
+each job about a third slower than two. On such a machine the cal bench
+took 1515 s and the model bench 1490 s, over their two-core shares of 22
+CPU-minutes each, while the sum stays inside 150. The shares of the parts not built yet
 are estimates, to be checked against their first measured runs. The "IP's
 sign-off" line is the difference between its step's CPU (4316 s) and the
 sum of its benches and faults as printed, so it is approximate.

@@ -38,10 +38,11 @@ transient at that corner. That run's only failure was the kick capacitor
 fault's patch, which no longer applied to the rebalanced comparator. The
 patch was remade in the next commit and caught at tt and fast_hot by a cal
 run of its own (5.15 mV at fast_hot). A clean-clone `.ci/run` of commit
-b8a304c on all eight cores of this machine exited 0 in 14 min 28 s with
-81.5 CPU-minutes: SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN
-for the IP with only the pending goals open, its faults 7 of 7 caught, and
-the same figures.
+bef8d6c, cloned beside the shared lock as in CI, on all eight cores of this
+machine exited 0 in 17 min 48 s with 96.9 CPU-minutes: the lock compared
+equal, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the IP
+with only the pending goals open, and its faults 7 of 7 caught. Eight jobs
+at a time run each job about a third slower than two.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
