@@ -15,7 +15,7 @@ DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 comma    := ,
 
-.PHONY: all netlists sar flow layout test main signoff crossings mismatch-corners model-typical plots clean
+.PHONY: all netlists sar flow layout ip test main signoff crossings mismatch-corners model-typical plots clean
 
 all: netlists sar layout
 
@@ -63,6 +63,38 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep "^$*" build/layout/$*/magic.log
 	@test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
+
+# ---- assembled IP -------------------------------------------------------------
+
+# The SAR's routed block is copied out of the stock flow's results, so that a
+# later flow run, such as the sign-off's own, cannot change it under the
+# assembly. The flow runs first where it has no results.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sar/base
+KIT_SPICE    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+IP_BLOCKS    := lna_core band_switch input_bias bias_dac cal_ref comparator
+
+ip: build/layout/ormeta.gds build/ip/ormeta.spice
+
+build/ip/sar.gds: rtl/sar.sv flow/config.mk flow/constraint.sdc
+	@test -s $(FLOW_RESULTS)/6_final.gds -a $(FLOW_RESULTS)/6_final.gds -nt rtl/sar.sv \
+	  -a $(FLOW_RESULTS)/6_final.gds -nt flow/config.mk || bash flow/run.sh
+	@mkdir -p $(@D)
+	cp $(FLOW_RESULTS)/6_final.gds $@
+	cp $(FLOW_RESULTS)/6_final.def build/ip/sar.def
+	cp $(FLOW_RESULTS)/6_final.v build/ip/sar.v
+
+build/ip/ormeta.spice: tools/ip_netlist.tcl spice/ormeta.spice spice/sar_cosim.spice build/ip/sar.gds $(NETLISTS)
+	tclsh tools/ip_netlist.tcl $@ build/ip/sar.v $(KIT_SPICE) $(IP_BLOCKS:%=build/xschem/%.spice)
+
+build/layout/ormeta.gds: layout/ormeta.tcl layout/landing.tcl layout/draw.tcl build/ip/sar.gds $(LAYOUTS) $(NETLISTS)
+	@rm -rf build/layout/ormeta
+	@mkdir -p build/layout/ormeta
+	cd build/layout/ormeta && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ormeta.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@! grep -B2 -A6 "^Error\|assembly:\|landing:" build/layout/ormeta/magic.log
+	@grep "^ormeta" build/layout/ormeta/magic.log
+	@test -s build/layout/ormeta/ormeta.gds
+	cp build/layout/ormeta/ormeta.gds $@
 
 # ---- calibration logic for d_cosim ------------------------------------------
 

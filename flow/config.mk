@@ -28,6 +28,12 @@ export HOLD_SLACK_MARGIN = 0.2
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
+# ---- pins ---------------------------------------------------------------------
+
+# Every pin on the top edge, 6 um apart, so that the assembly's straps leave
+# each one upwards, clear of the block and of each other.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:* -min_distance 6
+
 # ---- clock tree ---------------------------------------------------------------
 
 # Liberty's fanout limit of 8 binds the tree's leaves, and the root needs a

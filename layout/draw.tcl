@@ -450,9 +450,11 @@ proc stack {x1 y1 x2 y2} {
 }
 
 # ---- ports and output ---------------------------------------------------------
-# Ports in order, each on the Metal2 spot that label_at holds for it
+# Ports in order, each on the Metal2 spot that label_at holds for it. The
+# spots are also written to TOP.pins, where the assembly finds them.
 proc make_ports {port_order} {
-  global label_at
+  global label_at top_cell
+  set pins [open $top_cell.pins w]
   set number 1
   foreach net $port_order {
     lassign $label_at($net) x1 y1 x2 y2 layer
@@ -461,8 +463,10 @@ proc make_ports {port_order} {
     label $net FreeSans 0.4 0 0 0 c $layer
     port make $number
     port use [expr {$net eq "vdd" ? "power" : ($net eq "vss" ? "ground" : "signal")}]
+    puts $pins [list $net $layer [q $x1] [q $y1] [q $x2] [q $y2]]
     incr number
   }
+  close $pins
 }
 
 # Magic writes rppd without EXTBlock (111/0), so the resistor would not be
