@@ -39,9 +39,21 @@ namespace eval centroid {
                 ma2        mb2        a2_b2
             }
         }
+        string {
+            groups {
+                step       {^xrrin_lo_[0-9]+$}
+                target     {^xrref_lo_[0-9]+$}
+            }
+            optional {}
+            pairs {
+                step       target     step_target
+            }
+            bodies {ppolyres}
+        }
     }
 
-    # Magic layers that are transistor gates
+    # Magic layers that are transistor gates, the bodies of a set that
+    # names none
     variable gates {
         nmos pmos hvnmos hvpmos nfet pfet hvnfet hvpfet
         ntransistor ptransistor hvntransistor hvptransistor
@@ -199,10 +211,10 @@ proc centroid::centre {use} {
     apply [dict get $use transform] [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
 }
 
-# Gate extents {low high} along the row axis (0 for x, 1 for y) of one
+# Body extents {low high} along the row axis (0 for x, 1 for y) of one
 # instance, in the parent's units
 proc centroid::gate_spans {use folder axis} {
-    variable gates
+    variable bodies
     variable cells
     set name [dict get $use cell]
     if {![info exists cells($name)]} {
@@ -214,7 +226,7 @@ proc centroid::gate_spans {use folder axis} {
     }
     set spans {}
     dict for {layer rectangles} [dict get $cells($name) paint] {
-        if {$layer ni $gates} {
+        if {$layer ni $bodies} {
             continue
         }
         foreach rectangle $rectangles {
@@ -285,8 +297,10 @@ proc centroid::figure {name value} {
 
 proc centroid::main {arguments} {
     variable sets
+    variable gates
+    variable bodies
     variable prefix ""
-    set usage "usage: centroid.tcl CELL.mag ?-set core|comparator? ?-prefix TEXT?"
+    set usage "usage: centroid.tcl CELL.mag ?-set core|comparator|string? ?-prefix TEXT?"
     if {![llength $arguments] || [llength $arguments] % 2 == 0} {
         error $usage
     }
@@ -303,6 +317,10 @@ proc centroid::main {arguments} {
         error "centroid: no set '$chosen', only [join [dict keys $sets] {, }]"
     }
     set groups [dict get $sets $chosen groups]
+    set bodies $gates
+    if {[dict exists $sets $chosen bodies]} {
+        set bodies [dict get $sets $chosen bodies]
+    }
     set cell [read_mag $path]
     set unit [unit_um $cell]
 

@@ -85,6 +85,22 @@ test quad-prefix {-prefix names every figure of the block} -body {
     list [figure $text comparator_centroid_offset_um] [regexp -line {^centroid} $text]
 } -result {1.5300 0}
 
+test string-centred {alternating step and target segments read zero} -body {
+    set text [check string_centred -set string]
+    list [figure $text step_instances] [figure $text target_instances] \
+         [figure $text centroid_offset_um] [figure $text finger_pitch_um]
+} -result {3 2 0.0000 3.2000}
+
+test string-apart {the target 3.2 um right of the step is one segment pitch} -body {
+    set text [check string_apart -set string -prefix cal_ref_]
+    list [figure $text cal_ref_offset_step_target_um] [figure $text cal_ref_centroid_offset_um] \
+         [figure $text cal_ref_centroid_offset_pitches]
+} -result {3.2000 3.2000 1.0000}
+
+test string-apart-reversed {the same string written in reverse order} -body {
+    figure [check string_apart_reversed -set string] centroid_offset_um
+} -result 3.2000
+
 # ---- broken inputs ---------------------------------------------------------
 
 test quad-no-group {a quad without Mb2 fails} -body {
@@ -94,6 +110,14 @@ test quad-no-group {a quad without Mb2 fails} -body {
 test quad-core-set {the core's groups are not found in a comparator quad} -body {
     check quad_centred
 } -returnCodes error -match glob -result {*xm1_*}
+
+test string-no-target {a string without target segments fails} -body {
+    check string_no_target -set string
+} -returnCodes error -match glob -result {*xrref_lo_*}
+
+test string-transistors {a transistor row has no resistor bodies for the string set} -body {
+    check quad_centred -set string
+} -returnCodes error -match glob -result {*xrrin_lo_*}
 
 test centroid-unknown-set {a set that the check does not know fails} -body {
     check quad_centred -set latch

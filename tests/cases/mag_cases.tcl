@@ -44,6 +44,13 @@ append text "<< ndiff >>\n" "rect -261 -100 261 100\n"
 append text [footer]
 write m1cell $text
 
+# rppd segment, 2 um wide and 3.6 um long
+set text [header]
+append text "<< ppolyres >>\n" "rect -200 -360 200 360\n"
+append text "<< poly >>\n" "rect -200 -400 200 -360\n" "rect -200 360 200 400\n"
+append text [footer]
+write segment $text
+
 # ---- rows ------------------------------------------------------------------
 
 # Instances {id x ?mirror?}: xm1 ids take m1cell, the others finger
@@ -106,11 +113,32 @@ set instances {{xma1_1 -300} {xma1_2 504} {xma2_1 -200} {xma2_2 200}
 write quad_apart [row $instances]
 write quad_apart_reversed [row [lreverse $instances]]
 
+# String rows of segments 640 units apart: step and target alternating
+# about 0, then the target's centroid 640 units right of the step's
+proc string_row {instances} {
+    set text [header]
+    foreach instance $instances {
+        lassign $instance id x
+        append text "use segment $id\ntimestamp 0\n"
+        append text "transform 1 0 $x 0 1 0\nbox -200 -400 200 400\n"
+    }
+    append text [footer]
+    return $text
+}
+
+write string_centred [string_row {{xrrin_lo_1 -1280} {xrref_lo_1 -640} {xrrin_lo_2 0}
+                                  {xrref_lo_2 640} {xrrin_lo_3 1280}}]
+set instances {{xrrin_lo_1 -1280} {xrref_lo_1 -640} {xrrin_lo_2 0}
+               {xrrin_lo_3 1280} {xrref_lo_2 1920}}
+write string_apart [string_row $instances]
+write string_apart_reversed [string_row [lreverse $instances]]
+
 # ---- broken inputs ---------------------------------------------------------
 
 write quad_no_mb2 [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
                         {xmb1_1 -100} {xmb1_2 100}}]
 
+write string_no_target [string_row {{xrrin_lo_1 -640} {xrrin_lo_2 640}}]
 write no_replica_n [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300}}]]
 write nokit [row [concat $m1 {{xminput_p1 -300} {xminput_n1 300}}] nokit]
 write overlap [row [concat $m1 {{xminput_p1 -1000} {xminput_n1 300}}]]
