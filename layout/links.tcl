@@ -29,47 +29,81 @@ namespace eval links {
 
 # ---- conductors ------------------------------------------------------------
 
-# Rectangles of one layer's merged region, each {x0 y0 x1 y1}, with the
-# contacts between neighbouring ones as {first second x y}
+# Pieces of one layer's merged region, each {x0 y0 x1 y1}, with the
+# contacts between touching ones as {first second x y}. The region's
+# slabs are cut at every height where any shape starts or ends, so pieces
+# of one width that sit on top of each other are joined again.
 proc links::conductor {rectangles} {
     set slabs [region::combine $rectangles {} or]
-    set pieces {}
-    set contacts {}
+    set raw {}
+    set touches {}
     set previous {}
     foreach slab $slabs {
         lassign $slab bottom top intervals
         set current {}
         foreach {left right} $intervals {
-            lappend current [llength $pieces] $left $right
-            lappend pieces [list $left $bottom $right $top]
+            lappend current [llength $raw] $left $right
+            lappend raw [list $left $bottom $right $top]
+            set owner([expr {[llength $raw] - 1}]) [expr {[llength $raw] - 1}]
         }
         if {[llength $previous] && [lindex $previous 0] == $bottom} {
             foreach {below left right} [lindex $previous 1] {
                 foreach {above x0 x1} $current {
+                    if {$x0 == $left && $x1 == $right} {
+                        set owner($above) [find owner $below]
+                        continue
+                    }
                     set low [expr {max($left, $x0)}]
                     set high [expr {min($right, $x1)}]
                     if {$high > $low} {
-                        lappend contacts [list $below $above [expr {($low + $high) / 2.0}] $bottom]
+                        lappend touches [list $below $above [expr {($low + $high) / 2.0}] $bottom]
                     }
                 }
             }
         }
         set previous [list $top $current]
     }
+
+    set index_of [dict create]
+    set pieces {}
+    for {set item 0} {$item < [llength $raw]} {incr item} {
+        set root [find owner $item]
+        lassign [lindex $raw $item] x0 y0 x1 y1
+        if {![dict exists $index_of $root]} {
+            dict set index_of $root [llength $pieces]
+            lappend pieces [list $x0 $y0 $x1 $y1]
+        } else {
+            set index [dict get $index_of $root]
+            lassign [lindex $pieces $index] px0 py0 px1 py1
+            lset pieces $index [list $px0 [expr {min($py0, $y0)}] $px1 [expr {max($py1, $y1)}]]
+        }
+    }
+    set contacts {}
+    foreach touch $touches {
+        lassign $touch below above x y
+        lappend contacts [list [dict get $index_of [find owner $below]] \
+                               [dict get $index_of [find owner $above]] $x $y]
+    }
     list $pieces $contacts
 }
 
-# Index of the piece that holds a point, or -1
+# Index of the largest piece that holds a point, or -1
 proc links::piece_at {pieces x y} {
+    set best -1
+    set best_area -1.0
     set index 0
     foreach piece $pieces {
         lassign $piece x0 y0 x1 y1
         if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
-            return $index
+            set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+            if {$area > $best_area} {
+                set best $index
+                set best_area $area
+            }
         }
         incr index
     }
-    return -1
+    return $best
 }
 
 # ---- network -----------------------------------------------------------------

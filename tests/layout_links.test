@@ -73,6 +73,13 @@ namespace eval cases {
     dict set layouts links_step_heavy [solo [concat [chain 0 {m3 m2}] [chain 10 {m2}]]]
     dict set layouts links_step_heavy_reversed [solo [concat [chain 0 {m2 m3}] [chain 10 {m2}]]]
 
+    # The same with lone shapes far off whose edges cut across every pad
+    # and bar, which must not change the answer
+    dict set layouts links_cut [solo [concat [chain 0 {m2 m2}] [chain 10 {m3}] {
+        {box metal2 50 -2.1 51 -2.0} {box metal2 50 2.0 51 2.1} {box metal3 50 11.99 51 12.02}
+        {box metal3 50 12.05 51 12.1}
+    }]]
+
     # A Via1 on the step's first link leads to a device, so it is a tap
     dict set layouts links_tapped [solo [concat [chain 0 {m2 m2}] [chain 10 {m3}] \
         {{box via1 2.5 -2.135 2.69 -1.945}}]]
@@ -117,6 +124,12 @@ test links-via2 {a Metal3 link counts its two Via2 cuts at 9 ohm each and its ba
     set text [check links_target_heavy]
     list [figure $text target_links] [near [figure $text target_link_ohm] $via_link]
 } -result {1.0000 1}
+
+test links-cut {shapes elsewhere that cut the pieces leave the answers} -body {
+    set text [check links_cut]
+    list [near [figure $text step_link_ohm] [expr {2 * $bar}]] \
+         [near [figure $text target_link_ohm] $via_link]
+} -result {1 1}
 
 test links-error-positive {a heavier target raises the ratio} -body {
     set text [check links_target_heavy]
