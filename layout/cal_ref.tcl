@@ -151,8 +151,8 @@ set track_end(vdd) $riser(vdd)
 #
 # Links alternate between the chains' layers from side to side: below the
 # row the step's links run on Metal2 and the target's on Metal3, above it
-# the other way round. Each chain then crosses the same number of Via2
-# cuts, and the two can cross.
+# the other way round. The two chains can cross, and each has seven
+# Metal3 links.
 proc segment_x {position} {
   global string_left segment_pitch segment_width
   return [expr {$string_left + $position * $segment_pitch + $segment_width / 2.0}]
@@ -183,7 +183,8 @@ proc link {layer side from to} {
   rect $layer $left [expr {min($near, $far)}] $right [expr {max($near, $far)}]
 }
 
-# Current-carrying pads reach their tracks through three stubs.
+# Pads that carry the string's current reach their tracks through three
+# stubs, which keeps single Via2 cuts out of the step and the target.
 proc tap {net position side {track_side ""} {centre 0.0} {reach ""}} {
   if {$track_side eq ""} { set track_side $side }
   set xc [segment_x $position]
@@ -277,11 +278,9 @@ set level_right [expr {$upper_right + $level_segments}]
 tap rin_lo [expr {$upper_right + 1}] bottom top $level_centre $level_pad
 tap nlevel $level_right top top $level_centre $level_pad
 
-
 # ---- tracks -----------------------------------------------------------------
 # rin_lo and nlevel reach the level chain and take the two lowest lanes,
 # under its upper pads; the riser nets follow.
-set string_right [expr {[segment_x $level_right] + $segment_width / 2.0}]
 set top_order [concat {rin_lo nlevel ref_lo vdd} \
                    [pack_lanes {swap swap_b vstring rin_hi ref_hi} top 1.5]]
 set bottom_order [concat {vss vdd} [pack_lanes {rin_p rin_n ref_p ref_n ref_lo} bottom 1.5]]
