@@ -22,13 +22,18 @@ set core [dict create]
 foreach key {1g9 2g4} {
     dict set core $key [model_runs::core_sweep $setup $key]
 }
+set low [dict create]
+foreach key {1g9 2g4} {
+    dict set low $key [model_runs::core_sweep [dict merge $setup {gain_lo 1}] $key $model_runs::mode_codes]
+}
 set replica     [model_runs::replica_sweep $setup]
 set trips       [model_runs::comparator_trips $setup $replica]
 set compression [model_runs::compression $setup]
 
 # ---- parameters -------------------------------------------------------------------
 
-set values [dict merge [params::derive $core $replica $compression] [params::comparator $trips] \
+set values [dict merge [params::derive $core $replica $compression] [params::mode $core $low] \
+    [params::comparator $trips] \
     [params::kit_mismatch $kit]]
 params::write [file join $folder ormeta_model_params.svh] $values $corner
 
@@ -58,7 +63,7 @@ if {[dict get $printed seeds] != 200} {
 
 # ---- model against transistors ---------------------------------------------------
 
-set sweep [transient::read_table [file join $folder model_sweep_model.txt] 8]
+set sweep [transient::read_table [file join $folder model_sweep_model.txt] 10]
 if {[llength $sweep] != 32} {
     error "model: the model's sweep holds [llength $sweep] codes, not 32"
 }
@@ -81,6 +86,17 @@ foreach row $sweep spice_1g9 [dict get $core 1g9] spice_2g4 [dict get $core 2g4]
     }
 }
 close $handle
+
+# Low-gain gain of the model at the codes of the low-gain runs
+set mode_error 0.0
+foreach key {1g9 2g4} column {8 9} {
+    foreach row [dict get $low $key] {
+        set code [expr {int([lindex $row 0])}]
+        set model [lindex $sweep $code $column]
+        set mode_error [expr {max($mode_error, abs($model - [lindex $row 1]))}]
+        report low_gain_${key}_code${code}_db [lindex $row 1]
+    }
+}
 
 # Compression of the model at the codes the transient ran.
 set iip3_error 0.0
@@ -120,6 +136,9 @@ foreach key {1g9 2g4} {
 # ---- figures ------------------------------------------------------------------------
 
 report gain_error_db     $gain_error
+report mode_gain_error_db $mode_error
+report mode_step_1g9_db  [dict get $values MODE_STEP_1G9_DB]
+report mode_step_2g4_db  [dict get $values MODE_STEP_2G4_DB]
 report nf_error_db       $nf_error
 report iip3_error_db     $iip3_error
 report p1db_error_db     $p1db_error

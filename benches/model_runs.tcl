@@ -10,6 +10,9 @@ namespace eval model_runs {
     variable codes {}
     for {set code 0} {$code < 32} {incr code} { lappend codes $code }
 
+    # Codes of the low-gain runs
+    variable mode_codes {0 8 16 24 31}
+
     # ---- compression runs
     variable compression_codes {4 16 28}
     variable tone_low_hz   2.40e9
@@ -54,10 +57,11 @@ proc model_runs::rows {output tag count} {
 }
 
 # Checks that a sweep came back with one row for every code, in order.
-proc model_runs::complete {rows what} {
+proc model_runs::complete {rows what {sweep ""}} {
     variable codes
-    if {[lmap row $rows {expr {int([lindex $row 0])}}] ne $codes} {
-        error "model_runs: the $what sweep gave codes [lmap row $rows {lindex $row 0}], not 0 to 31"
+    if {$sweep eq ""} { set sweep $codes }
+    if {[lmap row $rows {expr {int([lindex $row 0])}}] ne $sweep} {
+        error "model_runs: the $what sweep gave codes [lmap row $rows {lindex $row 0}], not $sweep"
     }
 }
 
@@ -70,8 +74,10 @@ proc model_runs::complete {rows what} {
 # {code gain_db nf_db m1_ids m1_gm dac_a dac_gm sink_ids sink_gm}, dac_a and
 # dac_gm the return diode's current and transconductance, and the last two
 # those of the DAC's iref diode, at the density of its unit sinks.
-proc model_runs::core_sweep {setup key} {
+proc model_runs::core_sweep {setup key {sweep ""}} {
     variable codes
+    if {$sweep eq ""} { set sweep $codes }
+    set mode [expr {[dict exists $setup gain_lo] && [dict get $setup gain_lo] ? "_low" : ""}]
     lassign [rfss::band_of $key] centre low high band_pin
     set dut "[powerup::held $setup 0]\n[powerup::probes]"
     set deck [dict merge $setup [dict create dut $dut]]
@@ -83,7 +89,7 @@ proc model_runs::core_sweep {setup key} {
         "set num_threads=1" \
         "option method=gear" \
         "set supply = [dict get $setup dvdd]" \
-        "foreach code [join $codes]" \
+        "foreach code [join $sweep]" \
         {*}[code_lines] \
         "  noise v(rf_out) vemf lin 1 $centre $centre" \
         "  let gain = 2*onoise_spectrum/inoise_spectrum" \
@@ -97,9 +103,9 @@ proc model_runs::core_sweep {setup key} {
         "  destroy all" \
         "end" \
         ".endc" ".end"]
-    set output [rfss::run [dict get $setup folder] core_$key [join $lines \n]]
+    set output [rfss::run [dict get $setup folder] core_$key$mode [join $lines \n]]
     set rows [rows $output core 9]
-    complete $rows "core, $key"
+    complete $rows "core, $key$mode" $sweep
     lmap row $rows {
         lassign $row code magnitude noise ids gm dac dac_gm sink_ids sink_gm
         list $code [rf::db20 $magnitude] [rf::nf_db $noise 50.0] $ids $gm $dac $dac_gm $sink_ids $sink_gm

@@ -22,6 +22,11 @@ module sar_tb;
     localparam int  OUTPUT_COUNT  = 5;
     localparam int  CUT_COUNT     = 4;
     localparam int  CUT_TARGET    = 21;
+    localparam int  MODE_TOGGLES  = 4;        // gain_lo changes after done
+    localparam int  MODE_CYCLES   = 5;        // cycles between changes
+    localparam int  MODE_CHECKS   = 3;
+    localparam real MODE_STEP_DB  = 10.0;     // low-gain step and its margin
+    localparam real MODE_SPAN_DB  = 2.0;
 
     // Input offsets of -6, -3, 0, 3 and 6 mV.
     function automatic real offset_v(input int index);
@@ -74,6 +79,9 @@ module sar_tb;
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    // The IP's gain_lo pin reaches only the core, so the SAR never sees it.
+    logic gain_lo = 1'b0;
 
     // ---- counters -------------------------------------------------------------
 
@@ -219,6 +227,36 @@ module sar_tb;
         end
     endtask
 
+    // ---- gain mode after done --------------------------------------------------
+
+    // gain_lo toggles with the code held, and the model's gain at the held
+    // code moves by the low-gain step in both bands.
+    task automatic mode_change();
+        logic [4:0] held;
+        logic       held_ok;
+        real        step_1g9;
+        real        step_2g4;
+        held    = code;
+        held_ok = done === 1'b1;
+        for (int toggle = 0; toggle < MODE_TOGGLES; toggle++) begin
+            gain_lo = ~gain_lo;
+            repeat (MODE_CYCLES) begin
+                next_cycle();
+                held_ok &= done === 1'b1 && cal_en === 1'b0 && cmp_clk === 1'b0
+                        && code === held;
+            end
+        end
+        step_1g9 = comparator.law.mode_gain_db(1, held, 0) - comparator.law.mode_gain_db(1, held, 1);
+        step_2g4 = comparator.law.mode_gain_db(0, held, 0) - comparator.law.mode_gain_db(0, held, 1);
+        $display("mode_step_1g9_db = %.3f", step_1g9);
+        $display("mode_step_2g4_db = %.3f", step_2g4);
+        check(held_ok, $sformatf("code %0d held and done high while gain_lo toggles", held));
+        check(step_1g9 > MODE_STEP_DB - MODE_SPAN_DB && step_1g9 < MODE_STEP_DB + MODE_SPAN_DB,
+              $sformatf("low-gain step at 1.89 GHz, code %0d: %.2f dB", held, step_1g9));
+        check(step_2g4 > MODE_STEP_DB - MODE_SPAN_DB && step_2g4 < MODE_STEP_DB + MODE_SPAN_DB,
+              $sformatf("low-gain step at 2.44 GHz, code %0d: %.2f dB", held, step_2g4));
+    endtask
+
     // A search cut by a reset some cycles after release; the next search's
     // reset is the cut.
     task automatic cut_search(input int cycles);
@@ -241,14 +279,17 @@ module sar_tb;
         searches = 1 + CODES * OFFSET_COUNT * OFFSET_COUNT + CUT_COUNT;
         cut_cycles_total = 0;
         for (int i = 0; i < CUT_COUNT; i++) cut_cycles_total += cut_cycles(i);
-        planned_checks = searches * (RESET_CHECKS + SEARCH_CHECKS) + CUT_COUNT * RESET_CHECKS;
+        planned_checks = searches * (RESET_CHECKS + SEARCH_CHECKS) + CUT_COUNT * RESET_CHECKS
+                       + MODE_CHECKS;
         planned_reads  = OUTPUT_COUNT * (
               (searches + CUT_COUNT) * (1 + 2 * RESET_CYCLES)
             + searches * 2 * RUN_CYCLES
-            + 2 * cut_cycles_total);
+            + 2 * cut_cycles_total
+            + 2 * MODE_TOGGLES * MODE_CYCLES);
 
-        // reset low from time 0
+        // reset low from time 0, then the mode pin after done
         search(14, 0.0, 0.0);
+        mode_change();
 
         // every target at every pair of offsets, each reset after done
         for (int c = 0; c < OFFSET_COUNT; c++)
@@ -278,8 +319,8 @@ module sar_tb;
     // Twice the planned length in simulated time; a bench stopped here
     // prints no figure.
     initial begin
-        #(2.0 * PERIOD_NS * (1 + CODES * OFFSET_COUNT * OFFSET_COUNT + 2 * CUT_COUNT)
-              * (RESET_CYCLES + RUN_CYCLES + 1));
+        #(2.0 * PERIOD_NS * ((1 + CODES * OFFSET_COUNT * OFFSET_COUNT + 2 * CUT_COUNT)
+              * (RESET_CYCLES + RUN_CYCLES + 1) + MODE_TOGGLES * MODE_CYCLES));
         $fatal(1, "logic bench: time limit reached");
     end
 

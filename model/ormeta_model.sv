@@ -129,6 +129,15 @@ module ormeta_model;
             return -20.0 * $log10(GAIN_2G4_A0 + GAIN_2G4_A1 / gm);
     endfunction
 
+    // Low-gain mode. The steered copy of the cascode takes a fixed share of
+    // M1's RF current to vdd, with M1's current unchanged, so the gain falls
+    // by a step that the code does not move.
+    function automatic real mode_gain_db(input int band_1g9, input int code, input int low);
+        real step;
+        step = band_1g9 ? MODE_STEP_1G9_DB : MODE_STEP_2G4_DB;
+        return gain_db(band_1g9, code) - (low ? step : 0.0);
+    endfunction
+
     // F - 1 = f0 + f1/gm + f2/gm^2: losses, gate noise, and the channel
     // noise that falls with wT.
     function automatic real nf_db(input int band_1g9, input int code);

@@ -32,10 +32,11 @@ module ormeta_model_run;
         sweep_file = $fopen("model_sweep_model.txt", "w");
         if (sweep_file == 0) $fatal(1, "cannot write model_sweep_model.txt");
         for (int c = 0; c < model.CODES; c++)
-            $fdisplay(sweep_file, "%0d %.6f %.6f %.6f %.6f %.6f %.6f %.6f", c,
+            $fdisplay(sweep_file, "%0d %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", c,
                       model.gain_db(1, c), model.gain_db(0, c),
                       model.nf_db(1, c), model.nf_db(0, c),
-                      model.iip3_dbm(c), model.p1db_dbm(c), model.replica_gain(c));
+                      model.iip3_dbm(c), model.p1db_dbm(c), model.replica_gain(c),
+                      model.mode_gain_db(1, c, 1), model.mode_gain_db(0, c, 1));
         $fclose(sweep_file);
 
         // ---- nominal calibration, with and without the comparator's trips

@@ -171,6 +171,31 @@ proc params::derive {core replica compression} {
     return $values
 }
 
+# The low-gain mode's step in each band, high-gain gain less low-gain gain,
+# averaged over the codes of the low-gain runs
+proc params::mode {core low} {
+    set values [dict create]
+    foreach key {1g9 2g4} {
+        set high [dict create]
+        foreach row [dict get $core $key] {
+            dict set high [expr {int([lindex $row 0])}] [lindex $row 1]
+        }
+        set steps {}
+        foreach row [dict get $low $key] {
+            set code [expr {int([lindex $row 0])}]
+            if {![dict exists $high $code]} {
+                error "params: no high-gain run at code $code"
+            }
+            lappend steps [expr {[dict get $high $code] - [lindex $row 1]}]
+        }
+        if {$steps eq {}} {
+            error "params: no low-gain run in the $key band"
+        }
+        dict set values MODE_STEP_[string toupper $key]_DB [mean $steps]
+    }
+    return $values
+}
+
 # The comparator's trips in the two search states, in mV of the replica's
 # residual, as the offset that reverses with the search (it cancels in the
 # mean of the codes) and the trip that both searches share (it does not).

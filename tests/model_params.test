@@ -114,4 +114,30 @@ test write-file {the parameter file holds one localparam a line and says it is g
          [regexp -all -line {^localparam} $text]
 } -result {1 1 2}
 
+# ---- low-gain step
+
+# Rows are {code gain_db ...}; the step is high less low, averaged over the
+# low-gain codes, so 10 and 12 dB give 11.
+test mode-step {the step is the mean of high less low over the low-gain codes} -body {
+    set core [dict create 1g9 {{0 20.0 2.0} {8 22.0 2.0}} 2g4 {{0 18.0 2.0} {8 19.0 2.0}}]
+    set low  [dict create 1g9 {{0 10.0 3.0} {8 10.0 3.0}} 2g4 {{0 9.0 3.0} {8 8.0 3.0}}]
+    set values [params::mode $core $low]
+    list [dict get $values MODE_STEP_1G9_DB] [dict get $values MODE_STEP_2G4_DB]
+} -result {11.0 10.0}
+
+test mode-sign {a low-gain run above the high-gain one gives a negative step} -body {
+    set core [dict create 1g9 {{16 10.0}} 2g4 {{16 10.0}}]
+    set low  [dict create 1g9 {{16 12.0}} 2g4 {{16 13.0}}]
+    set values [params::mode $core $low]
+    list [dict get $values MODE_STEP_1G9_DB] [dict get $values MODE_STEP_2G4_DB]
+} -result {-2.0 -3.0}
+
+test mode-missing-code {a low-gain code with no high-gain run fails} -body {
+    params::mode [dict create 1g9 {{0 20.0}} 2g4 {{0 18.0}}] [dict create 1g9 {{5 10.0}} 2g4 {{0 8.0}}]
+} -returnCodes error -match glob -result {*no high-gain run at code 5*}
+
+test mode-empty {a band with no low-gain run fails} -body {
+    params::mode [dict create 1g9 {{0 20.0}} 2g4 {{0 18.0}}] [dict create 1g9 {} 2g4 {{0 8.0}}]
+} -returnCodes error -match glob -result {*no low-gain run in the 1g9 band*}
+
 cleanupTests
