@@ -33,6 +33,12 @@ foreach name {trip_lower_mv trip_upper_mv trip_residual_mv} {
 report power_mw        [powerup::power_mw $files $done_time]
 report tone_gain_db    [powerup::tone_gain_db $files $done_time]
 
+# gain_lo rises after the tone, and the code on the drivers must not move
+set change [powerup::mode_change $setup $files $code]
+report mode_code_change [dict get $change mode_code_change]
+report mode_level       [dict get $change mode_level]
+report mode_vcas_dip_mv [dict get $change mode_vcas_dip_mv]
+
 # ---- small signal at the settled code --------------------------------------
 
 # The register state is static after done, so the small-signal decks hold
@@ -68,10 +74,33 @@ foreach band {1g9 2g4} {
     rfss::curves $deck $band
 }
 
-# Headroom of the input and cascode devices after calibration.
-set probed [dict merge $deck [dict create dut "[dict get $deck dut]\n[powerup::probes]"]]
-set margins [rfss::operating_point $probed [powerup::core_margins]]
-report headroom_mv [expr {1e3 * [tcl::mathfunc::min {*}$margins]}]
+# Headroom of the input and cascode devices after calibration, and M1's
+# current, which flows in Ls alone.
+proc core_point {deck name} {
+    set probed [dict merge $deck [dict create dut "[dict get $deck dut]\n[powerup::probes]"]]
+    set values [rfss::operating_point $probed [list {*}[powerup::core_margins] "i(l.xpackage.ls)"] $name]
+    list [expr {1e3 * [tcl::mathfunc::min {*}[lrange $values 0 end-1]]}] [expr {abs([lindex $values end])}]
+}
+lassign [core_point $deck op] headroom m1_current
+report headroom_mv $headroom
+report m1_ma       [expr {1e3 * $m1_current}]
+
+# ---- low-gain mode at the settled code -------------------------------------
+
+set low [dict merge $setup [dict create gain_lo 1]]
+lassign [small_signal $low $code {1g9 2g4} _lo] deck_lo figures_lo
+foreach band {1g9 2g4} {
+    set gain_lo [dict get $figures_lo $band gain_db]
+    report s11_lo_${band}_db    [dict get $figures_lo $band s11_db]
+    report gain_lo_${band}_db   $gain_lo
+    report nf_lo_${band}_db     [dict get $figures_lo $band nf_db]
+    report k_lo_${band}         [dict get $figures_lo $band k]
+    report gain_step_${band}_db [expr {[dict get $figures $band gain_db] - $gain_lo}]
+}
+lassign [core_point $deck_lo op_lo] headroom_lo m1_current_lo
+report headroom_lo_mv  $headroom_lo
+report m1_lo_ma        [expr {1e3 * $m1_current_lo}]
+report m1_mode_pct     [expr {100.0 * ($m1_current_lo / $m1_current - 1.0)}]
 
 # ---- replica at the last strobe --------------------------------------------
 

@@ -25,9 +25,11 @@ Xdrop    ncas     vcas     0        0  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * ---- core -------------------------------------------------------------------
 
 * Replica off, as after calibration: inputs, tails and cascode bias low.
+* High-gain mode.
 Vsource  src      0        0
-Xcore    g src out vcas vbias nmb 0 0 rout_p rout_n 0 0 0 vdd 0
+Xcore    g src out vcas vbias nmb 0 0 rout_p rout_n 0 0 0 gain_lo vdd 0
 +        lna_core
+Rgain_lo gain_lo  0        1k
 Cmixer   out      0        150f
 
 * ---- saturation probes ------------------------------------------------------

@@ -28,6 +28,11 @@ namespace eval powerup {
     variable tone_hz      2.44e9
     variable tone_emf     5e-3
 
+    # The tone is cancelled at a whole period after its window, and the
+    # gain mode is raised shortly after, with the code held.
+    variable mode_delay   2e-9
+    variable mode_settle  30e-9
+
     variable code_bits {code4 code3 code2 code1 code0}
 }
 
@@ -75,10 +80,21 @@ proc powerup::iref_option {arguments bench} {
 # Supplies, reference current and control pins, each through a real source
 # impedance. In the transient the supplies and the reference ramp up with
 # real edges, and the small-signal decks hold them at their final values.
+# The gain mode is the setup's gain_lo (0 by default), or in the transient
+# rises at the setup's mode_time.
 proc powerup::sources {setup ramped} {
     variable supply_ramp
     variable reset_time
     dict with setup {}
+    set mode [expr {[dict exists $setup gain_lo] ? [dict get $setup gain_lo] : 0}]
+    if {$mode ni {0 1}} {
+        error "powerup: gain_lo '$mode' is neither 0 nor 1"
+    }
+    if {$ramped && [dict exists $setup mode_time]} {
+        set mode_wave "pwl(0 0 $mode_time 0 [expr {$mode_time + 1e-9}] $dvdd)"
+    } else {
+        set mode_wave "dc [expr {$mode * $dvdd}]"
+    }
     if {$ramped} {
         set vdd_wave  "pwl(0 0 $supply_ramp $vdd)"
         set dvdd_wave "pwl(0 0 $supply_ramp $dvdd)"
@@ -100,15 +116,17 @@ proc powerup::sources {setup ramped} {
         "rreset   reset_source rst_n 1k" \
         "vband    band_source 0 dc {band_sel*$dvdd}" \
         "rband    band_source band 1k" \
+        "vgain    gain_source 0 $mode_wave" \
+        "rgain    gain_source gain_lo 1k" \
     ] \n
 }
 
 # ---- power-up transient --------------------------------------------------
 
 # Writes and runs the power-up transient of the whole circuit, with the SAR
-# under d_cosim. With tone set, a 2.44 GHz tone starts after the calibration
-# and the run stops after the measurement window. Returns the folder's data
-# files as a dict.
+# under d_cosim. With tone set, a 2.44 GHz tone starts after the calibration,
+# and after its measurement window the tone is cancelled and gain_lo rises.
+# Returns the folder's data files as a dict.
 proc powerup::transient {setup name tone} {
     variable root
     variable period
@@ -143,13 +161,23 @@ proc powerup::transient {setup name tone} {
     # than 2 uV (cal bench, tt). Gear's damping had read the tone 0.10 dB
     # under the AC deck's gain at the same code, and trap reads it 0.04 dB
     # under (lna bench, tt).
+    #
+    # A second source cancels the tone at a whole number of periods, where
+    # both start from zero, so the mode change after the window runs at the
+    # coarse tolerance again.
     if {$tone} {
-        set stop [expr {$tone_start + $tone_settle + double($tone_periods) / $tone_hz}]
-        set source "vemf emf 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)"
+        lassign [mode_times] quiet mode_time stop
+        dict set setup mode_time $mode_time
+        set source [join [list \
+            "vemf  tone 0 dc 0 sin(0 $tone_emf $tone_hz $tone_start)" \
+            "vquiet emf tone dc 0 sin(0 [expr {-$tone_emf}] $tone_hz $quiet)"] \n]
         set analysis [list \
             "stop when time = $tone_start" \
+            "stop when time = $quiet" \
             "tran 1n $stop 0 $max_step" \
             "unset xtrtol" \
+            "resume" \
+            "set xtrtol=7" \
             "resume"]
     } else {
         set stop $tone_start
@@ -165,14 +193,15 @@ proc powerup::transient {setup name tone} {
         digital [file join $folder ${name}_dvdd.dat] \
         replica [file join $folder ${name}_replica.dat] \
         decision [file join $folder ${name}_decision.dat] \
-        output  [file join $folder ${name}_output.dat]]
+        output  [file join $folder ${name}_output.dat] \
+        mode    [file join $folder ${name}_mode.dat]]
 
     set dut [join [list \
         ".param sar_vvp=\"sar.vvp\"" \
         [sources $setup 1] \
         "vclock   clock_source 0 pulse(0 [dict get $setup dvdd] 0 1n 1n [expr {$period / 2 - 1e-9}] $period)" \
         "rclock   clock_source clk 50" \
-        "xdut rf_in rf_src rf_out band iref clk rst_n done vdd dvdd 0 ormeta"] \n]
+        "xdut rf_in rf_src rf_out band gain_lo iref clk rst_n done vdd dvdd 0 ormeta"] \n]
     set lines [list \
         [rfss::frame [dict merge $setup [dict create dut $dut]] $tone_hz 0] \
         $source \
@@ -184,7 +213,7 @@ proc powerup::transient {setup name tone} {
         "set xtrtol=7" \
         "save v(clk) v(rst_n) v(done) v(rf_out) v(vdd) v(dvdd) i(vsupply) i(vdsupply)\
               [join $codes] v(xdut.xanalog.cmp_clk) v(xdut.xanalog.cmp_p) v(xdut.xanalog.cmp_n)\
-              v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n) v(xdut.cmp)" \
+              v(xdut.xanalog.ref_p) v(xdut.xanalog.ref_n) v(xdut.cmp) v(gain_lo) v(xdut.xanalog.vcas)" \
         {*}$analysis \
         "set wr_singlescale" \
         "wrdata [dict get $files control] v(clk) v(rst_n) v(done)" \
@@ -197,10 +226,26 @@ proc powerup::transient {setup name tone} {
         "wrdata [dict get $files replica] residual common" \
         "wrdata [dict get $files decision] v(xdut.cmp)" \
         "wrdata [dict get $files output] v(rf_out)" \
+        "wrdata [dict get $files mode] v(gain_lo) v(xdut.xanalog.vcas)" \
         ".endc" \
         ".end"]
     cosim_loaded [rfss::run $folder $name [join $lines \n]]
     return $files
+}
+
+# Times at which the tone is cancelled, gain_lo rises and the transient
+# stops.
+proc powerup::mode_times {} {
+    variable tone_start
+    variable tone_settle
+    variable tone_periods
+    variable tone_hz
+    variable mode_delay
+    variable mode_settle
+    set periods [expr {ceil(($tone_settle + double($tone_periods) / $tone_hz) * $tone_hz - 1e-6)}]
+    set quiet [expr {$tone_start + $periods / $tone_hz}]
+    set mode_time [expr {$quiet + $mode_delay}]
+    list $quiet $mode_time [expr {$mode_time + $mode_settle}]
 }
 
 # ngspice only warns when d_cosim cannot load the logic, and the transient
@@ -373,6 +418,32 @@ proc powerup::strobe_pairs {times residual decision sign supply period} {
     }
 }
 
+# The mode change after the tone: the code on the drivers at the end of the
+# run less the settled code, the level that gain_lo reached, and the
+# largest dip of vcas after the change.
+proc powerup::mode_change {setup files settled} {
+    variable code_bits
+    lassign [mode_times] quiet mode_time stop
+    set dvdd [dict get $setup dvdd]
+    set codes [table [dict get $files codes] [llength $code_bits]]
+    set last [lindex $codes end 0]
+    if {$last < $stop - 1e-9} {
+        error "powerup: the transient ended at $last s, before $stop s"
+    }
+    set mode [table [dict get $files mode] 2]
+    set before [value_at $mode 2 $mode_time]
+    set lowest $before
+    foreach row $mode {
+        if {[lindex $row 0] > $mode_time} {
+            set lowest [expr {min($lowest, [lindex $row 2])}]
+        }
+    }
+    dict create \
+        mode_code_change [expr {[code_at $codes $last $dvdd] - $settled}] \
+        mode_level       [expr {[value_at $mode 1 $last] / $dvdd}] \
+        mode_vcas_dip_mv [expr {1e3 * ($before - $lowest)}]
+}
+
 # Idle supply power after done, over the window before the tone starts.
 proc powerup::power_mw {files done_time} {
     variable power_window
@@ -426,7 +497,7 @@ proc powerup::held {setup code {calibrating 0} {nodesets 1}} {
         "vcal_en_r  cal_en_r 0 $enable" \
         "vswap_r    swap_r 0 0" \
         "vdone_r    done_r 0 $dvdd" \
-        "xdut rf_in rf_src rf_out band iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
+        "xdut rf_in rf_src rf_out band gain_lo iref [join [lmap bit $code_bits {string cat ${bit}_r}]]\
               cmp_clk_r cal_en_r swap_r done_r cmp done vdd dvdd 0 ormeta_analog"
     if {$nodesets} {
         lappend lines ".include [nodesets $setup $calibrating]"

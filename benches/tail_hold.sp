@@ -28,7 +28,8 @@ Xbufswp swap    aswap   dvdd 0 sg13g2_buf_1
 Xdac    iref code4 code3 code2 code1 code0 cal_en vbias vcas nmb rtail_p rtail_n
 +       icmp rcas vstring vdd 0 bias_dac
 Xcore   g 0 out vcas vbias nmb rin_p rin_n rout_p rout_n rtail_p rtail_n rcas
-+       vdd 0 lna_core
++       gain_lo vdd 0 lna_core
+Rgain_lo gain_lo 0      1k
 Xinput  0 g vbias 0 input_bias
 Xref    swap vstring rin_p rin_n ref_p ref_n vdd 0 cal_ref
 

@@ -6,7 +6,7 @@
 
 * The register outputs of the SAR (*_r) enter here, so the small-signal
 * benches can hold a code with DC sources ahead of the kit buffers.
-.subckt ormeta_analog rf_in rf_src rf_out band iref
+.subckt ormeta_analog rf_in rf_src rf_out band gain_lo iref
 + code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r done_r cmp done
 + vdd dvdd vss
 
@@ -23,7 +23,7 @@ xband       g rf_src band vss                                   band_switch
 
 * The replica's outputs are named after the comparator inputs they drive.
 xcore       g rf_src rf_out vcas vbias nmb rin_p rin_n cmp_p cmp_n tail_p tail_n
-+           rcas vdd vss
++           rcas gain_lo vdd vss
 +           lna_core
 
 xreference  swap vstring rin_p rin_n ref_p ref_n vdd vss        cal_ref
@@ -35,13 +35,13 @@ xcomparator cmp_p ref_p cmp_n ref_n cmp_clk cal_en icmp cmp vdd vss
 
 * ---- top level ---------------------------------------------------------------
 
-.subckt ormeta rf_in rf_src rf_out band iref clk rst_n done vdd dvdd vss
+.subckt ormeta rf_in rf_src rf_out band gain_lo iref clk rst_n done vdd dvdd vss
 
 xsar        clk rst_n cmp code_r4 code_r3 code_r2 code_r1 code_r0
 +           cmp_clk_r cal_en_r swap_r done_r dvdd vss
 +           sar_core
 
-xanalog     rf_in rf_src rf_out band iref
+xanalog     rf_in rf_src rf_out band gain_lo iref
 +           code_r4 code_r3 code_r2 code_r1 code_r0 cmp_clk_r cal_en_r swap_r done_r
 +           cmp done vdd dvdd vss
 +           ormeta_analog

@@ -20,8 +20,9 @@ C {devices/opin.sym} 1080 -120 0 0 {name=p_rout_n lab=rout_n}
 C {devices/iopin.sym} 1200 -120 0 0 {name=p_rtail_p lab=rtail_p}
 C {devices/iopin.sym} 1320 -120 0 0 {name=p_rtail_n lab=rtail_n}
 C {devices/ipin.sym} 1440 -120 0 0 {name=p_rcas lab=rcas}
-C {devices/iopin.sym} 1560 -120 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} 1680 -120 0 0 {name=p_vss lab=vss}
+C {devices/ipin.sym} 1560 -120 0 0 {name=p_gain_lo lab=gain_lo}
+C {devices/iopin.sym} 1680 -120 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 1800 -120 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1_1 model=sg13_lv_nmos w=25u l=0.13u ng=5 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_20_30 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=g}
@@ -184,12 +185,12 @@ C {lab_pin.sym} 2260 810 0 0 {name=l_2260_810 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 2220 840 0 0 {name=l_2220_840 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 2260 870 0 0 {name=l_2260_870 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 840 0 0 {name=l_2260_840 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M2 model=sg13_lv_nmos w=300u l=0.13u ng=60 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M2 model=sg13_lv_nmos w=67.5u l=0.13u ng=9 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l_20_1070 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 1100 0 0 {name=l_-20_1100 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 1130 0 0 {name=l_20_1130 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 1100 0 0 {name=l_20_1100 sig_type=std_logic lab=vss}
-T {small load on d1, Vdsat under 100 mV} -60 1150 0 0 0.2 0.2 {}
+T {fixed part of the cascode, 67.5u of 300u on d1, 9 fingers of 7.5u} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=RL model=rppd body=vss w=10u l=4.2u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l_320_1070 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1130 0 0 {name=l_320_1130 sig_type=std_logic lab=out}
@@ -514,3 +515,69 @@ C {lab_pin.sym} 1580 3180 0 0 {name=l_1580_3180 sig_type=std_logic lab=rcas}
 C {lab_pin.sym} 1620 3210 0 0 {name=l_1620_3210 sig_type=std_logic lab=rcs}
 C {lab_pin.sym} 1620 3180 0 0 {name=l_1620_3180 sig_type=std_logic lab=vss}
 T {triode, holds the input Vds whatever the tails do} 1540 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3180 0 0 {name=M2_out model=sg13_lv_nmos w=232.5u l=0.13u ng=31 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 3150 0 0 {name=l_1940_3150 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1900 3180 0 0 {name=l_1900_3180 sig_type=std_logic lab=steer_out}
+C {lab_pin.sym} 1940 3210 0 0 {name=l_1940_3210 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1940 3180 0 0 {name=l_1940_3180 sig_type=std_logic lab=vss}
+T {switched part to out, 31 fingers of 7.5u} 1860 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3180 0 0 {name=M2_vdd model=sg13_lv_nmos w=232.5u l=0.13u ng=31 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 3150 0 0 {name=l_2260_3150 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2220 3180 0 0 {name=l_2220_3180 sig_type=std_logic lab=steer_vdd}
+C {lab_pin.sym} 2260 3210 0 0 {name=l_2260_3210 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2260 3180 0 0 {name=l_2260_3180 sig_type=std_logic lab=vss}
+T {switched part to vdd, about 0.31 of the RF current left on out} 2180 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3440 0 0 {name=Rdump model=rppd body=vss w=7.75u l=4.2u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3410 0 0 {name=l_0_3410 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3470 0 0 {name=l_0_3470 sig_type=std_logic lab=dump}
+T {R_L at 300/232.5, the drop of out in high-gain mode} -60 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 3440 0 0 {name=Csteer_out model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 3410 0 0 {name=l_320_3410 sig_type=std_logic lab=steer_out}
+C {lab_pin.sym} 320 3470 0 0 {name=l_320_3470 sig_type=std_logic lab=vss}
+T {2 pF, RF ground of the switched gates} 260 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 3440 0 0 {name=Csteer_vdd model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 3410 0 0 {name=l_640_3410 sig_type=std_logic lab=steer_vdd}
+C {lab_pin.sym} 640 3470 0 0 {name=l_640_3470 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3440 0 0 {name=Mpass_out_n model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 3410 0 0 {name=l_980_3410 sig_type=std_logic lab=steer_out}
+C {lab_pin.sym} 940 3440 0 0 {name=l_940_3440 sig_type=std_logic lab=gain_hi}
+C {lab_pin.sym} 980 3470 0 0 {name=l_980_3470 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 980 3440 0 0 {name=l_980_3440 sig_type=std_logic lab=vss}
+T {transmission gates from vcas} 900 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3440 0 0 {name=Mpass_out_p model=sg13_lv_pmos w=8u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3470 0 0 {name=l_1300_3470 sig_type=std_logic lab=steer_out}
+C {lab_pin.sym} 1260 3440 0 0 {name=l_1260_3440 sig_type=std_logic lab=gain_lo}
+C {lab_pin.sym} 1300 3410 0 0 {name=l_1300_3410 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1300 3440 0 0 {name=l_1300_3440 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3440 0 0 {name=Mpass_vdd_n model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 3410 0 0 {name=l_1620_3410 sig_type=std_logic lab=steer_vdd}
+C {lab_pin.sym} 1580 3440 0 0 {name=l_1580_3440 sig_type=std_logic lab=gain_lo}
+C {lab_pin.sym} 1620 3470 0 0 {name=l_1620_3470 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1620 3440 0 0 {name=l_1620_3440 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 3440 0 0 {name=Mpass_vdd_p model=sg13_lv_pmos w=8u l=0.13u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 3470 0 0 {name=l_1940_3470 sig_type=std_logic lab=steer_vdd}
+C {lab_pin.sym} 1900 3440 0 0 {name=l_1900_3440 sig_type=std_logic lab=gain_hi}
+C {lab_pin.sym} 1940 3410 0 0 {name=l_1940_3410 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1940 3440 0 0 {name=l_1940_3440 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3440 0 0 {name=Mpull_out model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2260 3410 0 0 {name=l_2260_3410 sig_type=std_logic lab=steer_out}
+C {lab_pin.sym} 2220 3440 0 0 {name=l_2220_3440 sig_type=std_logic lab=gain_lo}
+C {lab_pin.sym} 2260 3470 0 0 {name=l_2260_3470 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 3440 0 0 {name=l_2260_3440 sig_type=std_logic lab=vss}
+T {holds the copy that is off at vss} 2180 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=Mpull_vdd model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 0 {name=l_20_3670 sig_type=std_logic lab=steer_vdd}
+C {lab_pin.sym} -20 3700 0 0 {name=l_-20_3700 sig_type=std_logic lab=gain_hi}
+C {lab_pin.sym} 20 3730 0 0 {name=l_20_3730 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3700 0 0 {name=l_20_3700 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3700 0 0 {name=Mmode_n model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 3670 0 0 {name=l_340_3670 sig_type=std_logic lab=gain_hi}
+C {lab_pin.sym} 300 3700 0 0 {name=l_300_3700 sig_type=std_logic lab=gain_lo}
+C {lab_pin.sym} 340 3730 0 0 {name=l_340_3730 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 3700 0 0 {name=l_340_3700 sig_type=std_logic lab=vss}
+T {mode inverter on vdd} 260 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3700 0 0 {name=Mmode_p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 3730 0 0 {name=l_660_3730 sig_type=std_logic lab=gain_hi}
+C {lab_pin.sym} 620 3700 0 0 {name=l_620_3700 sig_type=std_logic lab=gain_lo}
+C {lab_pin.sym} 660 3670 0 0 {name=l_660_3670 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 3700 0 0 {name=l_660_3700 sig_type=std_logic lab=vdd}

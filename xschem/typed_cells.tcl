@@ -155,7 +155,7 @@ for {set index 1} {$index <= 16} {incr index} {
   set note [expr {$index == 1 ? "M1 finger, 16 of them: 1:5 to M1" : ""}]
   lappend devices [nmos Mb_$index 5u 0.13u 1 nmb vbias vss $note]
 }
-lappend devices [nmos M2 300u 0.13u 60 out vcas d1 "small load on d1, Vdsat under 100 mV"]
+lappend devices [nmos M2 67.5u 0.13u 9 out vcas d1 "fixed part of the cascode, 67.5u of 300u on d1, 9 fingers of 7.5u"]
 lappend devices [rppd RL 10u 4.2u vdd out "116 ohm, 19 dB ideal over Ls 0.75 nH"]
 lappend devices [cmim Ccascode 52u 52u vcas vss "4 pF, vcas stays an RF ground"]
 lappend devices [cmim Csupply 52u 52u vdd vss "4 pF local supply bypass"]
@@ -178,6 +178,29 @@ lappend devices [rppd Rsense_p 1u 23u rtail_p rcs "common source sense"]
 lappend devices [rppd Rsense_n 1u 23u rtail_n rcs]
 lappend devices [nmos Mrcas_gate 7.5u 0.13u 2 rcas rcas nrcas "cascode gate one Vgs above the tails"]
 lappend devices [nmos Mrcas_drop 0.5u 0.13u 1 nrcas rcas rcs "triode, holds the input Vds whatever the tails do"]
+
+# Low-gain mode. The switched part of the cascode is drawn twice, with its
+# drains to out and towards vdd, and exactly one copy is on, so the width on
+# d1 and with it M1's current stay the same in both modes. Its gates are
+# vcas through transmission gates, since a logic level would cut the
+# cascode off, and each has its own RF ground. The vdd copy drains through
+# Rdump, R_L scaled to its share, so that it sees the Vds of the out copy.
+# Straight to vdd, its lower Vgs lifted d1 and M1's current by 1.6 %. Rdump
+# loads it more than R_L loads M2, so M2 takes more than its width's share
+# of the RF current, and M2 is sized for that.
+lappend devices [nmos M2_out 232.5u 0.13u 31 out steer_out d1 "switched part to out, 31 fingers of 7.5u"]
+lappend devices [nmos M2_vdd 232.5u 0.13u 31 dump steer_vdd d1 "switched part to vdd, about 0.31 of the RF current left on out"]
+lappend devices [rppd Rdump 7.75u 4.2u vdd dump "R_L at 300/232.5, the drop of out in high-gain mode"]
+lappend devices [cmim Csteer_out 36.5u 36.5u steer_out vss "2 pF, RF ground of the switched gates"]
+lappend devices [cmim Csteer_vdd 36.5u 36.5u steer_vdd vss]
+lappend devices [nmos Mpass_out_n 4u 0.13u 1 steer_out gain_hi vcas "transmission gates from vcas"]
+lappend devices [pmos Mpass_out_p 8u 0.13u 2 steer_out gain_lo vcas]
+lappend devices [nmos Mpass_vdd_n 4u 0.13u 1 steer_vdd gain_lo vcas]
+lappend devices [pmos Mpass_vdd_p 8u 0.13u 2 steer_vdd gain_hi vcas]
+lappend devices [nmos Mpull_out 2u 0.13u 1 steer_out gain_lo vss "holds the copy that is off at vss"]
+lappend devices [nmos Mpull_vdd 2u 0.13u 1 steer_vdd gain_hi vss]
+lappend devices [nmos Mmode_n 1u 0.13u 1 gain_hi gain_lo vss "mode inverter on vdd"]
+lappend devices [pmos Mmode_p 2u 0.13u 1 gain_hi gain_lo vdd]
 if {$lna_core_wire_loads} {
   foreach {net c} {g 15f d1 10f out 20f src 15f nmb 10f rout_p 10f rout_n 10f rtail_p 10f rtail_n 10f
                    rcas 3f ndrain_p 8f ndrain_n 8f} {
@@ -186,7 +209,7 @@ if {$lna_core_wire_loads} {
 }
 write_cell lna_core.sch "Cascode core, bias diode and replica pair, typed by typed_cells.tcl" {
   iopin g iopin src opin out ipin vcas ipin vbias iopin nmb ipin rin_p ipin rin_n
-  opin rout_p opin rout_n iopin rtail_p iopin rtail_n ipin rcas iopin vdd iopin vss} $devices
+  opin rout_p opin rout_n iopin rtail_p iopin rtail_n ipin rcas ipin gain_lo iopin vdd iopin vss} $devices
 
 # ---- cal_ref ----------------------------------------------------------------
 # One current, set by one PMOS in the middle of the string, runs from vdd to
