@@ -229,4 +229,66 @@ test cosim-count-only {the count warning alone stops the bench} -body {
         XSPICE/co-simulator output counts: 8/0.\n"
 } -returnCodes error -match glob -result {*loaded no SAR logic*}
 
+# ---- mode change -------------------------------------------------------------
+
+# Codes and mode files as the transient writes them: code 14 held to the
+# end, or turned into 15 after gain_lo rises, and vcas at 0.8 V dipping by
+# dip volts after the change.
+proc mode_files {last_code dip} {
+    lassign [powerup::mode_times] quiet mode_time stop
+    set bits [lmap bit {0 1 1 1 0} {expr {1.2 * $bit}}]
+    set last [lmap bit [split [format %05b $last_code] ""] {expr {1.2 * $bit}}]
+    set codes [list "0 $bits" "$mode_time $bits" "$stop $last"]
+    set mode [list "0 0 0.8" "$mode_time 0 0.8" "[expr {$mode_time + 2e-9}] 1.2 [expr {0.8 - $dip}]" \
+                   "$stop 1.2 0.8"]
+    dict create codes [makeFile [join $codes \n] mode_codes.dat] \
+                mode  [makeFile [join $mode \n] mode_levels.dat]
+}
+
+test mode-held {a held code reads no change, the pin high and the dip} -body {
+    set figures [powerup::mode_change [dict create dvdd 1.2] [mode_files 14 0.05] 14]
+    list [dict get $figures mode_code_change] [format %.2f [dict get $figures mode_level]] \
+         [format %.1f [dict get $figures mode_vcas_dip_mv]]
+} -cleanup {
+    removeFile mode_codes.dat
+    removeFile mode_levels.dat
+} -result {0 1.00 50.0}
+
+test mode-moved {a code that moves after the change is read, in either direction} -body {
+    set up [powerup::mode_change [dict create dvdd 1.2] [mode_files 15 0.0] 14]
+    set down [powerup::mode_change [dict create dvdd 1.2] [mode_files 14 0.0] 15]
+    list [dict get $up mode_code_change] [dict get $down mode_code_change]
+} -cleanup {
+    removeFile mode_codes.dat
+    removeFile mode_levels.dat
+} -result {1 -1}
+
+test mode-short {a run that ends before the settling time is an error} -body {
+    set path [makeFile "0 0 1.2 1.2 1.2 0\n1e-6 0 1.2 1.2 1.2 0" mode_codes.dat]
+    powerup::mode_change [dict create dvdd 1.2] [dict create codes $path mode nofile.dat] 14
+} -cleanup {
+    removeFile mode_codes.dat
+} -returnCodes error -match glob -result {*ended at*}
+
+test mode-missing {a missing mode file is an error} -body {
+    set files [mode_files 14 0.0]
+    dict set files mode [file join [temporaryDirectory] nofile.dat]
+    powerup::mode_change [dict create dvdd 1.2] $files 14
+} -cleanup {
+    removeFile mode_codes.dat
+    removeFile mode_levels.dat
+} -returnCodes error -match glob -result {*cannot read*}
+
+test mode-source-level {gain_lo is held at its level, and a level other than 0 or 1 is an error} -body {
+    set setup [dict create vdd 1.2 dvdd 1.2 iref 50e-6]
+    set low [regexp -line {^vgain .* dc 0(\.0)?$} [powerup::sources $setup 0]]
+    set high [regexp -line {^vgain .* dc 1.2$} [powerup::sources [dict merge $setup {gain_lo 1}] 0]]
+    list $low $high [catch {powerup::sources [dict merge $setup {gain_lo 2}] 0}]
+} -result {1 1 1}
+
+test mode-source-step {in the transient gain_lo rises at the mode time} -body {
+    set setup [dict create vdd 1.2 dvdd 1.2 iref 50e-6 mode_time 2.5e-6]
+    regexp -line {^vgain .*pwl\(0 0 2.5e-6 0 2.50[0-9]*e-0?6 1.2\)$} [powerup::sources $setup 1]
+} -result 1
+
 cleanupTests
