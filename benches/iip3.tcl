@@ -79,12 +79,12 @@ proc two_tone {setup code mode name} {
 }
 
 foreach mode {0 1} name {two_tone two_tone_lo} suffix {"" _lo} {
-    lassign [two_tone $setup $code $mode $name] iip3 out gate current
-    set iip3$suffix $iip3
+    lassign [two_tone $setup $code $mode $name] intercept out gate current
+    dict set intercepts $mode $intercept
     puts [format "im3%s_dbc = %.6g" $suffix $out]
     puts [format "im3_gate%s_dbc = %.6g" $suffix $gate]
     puts [format "im3_m1%s_dbc = %.6g" $suffix $current]
-    puts [format "iip3%s_dbm = %.6g" $suffix $iip3]
+    puts [format "iip3%s_dbm = %.6g" $suffix $intercept]
 }
-puts [format "iip3_mode_step_db = %.6g" [expr {$iip3_lo - $iip3}]]
+puts [format "iip3_mode_step_db = %.6g" [expr {[dict get $intercepts 1] - [dict get $intercepts 0]}]]
 puts [format "cpu_s = %.6g" $rfss::cpu_seconds]
