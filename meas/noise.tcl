@@ -75,13 +75,15 @@ proc noise::devices {summary} {
 # ---- core devices --------------------------------------------------------
 
 # Noise-name patterns of the core's devices, from the lna_core subcircuit of
-# a netlist's text: M1 (d1, g, src), M2 (out, vcas, d1) and R_L (vdd, out), drain
-# and source in either order. A kind with no device is an error.
+# a netlist's text: M1 (d1, g, src), M2 in its three parts (out, vcas, d1;
+# out, steer_out, d1; dump, steer_vdd, d1) and R_L (vdd, out), drain and
+# source in either order. A kind with no device is an error.
 proc noise::core_patterns {text} {
     if {![regexp -nocase {\.subckt\s+lna_core\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
         error "noise: no lna_core subcircuit in the netlist"
     }
-    set kinds {m1 {d1 g src} m2 {out vcas d1} rl {vdd out}}
+    set kinds {m1 {{d1 g src}} m2 {{out vcas d1} {out steer_out d1} {dump steer_vdd d1}}
+               rl {{vdd out}}}
     set found [dict create m1 {} m2 {} rl {}]
     foreach line [split $body \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -90,14 +92,17 @@ proc noise::core_patterns {text} {
         if {$model < 0} continue
         set name [string tolower [lindex $words 0]]
         set nets [lrange $words 1 [expr {$model - 1}]]
-        dict for {kind terminals} $kinds {
-            if {[llength $terminals] == 3} {
-                set pair [list [lindex $nets 0] [lindex $nets 2]]
-                set match [expr {[lindex $nets 1] eq [lindex $terminals 1]
-                    && [lsort $pair] eq [lsort [list [lindex $terminals 0] [lindex $terminals 2]]]}]
-            } else {
-                set match [expr {[lindex $words $model] eq "rppd"
-                    && [lsort [lrange $nets 0 1]] eq [lsort $terminals]}]
+        dict for {kind choices} $kinds {
+            set match 0
+            foreach terminals $choices {
+                if {[llength $terminals] == 3} {
+                    set pair [list [lindex $nets 0] [lindex $nets 2]]
+                    set match [expr {$match || ([lindex $nets 1] eq [lindex $terminals 1]
+                        && [lsort $pair] eq [lsort [list [lindex $terminals 0] [lindex $terminals 2]]])}]
+                } else {
+                    set match [expr {$match || ([lindex $words $model] eq "rppd"
+                        && [lsort [lrange $nets 0 1]] eq [lsort $terminals])}]
+                }
             }
             if {$match} {
                 dict lappend found $kind "*.xdut.xcore.$name.*"

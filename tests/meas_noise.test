@@ -135,6 +135,12 @@ test core-missing-kind {a core with no M2 is an error} -body {
     noise::core_patterns ".subckt lna_core g src out\nX0 d1 g src vss sg13_lv_nmos\nX4 vdd out vss rppd\n.ends"
 } -returnCodes error -match glob -result {*no m2 device*}
 
+test core-cascode-parts {the switched parts of M2 join M2, in either order, and the mode switches do not} -body {
+    set text ".subckt lna_core g src out vcas vdd vss\nX7 out steer_out d1 vss sg13_lv_nmos\nX8 d1 steer_vdd dump vss sg13_lv_nmos\nX9 steer_out gain_hi vcas vss sg13_lv_nmos\nX0 d1 g src vss sg13_lv_nmos\nX4 vdd out vss rppd\nX5 vdd dump vss rppd\n.ends"
+    set found [noise::core_patterns $text]
+    list [dict get $found m2] [dict get $found rl]
+} -result {{*.xdut.xcore.x7.* *.xdut.xcore.x8.*} *.xdut.xcore.x4.*}
+
 test core-missing-cell {a netlist without lna_core is an error} -body {
     noise::core_patterns ".subckt band_switch g src band vss\n.ends"
 } -returnCodes error -match glob -result {*no lna_core subcircuit*}
