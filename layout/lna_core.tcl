@@ -59,8 +59,8 @@ set rf_nets    {g d1 src out}
 # Tracks above the row, nearest first, then below it. The signal path
 # takes the nearest ones, which keeps its stubs short. Resistor pads sit
 # about 3.4 um from the row axis, clear of every track.
-# vcas and vdd also run below the row, for the switches and the vdd copy of
-# M2, and rise to their upper tracks beside the switches.
+# vcas and vdd also run below the row for the mode switches, and rise to
+# their upper tracks beside them. dump takes the vdd copy of M2 to Rdump.
 set top_order    {g d1 rcs ndrain_p ndrain_n nmb rin_p rin_n vbias vcas rcas
                   steer_out steer_vdd gain_lo gain_hi vdd}
 set bottom_order {vss src rtail_p rtail_n out rout_p rout_n nrcas dump vcas vdd}
@@ -162,7 +162,7 @@ proc riser {net x} {
   stub $net $x $track($net,bottom) bottom
   return $x
 }
-set vdd_riser [riser vdd [expr {$x - $group_gap / 2.0}]]
+riser vdd [expr {$x - $group_gap / 2.0}]
 
 # mode switches: pull-downs, inverter and the NMOS of the transmission gates
 set x [expr {$x + 0.3}]
@@ -176,7 +176,7 @@ foreach {name width fingers up gate down} {
   set x [expr {$x + $group_gap}]
 }
 set nmos_right [expr {$x - $group_gap}]
-set vcas_riser [riser vcas [expr {$nmos_right + $well_gap / 2.0}]]
+riser vcas [expr {$nmos_right + $well_gap / 2.0}]
 
 # PMOS of the transmission gates and the inverter in one NWell, tied to vdd
 # by an nSD strip above them
