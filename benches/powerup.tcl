@@ -505,19 +505,24 @@ proc powerup::held {setup code {calibrating 0} {nodesets 1}} {
     join $lines \n
 }
 
-# Nodesets of the held circuit at mid-scale, calibrating or not, written once
-# into the work folder from an operating point found the usual way. From
-# zero the first Newton step of the whole circuit gives NaN, so every
-# operating point went through gmin stepping, about 860 iterations; from the
-# nodesets it takes 4 to 15, and reaches the same solution. Internal device
-# nodes are left to the models.
+# Nodesets of the held circuit at mid-scale, calibrating or not, in the
+# setup's gain mode, written once into the work folder from an operating
+# point found the usual way. From zero the first Newton step of the whole
+# circuit gives NaN, so every operating point went through gmin stepping,
+# about 860 iterations; from the nodesets it takes 4 to 15, and reaches the
+# same solution. The low-gain decks took twice as long from the high-gain
+# nodesets. Internal device nodes are left to the models.
 proc powerup::nodesets {setup calibrating} {
     set folder [dict get $setup folder]
-    set path [file join $folder nodesets_cal$calibrating.inc]
+    set name nodesets_cal$calibrating
+    if {[dict exists $setup gain_lo] && [dict get $setup gain_lo]} {
+        append name _lo
+    }
+    set path [file join $folder $name.inc]
     if {[file exists $path]} {
         return $path
     }
-    set listing [file join $folder nodesets_cal$calibrating.txt]
+    set listing [file join $folder $name.txt]
     set deck [dict merge $setup [dict create dut [held $setup 16 $calibrating 0]]]
     set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
         ".control" \
@@ -526,7 +531,7 @@ proc powerup::nodesets {setup calibrating} {
         "op" \
         "print all > $listing" \
         ".endc" ".end"]
-    rfss::run $folder nodesets_cal$calibrating [join $lines \n]
+    rfss::run $folder $name [join $lines \n]
 
     set handle [open $listing r]
     set text [read $handle]
