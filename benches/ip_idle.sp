@@ -17,11 +17,12 @@ Iref     vdd      iref     50u
 Vrst     rst_n    0        0
 Vclk     clk      0        0
 Vband    band     0        0
+Vmode    gain_lo  0        0
 Rsource  rf_src   0        0.5
 Rport    rf_in    0        50
 Cload    rf_out   0        150f
 
-Xip      rf_in rf_src rf_out band iref clk rst_n done vdd dvdd 0 ormeta
+Xip      rf_in rf_src rf_out band gain_lo iref clk rst_n done vdd dvdd 0 ormeta
 
 .control
 set num_threads=1
