@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := lna_core band_switch input_bias bias_dac cal_ref comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := band_switch input_bias comparator
+DRAWN    := band_switch input_bias comparator bias_dac
 BLOCKS   := lna_core $(DRAWN)
 DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home

@@ -69,28 +69,28 @@ proc wire {net c {rail vss}} { list wire Cw_$net "C=$c" [list $net $rail] "" }
 proc um {value} { return [format %gu $value] }
 
 # ---- bias_dac ---------------------------------------------------------------
-set unit_w 2;  set unit_l 1u;  set cascode_l 0.5u
-set pmos_w 5;  set pmos_l 1u
+set unit_w 4;  set unit_l 1u;  set cascode_l 0.5u
+set pmos_w 10; set pmos_l 1u
 set devices {}
-lappend devices [nmos Mreference [um [expr {16*$unit_w}]] $unit_l 16 nref iref vss "16 units carry iref, 3.125 uA each"]
-lappend devices [nmos Mreference_cascode [um [expr {16*$unit_w}]] $cascode_l 16 iref vcn nref]
+lappend devices [nmos Mreference [um [expr {8*$unit_w}]] $unit_l 8 nref iref vss "8 DAC units carry iref, 6.25 uA each"]
+lappend devices [nmos Mreference_cascode [um [expr {8*$unit_w}]] $cascode_l 8 iref vcn nref]
 lappend devices [rppd Rcascode_bias 0.5u 40u vdd vcn "about 10 uA into the cascode bias diode"]
 lappend devices [nmos Mcascode_bias 1u 2u 1 vcn vcn vss "long and narrow so vcn clears the sinks"]
 foreach bit {4 3 2 1 0} {
-  set fingers [expr {2 << $bit}]
+  set fingers [expr {1 << $bit}]
   set switch_w [expr {$bit >= 2 ? (1 << ($bit - 2)) * 4 : (1 << $bit)}]
-  set switch_ng [expr {$bit == 4 ? 4 : ($bit == 3 ? 2 : 1)}]
+  set switch_ng [expr {$bit == 4 ? 2 : 1}]
   lappend devices [nmos Msink$bit [um [expr {$fingers*$unit_w}]] $unit_l $fingers nsink$bit iref vss]
   lappend devices [nmos Mcascode$bit [um [expr {$fingers*$unit_w}]] $cascode_l $fingers nswitch$bit vcn nsink$bit]
   lappend devices [nmos Mswitch$bit [um $switch_w] 0.13u $switch_ng ndac code$bit nswitch$bit]
 }
-lappend devices [nmos Msink_base [um [expr {21*$unit_w}]] $unit_l 21 nsink_base iref vss "10.5 units set code 0 at 0.45 of typical"]
-lappend devices [nmos Mcascode_base [um [expr {21*$unit_w}]] $cascode_l 21 ndac vcn nsink_base]
-lappend devices [nmos Msink_comparator [um [expr {16*$unit_w}]] $unit_l 16 nsink_comparator iref vss "50 uA comparator bias"]
-lappend devices [nmos Mcascode_comparator [um [expr {16*$unit_w}]] $cascode_l 16 nswitch_comparator vcn nsink_comparator]
+lappend devices [nmos Msink_base 42u $unit_l 6 nsink_base iref vss "10.5 units set code 0 at 0.45 of typical"]
+lappend devices [nmos Mcascode_base 42u $cascode_l 6 ndac vcn nsink_base]
+lappend devices [nmos Msink_comparator [um [expr {8*$unit_w}]] $unit_l 4 nsink_comparator iref vss "50 uA comparator bias"]
+lappend devices [nmos Mcascode_comparator [um [expr {8*$unit_w}]] $cascode_l 4 nswitch_comparator vcn nsink_comparator]
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
-lappend devices [nmos Msink_string [um [expr {4*$unit_w}]] $unit_l 4 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
-lappend devices [nmos Mcascode_string [um [expr {4*$unit_w}]] $cascode_l 4 nswitch_string vcn nsink_string]
+lappend devices [nmos Msink_string [um [expr {2*$unit_w}]] $unit_l 1 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
+lappend devices [nmos Mcascode_string [um [expr {2*$unit_w}]] $cascode_l 1 nswitch_string vcn nsink_string]
 lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string]
 for {set index 1} {$index <= 29} {incr index} {
   set from [expr {$index == 1 ? "vdd" : "ncopy_[expr {$index - 1}]"}]
@@ -98,20 +98,20 @@ for {set index 1} {$index <= 29} {incr index} {
   set note [expr {$index == 1 ? "29 x 500 ohm, copy of the string above its source" : ""}]
   lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
 }
-lappend devices [pmos Mcopy 8u 0.5u 2 vstring vstring ncopy "copy of the string's source, its gate drives it"]
-lappend devices [pmos Mdac_p [um [expr {8*$pmos_w}]] $pmos_l 8 ndac ndac vdd "return mirror diode"]
-lappend devices [pmos Mbias_p [um [expr {32*$pmos_w}]] $pmos_l 32 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
-lappend devices [pmos Mcas_p [um [expr {8*$pmos_w}]] $pmos_l 8 vcas ndac vdd]
-lappend devices [pmos Mtail_p [um [expr {8*$pmos_w}]] $pmos_l 8 ntail_source ndac vdd]
-lappend devices [nmos Mtail_switch 10u 0.13u 2 ntail_source cal_en ntail_drain "NMOS, so Mtail_p keeps the Vds of Mdac_p"]
-lappend devices [pmos Mrcas_p [um [expr {2*$pmos_w}]] $pmos_l 2 nrcas_source ndac vdd "a quarter of the DAC current"]
+lappend devices [pmos Mcopy 8u 0.5u 1 vstring vstring ncopy "copy of the string's source, its gate drives it"]
+lappend devices [pmos Mdac_p [um [expr {4*$pmos_w}]] $pmos_l 4 ndac ndac vdd "return mirror diode"]
+lappend devices [pmos Mbias_p [um [expr {16*$pmos_w}]] $pmos_l 16 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
+lappend devices [pmos Mcas_p [um [expr {4*$pmos_w}]] $pmos_l 4 vcas ndac vdd]
+lappend devices [pmos Mtail_p [um [expr {4*$pmos_w}]] $pmos_l 4 ntail_source ndac vdd]
+lappend devices [nmos Mtail_switch 10u 0.13u 1 ntail_source cal_en ntail_drain "NMOS, so Mtail_p keeps the Vds of Mdac_p"]
+lappend devices [pmos Mrcas_p [um $pmos_w] $pmos_l 1 nrcas_source ndac vdd "a quarter of the DAC current"]
 lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
 lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-lappend devices [nmos Mtail_diode 192u $cascode_l 48 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
-lappend devices [nmos Mtail_sink_p 1176u $cascode_l 294 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
-lappend devices [nmos Mtail_sink_n 1176u $cascode_l 294 tail_n ntail vss]
+lappend devices [nmos Mtail_diode 192u $cascode_l 8 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
+lappend devices [nmos Mtail_sink_p 1176u $cascode_l 48 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
+lappend devices [nmos Mtail_sink_n 1176u $cascode_l 48 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 
@@ -120,7 +120,7 @@ lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 # gate so that the diode's drain sits at the mean of the two tails. A series
 # device cannot do it, because the gate sits below the tails at low codes
 # and at fast_hot.
-lappend devices [pmos Mhold_source [um [expr {$pmos_w/2.0}]] $pmos_l 1 nhold_source ndac vdd "a sixteenth of the DAC current, for over 50 degrees of phase margin"]
+lappend devices [pmos Mhold_source 2.5u $pmos_l 1 nhold_source ndac vdd "a sixteenth of the DAC current, for over 50 degrees of phase margin"]
 lappend devices [pmos Mhold_switch 2u 0.13u 1 nhold cal_en_b nhold_source]
 lappend devices [pmos Mhold_drain_1 5u 1u 1 nhold_load ntail_drain nhold "long pair for a small offset"]
 lappend devices [pmos Mhold_drain_2 5u 1u 1 nhold_load ntail_drain nhold]
