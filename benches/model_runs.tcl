@@ -76,8 +76,8 @@ proc model_runs::core_sweep {setup key} {
     set dut "[powerup::held $setup 0]\n[powerup::probes]"
     set deck [dict merge $setup [dict create dut $dut]]
     set m1  "@n.xprobe_m1.nsg13_lv_nmos"
-    set dac "@n.xdut.xbias.xmdac_p.nsg13_lv_pmos"
-    set sink "@n.xdut.xbias.xmreference.nsg13_lv_nmos"
+    set dac "@n.xprobe_dac_p.nsg13_lv_pmos"
+    set sink "@n.xprobe_reference.nsg13_lv_nmos"
     set lines [list [rfss::frame $deck $centre $band_pin] [rfss::emf_source] \
         ".control" \
         "set num_threads=1" \
@@ -119,7 +119,7 @@ proc model_runs::replica_sweep {setup} {
     set dut "[powerup::held $setup 0 1]\n[powerup::probes]"
     set deck [dict merge $setup [dict create dut $dut]]
     set input "@n.xprobe_input_p.nsg13_lv_nmos"
-    set tail  "@n.xdut.xbias.xmtail_diode.nsg13_lv_nmos"
+    set tail  "@n.xprobe_tail_diode.nsg13_lv_nmos"
     set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
         ".control" \
         "set num_threads=1" \
@@ -135,7 +135,7 @@ proc model_runs::replica_sweep {setup} {
         "  let step = v(xdut.rin_p) - v(xdut.rin_n)" \
         "  let input_ids = ${input}\[ids\]" \
         "  let input_gm = ${input}\[gm\]" \
-        "  let dac_a = abs(@n.xdut.xbias.xmdac_p.nsg13_lv_pmos\[ids\])" \
+        "  let dac_a = abs(@n.xprobe_dac_p.nsg13_lv_pmos\[ids\])" \
         "  let tail_ids = ${tail}\[ids\]" \
         "  let tail_gm = ${tail}\[gm\]" \
         "  echo \"replica \$swap \$code \$&output \$&target \$&step \$&input_ids \$&input_gm \$&dac_a \$&tail_ids \$&tail_gm\"" \
@@ -290,13 +290,14 @@ proc model_runs::comparator_inputs {setup code swap} {
     foreach node $trip_nodes {
         append dut "\niprobe_$node 0 xdut.$node dc 0 ac 0"
     }
+    append dut "\n[powerup::probes]"
     set deck [dict merge $setup [dict create dut $dut]]
     set lines [list [rfss::frame $deck 2.44e9 0] "vport port 0 0" \
         ".control" \
         "set num_threads=1" \
         "option method=gear" \
         "op" \
-        "let icmp = @n.xdut.xbias.xmsink_comparator.nsg13_lv_nmos\[ids\]" \
+        "let icmp = @n.xprobe_sink_comparator.nsg13_lv_nmos\[ids\]" \
         "echo \"bias \$&icmp\""]
     set index 0
     foreach node $trip_nodes {

@@ -497,6 +497,25 @@ proc powerup::probes {} {
         lappend lines "xprobe_$name probe_${name}_drain probe_${name}_gate probe_${name}_source 0\
                        sg13_lv_nmos w=$width l=0.13u ng=1 m=1"
     }
+
+    # bias_dac is drawn too. One tail finger is copied for the margins, and
+    # the return diode, the iref diode, the tail diode and the comparator's
+    # sink are copied whole for their currents.
+    foreach {name           model drain                    gate             source size} {
+             tail_p         nmos  xdut.tail_p              xdut.xbias.ntail 0      {w=12u l=0.5u ng=1}
+             tail_n         nmos  xdut.tail_n              xdut.xbias.ntail 0      {w=12u l=0.5u ng=1}
+             tail_diode     nmos  xdut.xbias.ntail_drain   xdut.xbias.ntail 0      {w=192u l=0.5u ng=16}
+             reference      nmos  xdut.xbias.nref          iref             0      {w=32u l=1u ng=8}
+             sink_comparator nmos xdut.xbias.nsink_comparator iref          0      {w=32u l=1u ng=8}
+             dac_p          pmos  xdut.xbias.ndac          xdut.xbias.ndac  vdd    {w=40u l=1u ng=4}
+    } {
+        foreach terminal {drain gate source} {
+            lappend lines "eprobe_${name}_$terminal probe_${name}_$terminal 0 [set $terminal] 0 1"
+        }
+        set body [expr {$model eq "pmos" ? "probe_${name}_source" : 0}]
+        lappend lines "xprobe_$name probe_${name}_drain probe_${name}_gate probe_${name}_source $body\
+                       sg13_lv_$model $size m=1"
+    }
     join $lines \n
 }
 
@@ -514,5 +533,5 @@ proc powerup::core_margins {} {
 # Margins of the replica's input, cascode and tail devices.
 proc powerup::replica_margins {} {
     lmap device {xprobe_input_p xprobe_input_n xprobe_cascode_p xprobe_cascode_n
-                 xdut.xbias.xmtail_sink_p xdut.xbias.xmtail_sink_n} {margin $device}
+                 xprobe_tail_p xprobe_tail_n} {margin $device}
 }

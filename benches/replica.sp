@@ -25,17 +25,21 @@ Xbufcal cal_en  acal    dvdd 0 sg13g2_buf_1
 Xbufswp swap    aswap   dvdd 0 sg13g2_buf_1
 
 * ---- blocks -----------------------------------------------------------------
-Xdac    iref code4 code3 code2 code1 code0 cal_en vbias vcas nmb rtail_p rtail_n
+Xdac    iref code4 code3 code2 code1 code0 cal_en vbias vcas nmb dtail_p dtail_n
 +       icmp rcas vstring vdd 0 bias_dac
+Vsense_p rtail_p dtail_p 0
+Vsense_n rtail_n dtail_n 0
 Xcore   g 0 out vcas vbias nmb rin_p rin_n rout_p rout_n rtail_p rtail_n rcas
 +       vdd 0 lna_core
 Xinput  0 g vbias 0 input_bias
 Xref    swap vstring rin_p rin_n ref_p ref_n vdd 0 cal_ref
 
 * ---- saturation probes ------------------------------------------------------
-* Devices of the drawn core are renumbered in its extracted netlist, so one
-* finger of each replica side and of each cascode is copied at the core's own
-* terminal voltages, and its margin is that of every finger like it.
+* Devices of the drawn blocks are renumbered in their extracted netlists, so
+* one finger of each replica side, of each cascode and of each tail sink is
+* copied at the block's own terminal voltages, and its margin is that of
+* every finger like it. The DAC's return diode is copied whole for its
+* current.
 Edin_p  probe_din_p  0  xcore.ndrain_p 0 1
 Egin_p  probe_gin_p  0  rin_p          0 1
 Esin_p  probe_sin_p  0  rtail_p        0 1
@@ -49,6 +53,14 @@ Egcas   probe_gcas   0  rcas           0 1
 Xcas_p  probe_dcas_p probe_gcas probe_din_p 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 Edcas_n probe_dcas_n 0  rout_p         0 1
 Xcas_n  probe_dcas_n probe_gcas probe_din_n 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
+Egtail  probe_gtail  0  xdac.ntail     0 1
+Xtail_p probe_din_p_tail probe_gtail 0 0 sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+Edtail_p probe_din_p_tail 0 rtail_p    0 1
+Xtail_n probe_din_n_tail probe_gtail 0 0 sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+Edtail_n probe_din_n_tail 0 rtail_n    0 1
+Edac    probe_dac    0  xdac.ndac      0 1
+Evdac   probe_vdac   0  vdd            0 1
+Xdac_p  probe_dac probe_dac probe_vdac probe_vdac sg13_lv_pmos w=40u l=1u ng=4 m=1
 
 * ---- loads ------------------------------------------------------------------
 * The comparator's bias diode and input gates stand in for the comparator.
@@ -66,6 +78,8 @@ set worst = 1
 set previous = -1
 set monotonic = 1
 set cross = -1
+set step_largest = -1
+set step_smallest = 1
 
 * ---- code sweep ---------------------------------------------------------------
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -86,7 +100,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   * least Vds - Vdsat over the probes and the tails
   let margin = 1
-  foreach device xin_p xin_n xcas_p xcas_n xdac.xmtail_sink_p xdac.xmtail_sink_n
+  foreach device xin_p xin_n xcas_p xcas_n xtail_p xtail_n
     let slack = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
     if slack < margin
       let margin = slack
@@ -107,9 +121,25 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 
   let cascode_mv = 1000*min(@n.xcas_p.nsg13_lv_nmos[vds] - @n.xcas_p.nsg13_lv_nmos[vdss], @n.xcas_n.nsg13_lv_nmos[vds] - @n.xcas_n.nsg13_lv_nmos[vdss])
-  let tail_mv = 1000*min(@n.xdac.xmtail_sink_p.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_p.nsg13_lv_nmos[vdss], @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vds] - @n.xdac.xmtail_sink_n.nsg13_lv_nmos[vdss])
+  let tail_mv = 1000*min(@n.xtail_p.nsg13_lv_nmos[vds] - @n.xtail_p.nsg13_lv_nmos[vdss], @n.xtail_n.nsg13_lv_nmos[vds] - @n.xtail_n.nsg13_lv_nmos[vdss])
   * tail sinks per side against the DAC current, over the design 6.125
-  let tail_ratio = 0.5*(@n.xdac.xmtail_sink_p.nsg13_lv_nmos[ids] + @n.xdac.xmtail_sink_n.nsg13_lv_nmos[ids]) / abs(@n.xdac.xmdac_p.nsg13_lv_pmos[ids]) / 6.125
+  let tail = i(vsense_p) + i(vsense_n)
+  let tail_ratio = 0.5*tail / abs(@n.xdac_p.nsg13_lv_pmos[ids]) / 6.125
+
+  * The DAC's steps are read on the tail sinks' current, and the step error
+  * needs only the largest and smallest step beside the end-point LSB.
+  if $code = 0
+    set tail_first = "$&tail"
+  else
+    let step = tail - $tail_previous
+    if step > $step_largest
+      set step_largest = "$&step"
+    end
+    if step < $step_smallest
+      set step_smallest = "$&step"
+    end
+  end
+  set tail_previous = "$&tail"
   if $code = 0
     set ratio_0 = "$&tail_ratio"
   end
@@ -134,6 +164,9 @@ echo "cross_code = $cross"
 echo "tail_ratio_0 = $ratio_0"
 echo "tail_ratio_16 = $ratio_16"
 echo "tail_ratio_31 = $ratio_31"
+let lsb = ($tail_previous - $tail_first)/31
+let step_error = max($step_largest - lsb, lsb - $step_smallest)/lsb
+echo "step_error_lsb = $&step_error"
 
 * ---- supply with calibration off --------------------------------------------
 alter vacal dc = 0

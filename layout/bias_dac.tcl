@@ -46,12 +46,13 @@ device xmswitch0         nmos 1    1  0.13 ndac         code0        nswitch0
 device xmswitch_comparator nmos 4  1  0.13 icmp         cal_en       nswitch_comparator
 device xmswitch_string   nmos 1    1  0.13 vstring      cal_en       nswitch_string
 
-# sinks outside the unit array
-device xmsink_base       nmos 7    6  1    nsink_base       iref     vss
+# sinks outside the unit array, in Mreference's 4 um fingers
+device xmsink_base       nmos 4    10 1    nsink_base       iref     vss
+device xmsink_base_end   nmos 2    1  1    nsink_base       iref     vss
 device xmcascode_base    nmos 7    6  0.5  ndac             vcn      nsink_base
-device xmsink_comparator nmos 8    4  1    nsink_comparator iref     vss
+device xmsink_comparator nmos 4    8  1    nsink_comparator iref     vss
 device xmcascode_comparator nmos 8 4  0.5  nswitch_comparator vcn    nsink_comparator
-device xmsink_string     nmos 8    1  1    nsink_string     iref     vss
+device xmsink_string     nmos 4    2  1    nsink_string     iref     vss
 device xmcascode_string  nmos 8    1  0.5  nswitch_string   vcn      nsink_string
 
 # ---- unit arrays ------------------------------------------------------------
@@ -70,14 +71,13 @@ set unit_drains    {r nref b4 nsink4 b3 nsink3 b2 nsink2 b1 nsink1 b0 nsink0}
 set cascode_drains {r iref b4 nswitch4 b3 nswitch3 b2 nswitch2 b1 nswitch1 b0 nswitch0}
 
 # ---- tail mirror ------------------------------------------------------------
-# Both tail sinks and the diode interleaved in a common-centroid row. The
-# sinks' 24.5 um fingers give 48 a side; the diode keeps 24 um fingers for
-# its 192 um.
-set tail_width     24.5
-set tail_units     8       ;# a side, six fingers each
-set tail_fingers   6
-set diode_width    24
-set diode_units    2       ;# four fingers each
+# Both tail sinks and the diode interleaved in a common-centroid row, in
+# 12 um fingers
+set tail_width     12
+set tail_units     14      ;# a side, seven fingers each
+set tail_fingers   7
+set diode_width    12
+set diode_units    4       ;# four fingers each
 set diode_fingers  4
 set tail_length    0.5
 
@@ -223,7 +223,7 @@ draw_units $unit_order $cascode_entries
 dummy xdummy_cascode_right $unit_width $cascode_length
 set x [expr {$x - $device_gap + $group_gap}]
 
-draw_group {xmsink_base xmcascode_base xmsink_comparator xmcascode_comparator
+draw_group {xmsink_base xmsink_base_end xmcascode_base xmsink_comparator xmcascode_comparator
             xmsink_string xmcascode_string}
 set x [expr {$x + $group_gap}]
 
@@ -260,8 +260,8 @@ for {set segment 1} {$segment <= $copy_segments} {incr segment} {
 set row_right [expr {$x - $resistor_gap}]
 
 # ---- substrate and well ties ------------------------------------------------
-# pSD under the vss track from the NWell on, and under the first track
-# above the row, which the tail fingers reach within LU.b; nSD in the NWell
+# pSD under the vss track from the NWell on and under the first track
+# above the row, nSD in the NWell
 tie_strip [expr {[lindex $well 0] + 0.5}] [expr {[lindex $well 2] - 0.5}] $vdd_center nsd
 set tap_left [expr {[lindex $well 2] + 1.0}]
 set tap_right [expr {$row_right + 0.5}]

@@ -39,6 +39,35 @@ namespace eval centroid {
                 ma2        mb2        a2_b2
             }
         }
+        dac {
+            groups {
+                reference  {^xmreference_[0-9]+$}
+                bit4       {^xmsink4_[0-9]+$}
+                bit3       {^xmsink3_[0-9]+$}
+                bit2       {^xmsink2_[0-9]+$}
+                bit1       {^xmsink1_[0-9]+$}
+                bit0       {^xmsink0_[0-9]+$}
+                cascode_r  {^xmreference_cascode_[0-9]+$}
+                cascode4   {^xmcascode4_[0-9]+$}
+                cascode3   {^xmcascode3_[0-9]+$}
+                cascode2   {^xmcascode2_[0-9]+$}
+                cascode1   {^xmcascode1_[0-9]+$}
+                cascode0   {^xmcascode0_[0-9]+$}
+            }
+            optional {}
+            pairs {
+                reference  bit4       r_4
+                reference  bit3       r_3
+                reference  bit2       r_2
+                reference  bit1       r_1
+                reference  bit0       r_0
+                cascode_r  cascode4   rc_4
+                cascode_r  cascode3   rc_3
+                cascode_r  cascode2   rc_2
+                cascode_r  cascode1   rc_1
+                cascode_r  cascode0   rc_0
+            }
+        }
     }
 
     # Magic layers that are transistor gates
@@ -286,7 +315,7 @@ proc centroid::figure {name value} {
 proc centroid::main {arguments} {
     variable sets
     variable prefix ""
-    set usage "usage: centroid.tcl CELL.mag ?-set core|comparator? ?-prefix TEXT?"
+    set usage "usage: centroid.tcl CELL.mag ?-set core|comparator|dac? ?-prefix TEXT?"
     if {![llength $arguments] || [llength $arguments] % 2 == 0} {
         error $usage
     }

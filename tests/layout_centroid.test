@@ -85,7 +85,27 @@ test quad-prefix {-prefix names every figure of the block} -body {
     list [figure $text comparator_centroid_offset_um] [regexp -line {^centroid} $text]
 } -result {1.5300 0}
 
+test dac-centred {DAC units and cascodes each about their own centre read zero} -body {
+    set text [check dac_centred -set dac -prefix bias_dac_]
+    list [figure $text bias_dac_bit4_instances] [figure $text bias_dac_bit0_instances] \
+         [figure $text bias_dac_centroid_offset_um] [figure $text bias_dac_finger_pitch_um]
+} -result {2 1 0.0000 0.5000}
+
+test dac-apart {bit 4 0.51 um right and cascode 2 1.02 um left gives 1.02 um} -body {
+    set text [check dac_apart -set dac]
+    list [figure $text offset_r_4_um] [figure $text offset_rc_2_um] [figure $text offset_r_3_um] \
+         [figure $text centroid_offset_um] [figure $text centroid_offset_pitches]
+} -result {0.5100 1.0200 0.0000 1.0200 2.0400}
+
+test dac-apart-reversed {the same DAC row written in reverse order} -body {
+    figure [check dac_apart_reversed -set dac] centroid_offset_um
+} -result 1.0200
+
 # ---- broken inputs ---------------------------------------------------------
+
+test dac-no-bit0 {a DAC row without bit 0 fails} -body {
+    check dac_no_bit0 -set dac
+} -returnCodes error -match glob -result {*xmsink0_*}
 
 test quad-no-group {a quad without Mb2 fails} -body {
     check quad_no_mb2 -set comparator

@@ -120,7 +120,7 @@ C {lab_pin.sym} 660 550 0 0 {name=l_660_550 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 620 580 0 0 {name=l_620_580 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 660 610 0 0 {name=l_660_610 sig_type=std_logic lab=nswitch0}
 C {lab_pin.sym} 660 580 0 0 {name=l_660_580 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=Msink_base model=sg13_lv_nmos w=42u l=1u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=Msink_base model=sg13_lv_nmos w=42u l=1u ng=11 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l_980_550 sig_type=std_logic lab=nsink_base}
 C {lab_pin.sym} 940 580 0 0 {name=l_940_580 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 980 610 0 0 {name=l_980_610 sig_type=std_logic lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1300 550 0 0 {name=l_1300_550 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1260 580 0 0 {name=l_1260_580 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1300 610 0 0 {name=l_1300_610 sig_type=std_logic lab=nsink_base}
 C {lab_pin.sym} 1300 580 0 0 {name=l_1300_580 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 580 0 0 {name=Msink_comparator model=sg13_lv_nmos w=32u l=1u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 580 0 0 {name=Msink_comparator model=sg13_lv_nmos w=32u l=1u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 0 {name=l_1620_550 sig_type=std_logic lab=nsink_comparator}
 C {lab_pin.sym} 1580 580 0 0 {name=l_1580_580 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1620 610 0 0 {name=l_1620_610 sig_type=std_logic lab=vss}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 2260 550 0 0 {name=l_2260_550 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 2220 580 0 0 {name=l_2220_580 sig_type=std_logic lab=cal_en}
 C {lab_pin.sym} 2260 610 0 0 {name=l_2260_610 sig_type=std_logic lab=nswitch_comparator}
 C {lab_pin.sym} 2260 580 0 0 {name=l_2260_580 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Msink_string model=sg13_lv_nmos w=8u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Msink_string model=sg13_lv_nmos w=8u l=1u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l_20_810 sig_type=std_logic lab=nsink_string}
 C {lab_pin.sym} -20 840 0 0 {name=l_-20_840 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 870 0 0 {name=l_20_870 sig_type=std_logic lab=vss}
@@ -314,19 +314,19 @@ C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 660 2170 0 0 {name=l_660_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2140 0 0 {name=l_660_2140 sig_type=std_logic lab=vss}
 T {triode, sets M1 Vds near Vdsat + 70 mV} 580 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=16 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=ntail_drain}
 C {lab_pin.sym} 940 2140 0 0 {name=l_940_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 980 2170 0 0 {name=l_980_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2140 0 0 {name=l_980_2140 sig_type=std_logic lab=vss}
 T {wide, tails saturate near 0.1 V} 900 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=48 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=98 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1260 2140 0 0 {name=l_1260_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1300 2170 0 0 {name=l_1300_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 2140 0 0 {name=l_1300_2140 sig_type=std_logic lab=vss}
 T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=48 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=98 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1620 2170 0 0 {name=l_1620_2170 sig_type=std_logic lab=vss}

@@ -84,12 +84,15 @@ foreach bit {4 3 2 1 0} {
   lappend devices [nmos Mcascode$bit [um [expr {$fingers*$unit_w}]] $cascode_l $fingers nswitch$bit vcn nsink$bit]
   lappend devices [nmos Mswitch$bit [um $switch_w] 0.13u $switch_ng ndac code$bit nswitch$bit]
 }
-lappend devices [nmos Msink_base 42u $unit_l 6 nsink_base iref vss "10.5 units set code 0 at 0.45 of typical"]
+# Every sink that is ratioed to Mreference keeps its 4 um finger, since a
+# wider finger moves the ratio by a few percent; the base sink is drawn as
+# ten such fingers and one of 2 um.
+lappend devices [nmos Msink_base 42u $unit_l 11 nsink_base iref vss "10.5 units set code 0 at 0.45 of typical"]
 lappend devices [nmos Mcascode_base 42u $cascode_l 6 ndac vcn nsink_base]
-lappend devices [nmos Msink_comparator [um [expr {8*$unit_w}]] $unit_l 4 nsink_comparator iref vss "50 uA comparator bias"]
+lappend devices [nmos Msink_comparator [um [expr {8*$unit_w}]] $unit_l 8 nsink_comparator iref vss "50 uA comparator bias"]
 lappend devices [nmos Mcascode_comparator [um [expr {8*$unit_w}]] $cascode_l 4 nswitch_comparator vcn nsink_comparator]
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
-lappend devices [nmos Msink_string [um [expr {2*$unit_w}]] $unit_l 1 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
+lappend devices [nmos Msink_string [um [expr {2*$unit_w}]] $unit_l 2 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
 lappend devices [nmos Mcascode_string [um [expr {2*$unit_w}]] $cascode_l 1 nswitch_string vcn nsink_string]
 lappend devices [nmos Mswitch_string 1u 0.13u 1 vstring cal_en nswitch_string]
 for {set index 1} {$index <= 29} {incr index} {
@@ -109,9 +112,12 @@ lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
 lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-lappend devices [nmos Mtail_diode 192u $cascode_l 8 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
-lappend devices [nmos Mtail_sink_p 1176u $cascode_l 48 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
-lappend devices [nmos Mtail_sink_n 1176u $cascode_l 48 tail_n ntail vss]
+# The tail mirror's fingers stay at 12 um. At 19.6 um and wider the tail
+# ratio rose by 1.5 % on the same total width, and the replica crossed one
+# code lower.
+lappend devices [nmos Mtail_diode 192u $cascode_l 16 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
+lappend devices [nmos Mtail_sink_p 1176u $cascode_l 98 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
+lappend devices [nmos Mtail_sink_n 1176u $cascode_l 98 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 

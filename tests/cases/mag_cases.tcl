@@ -106,11 +106,29 @@ set instances {{xma1_1 -300} {xma1_2 504} {xma2_1 -200} {xma2_2 200}
 write quad_apart [row $instances]
 write quad_apart_reversed [row [lreverse $instances]]
 
+# DAC unit sinks about 0 and their cascodes about 2000, gates 100 units
+# apart, bit 0 alone in the middle of each
+set dac {}
+foreach {sink cascode offset} {xmreference xmreference_cascode 500 xmsink4 xmcascode4 400
+                               xmsink3 xmcascode3 300 xmsink2 xmcascode2 200
+                               xmsink1 xmcascode1 100} {
+    lappend dac [list ${sink}_1 -$offset] [list ${sink}_2 $offset mirror] \
+                [list ${cascode}_1 [expr {2000 - $offset}]] [list ${cascode}_2 [expr {2000 + $offset}] mirror]
+}
+lappend dac {xmsink0_1 0} {xmcascode0_1 2000}
+write dac_centred [row $dac]
+
+# Bit 4's centroid 102 units right, cascode 2's 204 left, in both orders
+set instances [string map {"xmsink4_2 400" "xmsink4_2 604" "xmcascode2_1 1800" "xmcascode2_1 1392"} $dac]
+write dac_apart [row $instances]
+write dac_apart_reversed [row [lreverse $instances]]
+
 # ---- broken inputs ---------------------------------------------------------
 
 write quad_no_mb2 [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
                         {xmb1_1 -100} {xmb1_2 100}}]
 
+write dac_no_bit0 [row [lsearch -all -inline -not -glob $dac xmsink0_*]]
 write no_replica_n [row [concat $m1 {{xminput_p1 -300} {xminput_p2 300}}]]
 write nokit [row [concat $m1 {{xminput_p1 -300} {xminput_n1 300}}] nokit]
 write overlap [row [concat $m1 {{xminput_p1 -1000} {xminput_n1 300}}]]
