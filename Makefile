@@ -15,7 +15,7 @@ DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 comma    := ,
 
-.PHONY: all netlists sar flow layout ip test main signoff crossings mismatch-corners model-typical plots clean
+.PHONY: all netlists sar flow layout ip test main signoff crossings mismatch-corners dac-mismatch model-typical plots clean
 
 all: netlists sar layout
 
@@ -154,6 +154,16 @@ mismatch-corners: all
 	  --samples 60 --out build/mismatch/run > build/mismatch/summary.txt \
 	  || echo "signoff sim exited with $$?, rows missed are in summary.txt" | tee -a build/mismatch/summary.txt
 	tclsh tools/mismatch_table.tcl build/mismatch/run $(MISMATCH_CORNERS) | tee build/mismatch/table.txt
+
+# ---- DAC step error over mismatch, outside CI --------------------------------------
+
+# The replica bench's fixed-seed mismatch run with 30 samples at tt, for the
+# DAC's largest step error with the unit sinks' own draws. Each sample takes
+# over a minute, so it runs here and not in CI.
+dac-mismatch: all
+	@mkdir -p build/dac_mismatch
+	signoff sim signoff/ormeta.toml replica --corner tt --samples 30 \
+	  --out build/dac_mismatch/run | tee build/dac_mismatch/summary.txt
 
 # ---- typical model parameters -------------------------------------------------
 
