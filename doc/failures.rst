@@ -645,3 +645,109 @@ Still open
    over about ±150 mV of standing input, for example by degenerating them,
    is the next step, and it must keep the comparator's offset row. The
    corner stands in the pending list with its count.
+
+1.26 cal_ref drawn: ratio deck, track end and link measure
+-----------------------------------------------------------
+
+Seen
+   Three faults were met while cal_ref was drawn. Its own ratio deck read
+   nothing at slow_cold, slow_hot and slow_hot_bcs. KLayout's DRC reported
+   M2.c1 at (20.3, −2.8) µm. The first link measure gave −21 ppm of ratio
+   error where the links add +339 ppm.
+
+Cause
+   The deck drove the string at 12.5 µA, which the fully-on string reaches
+   only at the typical and fast corners (9.3 µA at slow_cold). The vss
+   track stopped at its last stub, short of the tie strip's Via1. The region
+   code of the measure cuts every shape at every height used anywhere in the
+   layout, which left some Via2 cuts on 0.02 µm slivers and read the upper
+   Metal3 links at 8.0 Ω.
+
+Fix
+   The ratio is read at 8 µA at every corner. The track runs to the end of
+   the strip. The measure joins stacked pieces of one width again, and the
+   case links-cut fails the old version.
+
+1.27 bias_dac drawn: finger widths against the mirror ratios
+--------------------------------------------------------------
+
+Seen
+   With its base, string and comparator sinks drawn in 7 and 8 µm fingers,
+   the calibration settled at code 12 at tt instead of 14 (cal bench, tt).
+   With the tail sinks in 19.6 and 24.5 µm fingers beside a diode in other
+   widths, the tail ratio rose from 1.020 to 1.035, and 16.8 µm sinks
+   beside a 16 µm diode gave 1.054 (replica bench, tt).
+
+Cause
+   The device model's current per width depends on the finger's width, so a
+   mirror whose two sides use different finger widths is off its width
+   ratio.
+
+Fix
+   Every sink ratioed to Mreference keeps Mreference's 4 µm finger (the base
+   sink as ten 4 µm fingers and one of 2 µm), and the tail sinks and their
+   diode use one finger width, so each ratio is a ratio of finger counts.
+
+1.28 Low-gain mode: M1's current, step and IIP3
+-----------------------------------------------
+
+Seen
+   With the steered copy of the cascode draining straight to vdd, M1's
+   current moved 1.6 % between the modes. With a drain resistor added, a
+   90/210 µm split gave a step of only 7.9 dB. A first drawing with 8.75 µm
+   fingers failed LVS with d1 shorted to both steering nets. Low-gain IIP3
+   at tt lies 3.7 dB below high-gain IIP3, against a row that asks for 8 dB
+   above it (iip3 bench, tt).
+
+Cause
+   The copy to vdd sat at a higher Vds, so by drain-induced barrier
+   lowering its Vgs fell and d1 rose by about 14 mV. Its drain resistor
+   loads it more than R_L loads the fixed part, so the fixed part takes
+   more than its width's share of the RF current. The lifted fingers put
+   the gate bar against the d1 track. In the high-gain mode the output's
+   third-order product equals that of M1's current (−66.4 dBc in M1,
+   −67.2 dBc at rf_out), so the input device sets IIP3, and steering after
+   M1 cannot remove it; in low-gain mode the uneven split between rf_out and
+   the drain resistor adds a term of its own (−59.7 dBc at rf_out).
+
+Fix
+   The copy to vdd drains through Rdump, R_L scaled by 300/232.5, which
+   holds M1's current within 0.5 % at every corner. The fixed part is
+   67.5 µm of the 300 µm, which gives a 9.4 to 10.3 dB step. The cascode is
+   drawn in 7.5 µm fingers.
+
+Attempts on IIP3
+   Each kept M1 and the match, on the schematic at tt:
+
+   1. 2 pF from Rdump's node to vss: the step rose from −3.5 to +0.5 dB.
+   2. The copy's drain straight to vdd: +3.95 dB, but M1's current moves
+      1.6 %, which fails its 1 % row, and the gain comes from a cancellation
+      of two third-order terms that no corner holds.
+   3. Rdump at half its value: −0.3 dB.
+
+   Reaching 8 dB needs less drive on the input device (an attenuator, more
+   degeneration or a lower bias), each of which moves M1 or the match. The
+   row stands in the pending list with its best figure.
+
+1.29 Assembly: stacks that found no room above a pin
+-----------------------------------------------------
+
+Seen
+   The first assembly script placed each strap's via stack on the pin's
+   label and stopped on three blocks: input_bias's pad port, a Metal5
+   bottom plate wholly under the TopMetal1 of Cdc; its vss port, a 0.5 µm
+   tie strip under the Rbias stack; and bias_dac's code ports, short Metal2
+   pieces 2 µm apart between long tracks.
+
+Cause
+   A stack needs a TopMetal1 pad of 2.2 µm with 1.7 µm of space, and its
+   TopMetal2 strap 4.6 µm from the next one, while the ports sit where the
+   blocks' tracks and plates leave them.
+
+Fix
+   The stacks stop at Metal5 over the pin, and a straight or L-shaped
+   Metal5 jog of up to 24 µm carries them to a spot where TopMetal1 is free
+   and the strap keeps its pitch. A port with no clear spot leaves on its
+   own layer by a stub of 2 to 10 µm first. Each stack's pads are added to
+   the block's shapes before the next port is placed. The cases are in
+   tests/layout_landing.test.
