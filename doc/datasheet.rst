@@ -56,8 +56,9 @@ The blocks are listed in the following table.
    * - Block
      - Contents
    * - lna_core
-     - M1, the cascode M2, the rppd load R_L, the bias device Mb and the
-       replica pair, whose fingers are interleaved among M1's (drawn)
+     - M1, the cascode M2 with its two switched copies and their vcas
+       switches for the low-gain mode, the rppd load R_L, the bias device
+       Mb and the replica pair, whose fingers are interleaved among M1's
    * - band_switch
      - band capacitor (cap_cmim), NMOS switch with a gate resistor, rppd bleed
    * - input_bias
@@ -74,7 +75,9 @@ The blocks are listed in the following table.
 2 Pins
 ------
 
-The top level (subcircuit ormeta) has the following pins.
+The top level (subcircuit ormeta) has the following pins. In the assembled
+layout each pin is a TopMetal1 label at the left end of its strap (section
+7).
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +98,11 @@ The top level (subcircuit ormeta) has the following pins.
    * - band
      - input
      - 1 selects the DECT band (band capacitor in), 0 the Bluetooth band
+   * - gain_lo
+     - input
+     - 1 selects the low-gain mode, about 10 dB lower, 0 the high-gain mode
+       (section 4.3); a logic level on vdd, free to change at any time
+       after done
    * - iref
      - input
      - reference current into the IP, 50 µA

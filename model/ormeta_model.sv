@@ -129,12 +129,18 @@ module ormeta_model;
             return -20.0 * $log10(GAIN_2G4_A0 + GAIN_2G4_A1 / gm);
     endfunction
 
-    // Low-gain mode. The steered copy of the cascode takes a fixed share of
-    // M1's RF current to vdd, with M1's current unchanged, so the gain falls
-    // by a step that the code does not move.
+    // Low-gain mode. The steered copy of the cascode takes part of M1's RF
+    // current to vdd, with M1's current unchanged. The split moves with the
+    // current, so the step is a line in the DAC current over its mid-code
+    // value.
     function automatic real mode_gain_db(input int band_1g9, input int code, input int low);
+        real drive;
         real step;
-        step = band_1g9 ? MODE_STEP_1G9_DB : MODE_STEP_2G4_DB;
+        drive = dac_current(code) / dac_current(MID_CODE) - 1.0;
+        if (band_1g9)
+            step = MODE_STEP_1G9_DB + MODE_SLOPE_1G9_DB * drive;
+        else
+            step = MODE_STEP_2G4_DB + MODE_SLOPE_2G4_DB * drive;
         return gain_db(band_1g9, code) - (low ? step : 0.0);
     endfunction
 

@@ -172,26 +172,40 @@ proc params::derive {core replica compression} {
 }
 
 # The low-gain mode's step in each band, high-gain gain less low-gain gain,
-# averaged over the codes of the low-gain runs
+# as a line against the DAC current over its mid-code value, less one. The
+# rows are those of the core sweeps, with the DAC's current in their sixth
+# column. The steered copy drains through Rdump, which loads it more than
+# R_L loads the fixed part, and the split of M1's RF current between them
+# moves with the current, so the step falls by about 2 dB from code 0 to 31.
 proc params::mode {core low} {
+    variable mid_code
     set values [dict create]
     foreach key {1g9 2g4} {
         set high [dict create]
         foreach row [dict get $core $key] {
-            dict set high [expr {int([lindex $row 0])}] [lindex $row 1]
+            dict set high [expr {int([lindex $row 0])}] $row
         }
+        if {![dict exists $high $mid_code]} {
+            error "params: no high-gain run at the mid code $mid_code"
+        }
+        set reference [lindex [dict get $high $mid_code] 5]
+        set drives {}
         set steps {}
         foreach row [dict get $low $key] {
             set code [expr {int([lindex $row 0])}]
             if {![dict exists $high $code]} {
                 error "params: no high-gain run at code $code"
             }
-            lappend steps [expr {[dict get $high $code] - [lindex $row 1]}]
+            set high_row [dict get $high $code]
+            lappend drives [expr {[lindex $high_row 5] / $reference - 1.0}]
+            lappend steps [expr {[lindex $high_row 1] - [lindex $row 1]}]
         }
-        if {$steps eq {}} {
-            error "params: no low-gain run in the $key band"
+        if {[llength $steps] < 2} {
+            error "params: [llength $steps] low-gain runs in the $key band, two at least are needed"
         }
-        dict set values MODE_STEP_[string toupper $key]_DB [mean $steps]
+        lassign [fit::polynomial $drives $steps 1] step slope
+        dict set values MODE_STEP_[string toupper $key]_DB $step
+        dict set values MODE_SLOPE_[string toupper $key]_DB $slope
     }
     return $values
 }

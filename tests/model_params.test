@@ -116,28 +116,37 @@ test write-file {the parameter file holds one localparam a line and says it is g
 
 # ---- low-gain step
 
-# Rows are {code gain_db ...}; the step is high less low, averaged over the
-# low-gain codes, so 10 and 12 dB give 11.
-test mode-step {the step is the mean of high less low over the low-gain codes} -body {
-    set core [dict create 1g9 {{0 20.0 2.0} {8 22.0 2.0}} 2g4 {{0 18.0 2.0} {8 19.0 2.0}}]
-    set low  [dict create 1g9 {{0 10.0 3.0} {8 10.0 3.0}} 2g4 {{0 9.0 3.0} {8 8.0 3.0}}]
-    set values [params::mode $core $low]
-    list [dict get $values MODE_STEP_1G9_DB] [dict get $values MODE_STEP_2G4_DB]
-} -result {11.0 10.0}
+# Rows are {code gain_db nf m1_ids m1_gm dac_a}. DAC currents of 50, 100
+# and 150 uA about 100 uA at the mid code 16 give drives of -0.5, 0 and
+# +0.5; steps of 11, 10 and 9 dB give 10 dB and a slope of -2 dB.
+proc row {code gain dac} { list $code $gain 2.0 0 0 $dac }
 
-test mode-sign {a low-gain run above the high-gain one gives a negative step} -body {
-    set core [dict create 1g9 {{16 10.0}} 2g4 {{16 10.0}}]
-    set low  [dict create 1g9 {{16 12.0}} 2g4 {{16 13.0}}]
+test mode-line {the step is a line in the DAC current over its mid-code value} -body {
+    set core [dict create \
+        1g9 [list [row 8 20.0 50e-6] [row 16 22.0 100e-6] [row 24 23.0 150e-6]] \
+        2g4 [list [row 8 18.0 50e-6] [row 16 19.0 100e-6] [row 24 20.0 150e-6]]]
+    set low [dict create \
+        1g9 [list [row 8 9.0 0] [row 16 12.0 0] [row 24 14.0 0]] \
+        2g4 [list [row 8 8.0 0] [row 16 8.0 0] [row 24 8.0 0]]]
     set values [params::mode $core $low]
-    list [dict get $values MODE_STEP_1G9_DB] [dict get $values MODE_STEP_2G4_DB]
-} -result {-2.0 -3.0}
+    lmap name {MODE_STEP_1G9_DB MODE_SLOPE_1G9_DB MODE_STEP_2G4_DB MODE_SLOPE_2G4_DB} {
+        format %.3f [dict get $values $name]
+    }
+} -result {10.000 -2.000 11.000 2.000}
 
 test mode-missing-code {a low-gain code with no high-gain run fails} -body {
-    params::mode [dict create 1g9 {{0 20.0}} 2g4 {{0 18.0}}] [dict create 1g9 {{5 10.0}} 2g4 {{0 8.0}}]
+    set core [dict create 1g9 [list [row 16 20.0 1e-4]] 2g4 [list [row 16 18.0 1e-4]]]
+    params::mode $core [dict create 1g9 [list [row 5 10.0 0] [row 16 10.0 0]] 2g4 [list [row 16 8.0 0]]]
 } -returnCodes error -match glob -result {*no high-gain run at code 5*}
 
-test mode-empty {a band with no low-gain run fails} -body {
-    params::mode [dict create 1g9 {{0 20.0}} 2g4 {{0 18.0}}] [dict create 1g9 {} 2g4 {{0 8.0}}]
-} -returnCodes error -match glob -result {*no low-gain run in the 1g9 band*}
+test mode-no-mid {high-gain runs without the mid code fail} -body {
+    set core [dict create 1g9 [list [row 8 20.0 1e-4]] 2g4 [list [row 8 18.0 1e-4]]]
+    params::mode $core [dict create 1g9 [list [row 8 10.0 0]] 2g4 [list [row 8 8.0 0]]]
+} -returnCodes error -match glob -result {*no high-gain run at the mid code 16*}
+
+test mode-one-run {a band with a single low-gain run fails} -body {
+    set core [dict create 1g9 [list [row 16 20.0 1e-4]] 2g4 [list [row 16 18.0 1e-4]]]
+    params::mode $core [dict create 1g9 [list [row 16 10.0 0]] 2g4 [list [row 16 8.0 0]]]
+} -returnCodes error -match glob -result {*1 low-gain runs in the 1g9 band*}
 
 cleanupTests
