@@ -178,16 +178,17 @@ model-typical: all
 # The plots read a run's lna curves at tt, slow_hot and fast_hot, the cal
 # bench's mismatch samples and the model bench's files, by default those of
 # the whole sign-off. LNA_RUN, CAL_RUN and MODEL_RUN name another run for
-# each, and PLOTS picks some of the plots: core and each drawn block's name
-# are pictures of their GDS. Where no Python on the machine has matplotlib,
-# it is installed from PyPI into a virtual environment under build/.
+# each, and PLOTS picks some of the plots: core, each drawn block's name and
+# ormeta, the assembled IP, are pictures of their GDS. Where no Python on
+# the machine has matplotlib, it is installed from PyPI into a virtual
+# environment under build/.
 RUN        ?= build/signoff/ormeta
-PLOTS      ?= curves spread core $(DRAWN)
+PLOTS      ?= curves spread core $(DRAWN) ormeta
 PLOTS_OUT  ?= doc/plots
 PLOTS_VENV := build/plots-venv
 PYTHON_EXE ?= python3
-CHARTS     := $(filter-out core $(DRAWN),$(PLOTS))
-PICTURES   := $(patsubst core,lna_core,$(filter core $(DRAWN),$(PLOTS)))
+CHARTS     := $(filter-out core $(DRAWN) ormeta,$(PLOTS))
+PICTURES   := $(patsubst core,lna_core,$(filter core $(DRAWN) ormeta,$(PLOTS)))
 
 plots:
 	@mkdir -p $(PLOTS_OUT)
