@@ -1,6 +1,6 @@
 DAC steps of the extracted bias_dac
 * ----------------------------------------------------------------------------
-* bias_dac_steps.sp   Tail current of bias_dac over codes 0 to 31
+* bias_dac_steps.sp   Tail current and ratio of bias_dac over codes 0 to 31
 * ----------------------------------------------------------------------------
 
 * ---- supply, reference and enable -------------------------------------------
@@ -68,6 +68,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     end
   end
   set previous = "$&current"
+
+  * Tail current a side against the nominal DAC current of 10.5 + code
+  * units of iref/8, over the design 6.125. A copy of Mdac_p at ndac would
+  * read the drop along ndac's wiring with resistance extracted, 4.6 % at
+  * code 31, rather than the diode's own gate.
+  let tail_ratio = 0.5*current / (50e-6/8*(10.5 + $code)) / 6.125
+  if $code = 0
+    set ratio_0 = "$&tail_ratio"
+  end
+  if $code = 16
+    set ratio_16 = "$&tail_ratio"
+  end
+  if $code = 31
+    set ratio_31 = "$&tail_ratio"
+  end
   let current_ua = current*1e6
   echo "code $code tail_ua $&current_ua"
 end
@@ -80,5 +95,8 @@ let full_ua = $previous*1e6
 echo "lsb_ua = $&lsb_ua"
 echo "full_scale_ua = $&full_ua"
 echo "step_error_lsb = $&worst"
+echo "tail_ratio_0 = $ratio_0"
+echo "tail_ratio_16 = $ratio_16"
+echo "tail_ratio_31 = $ratio_31"
 .endc
 .end

@@ -578,12 +578,12 @@ proc powerup::probes {} {
     # the return diode, the iref diode, the tail diode and the comparator's
     # sink are copied whole for their currents.
     foreach {name           model drain                    gate             source size} {
-             tail_p         nmos  xdut.tail_p              xdut.xbias.ntail 0      {w=12u l=0.5u ng=1}
-             tail_n         nmos  xdut.tail_n              xdut.xbias.ntail 0      {w=12u l=0.5u ng=1}
-             tail_diode     nmos  xdut.xbias.ntail_drain   xdut.xbias.ntail 0      {w=192u l=0.5u ng=16}
+             tail_p         nmos  xdut.tail_p              xdut.xbias.ntail 0      {w=24u l=0.5u ng=1}
+             tail_n         nmos  xdut.tail_n              xdut.xbias.ntail 0      {w=24u l=0.5u ng=1}
+             tail_diode     nmos  xdut.xbias.ntail_drain   xdut.xbias.ntail 0      {w=192u l=0.5u ng=8}
              reference      nmos  xdut.xbias.nref          iref             0      {w=32u l=1u ng=8}
              sink_comparator nmos xdut.xbias.nsink_comparator iref          0      {w=32u l=1u ng=8}
-             dac_p          pmos  xdut.xbias.ndac          xdut.xbias.ndac  vdd    {w=40u l=1u ng=4}
+             dac_p          pmos  xdut.xbias.ndac          xdut.xbias.ndac  vdd    {w=40u l=1u ng=2}
     } {
         foreach terminal {drain gate source} {
             lappend lines "eprobe_${name}_$terminal probe_${name}_$terminal 0 [set $terminal] 0 1"

@@ -55,13 +55,13 @@ Xcas_p  probe_dcas_p probe_gcas probe_din_p 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=
 Edcas_n probe_dcas_n 0  rout_p         0 1
 Xcas_n  probe_dcas_n probe_gcas probe_din_n 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 Egtail  probe_gtail  0  xdac.ntail     0 1
-Xtail_p probe_din_p_tail probe_gtail 0 0 sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+Xtail_p probe_din_p_tail probe_gtail 0 0 sg13_lv_nmos w=24u l=0.5u ng=1 m=1
 Edtail_p probe_din_p_tail 0 rtail_p    0 1
-Xtail_n probe_din_n_tail probe_gtail 0 0 sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+Xtail_n probe_din_n_tail probe_gtail 0 0 sg13_lv_nmos w=24u l=0.5u ng=1 m=1
 Edtail_n probe_din_n_tail 0 rtail_n    0 1
 Edac    probe_dac    0  xdac.ndac      0 1
 Evdac   probe_vdac   0  vdd            0 1
-Xdac_p  probe_dac probe_dac probe_vdac probe_vdac sg13_lv_pmos w=40u l=1u ng=4 m=1
+Xdac_p  probe_dac probe_dac probe_vdac probe_vdac sg13_lv_pmos w=40u l=1u ng=2 m=1
 
 * ---- loads ------------------------------------------------------------------
 * The comparator's bias diode and input gates stand in for the comparator.

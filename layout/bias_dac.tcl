@@ -13,8 +13,8 @@ proc device {name type finger fingers length up gate down} {
 }
 
 # return mirror, its outputs and the hold amplifier, in one NWell
-device xmbias_p          pmos 10   16 1    vbias        ndac         vdd
-device xmcas_p           pmos 10   4  1    vcas         ndac         vdd
+device xmbias_p          pmos 20   8  1    vbias        ndac         vdd
+device xmcas_p           pmos 20   2  1    vcas         ndac         vdd
 device xmrcas_p          pmos 10   1  1    nrcas_source ndac         vdd
 device xmhold_source     pmos 2.5  1  1    nhold_source ndac         vdd
 device xmrcas_switch     pmos 2    1  0.13 rcas         cal_en_b     nrcas_source
@@ -34,7 +34,6 @@ device xmhold_out        nmos 4    1  2    ntail        nhold_load   vss
 device xmcas_drop        nmos 2    1  0.13 ncas         vcas         vss
 device xmcas_gate        nmos 5    3  0.13 vcas         vcas         ncas
 device xmb_cascode       nmos 5    12 0.13 vbias        vcas         nmb
-device xmtail_switch     nmos 10   1  0.13 ntail_drain  cal_en       ntail_source
 device xmcascode_bias    nmos 1    1  2    vcn          vcn          vss
 
 # code and enable switches
@@ -49,21 +48,29 @@ device xmswitch_string   nmos 1    1  0.13 vstring      cal_en       nswitch_str
 # sinks outside the unit array, in Mreference's 4 um fingers
 device xmsink_base       nmos 4    10 1    nsink_base       iref     vss
 device xmsink_base_end   nmos 2    1  1    nsink_base       iref     vss
-device xmcascode_base    nmos 7    6  0.5  ndac             vcn      nsink_base
+device xmcascode_base    nmos 21   2  0.5  ndac             vcn      nsink_base
 device xmsink_comparator nmos 4    8  1    nsink_comparator iref     vss
-device xmcascode_comparator nmos 8 4  0.5  nswitch_comparator vcn    nsink_comparator
+device xmcascode_comparator nmos 16 2  0.5  nswitch_comparator vcn    nsink_comparator
 device xmsink_string     nmos 4    2  1    nsink_string     iref     vss
 device xmcascode_string  nmos 8    1  0.5  nswitch_string   vcn      nsink_string
 
+# The tail switch sits beside the tail row, so the diode's current enters
+# its drain track there and the hold amplifier's sense line carries none.
+device xmtail_switch     nmos 10   1  0.13 ntail_drain  cal_en       ntail_source
+
 # ---- unit arrays ------------------------------------------------------------
 # Mreference and the five binary sinks are 4 um units of one finger, in
-# one common-centroid row with dummies at its ends; their cascodes form a
-# second row in the same order. The single unit of bit 0 sits in the
-# middle and the rest are mirrored about it.
+# one common-centroid row with dummies at its ends. The single unit of bit
+# 0 sits in the middle and the rest are mirrored about it. The cascodes
+# form a second row of 8 um fingers, since every drawn finger is an
+# extracted instance, mirrored about bits 1 and 0 in the middle. Their
+# current density falls with finger width, so every bit from 1 up keeps
+# Mreference_cascode's width and only bit 0 is narrower.
 set unit_width     4
 set unit_length    1
 set cascode_length 0.5
 set unit_counts    {r 8 b4 16 b3 8 b2 4 b1 2 b0 1}
+set cascode_widths {r 8 b4 8 b3 8 b2 8 b1 8 b0 4}
 set unit_names     {r xmreference b4 xmsink4 b3 xmsink3 b2 xmsink2 b1 xmsink1 b0 xmsink0}
 set cascode_names  {r xmreference_cascode b4 xmcascode4 b3 xmcascode3 b2 xmcascode2
                     b1 xmcascode1 b0 xmcascode0}
@@ -71,15 +78,37 @@ set unit_drains    {r nref b4 nsink4 b3 nsink3 b2 nsink2 b1 nsink1 b0 nsink0}
 set cascode_drains {r iref b4 nswitch4 b3 nswitch3 b2 nswitch2 b1 nswitch1 b0 nswitch0}
 
 # ---- tail mirror ------------------------------------------------------------
-# Both tail sinks and the diode interleaved in a common-centroid row, in
-# 12 um fingers
-set tail_width     12
-set tail_units     14      ;# a side, seven fingers each
-set tail_fingers   7
-set diode_width    12
-set diode_units    4       ;# four fingers each
-set diode_fingers  4
+# Both tail sinks and the diode interleaved in one row of 24 um fingers,
+# 49, 49 and 8 of them, so the ratio is the finger count's. The diode's
+# finger must stay the sinks' width. Every finger is a device of its own,
+# so each source and drain column carries one finger's current and the
+# drop through its vias is alike for the sinks and the diode. Each side's
+# count is odd, so the right half mirrors the left with the sides
+# exchanged.
+set tail_width     24
+set diode_width    24
 set tail_length    0.5
+set tail_units     53      ;# a half
+set tail_gap       3.0     ;# port landing between the halves
+
+# Half row from the middle out: the diode at the places below, one sink of
+# side p next to the middle, and the rest in groups of n p p n. That keeps
+# both sides' centroids on the middle and gives the diode the sinks' mean
+# drop along the strap from the middle.
+set diode_at {4 22 37 48}
+set inner {}
+set group 0
+for {set place 1} {$place <= $tail_units} {incr place} {
+  if {$place in $diode_at} {
+    lappend inner d
+  } elseif {$place == 1} {
+    lappend inner p
+  } else {
+    lappend inner [string index nppn [expr {$group % 4}]]
+    incr group
+  }
+}
+set tail_half [lreverse $inner]
 
 # ---- passives ---------------------------------------------------------------
 set copy_segments  29      ;# Rcopy, 500 ohm each
@@ -109,6 +138,9 @@ set tap_center [expr {-$widest_finger / 2.0 - 0.8}]
 
 set heavy_nets {vss vdd tail_p tail_n}
 set rf_nets    {}
+set net_width(tail_p)      2.4
+set net_width(tail_n)      2.4
+set net_width(ntail_drain) 2.4
 
 # Every net but the supplies has its track on one side. Source nets go
 # below the row, since each device's gate leaves upwards through a source
@@ -143,13 +175,18 @@ proc draw_group {names} {
 }
 
 # Units drawn side by side, the second half of a mirrored order as mirror
-# images
-proc draw_units {order entries} {
-  global x device_gap
+# images. An even order may open by middle_gap between its halves, whose
+# centre is kept in middle_x.
+proc draw_units {order entries {middle_gap 0}} {
+  global x device_gap middle_x
   set count [llength $order]
   foreach kind [dict keys $entries] { set placed($kind) 0 }
   set index 0
   foreach kind $order {
+    if {$middle_gap > 0 && $count % 2 == 0 && $index == $count / 2} {
+      set middle_x [expr {$x - $device_gap + $middle_gap / 2.0}]
+      set x [expr {$x - $device_gap + $middle_gap}]
+    }
     incr placed($kind)
     lassign [dict get $entries $kind] name width fingers up gate down length
     set mirror [expr {$index >= $count / 2 && ($count % 2 == 0 || $index > $count / 2)}]
@@ -170,25 +207,27 @@ box values 0 0 0 0
 set x 0.0
 set row_left $x
 
-# PMOS in one NWell, the ntap strip under the vdd track. Mdac_p and Mtail_p
-# share the mirror's centre in two-finger units.
+# PMOS in one NWell, the ntap strip under the vdd track and a second one
+# above the row. Mdac_p and Mtail_p share the mirror's centre in 20 um
+# fingers.
 set x [expr {$x + $well_gap}]
 set well_left $x
 set widest 0
 foreach {name up} {xmdac_p_1 ndac xmtail_p_1 ntail_source xmtail_p_2 ntail_source xmdac_p_2 ndac} {
-  set x [draw_mos [mos_entry $name 10 2 $up ndac vdd 1 pmos] $x]
+  set x [draw_mos [mos_entry $name 20 1 $up ndac vdd 1 pmos] $x]
   set x [expr {$x + $group_gap}]
 }
 draw_group {xmbias_p xmcas_p xmrcas_p xmhold_source xmrcas_switch xmhold_switch
             xmhold_drain_1 xmhold_tail_p xmhold_tail_n xmhold_drain_2 xmcopy xminverter_p}
+set well_tie [expr {$widest / 2.0 + 0.9}]
 set well [list [expr {$well_left - $well_margin}] [expr {$vdd_center - 0.5}] \
-              [expr {$x + $well_margin}] [expr {$widest / 2.0 - 0.095 + 0.4}]]
+              [expr {$x + $well_margin}] [expr {$well_tie + 0.7}]]
 rect nwell {*}$well
 set x [expr {$x + $well_gap}]
 set nmos_left $x
 
 draw_group {xminverter_n xmtail_off xmhold_load xmhold_out xmcas_drop xmcas_gate
-            xmb_cascode xmtail_switch xmcascode_bias}
+            xmb_cascode xmcascode_bias}
 set x [expr {$x + $group_gap}]
 draw_group {xmswitch4 xmswitch3 xmswitch2 xmswitch1 xmswitch0
             xmswitch_comparator xmswitch_string}
@@ -208,8 +247,9 @@ set cascode_entries {}
 foreach kind [dict keys $unit_counts] {
   dict set unit_entries $kind [list [dict get $unit_names $kind] $unit_width 1 \
       [dict get $unit_drains $kind] iref vss $unit_length]
-  dict set cascode_entries $kind [list [dict get $cascode_names $kind] $unit_width 1 \
-      [dict get $cascode_drains $kind] vcn [dict get $unit_drains $kind] $cascode_length]
+  dict set cascode_entries $kind [list [dict get $cascode_names $kind] \
+      [dict get $cascode_widths $kind] 1 [dict get $cascode_drains $kind] vcn \
+      [dict get $unit_drains $kind] $cascode_length]
 }
 dummy xdummy_sink_left $unit_width $unit_length
 set unit_left $x
@@ -218,26 +258,28 @@ set unit_right [expr {$x - $device_gap}]
 dummy xdummy_sink_right $unit_width $unit_length
 set x [expr {$x - $device_gap + $group_gap}]
 
-dummy xdummy_cascode_left $unit_width $cascode_length
-draw_units $unit_order $cascode_entries
-dummy xdummy_cascode_right $unit_width $cascode_length
+set cascode_half [spread {r 2 b4 4 b3 2 b2 1}]
+set cascode_order [concat $cascode_half b1 b0 [lreverse $cascode_half]]
+set cascode_left $x
+draw_units $cascode_order $cascode_entries
 set x [expr {$x - $device_gap + $group_gap}]
 
 draw_group {xmsink_base xmsink_base_end xmcascode_base xmsink_comparator xmcascode_comparator
             xmsink_string xmcascode_string}
 set x [expr {$x + $group_gap}]
 
-# tail mirror between dummies
-set half [spread [list p [expr {$tail_units / 2}] n [expr {$tail_units / 2}] \
-                      d [expr {$diode_units / 2}]]]
-set tail_order [concat $half [lreverse $half]]
+# tail switch, then the tail mirror between dummies, open in the middle
+draw_group {xmtail_switch}
+set x [expr {$x + $group_gap}]
 set tail_entries [dict create \
-    p [list xmtail_sink_p $tail_width $tail_fingers tail_p ntail vss $tail_length] \
-    n [list xmtail_sink_n $tail_width $tail_fingers tail_n ntail vss $tail_length] \
-    d [list xmtail_diode $diode_width $diode_fingers ntail_drain ntail vss $tail_length]]
+    p [list xmtail_sink_p $tail_width 1 tail_p ntail vss $tail_length] \
+    n [list xmtail_sink_n $tail_width 1 tail_n ntail vss $tail_length] \
+    d [list xmtail_diode $diode_width 1 ntail_drain ntail vss $tail_length]]
+set swapped [lmap kind [lreverse $tail_half] {string map {p n n p} $kind}]
+set tail_order [concat $tail_half $swapped]
 dummy xdummy_tail_left $tail_width $tail_length
 set tail_left $x
-draw_units $tail_order $tail_entries
+draw_units $tail_order $tail_entries $tail_gap
 set tail_right [expr {$x - $device_gap}]
 dummy xdummy_tail_right $tail_width $tail_length
 set x [expr {$x - $device_gap + $group_gap}]
@@ -263,6 +305,13 @@ set row_right [expr {$x - $resistor_gap}]
 # pSD under the vss track from the NWell on and under the first track
 # above the row, nSD in the NWell
 tie_strip [expr {[lindex $well 0] + 0.5}] [expr {[lindex $well 2] - 0.5}] $vdd_center nsd
+
+# The 20 um PMOS fingers reach past LU.a's 20 um from the lower strip, so
+# the upper one is joined to vdd by a stub left of the first PMOS.
+tie_strip [expr {[lindex $well 0] + 0.5}] [expr {[lindex $well 2] - 0.5}] $well_tie nsd
+rect m2 [expr {[lindex $well 0]}] [expr {$well_tie - 0.2}] \
+    [expr {[lindex $well 2] - 0.5}] [expr {$well_tie + 0.2}]
+stub vdd [expr {$well_left - 0.3}] $well_tie bottom
 set tap_left [expr {[lindex $well 2] + 1.0}]
 set tap_right [expr {$row_right + 0.5}]
 tie_strip $tap_left $tap_right $tap_center
@@ -380,15 +429,52 @@ set cap_x [expr {$cap_left + $decoupling / 2.0}]
 set cap_x [decoupling_cap xcbias $cap_x vbias]
 set cap_x [decoupling_cap xccas [expr {$cap_x + $cap_pitch}] vcas]
 
+# ---- source strap -----------------------------------------------------------
+# The tails' few mA return on Metal4 from the unit arrays to the tail row,
+# under 30 um wide so that it needs no slit, joined by Via3 to every source
+# stub on the way. Under the
+# tail row no other net's stub crosses, so Metal3 doubles the strap and
+# Via2 joins it to the vss track along the row.
+set strap_left   [expr {$unit_left - 2.0}]
+set strap_right  [expr {$tail_right + 1.5}]
+set strap_bottom $bottom_edge
+set strap_top    [expr {$track(vss,bottom) + 2.0}]
+set vss_top      [expr {$track(vss,bottom) + $track_w(vss,bottom) / 2.0}]
+rect m4 $strap_left $strap_bottom $strap_right $strap_top
+set plate_left  [expr {$tail_left - 1.5}]
+set plate_right [expr {$tail_right + 1.5}]
+foreach item $stubs {
+  lassign $item net x y side
+  if {$net ne "vss" || $side ne "bottom" || $x < $strap_left || $x > $plate_left} { continue }
+  via via3 $x [expr {$track(vss,bottom) + 1.5}]
+}
+rect m3 $plate_left $strap_bottom $plate_right $vss_top
+via_area via2 [expr {$plate_left + 0.2}] [expr {$track(vss,bottom) - $track_w(vss,bottom) / 2.0 + 0.1}] \
+    [expr {$plate_right - 0.2}] [expr {$vss_top - 0.1}]
+via_area via3 [expr {$plate_left + 0.2}] [expr {$strap_bottom + 0.2}] \
+    [expr {$plate_right - 0.2}] [expr {$vss_top - 0.2}]
+
 # ---- stubs, tracks and ports ------------------------------------------------
 check_stubs
 draw_tracks
 paint_vias
+
+# The tails' current enters and leaves between the tail halves, so both
+# sides and the diode see the same drop along their tracks and the strap.
+foreach net {tail_p tail_n} {
+  set half_width [expr {$track_w($net,top) / 2.0}]
+  set label_at($net) [list [expr {$middle_x - 0.25}] [expr {$track($net,top) - $half_width}] \
+                          [expr {$middle_x + 0.25}] [expr {$track($net,top) + $half_width}]]
+}
+set port_y [expr {($strap_bottom + $track(vss,bottom)) / 2.0}]
+set label_at(vss) [list [expr {$middle_x - 0.25}] [expr {$port_y - 0.25}] \
+                       [expr {$middle_x + 0.25}] [expr {$port_y + 0.25}] metal4]
 make_ports $port_order
 
 # ---- output -----------------------------------------------------------------
 select top cell
 puts "bias_dac: [box values] um, [llength $unit_order] units, [llength $tail_order] tail units"
+puts "bias_dac cascodes: $cascode_order"
 puts "bias_dac units: $unit_order"
 puts "bias_dac tails: $tail_order"
 write_layout bias_dac

@@ -84,10 +84,11 @@ proc net_side {net side} {
 # Track centres and widths from top_order upwards of top_base and from
 # bottom_order downwards of bottom_base, into track(net,side) and
 # track_w(net,side); sets top_edge and bottom_edge. An entry of either
-# order is a lane: nets that share one height side by side.
+# order is a lane: nets that share one height side by side. net_width
+# widens a net's track beyond the heavy width.
 proc lay_tracks {bottom_base} {
   global top_order bottom_order top_base heavy_nets heavy_width track_width
-  global track track_w top_edge bottom_edge
+  global track track_w top_edge bottom_edge net_width
   foreach side {top bottom} order [list $top_order $bottom_order] \
           base [list $top_base $bottom_base] sign {1 -1} {
     set y $base
@@ -96,7 +97,8 @@ proc lay_tracks {bottom_base} {
       if {$previous ne ""} { set y [expr {$y + $sign * [track_space $previous $lane]}] }
       set width $track_width
       foreach net $lane {
-        if {$net in $heavy_nets} { set width $heavy_width }
+        if {$net in $heavy_nets} { set width [expr {max($width, $heavy_width)}] }
+        if {[info exists net_width($net)]} { set width [expr {max($width, $net_width($net))}] }
       }
       foreach net $lane {
         set track($net,$side) [expr {$y + $sign * $width / 2.0}]

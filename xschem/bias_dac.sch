@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 60 0 0 {name=l_-20_60 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 90 0 0 {name=l_20_90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l_20_60 sig_type=std_logic lab=vss}
 T {8 DAC units carry iref, 6.25 uA each} -60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Mreference_cascode model=sg13_lv_nmos w=32u l=0.5u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=Mreference_cascode model=sg13_lv_nmos w=32u l=0.5u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l_340_30 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 300 60 0 0 {name=l_300_60 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 340 90 0 0 {name=l_340_90 sig_type=std_logic lab=nref}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1300 30 0 0 {name=l_1300_30 sig_type=std_logic lab=nsink4}
 C {lab_pin.sym} 1260 60 0 0 {name=l_1260_60 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1300 90 0 0 {name=l_1300_90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 60 0 0 {name=l_1300_60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=Mcascode4 model=sg13_lv_nmos w=64u l=0.5u ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=Mcascode4 model=sg13_lv_nmos w=64u l=0.5u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l_1620_30 sig_type=std_logic lab=nswitch4}
 C {lab_pin.sym} 1580 60 0 0 {name=l_1580_60 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1620 90 0 0 {name=l_1620_90 sig_type=std_logic lab=nsink4}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 2260 30 0 0 {name=l_2260_30 sig_type=std_logic lab=nsink3}
 C {lab_pin.sym} 2220 60 0 0 {name=l_2220_60 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2260 90 0 0 {name=l_2260_90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 60 0 0 {name=l_2260_60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mcascode3 model=sg13_lv_nmos w=32u l=0.5u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mcascode3 model=sg13_lv_nmos w=32u l=0.5u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l_20_290 sig_type=std_logic lab=nswitch3}
 C {lab_pin.sym} -20 320 0 0 {name=l_-20_320 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 20 350 0 0 {name=l_20_350 sig_type=std_logic lab=nsink3}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 660 290 0 0 {name=l_660_290 sig_type=std_logic lab=nsink2}
 C {lab_pin.sym} 620 320 0 0 {name=l_620_320 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 660 350 0 0 {name=l_660_350 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 320 0 0 {name=l_660_320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=Mcascode2 model=sg13_lv_nmos w=16u l=0.5u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=Mcascode2 model=sg13_lv_nmos w=16u l=0.5u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 0 {name=l_980_290 sig_type=std_logic lab=nswitch2}
 C {lab_pin.sym} 940 320 0 0 {name=l_940_320 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 350 0 0 {name=l_980_350 sig_type=std_logic lab=nsink2}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1620 290 0 0 {name=l_1620_290 sig_type=std_logic lab=nsink1}
 C {lab_pin.sym} 1580 320 0 0 {name=l_1580_320 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1620 350 0 0 {name=l_1620_350 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 320 0 0 {name=l_1620_320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 320 0 0 {name=Mcascode1 model=sg13_lv_nmos w=8u l=0.5u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 320 0 0 {name=Mcascode1 model=sg13_lv_nmos w=8u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1940 290 0 0 {name=l_1940_290 sig_type=std_logic lab=nswitch1}
 C {lab_pin.sym} 1900 320 0 0 {name=l_1900_320 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1940 350 0 0 {name=l_1940_350 sig_type=std_logic lab=nsink1}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 940 580 0 0 {name=l_940_580 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 980 610 0 0 {name=l_980_610 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 580 0 0 {name=l_980_580 sig_type=std_logic lab=vss}
 T {10.5 units set code 0 at 0.45 of typical} 900 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 580 0 0 {name=Mcascode_base model=sg13_lv_nmos w=42u l=0.5u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 580 0 0 {name=Mcascode_base model=sg13_lv_nmos w=42u l=0.5u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 550 0 0 {name=l_1300_550 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1260 580 0 0 {name=l_1260_580 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1300 610 0 0 {name=l_1300_610 sig_type=std_logic lab=nsink_base}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1580 580 0 0 {name=l_1580_580 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1620 610 0 0 {name=l_1620_610 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 580 0 0 {name=l_1620_580 sig_type=std_logic lab=vss}
 T {50 uA comparator bias} 1540 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 580 0 0 {name=Mcascode_comparator model=sg13_lv_nmos w=32u l=0.5u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 580 0 0 {name=Mcascode_comparator model=sg13_lv_nmos w=32u l=0.5u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1940 550 0 0 {name=l_1940_550 sig_type=std_logic lab=nswitch_comparator}
 C {lab_pin.sym} 1900 580 0 0 {name=l_1900_580 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1940 610 0 0 {name=l_1940_610 sig_type=std_logic lab=nsink_comparator}
@@ -257,24 +257,24 @@ C {lab_pin.sym} -20 1880 0 0 {name=l_-20_1880 sig_type=std_logic lab=vstring}
 C {lab_pin.sym} 20 1850 0 0 {name=l_20_1850 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 20 1880 0 0 {name=l_20_1880 sig_type=std_logic lab=vdd}
 T {copy of the string's source, its gate drives it} -60 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1880 0 0 {name=Mdac_p model=sg13_lv_pmos w=40u l=1u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 1910 0 0 {name=l_340_1910 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 300 1880 0 0 {name=l_300_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 340 1850 0 0 {name=l_340_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1880 0 0 {name=l_340_1880 sig_type=std_logic lab=vdd}
 T {return mirror diode} 260 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1880 0 0 {name=Mbias_p model=sg13_lv_pmos w=160u l=1u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 1910 0 0 {name=l_660_1910 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 620 1880 0 0 {name=l_620_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 660 1850 0 0 {name=l_660_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1880 0 0 {name=l_660_1880 sig_type=std_logic lab=vdd}
 T {1:4, Mb at 1:5 of M1 takes 4 DAC currents} 580 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1880 0 0 {name=Mcas_p model=sg13_lv_pmos w=40u l=1u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 1910 0 0 {name=l_980_1910 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 940 1880 0 0 {name=l_940_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 980 1850 0 0 {name=l_980_1850 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1880 0 0 {name=l_980_1880 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1880 0 0 {name=Mtail_p model=sg13_lv_pmos w=40u l=1u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1910 0 0 {name=l_1300_1910 sig_type=std_logic lab=ntail_source}
 C {lab_pin.sym} 1260 1880 0 0 {name=l_1260_1880 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1300 1850 0 0 {name=l_1300_1850 sig_type=std_logic lab=vdd}
@@ -314,19 +314,19 @@ C {lab_pin.sym} 620 2140 0 0 {name=l_620_2140 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 660 2170 0 0 {name=l_660_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2140 0 0 {name=l_660_2140 sig_type=std_logic lab=vss}
 T {triode, sets M1 Vds near Vdsat + 70 mV} 580 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2140 0 0 {name=Mtail_diode model=sg13_lv_nmos w=192u l=0.5u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 2110 0 0 {name=l_980_2110 sig_type=std_logic lab=ntail_drain}
 C {lab_pin.sym} 940 2140 0 0 {name=l_940_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 980 2170 0 0 {name=l_980_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2140 0 0 {name=l_980_2140 sig_type=std_logic lab=vss}
 T {wide, tails saturate near 0.1 V} 900 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=98 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2140 0 0 {name=Mtail_sink_p model=sg13_lv_nmos w=1176u l=0.5u ng=49 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2110 0 0 {name=l_1300_2110 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1260 2140 0 0 {name=l_1260_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1300 2170 0 0 {name=l_1300_2170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 2140 0 0 {name=l_1300_2140 sig_type=std_logic lab=vss}
 T {6 DAC currents for 24 of M1's 80 fingers, and half the rcas current} 1220 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=98 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2140 0 0 {name=Mtail_sink_n model=sg13_lv_nmos w=1176u l=0.5u ng=49 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 2110 0 0 {name=l_1620_2110 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1580 2140 0 0 {name=l_1580_2140 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1620 2170 0 0 {name=l_1620_2170 sig_type=std_logic lab=vss}

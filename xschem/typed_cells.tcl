@@ -73,24 +73,25 @@ set unit_w 4;  set unit_l 1u;  set cascode_l 0.5u
 set pmos_w 10; set pmos_l 1u
 set devices {}
 lappend devices [nmos Mreference [um [expr {8*$unit_w}]] $unit_l 8 nref iref vss "8 DAC units carry iref, 6.25 uA each"]
-lappend devices [nmos Mreference_cascode [um [expr {8*$unit_w}]] $cascode_l 8 iref vcn nref]
+lappend devices [nmos Mreference_cascode [um [expr {8*$unit_w}]] $cascode_l 4 iref vcn nref]
 lappend devices [rppd Rcascode_bias 0.5u 40u vdd vcn "about 10 uA into the cascode bias diode"]
 lappend devices [nmos Mcascode_bias 1u 2u 1 vcn vcn vss "long and narrow so vcn clears the sinks"]
 foreach bit {4 3 2 1 0} {
   set fingers [expr {1 << $bit}]
   set switch_w [expr {$bit >= 2 ? (1 << ($bit - 2)) * 4 : (1 << $bit)}]
   set switch_ng [expr {$bit == 4 ? 2 : 1}]
+  set cascode_ng [expr {$bit >= 1 ? $fingers / 2 : 1}]
   lappend devices [nmos Msink$bit [um [expr {$fingers*$unit_w}]] $unit_l $fingers nsink$bit iref vss]
-  lappend devices [nmos Mcascode$bit [um [expr {$fingers*$unit_w}]] $cascode_l $fingers nswitch$bit vcn nsink$bit]
+  lappend devices [nmos Mcascode$bit [um [expr {$fingers*$unit_w}]] $cascode_l $cascode_ng nswitch$bit vcn nsink$bit]
   lappend devices [nmos Mswitch$bit [um $switch_w] 0.13u $switch_ng ndac code$bit nswitch$bit]
 }
 # Every sink that is ratioed to Mreference keeps its 4 um finger, since a
 # wider finger moves the ratio by a few percent; the base sink is drawn as
 # ten such fingers and one of 2 um.
 lappend devices [nmos Msink_base 42u $unit_l 11 nsink_base iref vss "10.5 units set code 0 at 0.45 of typical"]
-lappend devices [nmos Mcascode_base 42u $cascode_l 6 ndac vcn nsink_base]
+lappend devices [nmos Mcascode_base 42u $cascode_l 2 ndac vcn nsink_base]
 lappend devices [nmos Msink_comparator [um [expr {8*$unit_w}]] $unit_l 8 nsink_comparator iref vss "50 uA comparator bias"]
-lappend devices [nmos Mcascode_comparator [um [expr {8*$unit_w}]] $cascode_l 4 nswitch_comparator vcn nsink_comparator]
+lappend devices [nmos Mcascode_comparator [um [expr {8*$unit_w}]] $cascode_l 2 nswitch_comparator vcn nsink_comparator]
 lappend devices [nmos Mswitch_comparator 4u 0.13u 1 icmp cal_en nswitch_comparator]
 lappend devices [nmos Msink_string [um [expr {2*$unit_w}]] $unit_l 2 nsink_string iref vss "12.5 uA, the one current of the cal_ref string"]
 lappend devices [nmos Mcascode_string [um [expr {2*$unit_w}]] $cascode_l 1 nswitch_string vcn nsink_string]
@@ -102,22 +103,22 @@ for {set index 1} {$index <= 29} {incr index} {
   lappend devices [rppd Rcopy_$index 2u 3.6u $from $next $note]
 }
 lappend devices [pmos Mcopy 8u 0.5u 1 vstring vstring ncopy "copy of the string's source, its gate drives it"]
-lappend devices [pmos Mdac_p [um [expr {4*$pmos_w}]] $pmos_l 4 ndac ndac vdd "return mirror diode"]
-lappend devices [pmos Mbias_p [um [expr {16*$pmos_w}]] $pmos_l 16 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
-lappend devices [pmos Mcas_p [um [expr {4*$pmos_w}]] $pmos_l 4 vcas ndac vdd]
-lappend devices [pmos Mtail_p [um [expr {4*$pmos_w}]] $pmos_l 4 ntail_source ndac vdd]
+lappend devices [pmos Mdac_p [um [expr {4*$pmos_w}]] $pmos_l 2 ndac ndac vdd "return mirror diode"]
+lappend devices [pmos Mbias_p [um [expr {16*$pmos_w}]] $pmos_l 8 vbias ndac vdd "1:4, Mb at 1:5 of M1 takes 4 DAC currents"]
+lappend devices [pmos Mcas_p [um [expr {4*$pmos_w}]] $pmos_l 2 vcas ndac vdd]
+lappend devices [pmos Mtail_p [um [expr {4*$pmos_w}]] $pmos_l 2 ntail_source ndac vdd]
 lappend devices [nmos Mtail_switch 10u 0.13u 1 ntail_source cal_en ntail_drain "NMOS, so Mtail_p keeps the Vds of Mdac_p"]
 lappend devices [pmos Mrcas_p [um $pmos_w] $pmos_l 1 nrcas_source ndac vdd "a quarter of the DAC current"]
 lappend devices [pmos Mrcas_switch 2u 0.13u 1 rcas cal_en_b nrcas_source]
 lappend devices [nmos Mb_cascode 60u 0.13u 12 vbias vcas nmb "M2 scaled 1:5, holds Mb at M1 Vds"]
 lappend devices [nmos Mcas_gate 15u 0.13u 3 vcas vcas ncas "M2 Vgs at M2 density"]
 lappend devices [nmos Mcas_drop 2u 0.13u 1 ncas vcas vss "triode, sets M1 Vds near Vdsat + 70 mV"]
-# The tail mirror's fingers stay at 12 um. At 19.6 um and wider the tail
-# ratio rose by 1.5 % on the same total width, and the replica crossed one
-# code lower.
-lappend devices [nmos Mtail_diode 192u $cascode_l 16 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
-lappend devices [nmos Mtail_sink_p 1176u $cascode_l 98 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
-lappend devices [nmos Mtail_sink_n 1176u $cascode_l 98 tail_n ntail vss]
+# The tail sinks and their diode share one finger width of 24 um, so the
+# ratio is the finger count's. Tails widened alone, to 19.6 um on the same
+# total width, raised the ratio by 1.5 % and moved the replica one code.
+lappend devices [nmos Mtail_diode 192u $cascode_l 8 ntail_drain ntail vss "wide, tails saturate near 0.1 V"]
+lappend devices [nmos Mtail_sink_p 1176u $cascode_l 49 tail_p ntail vss "6 DAC currents for 24 of M1's 80 fingers, and half the rcas current"]
+lappend devices [nmos Mtail_sink_n 1176u $cascode_l 49 tail_n ntail vss]
 lappend devices [nmos Minverter_n 1u 0.13u 1 cal_en_b cal_en vss]
 lappend devices [pmos Minverter_p 2u 0.13u 1 cal_en_b cal_en vdd]
 
