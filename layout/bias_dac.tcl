@@ -260,7 +260,6 @@ set x [expr {$x - $device_gap + $group_gap}]
 
 set cascode_half [spread {r 2 b4 4 b3 2 b2 1}]
 set cascode_order [concat $cascode_half b1 b0 [lreverse $cascode_half]]
-set cascode_left $x
 draw_units $cascode_order $cascode_entries
 set x [expr {$x - $device_gap + $group_gap}]
 
@@ -432,9 +431,8 @@ set cap_x [decoupling_cap xccas [expr {$cap_x + $cap_pitch}] vcas]
 # ---- source strap -----------------------------------------------------------
 # The tails' few mA return on Metal4 from the unit arrays to the tail row,
 # under 30 um wide so that it needs no slit, joined by Via3 to every source
-# stub on the way. Under the
-# tail row no other net's stub crosses, so Metal3 doubles the strap and
-# Via2 joins it to the vss track along the row.
+# stub on the way. Under the tail row no other net's stub crosses, so
+# Metal3 doubles the strap and Via2 joins it to the vss track along the row.
 set strap_left   [expr {$unit_left - 2.0}]
 set strap_right  [expr {$tail_right + 1.5}]
 set strap_bottom $bottom_edge
