@@ -374,6 +374,31 @@ bands and the black lines the specification's limits.
 .. image:: plots/s11.png
    :alt: S11 against frequency in both band states
 
+4.3 Low-gain mode
+~~~~~~~~~~~~~~~~~
+
+With gain_lo high, the gain falls by about 10 dB for strong signals. The
+cascode is drawn in three parts: a fixed part of 67.5 µm whose drain is
+rf_out, and two copies of 232.5 µm, one draining to rf_out and one to vdd
+through Rdump, of which exactly one is on. The cascode's width on M1's drain
+is the same in both modes, so M1's drain voltage and current do not move,
+and the input match is unchanged. The steering gates are taken from vcas
+through transmission gates, with the copy that is off held at vss. Rdump is
+R_L scaled to the copy's share of the width, so the copy to vdd sits at the
+drain voltage that the copy to rf_out has in the high-gain mode. The SAR's
+code is kept, and the mode needs no new calibration.
+
+@@MODE_TABLE@@
+
+The mode is selected by the gain_lo pin at any time after done. The code on
+the SAR's outputs does not move when it changes (row mode_code_held, the
+whole circuit's power-up transient). A change pulls vcas down by 140 to
+200 mV for a few tens of nanoseconds through the steering gates' charge, so
+a receiver should allow the settling time of that run before it trusts the
+gain of the first symbols after a change. In the low-gain mode IIP3 does not
+rise, because M1's own third-order current sets it in both modes (Design
+failures, section 1.28).
+
 5 Calibration
 -------------
 

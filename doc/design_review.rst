@@ -494,8 +494,7 @@ covers each.
 
 A third reading of the plan after the model and the drawn core, and one
 fresh reviewer of its next steps, gave the cases below. Each names the row
-or run that covers it. DR23 and DR24 concern the low-gain mode and the
-drawing of bias_dac and cal_ref, which are not built yet.
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -558,21 +557,33 @@ drawing of bias_dac and cal_ref, which are not built yet.
    * - DR23
      - Low-gain steering moves M1's current.
      - serious
-     - The low-gain mode is not built yet.
-     - none yet.
+     - The switched part of the cascode is drawn twice, to rf_out and to
+       vdd through Rdump, so the width on d1 is the same in both modes;
+       its gates are vcas through transmission gates (datasheet, section
+       4.3).
+     - m1_current_mode at every corner (lna bench), gain_step_1g9 and
+       gain_step_2g4, s11_lo_1g9 and s11_lo_2g4.
    * - DR24
      - Capacitance-only extraction misses the straps of bias_dac and the
        links of cal_ref.
      - moderate
-     - bias_dac and cal_ref are not drawn yet.
-     - none yet.
+     - bias_dac's tail group and unit arrays sit on a Metal3 and Metal4
+       source strap with their ports in the middle of the tail row, which
+       brought the resistance-extracted tail ratio from 12.5 % under the
+       capacitance-only one to within 0.7 % of it. cal_ref's links are
+       measured from its GDS and add 339 ppm to the target-to-step ratio.
+     - bias_dac's own sign-off extracts it with resistance and holds the
+       tail ratio at codes 0, 16 and 31 within 1 % of the schematic's;
+       cal_ref's own sign-off extracts it with resistance and holds the
+       ratio; row cal_ref_link_ratio_error.
 
 1.8 Fourth review: mismatch away from tt, the ESD input and CI on two cores
 ---------------------------------------------------------------------------
 
 A mismatch run away from tt and one fresh reviewer of the next steps (the
 ESD-aware input, the low-gain mode's switching and CI on two cores) gave
-the cases below. DR26, DR27 and DR30 concern parts that are not built yet.
+the cases below. DR26, DR27 and DR30 concern parts that are not built yet
+or, for DR30, built without its fix.
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +633,11 @@ the cases below. DR26, DR27 and DR30 concern parts that are not built yet.
    * - DR30
      - Toggling the low-gain mode pulls vcas down.
      - serious
-     - The low-gain mode is not built yet.
-     - none yet.
+     - Not built. The steering gates still take their charge from vcas,
+       and the power-up transient shows a dip of 140 to 200 mV after the
+       change (mode_vcas_dip_mv, lna bench); their own copy of the vcas
+       stack and a settling row are the next step.
+     - mode_code_held and mode_pin_raised show the change only.
    * - DR31
      - An empty input layer would let a rule measure pass.
      - moderate
