@@ -649,12 +649,11 @@ describes the method and the changes that the breakdown led to.
 7 Layout
 --------
 
-Four blocks are drawn by Magic Tcl scripts from the kit's device generators,
-with drawing procedures shared in layout/draw.tcl. bias_dac and cal_ref are
-still schematics with estimated wire loads. Each drawn block passes DRC and
-LVS in its own configuration of run R7, where signoff gives the areas of the
-following table, and every bench of R5 simulates its extracted netlist
-(capacitance only).
+Every analog block is drawn by a Magic Tcl script of its own from the kit's
+device generators, with drawing procedures shared in layout/draw.tcl, and
+every bench simulates the blocks' extracted netlists (capacitance only). Each
+block passes DRC and LVS in its own configuration of run R9, where signoff
+gives the areas of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -663,13 +662,29 @@ following table, and every bench of R5 simulates its extracted netlist
      - Area (µm²)
      - Matching and wiring
    * - lna_core
-     - 29,822
+     - @@AREA_lna_core@@
      - M1, Mb and the replica's two sides in one row of 80 interleaved
        devices with a dummy finger at each end; the replica's loads and
        bridge in one common-centroid row; the replica's cascodes as 48
-       fingers of 10 µm, ABBA
+       fingers of 10 µm, ABBA; the cascode's fixed part and its two
+       switched copies in 7.5 µm fingers beside them, with the vcas
+       switches and the steering capacitors
+   * - bias_dac
+     - @@AREA_bias_dac@@
+     - Mreference and the binary unit sinks as 39 single-finger 4 µm units
+       in common centroid with dummies at both ends, their cascodes in a
+       second row in the same order; the tail sinks and their diode as
+       106 fingers of 24 µm with the diode placed for the sinks' mean strap
+       drop; a Metal3 and Metal4 source strap under the tail row and over
+       the unit arrays, with the vss and tail ports in the middle of the
+       tail row
+   * - cal_ref
+     - @@AREA_cal_ref@@
+     - the step's and the target's segments alternating in one row between
+       dummy segments, the step's at both ends, so both centroids lie on
+       the row's centre; the upper and level segments beside it
    * - comparator
-     - 18,711
+     - @@AREA_comparator@@
      - the four input devices of the two pairs in common centroid (order
        A1 A2 B1 B2 repeated and then mirrored) with dummy fingers at both
        ends, in fingers of 10 µm; the StrongARM and SR latches drawn as
@@ -677,25 +692,52 @@ following table, and every bench of R5 simulates its extracted netlist
        within 0.1 fF of each other; the kick capacitors side by side above
        the preamplifier loads
    * - input_bias
-     - 4,099
+     - @@AREA_input_bias@@
      - Cdc and Rbias with short, wide RF wiring
    * - band_switch
-     - 828
+     - @@AREA_band_switch@@
      - Cband, the NMOS switch and the bleed resistor with short, wide
        RF wiring
 
-Each block's own row is held at the five corners in R7: the DC block's
+Each block's own row is held at the five corners in R9: the DC block's
 capacitance and Rbias's resistance, the band switch's added capacitance in
-both states, the comparator's decisions at ±3 mV, and the core's headroom at
-a fixed bias. The project's own measures of the LU.b tie distance, of the
-wide-metal spacing rules and of the centroids of the interleaved and
-common-centroid devices run on every drawn block (layout_measures bench of
-R5). The pictures of lna_core and the comparator were rendered from the GDS
-of R7, and those of input_bias and band_switch from R3, with the kit's
-KLayout layer properties, through `make plots`.
+both states, the comparator's decisions at ±3 mV, the core's headroom at a
+fixed bias, cal_ref's target-to-step ratio and bias_dac's DAC step error,
+the last two with wire resistance extracted, and bias_dac's tail ratio at
+codes 0, 16 and 31 within 1 % of the schematic's at tt. The project's own
+measures of the LU.b tie distance, of the wide-metal spacing rules, of the
+centroids of the interleaved and common-centroid devices and of the
+resistance of cal_ref's links run on every drawn block (layout_measures
+bench of R8).
+
+The assembled IP is placed by layout/ormeta.tcl. The six blocks, the SAR's
+kit buffers and the SAR's routed block from the stock flow stand in one
+row. Every net has a TopMetal1 track in a channel above the row, and each
+port is reached from its track by a TopMetal2 strap and a via stack. No
+block uses TopMetal2, and the SAR's pins are placed on its top edge by the
+flow, so the straps are straight lines that cross only on other layers.
+Where a port has no free column above it, the stack moves along a short
+Metal5 jog, or leaves the port on its own layer first (layout/landing.tcl).
+Each pin of the IP is a TopMetal1 label on its track. The IP passes DRC and
+LVS against spice/ormeta.spice with the routed SAR's gate-level netlist in
+the kit's cells in place of its cosimulation model, in its own
+configuration (signoff/ormeta_ip.toml), where its area is @@AREA_ormeta@@
+µm² and its current from vdd in reset is @@RESET_CURRENT@@ mA at tt (R9).
+
+The pictures were rendered from the GDS of R9 with the kit's KLayout layer
+properties, through `make plots`.
+
+.. image:: plots/ormeta.png
+   :alt: assembled IP
 
 .. image:: plots/lna_core.png
    :alt: drawn lna_core
+
+.. image:: plots/bias_dac.png
+   :alt: drawn bias_dac
+
+.. image:: plots/cal_ref.png
+   :alt: drawn cal_ref
 
 .. image:: plots/comparator.png
    :alt: drawn comparator

@@ -751,3 +751,40 @@ Fix
    own layer by a stub of 2 to 10 µm first. Each stack's pads are added to
    the block's shapes before the next port is placed. The cases are in
    tests/layout_landing.test.
+
+1.30 bias_dac's source strap and its cost
+-----------------------------------------
+
+Seen
+   With bias_dac extracted with wire resistance, the cal bench at tt
+   settled at code 16 instead of 14, and the tail ratio at codes 7 to 9 fell
+   to 0.990 against 1.017 with capacitance only. Its own deck read the tail
+   ratio 12.5 to 13.8 % under the capacitance-only extraction. The whole
+   circuit's benches also ran 60 to 75 % longer once bias_dac was extracted
+   with its 396 MOS instances (cal bench at tt, 69.6 s against about 37 s).
+   Widening the tail fingers alone did not bring the ratio back.
+
+Cause
+   The replica tails' 2 to 3 mA returned along a 1.2 µm Metal2 vss track to
+   a port at the far end of the block. With seven-finger sink units beside a
+   single-finger diode, each of the diode's source columns carried half the
+   current of the sinks', and the via drop on those columns left the sinks'
+   Vgs about 0.43 mV under the diode's, about 1.3 % of tail current. At
+   L = 0.5 µm one finger carries 5.57 µA/µm at 24 µm of width, 4.37 at
+   12 µm and 3.02 at 4 µm, so a mirror whose sides differ in finger width
+   is off its width ratio; cascodes of 2 to 16 µm fingers pushed the DAC's
+   step error to 0.13 LSB on the schematic.
+
+Fix
+   The tail sinks and their diode are 106 fingers of 24 µm, each its own
+   device, with the diode placed for the sinks' mean strap drop. A Metal3
+   and Metal4 strap runs under the tail row and over the unit arrays, with
+   the vss and tail ports in the middle of the tail row. The unit cascodes
+   are one row of 8 µm fingers, and the PMOS mirrors 20 µm fingers. The
+   resistance-extracted tail ratio lies within 0.7 % of the capacitance-only
+   one and 0.4 % of the schematic's, and the cal bench settles at code 14 at
+   tt with bias_dac extracted either way. bias_dac extracts to 249 MOS
+   instances, and the cal bench at tt took 53.3 s. bias_dac's own sign-off
+   extracts it with resistance and holds the tail ratio; the models
+   configuration keeps capacitance only, where resistance tripled the cal
+   bench's time.
