@@ -662,7 +662,7 @@ gives the areas of the following table.
      - Area (µm²)
      - Matching and wiring
    * - lna_core
-     - @@AREA_lna_core@@
+     - 35,991
      - M1, Mb and the replica's two sides in one row of 80 interleaved
        devices with a dummy finger at each end; the replica's loads and
        bridge in one common-centroid row; the replica's cascodes as 48
@@ -670,7 +670,7 @@ gives the areas of the following table.
        switched copies in 7.5 µm fingers beside them, with the vcas
        switches and the steering capacitors
    * - bias_dac
-     - @@AREA_bias_dac@@
+     - 54,722
      - Mreference and the binary unit sinks as 39 single-finger 4 µm units
        in common centroid with dummies at both ends, their cascodes in a
        second row in the same order; the tail sinks and their diode as
@@ -679,12 +679,12 @@ gives the areas of the following table.
        the unit arrays, with the vss and tail ports in the middle of the
        tail row
    * - cal_ref
-     - @@AREA_cal_ref@@
+     - 6,002
      - the step's and the target's segments alternating in one row between
        dummy segments, the step's at both ends, so both centroids lie on
        the row's centre; the upper and level segments beside it
    * - comparator
-     - @@AREA_comparator@@
+     - 18,711
      - the four input devices of the two pairs in common centroid (order
        A1 A2 B1 B2 repeated and then mirrored) with dummy fingers at both
        ends, in fingers of 10 µm; the StrongARM and SR latches drawn as
@@ -692,10 +692,10 @@ gives the areas of the following table.
        within 0.1 fF of each other; the kick capacitors side by side above
        the preamplifier loads
    * - input_bias
-     - @@AREA_input_bias@@
+     - 4,099
      - Cdc and Rbias with short, wide RF wiring
    * - band_switch
-     - @@AREA_band_switch@@
+     - 828
      - Cband, the NMOS switch and the bleed resistor with short, wide
        RF wiring
 
@@ -721,8 +721,8 @@ Metal5 jog, or leaves the port on its own layer first (layout/landing.tcl).
 Each pin of the IP is a TopMetal1 label on its track. The IP passes DRC and
 LVS against spice/ormeta.spice with the routed SAR's gate-level netlist in
 the kit's cells in place of its cosimulation model, in its own
-configuration (signoff/ormeta_ip.toml), where its area is @@AREA_ormeta@@
-µm² and its current from vdd in reset is @@RESET_CURRENT@@ mA at tt (R9).
+configuration (signoff/ormeta_ip.toml), where its area is 586,110
+µm² and its current from vdd in reset is 1.97 mA at tt (R9).
 
 The pictures were rendered from the GDS of R9 with the kit's KLayout layer
 properties, through `make plots`.

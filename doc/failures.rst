@@ -788,3 +788,26 @@ Fix
    extracts it with resistance and holds the tail ratio; the models
    configuration keeps capacitance only, where resistance tripled the cal
    bench's time.
+
+1.31 Calibrated gain further from tt at the wcs corners
+--------------------------------------------------------
+
+Seen
+   In the clean-clone CI run R8 the calibrated gain, lowest over each band,
+   lay 0.50 dB (DECT, slow_hot) and 0.33 dB (Bluetooth, slow_cold) from tt,
+   where the run before the low-gain mode and the drawn bias_dac gave
+   0.43 and 0.28 dB. The codes at those corners did not move.
+
+Cause
+   Not isolated. The lna bench with the low-gain mode and bias_dac still a
+   schematic gave the DECT band 0.43 dB under tt at the wcs corners, and the
+   cal bench with bias_dac drawn gave 0.48 dB (slow_cold) and 0.50 dB
+   (slow_hot), so the drawn bias_dac is the likelier cause. Calibration holds
+   the replica's current, and M1's current follows it through the PMOS
+   return mirror to Mb, whose fingers went from 10 to 20 µm wide; a finger
+   width that moves a mirror's ratio differently at each corner would move
+   the calibrated gain by this much.
+
+Fix
+   None yet. The 0.5 dB tracking goals are met (0.4992 and 0.3335 dB) and the
+   0.3 dB goals stand in the pending list.

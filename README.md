@@ -9,13 +9,17 @@ string, and a 5-bit SAR sets the bias code at which the replica's gain meets
 that resistor ratio. The SAR searches twice, the second time with the step
 reversed and the target taps exchanged, and keeps the mean of the two codes,
 so the replica's and the comparator's offsets cancel. It then powers the
-replica, the string and the comparator down.
+replica, the string and the comparator down. A gain_lo pin selects a gain
+about 10 dB lower for strong signals by steering part of the cascode's
+current to vdd, with M1, its current and the input match unchanged and the
+code kept.
 
 ```
- 50 ohm port - Lp 0.7 nH -+- Lg 6.2 nH (Q 10) - pad -+- Cdc -+- M1 gate      lna_core (drawn)
+ 50 ohm port - Lp 0.7 nH -+- Lg 6.2 nH (Q 10) - pad -+- Cdc -+- M1 gate      lna_core
                  Cp 140 fF+                      Cpad +      Rbias - vbias  M1 - M2 - R_L - vdd
                                                              band_switch    rf_out - mixer 150 fF
                                         M1 source - Ls 0.75 nH (Q 5) - vss
+                                        gain_lo - M2's switched copies, to rf_out or to vdd via Rdump
 
  iref - bias_dac (mirror, 5-bit DAC) - vbias (Mb in lna_core), vcas, replica tails
  vdd - cal_ref string (one 12.5 uA current) - rcas, target, step, swap gates
