@@ -804,7 +804,8 @@ Cause
    cal bench with bias_dac drawn gave 0.48 dB (slow_cold) and 0.50 dB
    (slow_hot), so the drawn bias_dac is the likelier cause. Calibration holds
    the replica's current, and M1's current follows it through the PMOS
-   return mirror to Mb, whose fingers went from 10 to 20 µm wide; a finger
+   return mirror to Mb, whose fingers went from 5 µm in the schematic to
+   20 µm in the drawing; a finger
    width that moves a mirror's ratio differently at each corner would move
    the calibrated gain by this much.
 
