@@ -6,8 +6,7 @@
 =========
 
 CI must finish on a machine of two cores within its 120 minutes, so the CPU
-summed over a clean-clone `.ci/run` is held at 150 CPU-minutes or less, and
-every bench and step has a share of it. `.ci/run` runs as many jobs at a
+summed over a clean-clone `.ci/run` is held at 150 CPU-minutes or less. `.ci/run` runs as many jobs at a
 time as `nproc` gives, times each of its steps with GNU time and ends with
 `tools/cpu_time.tcl`, which prints the CPU of every bench, every fault's
 rerun and every step, and their sums.
@@ -15,139 +14,21 @@ rerun and every step, and their sums.
 1.1 Measured cost
 -----------------
 
-The table below gives the CPU of each bench and step in run R5 of the
-datasheet, a clean-clone `.ci/run` of commit 05c061b restricted to two cores
-(`taskset -c 0,1`), which took 39 min 16 s of wall time and 74.3
-CPU-minutes in all. A command bench's figure is the CPU of its ngspice runs;
-a deck's is its wall time on one core, which is close to its CPU. The
-"Before" column is the same report on a `signoff run
-signoff/ormeta.toml` of a clean clone of commit e17e651, before the levers
-of section 1.2, on eight cores with other simulations running beside it, so
-its figures run high by up to about a third. A clean-clone `.ci/run` of the
-design before that commit took 197 CPU-minutes and 31 min 9 s on eight
-cores. In R5 the kick capacitor fault's patch did not apply and its cal run
-did not run; its fast_hot run costs about 35 s.
+The table below gives the CPU of each bench and step in run R8 of the
+datasheet, a clean-clone `.ci/run` of commit @@COMMIT@@ on eight cores, which
+took @@WALL@@ of wall time and @@TOTAL@@ CPU-minutes in all, beside run R5 of
+commit 05c061b restricted to two cores (`taskset -c 0,1`, 74.3 CPU-minutes).
+A command bench's figure is the CPU of its ngspice runs; a deck's is its wall
+time on one core, which is close to its CPU. Eight jobs at a time run each job
+about a third slower than two (a clean-clone run of commit bef8d6c took 96.9
+CPU-minutes on eight cores against R5's 74.3 on two), so R8's figures run
+high against R5's by that much. Since R5, bias_dac and cal_ref are drawn and
+extracted (the whole circuit went from 528 to @@MOS@@ extracted MOS
+instances), the lna bench runs its small-signal decks in both gain modes,
+the iip3 bench runs its two tones in both modes, and the assembled IP and the
+drawn blocks' sign-offs were added.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 16 16 16
-
-   * - Bench or step
-     - Runs
-     - Before (s)
-     - R5 (s)
-     - Share (CPU-min)
-   * - cal (5 corners, 30 samples at tt)
-     - 35
-     - 2305
-     - 1103
-     - 22
-   * - loop action, cal_iref40 and cal_iref60 (lna_iref40, lna_iref60 before)
-     - 2
-     - 329
-     - 55
-     - 2
-   * - model
-     - 5
-     - 2260
-     - 1113
-     - 22
-   * - comparator_loop
-     - 5
-     - 935
-     - 325
-     - 7
-   * - lna
-     - 5
-     - 898
-     - 327
-     - 7
-   * - iip3
-     - 1
-     - 387
-     - 118
-     - 3
-   * - tail_hold, replica, noise_breakdown
-     - 15
-     - 863
-     - 436
-     - 9
-   * - comparator (30 samples) and comparator_extracted
-     - 31
-     - 311
-     - 228
-     - 5
-   * - flow, logic, layout_measures
-     - 7
-     - 235
-     - 189
-     - 4
-   * - planted faults (seven reruns)
-     - 11
-     - 1550
-     - 345
-     - 8
-   * - other work of the IP's sign-off (extraction, LVS, the lock, reports)
-     -
-     -
-     - 77
-     - 2
-   * - drawn blocks' own sign-offs (four)
-     - 4
-     -
-     - 98
-     - 3
-   * - build, tests and the capital-path cal run
-     - 3
-     -
-     - 46
-     - 2
-   * - total of the present parts
-     -
-     - 11820
-     - 4458
-     - 96
-   * - bias_dac and cal_ref drawn and extracted, with their sign-offs
-     -
-     -
-     -
-     - 12
-   * - the IP assembled, its DRC and LVS
-     -
-     -
-     -
-     - 12
-   * - low-gain mode (lna bench in both modes, mode toggle row)
-     -
-     -
-     -
-     - 10
-   * - ESD-aware input (large-signal comparison at tt, discharge bench,
-       fault)
-     -
-     -
-     -
-     - 10
-   * - reserve
-     -
-     -
-     -
-     - 10
-   * - total of the shares
-     -
-     -
-     -
-     - 150
-
-Every present share is met in R5. A clean-clone `.ci/run` of commit
-bef8d6c on eight cores took 17 min 48 s of wall time and 96.9 CPU-minutes,
-with all seven faults rerun, because eight jobs at a time on one machine run
-each job about a third slower than two. On such a machine the cal bench
-took 1515 s and the model bench 1490 s, over their two-core shares of 22
-CPU-minutes each, while the sum stays inside 150. The shares of the parts not built yet
-are estimates, to be checked against their first measured runs. The "IP's
-sign-off" line is the difference between its step's CPU (4316 s) and the
-sum of its benches and faults as printed, so it is approximate.
+@@TABLE@@
 
 1.2 Levers
 ----------
@@ -180,3 +61,29 @@ levers below were adopted, each checked at tt against the figures before it
 The cal bench's mismatch run at slow_hot with 30 samples, which the budget
 would allow, was not added to CI. The recorded sweep of the datasheet runs
 60 samples at every corner outside CI instead.
+
+1.3 Against the budget
+----------------------
+
+R8 is over the 150 CPU-minutes on eight cores. By the ratio of the two runs
+of section 1.1 a two-core run would sum about @@TWO_CORE@@ CPU-minutes, an
+estimate that no two-core run of this commit has checked. The lna bench at
+tt took @@LNA_CPU@@ CPU-s in R8 against its 150 s goal, which stands in the
+pending list. The shares reserved for these parts before they were built were estimates
+(12 CPU-minutes for bias_dac and cal_ref, 12 for the assembly and 10 for the
+low-gain mode). bias_dac and cal_ref drawn and extracted raised every
+whole-circuit bench by about 45 % (cal bench at tt, 37 s before and 53.3 s
+after, each run alone), well past their share.
+
+The next levers, in the order of what they save:
+
+- The low-gain mode's small-signal decks at the band centres only, where the
+  step and S11 rows read them, instead of over both bands.
+- bias_dac's tail sinks and diode in wider fingers of one width (106 of its
+  249 extracted MOS instances), whose ratio holds only while both sides
+  share a finger width (Design failures, section 1.30).
+- The tail_hold and replica decks, which simulate the whole bias_dac at five
+  corners, at fewer codes.
+- A two-core machine for the check of this budget, since eight jobs at a
+  time inflate every figure.
+
