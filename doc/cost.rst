@@ -6,8 +6,8 @@
 =========
 
 CI must finish on a machine of two cores within its 120 minutes, so the CPU
-summed over a clean-clone `.ci/run` is held at 150 CPU-minutes or less. `.ci/run` runs as many jobs at a
-time as `nproc` gives, times each of its steps with GNU time and ends with
+summed over a clean-clone `.ci/run` is held at 150 CPU-minutes or less.
+`.ci/run` runs as many jobs at a time as `nproc` gives, times each of its steps with GNU time and ends with
 `tools/cpu_time.tcl`, which prints the CPU of every bench, every fault's
 rerun and every step, and their sums.
 
