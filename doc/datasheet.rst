@@ -214,11 +214,9 @@ value at tt and its highest value, with the specification's limit. Gain is the
 voltage gain from the available voltage of the 50 Ω source to the mixer
 input, and the band figures are the worst over each band at the code that the
 whole circuit settled at in its own power-up transient. "Extracted" means
-that lna_core, the comparator, band_switch and input_bias were simulated
-from their extracted netlists (capacitance only) and bias_dac and cal_ref
-from their schematics with estimated wire loads. signoff's
-own tables label these figures "on the schematic". Run R5 is described in
-section 9.
+that every analog block was simulated from its extracted netlist
+(capacitance only). signoff's own tables label these figures "on the
+schematic". Run R8 is described in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -390,14 +388,16 @@ code is kept, and the mode needs no new calibration.
 
 @@MODE_TABLE@@
 
-The mode is selected by the gain_lo pin at any time after done. The code on
-the SAR's outputs does not move when it changes (row mode_code_held, the
-whole circuit's power-up transient). A change pulls vcas down by 140 to
-200 mV for a few tens of nanoseconds through the steering gates' charge, so
-a receiver should allow the settling time of that run before it trusts the
-gain of the first symbols after a change. In the low-gain mode IIP3 does not
-rise, because M1's own third-order current sets it in both modes (Design
-failures, section 1.28).
+The mode is selected by the gain_lo pin at any time after done. In the
+whole circuit's power-up transient of the lna bench, gain_lo rises 2 ns
+after the tone's window and the run goes on for 30 ns. The code on the
+SAR's outputs does not move (row mode_code_held), and vcas dips by
+@@VCAS_DIP@@ mV through the charge of the steering gates. The settling of
+M1's current and of the tone gain after a change is not measured yet, so a
+receiver should not trust the gain of the first symbols after a change. In
+the low-gain mode IIP3 does not rise: it lies @@IIP3_STEP@@ dB below the
+high-gain IIP3 at tt (iip3 bench, R8), because M1's own third-order current
+sets it in both modes (Design failures, section 1.28).
 
 5 Calibration
 -------------
