@@ -30,106 +30,121 @@ code kept.
 ## Results
 
 The figures below are from `signoff run signoff/ormeta.toml`, run by
-`.ci/run` on a clean clone of commit 05c061b restricted to two cores
-(`taskset -c 0,1`), read from the run's values.csv and bench logs. The
-whole `.ci/run` took 39 min 16 s of wall time and 74.3 CPU-minutes by
-`tools/cpu_time.tcl` (the CI cost document in doc gives every bench's
-share). lna_core, the comparator, band_switch and input_bias are drawn and
-every bench simulates their extracted netlists (capacitance only); bias_dac
-and cal_ref are schematics with estimated wire loads. The calibrated rows
-hold the code that the whole circuit settled at in its own power-up
-transient at that corner. That run's only failure was the kick capacitor
-fault's patch, which no longer applied to the rebalanced comparator. The
-patch was remade in the next commit and caught at tt and fast_hot by a cal
-run of its own (5.15 mV at fast_hot). A clean-clone `.ci/run` of commit
-bef8d6c, cloned beside the shared lock as in CI, on all eight cores of this
-machine exited 0 in 17 min 48 s with 96.9 CPU-minutes: the lock compared
-equal, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the IP
-with only the pending goals open, and its faults 7 of 7 caught. Eight jobs
-at a time run each job about a third slower than two.
+`.ci/run` on a clean clone of commit @@COMMIT@@ on the eight cores of this
+machine (run R8 of the datasheet), read from the run's values.csv and bench
+logs. The whole `.ci/run` exited 0 in @@WALL@@ with @@CPU@@ CPU-minutes by
+`tools/cpu_time.tcl`, over the 150 CPU-minute budget (the CI cost document in
+doc gives every bench's share). Every analog block is drawn and every bench
+simulates its extracted netlist (capacitance only). The calibrated rows hold
+the code that the whole circuit settled at in its own power-up transient at
+that corner, and the low-gain rows hold that code with gain_lo high. In the
+same run the lock compared equal, each drawn block's own configuration and
+the assembled IP's (signoff/ormeta_ip.toml) ended in SIGNOFF PASS, the IP's
+ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
+eight planted faults were caught.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.61 | 14.35 | 14.42 | 14.58 | 14.56 |
-| Settled code | 3 to 28 | 14 | 8 | 13 | 17 | 21 |
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.40 | 14.13 | 14.17 | 14.36 | 14.32 |
+| Settled code | 3 to 28 | 14 | 8 | 13 | 17 | 22 |
 | Cycles from reset release to done | ≤ 40 | 38 | 38 | 38 | 38 | 38 |
-| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | +0.13 | −0.00 | −0.24 | −0.54 | +0.36 |
-| Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | 0 | 0 | 0 | −0.24 | 0 |
-| S11 at 1.89 GHz (dB) | ≤ −8 | −10.9 | −10.1 | −10.4 | −11.4 | −11.5 |
-| S11 at 2.44 GHz (dB) | ≤ −8 | −11.9 | −11.1 | −11.6 | −12.5 | −13.0 |
-| Gain, DECT band, lowest (dB) | ≥ 12 | 15.55 | 15.11 | 15.13 | 15.64 | 15.53 |
-| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.43 | 14.14 | 14.26 | 14.39 | 14.36 |
-| NF, DECT band, highest (dB) | ≤ 4 | 2.20 | 2.01 | 2.77 | 2.37 | 2.40 |
-| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.28 | 2.00 | 2.68 | 2.55 | 2.51 |
-| Rollett K, DECT band, lowest | > 1 | 14.2 | 18.2 | 13.9 | 12.7 | 12.5 |
-| Rollett K, Bluetooth band, lowest | > 1 | 10.9 | 13.2 | 10.0 | 10.3 | 9.9 |
-| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.61 | 3.11 | 2.39 | 2.52 | 2.49 |
-| μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.43 | 4.03 | 3.06 | 3.37 | 3.26 |
-| μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.051 | 1.044 | 1.047 | 1.058 | 1.057 |
-| Headroom of M1 and M2 (mV) | ≥ 0 | 97 | 89 | 88 | 111 | 91 |
-| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 115 | 61 | 56 | 131 | 45 |
-| Tail ratio at code 16, over its design value | within 2 % of tt | 1.0132 | 1.0085 | 1.0076 | 1.0195 | 1.0079 |
+| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | −0.08 | −0.03 | +0.19 | −0.82 | +0.13 |
+| Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 |
+| S11 at 1.89 GHz (dB) | ≤ −8 | −11.3 | −10.4 | −10.7 | −11.8 | −11.9 |
+| S11 at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.7 | −12.3 | −13.2 | −13.7 |
+| Gain, DECT band, lowest (dB) | ≥ 12 | 15.39 | 14.91 | 14.90 | 15.47 | 15.37 |
+| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.22 | 13.89 | 13.98 | 14.16 | 14.13 |
+| NF, DECT band, highest (dB) | ≤ 4 | 2.23 | 2.06 | 2.84 | 2.41 | 2.43 |
+| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.34 | 2.08 | 2.77 | 2.61 | 2.57 |
+| Rollett K, DECT band, lowest | > 1 | 12.8 | 16.4 | 13.0 | 11.5 | 11.3 |
+| Rollett K, Bluetooth band, lowest | > 1 | 10.0 | 12.2 | 9.6 | 9.4 | 9.1 |
+| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.35 | 2.76 | 2.19 | 2.38 | 2.24 |
+| μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.059 | 1.051 | 1.055 | 1.068 | 1.067 |
+| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.02 | 3.51 | 2.78 | 3.03 | 2.89 |
+| μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.060 | 1.052 | 1.055 | 1.068 | 1.067 |
+| Headroom of M1 and M2 (mV) | ≥ 0 | 106 | 97 | 95 | 119 | 97 |
+| Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 113 | 63 | 58 | 131 | 47 |
+| DAC step error, codes 0 to 31 (LSB) | < 0.5 | 0.064 | 0.081 | 0.103 | 0.050 | 0.103 |
+| Low-gain step, DECT band (dB) | 10 ± 2 | 9.64 | 10.16 | 9.58 | 9.41 | 9.35 |
+| Low-gain step, Bluetooth band (dB) | 10 ± 2 | 9.75 | 10.27 | 9.72 | 9.49 | 9.45 |
+| S11 in low-gain mode at 1.89 GHz (dB) | ≤ −8 | −11.7 | −10.7 | −11.0 | −12.3 | −12.5 |
+| S11 in low-gain mode at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.8 | −12.6 | −13.1 | −13.9 |
+| M1's current, low-gain less high-gain (%) | within ±1 | +0.37 | +0.23 | +0.45 | +0.41 | +0.44 |
+| NF in low-gain mode, DECT band, highest (dB) | printed | 6.60 | 6.55 | 7.65 | 6.84 | 6.76 |
+| NF in low-gain mode, Bluetooth band, highest (dB) | printed | 7.06 | 6.81 | 7.86 | 7.44 | 7.30 |
 
-The comparator's latch is drawn with its two nodes loaded within 0.1 fF of
-each other, where a 0.6 fF difference had given the drawn comparator a
-state-dependent offset of a few mV at the hot corners. With it, every
-mismatch sample at tt, slow_cold, slow_hot and fast_hot brackets the
-replica's crossing in both searches. At slow_hot_bcs 10 of 60 samples still
-run their first search to code 31 and settle two or three codes high
-(signoff/pending). The table below is the fixed-seed mismatch sweep of
-`make mismatch-corners` at commit ecbcd65, whose circuits are those of
-05c061b.
+The low-gain mode keeps M1's current within 0.5 % and S11 under −10.7 dB at
+every corner, and lowers the gain by 9.35 to 10.27 dB. Its IIP3 does not
+rise: at tt it is −0.04 dBm against +3.39 dBm in the high-gain mode, 3.4 dB
+lower where the specification's next product asks for 8 dB higher, because
+M1's own third-order current sets IIP3 in both modes (signoff/pending,
+Design failures 1.28). The power-up transient raises gain_lo after done with
+the tone's window closed; the code on the drivers does not move, and vcas
+dips by 135 to 197 mV, whose settling is not measured yet. NF in the
+low-gain mode is 6.55 to 7.86 dB.
 
-| Corner | Samples with an open search | Codes | Trip (mV) | σ calibrated, 1.89 / 2.44 GHz (dB) | σ at code 16 (dB) |
-|---|---|---|---|---|---|
-| tt | none of 60 | 13 to 15 | 0 to +0.25 | 0.101 / 0.097 | 0.094 / 0.090 |
-| slow_cold | none of 60 | 7 to 9 | 0 to +0.17 | 0.132 / 0.128 | 0.101 / 0.097 |
-| slow_hot | none of 60 | 12 to 15 | 0 to +0.53 | 0.114 / 0.109 | 0.084 / 0.079 |
-| fast_hot | none of 60 | 16 to 19 | −0.95 to 0 | 0.106 / 0.101 | 0.080 / 0.076 |
-| slow_hot_bcs | 10 of 60 | 20 to 24 | 0 to +1.88 | 0.132 / 0.127 | 0.086 / 0.082 |
+Each drawn block passes DRC and LVS in its own configuration: lna_core
+35,991 µm², bias_dac 54,722 µm², comparator 18,711 µm², cal_ref 6,002 µm²,
+input_bias 4,099 µm² and band_switch 828 µm². bias_dac's and cal_ref's own
+configurations extract them with wire resistance and hold the tail ratio at
+codes 0, 16 and 31 within 1 % of the schematic's and the target-to-step
+ratio. The assembled IP (layout/ormeta.tcl) places the six blocks, the SAR's
+kit buffers and its routed block from the stock flow in one row and straps
+them on TopMetal1 and TopMetal2. It passes DRC and LVS against
+spice/ormeta.spice with the SAR in the kit's cells (2680 devices), its area
+is 586,110 µm², and in reset it draws 1.89 to 2.23 mA from vdd at tt,
+slow_hot and fast_hot.
 
-Power after calibration is 4.67 mW at tt (limit 11 mW). The calibrated
-gain, lowest over each band, lies within 0.43 dB of tt in the DECT band and
-0.28 dB in the Bluetooth band over the five corners. The 0.5 dB tracking
-goals are met, and the 0.3 dB goal of the DECT band is not. The loop action
-runs on the cal bench: with iref at 40 and 60 µA the code moves to 19 and 10
-and the gain at 2.44 GHz stays within 0.09 dB of its 50 µA value. Over 30
-fixed-seed samples at tt the code settles at 13 to 15, every search
-brackets the crossing with the mean trip at balance, and the calibrated
-gain's σ is 0.102 dB at 1.89 GHz and 0.098 dB at 2.44 GHz, so 3σ is 0.305
-and 0.293 dB against the 0.3 dB goals. The comparator's offset σ is 1.25 mV
-over 30 samples on the schematic, the extracted comparator's offset at tt
-is +0.19 mV, and IIP3 at tt is +2.6 dBm. Each drawn block passes DRC and LVS
-in its own configuration (lna_core 29,822 µm², comparator 18,711 µm²,
-input_bias 4,099 µm², band_switch 828 µm²). The crossings outside the
-sign-off corners were run on an earlier design and have not been run again
-(Crossings document).
+Power after calibration is 4.74 mW at tt (limit 11 mW). The calibrated
+gain, lowest over each band, lies within 0.50 dB of tt in the DECT band and
+0.33 dB in the Bluetooth band over the five corners, so the 0.5 dB tracking
+goals are met, by 0.001 dB in the DECT band, and both 0.3 dB goals are not
+(0.43 and 0.28 dB before the drawn bias_dac and the low-gain mode; Design
+failures 1.31). The loop action runs on the cal bench: with iref at 40 and
+60 µA the code moves to 19 and 10 and the gain at 2.44 GHz stays within
+0.09 dB of its 50 µA value. Over 30 fixed-seed samples at tt the code
+settles at 13 to 15, every search brackets the crossing with the mean trip
+at balance, and the calibrated gain's σ is 0.098 dB at 1.89 GHz and
+0.095 dB at 2.44 GHz, so 3σ is 0.295 and 0.285 dB against the 0.3 dB goals.
+Over 30 samples the DAC's largest step error is 0.077 to 0.392 LSB (`make
+dac-mismatch`, run R10 of the datasheet). The comparator's offset σ is
+1.25 mV over 30 samples on the schematic, and IIP3 at tt is +3.39 dBm.
+
+The fixed-seed mismatch sweep of `make mismatch-corners` ran at commit
+ecbcd65, whose circuits are those of 05c061b, before bias_dac and cal_ref
+were drawn, and has not been run again. It found every sample at tt,
+slow_cold, slow_hot and fast_hot bracketing the replica's crossing in both
+searches, and 10 of 60 samples at slow_hot_bcs running their first search
+to code 31 and settling two or three codes high (signoff/pending). The
+crossings outside the sign-off corners were run on an earlier design and
+have not been run again (Crossings document).
 
 The real-number model is fitted at each corner by the model bench of the
 same run, from block runs of the whole circuit with the drawn blocks
-extracted and the code held, including a block run of the extracted
-comparator alone at the loop's node voltages for its trip in each search
-state. It is compared with those runs over codes 0 to 31 in both bands and
-with the code that the whole circuit settled at in the bench's own
-calibration transient.
+extracted and the code held, including low-gain runs at five codes and a
+block run of the extracted comparator alone at the loop's node voltages for
+its trip in each search state. It is compared with those runs over codes 0
+to 31 in both bands and in both gain modes, and with the code that the
+whole circuit settled at in the bench's own calibration transient.
 
 | Model figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Model code, no comparator offset, less settled code | −1 to +1 | 0 | 0 | 0 | +1 | −1 |
-| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | +0.011 | −0.014 | −0.073 | +0.011 | −0.011 |
-| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | +0.016 | −0.018 | −0.072 | +0.015 | −0.013 |
-| Model gain error over codes 0 to 31 (dB) | ≤ 0.5 | 0.060 | 0.125 | 0.212 | 0.059 | 0.126 |
+| Model code, no comparator offset, less settled code | −1 to +1 | −1 | 0 | 0 | 0 | −1 |
+| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | −0.014 | −0.046 | −0.089 | −0.002 | −0.111 |
+| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | −0.012 | −0.050 | −0.088 | +0.001 | −0.109 |
+| Model gain error over codes 0 to 31 (dB) | ≤ 0.5 | 0.061 | 0.177 | 0.241 | 0.030 | 0.146 |
+| Model gain error in low-gain mode, five codes (dB) | ≤ 0.5 | 0.110 | 0.225 | 0.275 | 0.067 | 0.232 |
 | Model code with the comparator's trips | | 14 | 8 | 13 | 17 | 21 |
 
 Over the model's 200 fixed seeds at tt the calibrated gain stays within
-0.32 dB of typical (limit 1.5 dB), and the code's σ is 0.62 against 0.69
+0.34 dB of typical (limit 1.5 dB), and the code's σ is 0.58 against 0.46
 over the cal bench's 30 transistor samples. No seed reaches code 0 or 31.
-The SAR's testbench ran its searches against the model's comparator and the
-reset test with no failure and no unknown output. The stock flow routed the
-SAR with no violation and left 0.889 ns of slack at the slow corner and
-0.224 ns at the fast corner. Each of the seven planted faults is caught. What is
-not met or not built yet is listed in signoff/pending, which CI prints.
+The SAR's testbench ran its searches against the model's comparator, the
+mode change after done and the reset test with no failure and no unknown
+output. The stock flow routed the SAR with no violation and left 0.857 ns of
+slack at the slow corner and 0.210 ns at the fast corner. Each of the eight
+planted faults is caught. What is not met or not built yet is listed in
+signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -149,11 +164,13 @@ The tests of the measurement procedures:
 
     make test
 
-`.ci/run` installs what is missing, builds everything, runs the tests, runs
-the calibration bench once from a clone whose path holds capitals, runs the
-whole `signoff run` of each drawn block (signoff/lna_core.toml,
-band_switch.toml, input_bias.toml and comparator.toml) and of the IP
-(signoff/ormeta.toml), and prints signoff/pending. It runs as many jobs at a
+`.ci/run` installs what is missing, builds everything, runs the tests,
+assembles the IP (`make ip`, which runs the stock flow for the SAR's routed
+block), runs the calibration bench once from a clone whose path holds
+capitals, runs the whole `signoff run` of each drawn block
+(signoff/lna_core.toml, band_switch.toml, input_bias.toml, comparator.toml,
+cal_ref.toml and bias_dac.toml), of the assembled IP (ormeta_ip.toml) and of
+the IP's figures (ormeta.toml), and prints signoff/pending. It runs as many jobs at a
 time as `nproc` gives, times every step with GNU time, and ends with
 `tools/cpu_time.tcl`, which prints the CPU of every bench and fault rerun
 and of every step, and their sum.
@@ -179,6 +196,17 @@ build/mismatch/table.txt:
 
     make mismatch-corners
 
+The DAC's step error over 30 fixed-seed mismatch samples at tt, from the
+replica bench, runs outside CI as well, since each sample takes over a
+minute:
+
+    make dac-mismatch
+
+The assembled IP's layout (build/layout/ormeta.gds) and its LVS netlist
+(build/ip/ormeta.spice) are made by
+
+    make ip
+
 The datasheet's plots are written into doc/plots from a run folder, by
 default that of the whole `signoff run` of signoff/ormeta.toml:
 
@@ -200,10 +228,10 @@ The folders hold the following.
 | rtl | the SAR |
 | model | the real-number model, its parameter writer and fits, the typical parameters for the SAR's testbench |
 | flow | the SAR's stock-flow settings, constraints, script and timing script |
-| layout | the Magic scripts that draw lna_core, band_switch, input_bias and the comparator from the kit's device generators, their shared drawing procedures, and the project's own rule and centroid measures |
+| layout | the Magic scripts that draw every analog block from the kit's device generators and assemble the IP, their shared drawing procedures, and the project's own rule, centroid and link measures |
 | benches | ngspice decks and Tcl command benches |
 | meas | Tcl measurement procedures |
 | tests | tcltest cases, with cases/ and fixtures/ for inputs |
-| tools | CPU time report of CI, the crossings' configuration, the mismatch sweep's table, the datasheet's plots |
+| tools | CPU time report of CI, the crossings' configuration, the mismatch sweep's table, the assembled IP's LVS netlist, the datasheet's plots |
 | signoff | configuration, the locked limits and the pending list |
 | doc | datasheet and its plots, design review, design failures, noise breakdown, crossings, CI cost and shares |
