@@ -230,126 +230,133 @@ schematic". Run R8 is described in section 9.
      - Limit
      - Source
    * - tone gain at 2.44 GHz, after calibration
-     - 14.35
-     - 14.61
-     - 14.61
+     - 14.13
+     - 14.40
+     - 14.40
      - dB
      - ≥ 12
-     - R5, extracted
+     - R8, extracted
    * - gain, DECT band, lowest
-     - 15.11
-     - 15.55
-     - 15.64
+     - 14.90
+     - 15.39
+     - 15.47
      - dB
      - ≥ 12
-     - R5, extracted
+     - R8, extracted
    * - gain, Bluetooth band, lowest
-     - 14.14
-     - 14.43
-     - 14.43
+     - 13.89
+     - 14.22
+     - 14.22
      - dB
      - ≥ 12
-     - R5, extracted
+     - R8, extracted
    * - S11 at 1.89 GHz
-     - −11.5
-     - −10.9
-     - −10.1
-     - dB
-     - ≤ −8
-     - R5, extracted
-   * - S11 at 2.44 GHz
-     - −13.0
      - −11.9
-     - −11.1
+     - −11.3
+     - −10.4
      - dB
      - ≤ −8
-     - R5, extracted
+     - R8, extracted
+   * - S11 at 2.44 GHz
+     - −13.7
+     - −12.6
+     - −11.7
+     - dB
+     - ≤ −8
+     - R8, extracted
    * - NF, DECT band, highest
-     - 2.01
-     - 2.19
+     - 2.06
+     - 2.23
+     - 2.84
+     - dB
+     - ≤ 4
+     - R8, extracted
+   * - NF, Bluetooth band, highest
+     - 2.08
+     - 2.34
      - 2.77
      - dB
      - ≤ 4
-     - R5, extracted
-   * - NF, Bluetooth band, highest
-     - 2.00
-     - 2.28
-     - 2.68
-     - dB
-     - ≤ 4
-     - R5, extracted
+     - R8, extracted
    * - Rollett K, DECT band, lowest
-     - 12.5
-     - 14.2
-     - 18.2
-     -
+     - 11.3
+     - 12.8
+     - 16.4
+     - 
      - > 1
-     - R5, extracted
+     - R8, extracted
    * - Rollett K, Bluetooth band, lowest
-     - 9.9
-     - 10.9
-     - 13.2
-     -
+     - 9.1
+     - 10.0
+     - 12.2
+     - 
      - > 1
-     - R5, extracted
+     - R8, extracted
    * - K, 50 MHz to 30 GHz, DECT state
-     - 2.39
-     - 2.61
-     - 3.11
-     -
+     - 2.19
+     - 2.35
+     - 2.76
+     - 
      - ≥ 1
-     - R5, extracted
+     - R8, extracted
    * - μ, 50 MHz to 30 GHz, DECT state
-     - 1.044
      - 1.051
-     - 1.058
-     -
+     - 1.059
+     - 1.068
+     - 
      - ≥ 1
-     - R5, extracted
+     - R8, extracted
    * - K, 50 MHz to 30 GHz, Bluetooth state
-     - 3.06
-     - 3.43
-     - 4.03
-     -
+     - 2.78
+     - 3.02
+     - 3.51
+     - 
      - ≥ 1
-     - R5, extracted
+     - R8, extracted
    * - μ, 50 MHz to 30 GHz, Bluetooth state
-     - 1.044
-     - 1.051
-     - 1.058
-     -
+     - 1.052
+     - 1.060
+     - 1.068
+     - 
      - ≥ 1
-     - R5, extracted
+     - R8, extracted
    * - headroom of M1 and M2, after calibration
-     - 88
-     - 97
-     - 111
+     - 95
+     - 106
+     - 119
      - mV
      - ≥ 0
-     - R5, extracted
+     - R8, extracted
    * - replica headroom, codes 0 to 31
-     - 45
-     - 115
+     - 47
+     - 113
      - 131
      - mV
      - ≥ 30
-     - R5, extracted
+     - R8, extracted
+   * - DAC step error, codes 0 to 31
+     - 0.050
+     - 0.064
+     - 0.103
+     - LSB
+     - < 0.5 (project)
+     - R8, extracted
    * - power after calibration, Bluetooth band
-     -
-     - 4.67
-     -
+     - 
+     - 4.74
+     - 
      - mW
      - ≤ 11
-     - R5, extracted
+     - R8, extracted
    * - IIP3 at 2.44 GHz
-     -
-     - +2.6
-     -
+     - 
+     - +3.4
+     - 
      - dBm
      - ≥ −10 (stretch)
-     - R5, extracted
+     - R8, extracted
 
-The noise figure is at most 2.77 dB at every corner, so the 3 dB stretch of
+The noise figure is at most 2.84 dB at every corner, so the 3 dB stretch of
 the specification is met as well. The noise figures come from .noise at the
 settled code, with the register outputs held by DC sources and the
 calibration circuits off. ngspice has no periodic noise analysis, so noise
@@ -386,16 +393,78 @@ R_L scaled to the copy's share of the width, so the copy to vdd sits at the
 drain voltage that the copy to rf_out has in the high-gain mode. The SAR's
 code is kept, and the mode needs no new calibration.
 
-@@MODE_TABLE@@
+The table below gives the low-gain mode's figures at the settled code of
+each corner, from the lna bench of run R8 (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - slow_hot_bcs
+   * - step, DECT band (dB)
+     - 10 ± 2
+     - 9.64
+     - 10.16
+     - 9.58
+     - 9.41
+     - 9.35
+   * - step, Bluetooth band (dB)
+     - 10 ± 2
+     - 9.75
+     - 10.27
+     - 9.72
+     - 9.49
+     - 9.45
+   * - S11 at 1.89 GHz (dB)
+     - ≤ −8
+     - −11.7
+     - −10.7
+     - −11.0
+     - −12.3
+     - −12.5
+   * - S11 at 2.44 GHz (dB)
+     - ≤ −8
+     - −12.6
+     - −11.8
+     - −12.6
+     - −13.1
+     - −13.9
+   * - NF, DECT band, highest (dB)
+     - printed
+     - 6.60
+     - 6.55
+     - 7.65
+     - 6.84
+     - 6.76
+   * - NF, Bluetooth band, highest (dB)
+     - printed
+     - 7.06
+     - 6.81
+     - 7.86
+     - 7.44
+     - 7.30
+   * - M1's current, low-gain less high-gain (%)
+     - within ±1
+     - +0.37
+     - +0.23
+     - +0.45
+     - +0.41
+     - +0.44
 
 The mode is selected by the gain_lo pin at any time after done. In the
 whole circuit's power-up transient of the lna bench, gain_lo rises 2 ns
 after the tone's window and the run goes on for 30 ns. The code on the
 SAR's outputs does not move (row mode_code_held), and vcas dips by
-@@VCAS_DIP@@ mV through the charge of the steering gates. The settling of
+135 to 197 mV through the charge of the steering gates. The settling of
 M1's current and of the tone gain after a change is not measured yet, so a
 receiver should not trust the gain of the first symbols after a change. In
-the low-gain mode IIP3 does not rise: it lies @@IIP3_STEP@@ dB below the
+the low-gain mode IIP3 does not rise: it lies 3.4 dB below the
 high-gain IIP3 at tt (iip3 bench, R8), because M1's own third-order current
 sets it in both modes (Design failures, section 1.28).
 
@@ -408,7 +477,7 @@ sets it in both modes (Design failures, section 1.28).
 When rst_n is released, the SAR raises cal_en, which powers the replica, the
 string and the comparator, and runs its two searches on the 20 MHz clock. It
 then holds the mean code, lowers cal_en and raises done. The whole circuit
-reached done 38 cycles after the release of rst_n at every corner of R5,
+reached done 38 cycles after the release of rst_n at every corner of R8,
 against the limit of 40 cycles. The code is held until the next reset.
 
 5.2 Code and gain against corner
@@ -416,7 +485,7 @@ against the limit of 40 cycles. The code is held until the next reset.
 
 The table below gives the settled code at each corner and the lowest gain in
 the Bluetooth band after calibration and with the code held at 16, the code
-of a fixed mirror. All figures are from R5, extracted.
+of a fixed mirror. All figures are from R8, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -427,32 +496,32 @@ of a fixed mirror. All figures are from R5, extracted.
      - Gain at code 16 (dB)
    * - tt
      - 14
-     - 14.43
-     - 14.73
+     - 14.22
+     - 14.52
    * - slow_cold
      - 8
-     - 14.14
-     - 15.54
+     - 13.89
+     - 15.28
    * - slow_hot
      - 13
-     - 14.26
-     - 14.70
+     - 13.98
+     - 14.41
    * - fast_hot
      - 17
-     - 14.39
-     - 14.26
+     - 14.16
+     - 14.03
    * - slow_hot_bcs
-     - 21
-     - 14.36
-     - 13.77
+     - 22
+     - 14.13
+     - 13.45
 
-After calibration the lowest gain lies within 0.43 dB of tt in the DECT band
-and 0.28 dB in the Bluetooth band over the five corners, against the
-specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 0.81 dB
-from its tt value over the four corners of the limits file. The code moves
-from 8 to 21 over the corners, inside the row's range of 3 to 28. The DECT
-band's spread comes from the wcs passive corners, which the replica does not
-see (Design failures, section 1.21).
+After calibration the lowest gain lies within 0.50 dB of tt in the DECT band
+and 0.33 dB in the Bluetooth band over the five corners, against the
+specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 1.07 dB
+from its tt value over the five corners. The code moves from 8 to 22 over
+the corners, inside the row's range of 3 to 28. The DECT band's spread
+comes from the wcs passive corners, which the replica does not see (Design
+failures, sections 1.21 and 1.31).
 
 5.3 Gain against reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -460,7 +529,7 @@ see (Design failures, section 1.21).
 The loop sets the bias from the ratio of the string, not from the reference
 current's value. The table below gives the settled code and the gain at
 the Bluetooth band's centre at tt with iref at 40, 50 and 60 µA, from the
-cal bench (R5, extracted).
+cal bench (R8, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -470,22 +539,23 @@ cal bench (R5, extracted).
      - Gain at 2.44 GHz (dB)
    * - 40
      - 19
-     - 14.58
+     - 14.37
    * - 50
      - 14
-     - 14.67
+     - 14.46
    * - 60
      - 10
-     - 14.65
+     - 14.44
 
 The gain stays within 0.09 dB of its value at 50 µA.
 
 5.4 Mismatch
 ~~~~~~~~~~~~
 
-The cal bench ran 30 fixed-seed mismatch samples at tt in R5, each a whole
+The cal bench ran 30 fixed-seed mismatch samples at tt in R8, each a whole
 calibration transient followed by the gain at both band centres at the
-settled code and at code 16. The comparator bench ran 30 samples of its own.
+settled code and at code 16. The comparator bench ran 30 samples of its own,
+and the replica bench 30 samples outside CI for the DAC's step error (R10).
 The results are given in the following table.
 
 .. list-table::
@@ -496,36 +566,39 @@ The results are given in the following table.
      - Source
    * - settled code over 30 samples
      - 13 to 15
-     - R5, extracted
+     - R8, extracted
    * - searches leaving the crossing unbracketed
      - none
-     - R5, extracted
+     - R8, extracted
    * - trip of the two searches' mean bracket, point nearest balance
-     - 0 mV in every sample
-     - R5, extracted
+     - −0.20 to +0.05 mV
+     - R8, extracted
    * - σ of the calibrated gain at 1.89 GHz
-     - 0.102 dB
-     - R5, extracted
-   * - σ of the calibrated gain at 2.44 GHz
      - 0.098 dB
-     - R5, extracted
+     - R8, extracted
+   * - σ of the calibrated gain at 2.44 GHz
+     - 0.095 dB
+     - R8, extracted
    * - σ of the gain at code 16 at 1.89 GHz
-     - 0.090 dB
-     - R5, extracted
+     - 0.092 dB
+     - R8, extracted
    * - σ of the gain at code 16 at 2.44 GHz
-     - 0.086 dB
-     - R5, extracted
+     - 0.088 dB
+     - R8, extracted
    * - comparator input offset σ, before calibration
      - 1.25 mV
-     - R5, schematic
+     - R8, schematic
+   * - DAC's largest step error over codes 0 to 31
+     - 0.077 to 0.392 LSB (σ 0.081)
+     - R10, extracted
 
-Under mismatch alone the calibrated gain spreads by about a seventh more
+Under mismatch alone the calibrated gain spreads by about a fifteenth more
 than the gain at code 16 of the same samples. Three σ of the calibrated
-gain is 0.305 dB at 1.89 GHz and 0.293 dB at 2.44 GHz, well inside the 1.5
-dB of the specification, against the project's 0.3 dB goals.
+gain is 0.295 dB at 1.89 GHz and 0.285 dB at 2.44 GHz, well inside the 1.5
+dB of the specification and inside the project's 0.3 dB goals.
 
-The same run at 60 samples at each of the five corners (R6) is given in the
-following table.
+The same run at 60 samples at each of the five corners (R6), on the design
+before bias_dac and cal_ref were drawn, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +646,7 @@ with the replica outputs' common mode up to 88 mV under the target taps',
 where both preamplifier pairs are steered fully, and settle two or three
 codes high (Design failures, section 1.25). The plot below draws the
 calibrated gain of the model's 200 seeds (section 8.3) beside the 30
-samples of R5.
+samples of R5, on the design before bias_dac and cal_ref were drawn.
 
 .. image:: plots/cal_spread.png
    :alt: calibrated gain of the model's 200 seeds and of 30 transistor samples
@@ -786,6 +859,9 @@ finger's transconductance at the DAC current I(code).
    * - replica gain
      - 1 / A = r0 + r1 / gm
      - replica output in both swap states, codes 0 to 31
+   * - low-gain mode
+     - G_lo = G − (s0 + s1 x), x = I_DAC(code) / I_DAC(16) − 1
+     - low-gain gain at codes 0, 8, 16, 24 and 31, both bands
    * - search
      - first search below target while A (Vs + Vr) < T − Vc + Vt, second
        while A (Vs − Vr) ≤ T + Vc + Vt; code = (c1 + c2 + 1) / 2, rounded
@@ -810,77 +886,90 @@ run folder. The compression transients use two tones of −24 dBm at 2.40 and
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model is compared with the extracted transistors over all 32 codes in
-both bands at every corner. The table below gives the largest differences,
-the extracted comparator's trips in the two search states from the model
-bench's block run, the model's code with those trips and at zero comparator
-offset, and the code that the whole circuit settled at in its own power-up
-transient (R5).
+both bands at every corner, and at codes 0, 8, 16, 24 and 31 in the
+low-gain mode. The table below gives the largest differences, the extracted
+comparator's trips in the two search states from the model bench's block
+run, the model's code with those trips and at zero comparator offset, and
+the code that the whole circuit settled at in its own power-up transient
+(R8).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gain error (dB)
+     - Low-gain error (dB)
      - NF error (dB)
      - Trips (mV)
      - Model code
      - Model code, zero offset
      - Whole-circuit code
    * - tt
-     - 0.060
-     - 0.008
-     - +0.41 / −0.10
+     - 0.061
+     - 0.110
+     - 0.010
+     - +0.41 / −0.13
      - 14
-     - 14
+     - 13
      - 14
    * - slow_cold
-     - 0.125
+     - 0.177
+     - 0.225
      - 0.007
-     - −0.16 / −0.17
+     - −0.17 / −0.17
      - 8
      - 8
      - 8
    * - slow_hot
-     - 0.212
-     - 0.010
-     - +0.35 / −0.18
+     - 0.241
+     - 0.275
+     - 0.007
+     - +0.36 / −0.18
      - 13
      - 13
      - 13
    * - fast_hot
-     - 0.059
-     - 0.004
-     - −0.33 / −0.85
+     - 0.030
+     - 0.067
+     - 0.005
+     - −0.31 / −0.83
      - 17
-     - 18
+     - 17
      - 17
    * - slow_hot_bcs
-     - 0.126
-     - 0.006
-     - +0.38 / −0.16
+     - 0.146
+     - 0.232
+     - 0.004
+     - +0.37 / −0.16
      - 21
-     - 20
      - 21
+     - 22
 
-The gain agrees within 0.21 dB at every corner, against the specification's
+The gain agrees within 0.25 dB at every corner, against the specification's
+0.5 dB, and within 0.28 dB in the low-gain mode against the project's
 0.5 dB. With the comparator's trips the model's code is the whole circuit's
-at every corner, and its calibrated gain lies within 0.08 dB of the
-transistors' at their code in both bands (rows model_calgain_1g9 and
-model_calgain_2g4, ±0.2 dB). The trips enter the searches as an offset that
-reverses with the search and a trip that both share. With the drawn
-comparator as it was before its latch was balanced, the trips reached
-−1.75 and +1.87 mV at slow_hot and the model settled one code below the
-whole circuit there (Design failures, section 1.22). The replica's gain law
-carries a 1/gm² term and the model draws the DAC's sinks, both fitted or
-taken from the block runs of each corner.
+at four corners and one code below it at slow_hot_bcs, and its calibrated
+gain lies within 0.11 dB of the transistors' at their code in both bands
+(rows model_calgain_1g9 and model_calgain_2g4, ±0.2 dB). The trips enter
+the searches as an offset that reverses with the search and a trip that
+both share. With the drawn comparator as it was before its latch was
+balanced, the trips reached −1.75 and +1.87 mV at slow_hot and the model
+settled one code below the whole circuit there (Design failures, section
+1.22). The replica's gain law carries a 1/gm² term and the model draws the
+DAC's sinks, both fitted or taken from the block runs of each corner.
 
-At tt the model's compression transients put IIP3 at +4.2, +1.5 and
-−1.8 dBm and the 1 dB point at −8.8, −10.9 and −13.1 dBm for codes 4, 16
-and 28 (R5). The model meets each within 0.08 dB at tt and within 0.33 dB
-at every corner. The
-output figures pass through the three codes, and what is left is the
-difference between the model's gain at 2.44 GHz and the transient's gain at
-2.40 GHz.
+The low-gain step is a line in x, the DAC current over its mid-code value
+less one, fitted per band from the low-gain runs: at tt it is 9.54 dB at
+1.89 GHz and 9.64 dB at 2.44 GHz at code 16, with slopes of −1.88 and
+−1.79 dB per unit of x. Rdump loads the steered copy more than R_L loads
+the fixed part, so the split of M1's RF current moves with the current.
+
+At tt the model's compression transients put IIP3 at +1.7, +2.3 and
+−1.7 dBm and the 1 dB point at −7.8, −10.7 and −13.1 dBm for codes 4, 16
+and 28 (R8). The model meets each within 0.12 dB at tt and within 0.34 dB
+at every corner. The output figures pass through the three codes, and what
+is left is the difference between the model's gain at 2.44 GHz and the
+transient's gain at 2.40 GHz.
 
 8.3 Mismatch run
 ~~~~~~~~~~~~~~~~
@@ -891,32 +980,32 @@ comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
 the PMOS return mirror, and the rppd errors of the replica's loads and
 bridge and of the string's target and step segments, from the kit's
 mismatch parameters, about the comparator's trips from its block run. The
-results are given in the following table (R5).
+results are given in the following table (R8).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model, 200 seeds
-     - Transistors, 30 samples (R5)
+     - Transistors, 30 samples (R8)
    * - calibrated gain, largest distance from typical
-     - 0.32 dB
-     - 0.31 dB at 3σ (1.89 GHz)
+     - 0.34 dB
+     - 0.30 dB at 3σ (1.89 GHz)
    * - gain at code 16, largest distance from typical
-     - 0.29 dB
-     - 0.27 dB at 3σ (1.89 GHz)
+     - 0.30 dB
+     - 0.28 dB at 3σ (1.89 GHz)
    * - σ of the settled code
-     - 0.62
-     - 0.69
+     - 0.58
+     - 0.46
    * - seeds at code 0 or 31
      - 0
      - none of the 30
 
-The calibrated spread is 0.32 dB against the specification's 1.5 dB. The
-model's code σ lies 11 % under the transistors', inside the project goal of
+The calibrated spread is 0.34 dB against the specification's 1.5 dB. The
+model's code σ lies 26 % over the transistors', inside the project goal of
 30 %. The model's comparator is linear, so it does not show the searches
-that railed at slow_hot_bcs (section 5.4), which run where the preamplifier
-saturates.
+that railed at slow_hot_bcs in the sweep of section 5.4, which run where the
+preamplifier saturates.
 
 8.4 Using the model
 ~~~~~~~~~~~~~~~~~~~
@@ -991,19 +1080,39 @@ in the following table.
      - commit 9e72533, before the kick capacitors, the tail mirror's hold
        amplifier, the 15-segment target and the drawn comparator,
        band_switch and input_bias
+   * - R8
+     - `signoff run signoff/ormeta.toml`, run by `.ci/run` on a clean clone
+       on eight cores
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
+       at tt
+     - commit @@COMMIT@@
+   * - R9
+     - `signoff run` of signoff/lna_core.toml, comparator.toml,
+       input_bias.toml, band_switch.toml, cal_ref.toml, bias_dac.toml and
+       ormeta_ip.toml, in the same run of `.ci/run` as R8, and `make ip` and
+       `make plots` of the pictures on commit d477905, whose circuits and
+       layouts are those of R8
+     - the five corners; bias_dac and the assembled IP at tt, slow_hot and
+       fast_hot
+     - commit @@COMMIT@@
+   * - R10
+     - `make dac-mismatch`
+     - 30 mismatch samples at tt
+     - commit d477905, whose circuits are those of R8
 
-R5, R6 and R7 are the runs whose figures the README gives. R1 to R3 made
-the figures of earlier issues of this datasheet, on commit 4cfce3f, and are
-kept for the sections that still cite them. The curves of section 4.2 and
-the noise breakdown of section 6 are from R4 and were not remade. The spread
-plot of section 5.4 was remade from R5, and the pictures of lna_core and the
-comparator from R7.
+R8, R9 and R10 are the runs whose figures the README gives, and R6 its
+mismatch sweep, on the design before bias_dac and cal_ref were drawn. R1 to
+R7 made the figures of earlier issues of this datasheet and are kept for the
+sections that still cite them. The curves of section 4.2 and the noise
+breakdown of section 6 are from R4 and were not remade. The spread plot of
+section 5.4 is from R5 and was not remade. The pictures of section 7 are
+from R9.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
 tools/core_picture.py through `make plots`. After a whole `signoff run
 signoff/ormeta.toml`, `make plots` alone reads its folder
 build/signoff/ormeta and writes every plot, the spread of the calibrated gain
 included, and `make layout` followed by
-`make plots PLOTS="core band_switch input_bias comparator"` draws the
-pictures of the drawn blocks. LNA_RUN, CAL_RUN and MODEL_RUN name another
+`make plots PLOTS="core band_switch input_bias comparator cal_ref bias_dac
+ormeta"` draws the pictures of the drawn blocks and of the assembled IP. LNA_RUN, CAL_RUN and MODEL_RUN name another
 run for the curves, the mismatch samples and the model.
