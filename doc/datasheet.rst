@@ -41,6 +41,7 @@ the pad are the off-chip environment of the benches.
                    Cp 140 fF+                      Cpad +      Rbias - vbias  M1 - M2 - R_L - vdd
                                                                band_switch    rf_out - mixer 150 fF
                                           M1 source - Ls 0.75 nH (Q 5) - vss
+                                          gain_lo - M2's switched copies, to rf_out or to vdd via Rdump
 
    iref - bias_dac (mirror, 5-bit DAC) - vbias (Mb in lna_core), vcas, replica tails
    vdd - cal_ref string (one 12.5 uA current) - rcas, target, step, swap gates
