@@ -15,20 +15,130 @@ rerun and every step, and their sums.
 -----------------
 
 The table below gives the CPU of each bench and step in run R8 of the
-datasheet, a clean-clone `.ci/run` of commit @@COMMIT@@ on eight cores, which
-took @@WALL@@ of wall time and @@TOTAL@@ CPU-minutes in all, beside run R5 of
+datasheet, a clean-clone `.ci/run` of commit 780f934 on eight cores, which
+took 38 min 24 s of wall time and 172.1 CPU-minutes in all, beside run R5 of
 commit 05c061b restricted to two cores (`taskset -c 0,1`, 74.3 CPU-minutes).
 A command bench's figure is the CPU of its ngspice runs; a deck's is its wall
 time on one core, which is close to its CPU. Eight jobs at a time run each job
 about a third slower than two (a clean-clone run of commit bef8d6c took 96.9
 CPU-minutes on eight cores against R5's 74.3 on two), so R8's figures run
 high against R5's by that much. Since R5, bias_dac and cal_ref are drawn and
-extracted (the whole circuit went from 528 to @@MOS@@ extracted MOS
-instances), the lna bench runs its small-signal decks in both gain modes,
-the iip3 bench runs its two tones in both modes, and the assembled IP and the
-drawn blocks' sign-offs were added.
+extracted (the extracted blocks now hold 740 MOS instances: lna_core 326,
+bias_dac 249, comparator 120, band_switch 24 and cal_ref 21), the lna bench
+runs its small-signal decks in both gain modes, the iip3 bench runs its two
+tones in both modes, and the assembled IP and the drawn blocks' sign-offs
+were added.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 14 14
+
+   * - Bench or step
+     - Runs
+     - R5 (s)
+     - R8 (s)
+   * - cal (5 corners, 30 samples at tt)
+     - 35
+     - 1103
+     - 2292
+   * - loop action, cal_iref40 and cal_iref60
+     - 2
+     - 55
+     - 121
+   * - model
+     - 5
+     - 1113
+     - 2071
+   * - comparator_loop
+     - 5
+     - 325
+     - 687
+   * - lna (both gain modes)
+     - 5
+     - 327
+     - 753
+   * - iip3 (both gain modes)
+     - 1
+     - 118
+     - 458
+   * - tail_hold, replica, noise_breakdown
+     - 15
+     - 436
+     - 1231
+   * - comparator (30 samples) and comparator_extracted
+     - 31
+     - 228
+     - 274
+   * - flow, logic, layout_measures
+     - 7
+     - 189
+     - 417
+   * - planted faults (eight reruns)
+     - 12
+     - 345
+     - 1080
+   * - drawn blocks' own benches (six)
+     - 28
+     - 
+     - 903
+   * - assembled IP's reset bench (three corners)
+     - 3
+     - 
+     - 360
+   * - sum of the benches
+     -
+     -
+     - 10647
+
+The steps of `.ci/run`, each timed by GNU time, are given in the following
+table, with their sum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - Wall (s)
+     - CPU (s)
+   * - band_switch
+     - 15
+     - 15
+   * - bias_dac
+     - 446
+     - 447
+   * - build
+     - 5
+     - 5
+   * - cal_ref
+     - 40
+     - 39
+   * - comparator
+     - 50
+     - 49
+   * - input_bias
+     - 14
+     - 13
+   * - ip
+     - 154
+     - 168
+   * - lna_core
+     - 21
+     - 21
+   * - ormeta
+     - 1695
+     - 9267
+   * - ormeta_ip
+     - 225
+     - 228
+   * - path_check
+     - 72
+     - 72
+   * - tests
+     - 3
+     - 3
+   * - sum
+     -
+     - 10327
 
 1.2 Levers
 ----------
@@ -66,10 +176,12 @@ would allow, was not added to CI. The recorded sweep of the datasheet runs
 ----------------------
 
 R8 is over the 150 CPU-minutes on eight cores. By the ratio of the two runs
-of section 1.1 a two-core run would sum about @@TWO_CORE@@ CPU-minutes, an
-estimate that no two-core run of this commit has checked. The lna bench at
-tt took @@LNA_CPU@@ CPU-s in R8 against its 150 s goal, which stands in the
-pending list. The shares reserved for these parts before they were built were estimates
+of section 1.1 a two-core run would sum about 132 CPU-minutes, an estimate
+that no two-core run of this commit has checked. The lna bench at tt took
+139.7 CPU-s in R8 against its 150 s goal, and 155.9 s in an earlier
+eight-core run of the same circuits, so the goal holds by less than the
+spread of a loaded machine. The shares reserved for these parts before they
+were built were estimates
 (12 CPU-minutes for bias_dac and cal_ref, 12 for the assembly and 10 for the
 low-gain mode). bias_dac and cal_ref drawn and extracted raised every
 whole-circuit bench by about 45 % (cal bench at tt, 37 s before and 53.3 s

@@ -1086,7 +1086,7 @@ in the following table.
        on eight cores
      - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
        at tt
-     - commit @@COMMIT@@
+     - commit 780f934
    * - R9
      - `signoff run` of signoff/lna_core.toml, comparator.toml,
        input_bias.toml, band_switch.toml, cal_ref.toml, bias_dac.toml and
@@ -1095,7 +1095,7 @@ in the following table.
        layouts are those of R8
      - the five corners; bias_dac and the assembled IP at tt, slow_hot and
        fast_hot
-     - commit @@COMMIT@@
+     - commit 780f934
    * - R10
      - `make dac-mismatch`
      - 30 mismatch samples at tt

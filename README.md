@@ -30,9 +30,9 @@ code kept.
 ## Results
 
 The figures below are from `signoff run signoff/ormeta.toml`, run by
-`.ci/run` on a clean clone of commit @@COMMIT@@ on the eight cores of this
+`.ci/run` on a clean clone of commit 780f934 on the eight cores of this
 machine (run R8 of the datasheet), read from the run's values.csv and bench
-logs. The whole `.ci/run` exited 0 in @@WALL@@ with @@CPU@@ CPU-minutes by
+logs. The whole `.ci/run` exited 0 in 38 min 24 s with 172.1 CPU-minutes by
 `tools/cpu_time.tcl`, over the 150 CPU-minute budget (the CI cost document in
 doc gives every bench's share). Every analog block is drawn and every bench
 simulates its extracted netlist (capacitance only). The calibrated rows hold
