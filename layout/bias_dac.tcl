@@ -163,17 +163,6 @@ set track(vss,bottom)   $tap_center
 set track_w(vss,bottom) $heavy_width
 set vdd_center [expr {$tap_center - $heavy_width - $track_gap}]
 
-proc draw_group {names} {
-  global devices x group_gap widest
-  foreach name $names {
-    set entry [dict get $devices $name]
-    set x [draw_mos $entry $x]
-    set x [expr {$x + $group_gap}]
-    set widest [expr {max($widest, [lindex $entry 1])}]
-  }
-  set x [expr {$x - $group_gap}]
-}
-
 # Units drawn side by side, the second half of a mirrored order as mirror
 # images. An even order may open by middle_gap between its halves, whose
 # centre is kept in middle_x.
@@ -328,23 +317,6 @@ foreach net {vdd vss} {
 
 # ---- passives above the tracks ----------------------------------------------
 # Placed once the tracks are laid, so their stubs are added then.
-proc resistor {name width length x y} {
-  set cell [device_cell rppd w $width l $length guard 0 bar 0 doports 0]
-  box values [q $x]um [q $y]um [q $x]um [q $y]um
-  getcell $cell 90 child 0 0
-  identify $name
-}
-
-proc place_group {items} {
-  global stubs
-  set shift [clear_shift $items]
-  foreach item $items {
-    lassign $item net x y side
-    lappend stubs [list $net [expr {$x + $shift}] $y $side]
-  }
-  return $shift
-}
-
 proc nets_on {side} {
   global stubs
   set nets {}

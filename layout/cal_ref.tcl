@@ -78,33 +78,9 @@ set top_cell cal_ref
 source [file join [file dirname [info script]] draw.tcl]
 set bar_lift 0.04
 
-proc draw_group {names} {
-  global devices x group_gap widest
-  foreach name $names {
-    set entry [dict get $devices $name]
-    set x [draw_mos $entry $x]
-    set x [expr {$x + $group_gap}]
-    set widest [expr {max($widest, [lindex $entry 1])}]
-  }
-  set x [expr {$x - $group_gap}]
-}
-
 # NWell over the PMOS, from the ntap strip under the vdd track to above
-# the widest diffusion
+# the widest diffusion (pmos_group)
 set wells {}
-proc pmos_group {names} {
-  global x well_gap well_margin widest wells vdd_center
-  set x [expr {$x + $well_gap}]
-  set left $x
-  set widest 0
-  draw_group $names
-  set top [expr {$widest / 2.0 - 0.095 + 0.4}]
-  set well [list [expr {$left - $well_margin}] [expr {$vdd_center - 0.5}] \
-                [expr {$x + $well_margin}] $top]
-  rect nwell {*}$well
-  lappend wells $well
-  set x [expr {$x + $well_gap}]
-}
 
 # ---- switches, Mlevel and Mstring -------------------------------------------
 load cal_ref

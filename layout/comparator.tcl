@@ -144,33 +144,9 @@ set track(vss,bottom)   $tap_center
 set track_w(vss,bottom) $heavy_width
 set vdd_center [expr {$tap_center - $heavy_width - 2 * $track_width - 3 * $track_gap}]
 
-proc draw_group {names} {
-  global devices x group_gap widest
-  foreach name $names {
-    set entry [dict get $devices $name]
-    set x [draw_mos $entry $x]
-    set x [expr {$x + $group_gap}]
-    set widest [expr {max($widest, [lindex $entry 1])}]
-  }
-  set x [expr {$x - $group_gap}]
-}
-
 # NWell over a group of PMOS, from the ntap strip under the vdd track to
-# above the widest diffusion
+# above the widest diffusion (pmos_group)
 set wells {}
-proc pmos_group {names} {
-  global x well_gap well_margin widest wells vdd_center
-  set x [expr {$x + $well_gap}]
-  set left $x
-  set widest 0
-  draw_group $names
-  set top [expr {$widest / 2.0 - 0.095 + 0.4}]
-  set well [list [expr {$left - $well_margin}] [expr {$vdd_center - 0.5}] \
-                [expr {$x + $well_margin}] $top]
-  rect nwell {*}$well
-  lappend wells $well
-  set x [expr {$x + $well_gap}]
-}
 
 proc nmos_group {names} {
   global x group_gap widest
@@ -316,22 +292,7 @@ foreach net {pa_p pa_n} { set track_end($net) [expr {$shield_right - 1.0}] }
 # stubs clear of the stubs below.
 set base [expr {$top_edge + $lift}]
 
-proc resistor {name width length x y} {
-  set cell [device_cell rppd w $width l $length guard 0 bar 0 doports 0]
-  box values [q $x]um [q $y]um [q $x]um [q $y]um
-  getcell $cell 90 child 0 0
-  identify $name
-}
 
-proc place_group {items} {
-  global stubs
-  set shift [clear_shift $items]
-  foreach item $items {
-    lassign $item net x y side
-    lappend stubs [list $net [expr {$x + $shift}] $y $side]
-  }
-  return $shift
-}
 
 # loads: Rln sits 3.2 um above Rlp and about 3 um to the right, so that
 # its stubs pass Rlp's pads; each moves on its own to clear the stubs below

@@ -451,6 +451,53 @@ proc stack {x1 y1 x2 y2} {
   foreach layer {via2 via3 via4} { via_area $layer $x1 $y1 $x2 $y2 }
 }
 
+# ---- device groups and passives ------------------------------------------------
+# draw_group lays the named entries of the script's devices dict side by
+# side from x; pmos_group does the same inside an NWell from vdd's track up.
+proc draw_group {names} {
+  global devices x group_gap widest
+  foreach name $names {
+    set entry [dict get $devices $name]
+    set x [draw_mos $entry $x]
+    set x [expr {$x + $group_gap}]
+    set widest [expr {max($widest, [lindex $entry 1])}]
+  }
+  set x [expr {$x - $group_gap}]
+}
+
+proc pmos_group {names} {
+  global x well_gap well_margin widest wells vdd_center
+  set x [expr {$x + $well_gap}]
+  set left $x
+  set widest 0
+  draw_group $names
+  set top [expr {$widest / 2.0 - 0.095 + 0.4}]
+  set well [list [expr {$left - $well_margin}] [expr {$vdd_center - 0.5}] \
+                [expr {$x + $well_margin}] $top]
+  rect nwell {*}$well
+  lappend wells $well
+  set x [expr {$x + $well_gap}]
+}
+
+# An rppd turned upright at (x, y), and a group of stubs moved along x by the
+# least step that keeps it clear of the stubs already laid
+proc resistor {name width length x y} {
+  set cell [device_cell rppd w $width l $length guard 0 bar 0 doports 0]
+  box values [q $x]um [q $y]um [q $x]um [q $y]um
+  getcell $cell 90 child 0 0
+  identify $name
+}
+
+proc place_group {items} {
+  global stubs
+  set shift [clear_shift $items]
+  foreach item $items {
+    lassign $item net x y side
+    lappend stubs [list $net [expr {$x + $shift}] $y $side]
+  }
+  return $shift
+}
+
 # ---- ports and output ---------------------------------------------------------
 # Ports in order, each on the Metal2 spot that label_at holds for it. The
 # spots are also written to TOP.pins, where the assembly finds them.
