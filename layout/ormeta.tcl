@@ -28,39 +28,12 @@ set top_cell ormeta
 source [file join $root layout draw.tcl]
 source [file join $root layout gds.tcl]
 source [file join $root layout landing.tcl]
+source [file join $root tools ip_netlist.tcl]
 
 # ---- netlist ------------------------------------------------------------------
-# Subcircuit ports and instances of a SPICE file, continuation lines joined
+# Subcircuit ports and instances of a SPICE file
 proc read_spice {path} {
-  set channel [open $path r]
-  set lines {}
-  foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "*"} { continue }
-    if {[string index $line 0] eq "+"} {
-      lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-      lappend lines $line
-    }
-  }
-  close $channel
-  set circuits [dict create]
-  set name ""
-  foreach line $lines {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [string tolower [lindex $words 0]] {
-      .subckt { set name [lindex $words 1]; dict set circuits $name [dict create ports [lrange $words 2 end] instances {}] }
-      .ends   { set name "" }
-      x* {
-        if {$name ne ""} {
-          set instances [dict get $circuits $name instances]
-          lappend instances [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
-          dict set circuits $name instances $instances
-        }
-      }
-    }
-  }
-  return $circuits
+  ip_netlist::circuits [ip_netlist::slurp $path]
 }
 
 proc ports_of {circuits cell} {

@@ -48,6 +48,11 @@ test empty {a module with no kit cells is an error} -body {
 
 # ---- subcircuits ---------------------------------------------------------------
 
+test circuits {ports and instances, continuations joined, comments and other devices left out} -body {
+    set circuits [ip_netlist::circuits ".subckt top a b\n* note\nxone a\n+ mid leaf\nR1 mid b 1k\nxtwo mid b leaf\n.ends\n.subckt leaf p q\n.ends\n"]
+    list [dict get $circuits top ports] [dict get $circuits top instances] [dict get $circuits leaf instances]
+} -result {{a b} {{xone leaf {a mid}} {xtwo leaf {mid b}}} {}}
+
 test subcircuit {one subcircuit is cut out whole} -body {
     ip_netlist::subcircuit ".subckt a x\nR1 x 0 1\n.ends a\n.subckt b y\nR2 y 0 2\n.ends b\n" b
 } -result ".subckt b y\nR2 y 0 2\n.ends b"

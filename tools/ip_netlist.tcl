@@ -29,24 +29,44 @@ proc ip_netlist::subcircuit {text name} {
     string range "\n$text" [expr {$from + 1}] [lindex $end 0 1]
 }
 
+# Ports and X instances of every subcircuit of a SPICE text, continuation
+# lines joined. Each instance is {name cell nets}.
+proc ip_netlist::circuits {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set circuits [dict create]
+    set name ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                set name [lindex $words 1]
+                dict set circuits $name [dict create ports [lrange $words 2 end] instances {}]
+            }
+            .ends { set name "" }
+            x* {
+                if {$name ne ""} {
+                    dict with circuits $name {
+                        lappend instances [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+                    }
+                }
+            }
+        }
+    }
+    return $circuits
+}
+
 # Port order of every subcircuit in the kit's netlist
 proc ip_netlist::kit_ports {text} {
-    set ports [dict create]
-    set line ""
-    foreach raw [split $text \n] {
-        if {[string index $raw 0] eq "+"} {
-            append line " [string range $raw 1 end]"
-            continue
-        }
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
-            dict set ports $cell [regexp -all -inline {\S+} $rest]
-        }
-        set line $raw
-    }
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
-        dict set ports $cell [regexp -all -inline {\S+} $rest]
-    }
-    return $ports
+    dict map {cell entry} [circuits $text] { dict get $entry ports }
 }
 
 # Verilog bus bits as SPICE names: code[4] -> code_4
