@@ -15,13 +15,15 @@ DRAWN_NETLISTS := $(DRAWN:%=build/xschem/drawn/%.spice)
 HOME_DIR := $(CURDIR)/build/home
 comma    := ,
 
-.PHONY: all netlists sar flow layout ip test main signoff crossings mismatch-corners dac-mismatch model-typical plots clean
+.PHONY: all netlists sar flow layout ip test main signoff crossings mismatch-corners dac-mismatch comparator-mismatch model-typical plots clean
 
 all: netlists sar layout
 
 # ---- leaf schematics --------------------------------------------------------
 
-netlists: $(NETLISTS) $(DRAWN_NETLISTS) build/xschem/comparator_schematic.spice
+SCHEMATIC_COPIES := $(addsuffix _schematic.spice,$(addprefix build/xschem/,comparator bias_dac lna_core))
+
+netlists: $(NETLISTS) $(DRAWN_NETLISTS) $(SCHEMATIC_COPIES)
 
 # xschem exits without a netlist when HOME has no .xschem folder, so one is
 # made inside build/ for every run.
@@ -38,11 +40,12 @@ build/xschem/drawn/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	awk 'tolower($$4) != "cparasitic"' $< > $@
 
-# The comparator's offset row stays on its schematic after it is drawn,
-# through a copy under another name that its deck includes.
-build/xschem/comparator_schematic.spice: build/xschem/comparator.spice
-	sed 's/^\.subckt comparator /.subckt comparator_schematic /' $< > $@
-	@grep -q "^\.subckt comparator_schematic " $@
+# The comparator's offset rows stay on the schematics of the comparator, its
+# bias and the replica after they are drawn, through copies under other names
+# that its bench includes.
+build/xschem/%_schematic.spice: build/xschem/%.spice
+	sed 's/^\.subckt $* /.subckt $*_schematic /' $< > $@
+	@grep -q "^\.subckt $*_schematic " $@
 
 # ---- drawn blocks -----------------------------------------------------------
 
@@ -164,6 +167,20 @@ dac-mismatch: all
 	@mkdir -p build/dac_mismatch
 	signoff sim signoff/ormeta.toml replica --corner tt --samples 30 \
 	  --out build/dac_mismatch/run | tee build/dac_mismatch/summary.txt
+
+# ---- comparator offset over mismatch, outside CI -------------------------------
+
+# The comparator bench's fixed-seed offset run with 30 samples at four corners
+# and 90 at fast_hot, the corner with the least preamplifier headroom. CI runs
+# 30 samples at tt and 10 at the others.
+COMPARATOR_CORNERS := tt,slow_cold,slow_hot,slow_hot_bcs
+
+comparator-mismatch: all
+	@mkdir -p build/comparator_mismatch
+	signoff sim signoff/ormeta.toml comparator --corner $(COMPARATOR_CORNERS) --samples 30 \
+	  --out build/comparator_mismatch/corners | tee build/comparator_mismatch/summary.txt
+	signoff sim signoff/ormeta.toml comparator --corner fast_hot --samples 90 \
+	  --out build/comparator_mismatch/fast_hot | tee -a build/comparator_mismatch/summary.txt
 
 # ---- typical model parameters -------------------------------------------------
 
