@@ -37,7 +37,7 @@ set groups {
         pmos Mpd    {w=10u l=1u ng=1}    {icmp icmp vdd vdd}              {W: 50 uA diode, L 1u for matching}
         pmos Mpm    {w=10u l=1u ng=1}    {ncascode icmp vdd vdd}          {}
         rppd Rcascode {w=1e-6 l=15e-6 b=0 body=vss} {ncascode nbias}      {R: 4k, cascode gates 0.2 V above the diode}
-        nmos Mnd    {w=40u l=1u ng=4}    {nbias nbias vss vss}            {W: diode for 25 uA tails}
+        nmos Mnd    {w=40u l=1u ng=4}    {nbias nbias vss vss}            {W: diode for the three 25 uA tails}
         pmos Mpoff  {w=1u l=0.13u ng=1}  {icmp cal_en vdd vdd}            {}
         nmos Mnoff  {w=1u l=0.13u ng=1}  {nbias cal_en_b vss vss}         {}
         pmos Mpinv  {w=1u l=0.13u ng=1}  {cal_en_b cal_en vdd vdd}        {}
@@ -52,15 +52,25 @@ set groups {
         nmos Ma2    {w=120u l=1u ng=12}  {pa_p ref_p src_a vss}           {}
         nmos Mb1    {w=120u l=1u ng=12}  {pa_p out_n src_b vss}           {}
         nmos Mb2    {w=120u l=1u ng=12}  {pa_n ref_n src_b vss}           {}
-        rppd Rlp    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_p}              {R: 10k, 0.25 V drop at 25 uA}
-        rppd Rln    {w=2e-6 l=77e-6 b=0 body=vss} {vdd pa_n}              {}
-        cmim Ckick_p {w=36.5u l=36.5u}   {pa_p vss}                       {2 pF, keeps the latch's kick off the target taps}
-        cmim Ckick_n {w=36.5u l=36.5u}     {pa_n vss}                       {}
+        rppd Rlp    {w=2e-6 l=50e-6 b=0 body=vss} {vdd pa_p}              {R: 6.5k, 0.17 V at 26 uA keeps Ma in saturation at fast_hot}
+        rppd Rln    {w=2e-6 l=50e-6 b=0 body=vss} {vdd pa_n}              {}
+        cmim Ckick_p {w=25.8u l=25.8u}   {pa_p vss}                       {1 pF, keeps the latch's kick off the target taps}
+        cmim Ckick_n {w=25.8u l=25.8u}   {pa_n vss}                       {}
+    }
+    {Gain stage} {
+        nmos Mtg    {w=20u l=1u ng=2}    {tail_g nbias vss vss}           {}
+        nmos Mtcg   {w=20u l=0.5u ng=2}  {src_g ncascode tail_g vss}      {}
+        nmos Mg1    {w=80u l=1u ng=8}    {pg_n pa_p src_g vss}            {W*L 80 um2: 0.4 mV over the first stage's gain}
+        nmos Mg2    {w=80u l=1u ng=8}    {pg_p pa_n src_g vss}            {}
+        rppd Rgp    {w=1e-6 l=60e-6 b=0 body=vss} {vdd pg_p}              {R: 15.6k, 0.2 V at 12.5 uA}
+        rppd Rgn    {w=1e-6 l=60e-6 b=0 body=vss} {vdd pg_n}              {}
+        cmim Ckick_gp {w=25.8u l=25.8u}  {pg_p vss}                       {1 pF, takes the kick at the latch inputs}
+        cmim Ckick_gn {w=25.8u l=25.8u}  {pg_n vss}                       {}
     }
     {StrongARM latch} {
         nmos Mt     {w=8u l=0.13u ng=2}  {tail clk vss vss}               {}
-        nmos Mia    {w=64u l=0.5u ng=8}  {di_a pa_p tail vss}             {W*L 32 um2: latch offset under preamp gain}
-        nmos Mib    {w=64u l=0.5u ng=8}  {di_b pa_n tail vss}             {}
+        nmos Mia    {w=64u l=0.5u ng=8}  {di_a pg_p tail vss}             {W*L 32 um2: latch offset under preamp gain}
+        nmos Mib    {w=64u l=0.5u ng=8}  {di_b pg_n tail vss}             {}
         nmos Mna    {w=8u l=0.5u ng=2}   {lat_a lat_b di_a vss}           {}
         nmos Mnb    {w=8u l=0.5u ng=2}   {lat_b lat_a di_b vss}           {}
         pmos Mpa    {w=8u l=0.5u ng=2}   {lat_a lat_b vdd vdd}            {}
@@ -101,6 +111,9 @@ set groups {
         cpara Cw_src_b   {C=3f}   {src_b vss}    {}
         cpara Cw_pa_p    {C=3f}   {pa_p vss}     {}
         cpara Cw_pa_n    {C=3f}   {pa_n vss}     {}
+        cpara Cw_src_g   {C=3f}   {src_g vss}    {}
+        cpara Cw_pg_p    {C=3f}   {pg_p vss}     {}
+        cpara Cw_pg_n    {C=3f}   {pg_n vss}     {}
         cpara Cw_tail    {C=2f}   {tail vss}     {}
         cpara Cw_lat_a   {C=2f}   {lat_a vss}    {}
         cpara Cw_lat_b   {C=2f}   {lat_b vss}    {}
