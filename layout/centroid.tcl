@@ -28,6 +28,8 @@ namespace eval centroid {
                 ma2        {^xma2_[0-9]+$}
                 mb1        {^xmb1_[0-9]+$}
                 mb2        {^xmb2_[0-9]+$}
+                mg1        {^xmg1_[0-9]+$}
+                mg2        {^xmg2_[0-9]+$}
             }
             optional {}
             pairs {
@@ -37,6 +39,7 @@ namespace eval centroid {
                 ma1        mb2        a1_b2
                 ma2        mb1        a2_b1
                 ma2        mb2        a2_b2
+                mg1        mg2        g1_g2
             }
         }
         string {

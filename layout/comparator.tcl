@@ -15,7 +15,7 @@ proc device {name type finger fingers length up gate down} {
 
 # The b side and the right-hand tails are drawn as mirror images of the a
 # side, so that both latch nodes see the same neighbours.
-set mirrored {xmtb xmtcb xmib xmnb xmpb xmrb xmrdb xmib1 xmib2 xmh1 xmh2 xmh3 xmh4 xmh5 xmh6}
+set mirrored {xmtb xmtcb xmtg xmtcg xmib xmnb xmpb xmrb xmrdb xmib1 xmib2 xmh1 xmh2 xmh3 xmh4 xmh5 xmh6}
 
 # bias and power-down
 device xmpd    pmos 10  1  1    icmp     icmp     vdd   ;# 50 uA diode, long for matching
@@ -32,10 +32,14 @@ device xmtb    nmos 10  2  1    tail_b   nbias    vss
 device xmtca   nmos 10  2  0.5  tail_a   ncascode src_a ;# holds the pairs a target apart in common mode
 device xmtcb   nmos 10  2  0.5  tail_b   ncascode src_b
 
+# gain stage tail, cascoded like the preamplifier's
+device xmtg    nmos 10  2  1    tail_g   nbias    vss
+device xmtcg   nmos 10  2  0.5  tail_g   ncascode src_g
+
 # StrongARM latch
 device xmt     nmos 4   2  0.13 tail     clk      vss
-device xmia    nmos 8   8  0.5  tail     pa_p     di_a  ;# 32 um2: latch offset under the preamplifier's gain
-device xmib    nmos 8   8  0.5  tail     pa_n     di_b
+device xmia    nmos 8   8  0.5  tail     pg_p     di_a  ;# 32 um2: latch offset under both stages' gain
+device xmib    nmos 8   8  0.5  tail     pg_n     di_b
 device xmna    nmos 4   2  0.5  lat_a    lat_b    di_a
 device xmnb    nmos 4   2  0.5  lat_b    lat_a    di_b
 device xmpa    pmos 4   2  0.5  lat_a    lat_b    vdd
@@ -77,12 +81,26 @@ set input_nets {
   b2 {pa_n ref_n src_b}
 }
 
+# ---- gain pair --------------------------------------------------------------
+# Mg1 and Mg2, 8 fingers each, drawn as two-finger units in a
+# common-centroid row of their own
+set gain_width        10      ;# 80 um2 a device: 0.4 mV over the first stage's gain
+set gain_length       1
+set gain_units        4
+set gain_fingers      2
+set gain_nets {
+  g1 {pg_n pa_p src_g}
+  g2 {pg_p pa_n src_g}
+}
+
 # ---- passives ---------------------------------------------------------------
-set load_width        2       ;# Rlp and Rln, 10 kohm: 0.25 V at 25 uA
-set load_length       77
+set load_width        2       ;# Rlp and Rln, 6.5 kohm: 0.17 V at 26 uA
+set load_length       50
+set gain_load_width   1       ;# Rgp and Rgn, 15.6 kohm: 0.2 V at 12.5 uA
+set gain_load_length  60
 set cascode_width     1       ;# Rcascode, 4 kohm: cascode gates 0.2 V over the diode
 set cascode_length    15
-set kick_side         36.5    ;# Ckick_p and Ckick_n, 2 pF each
+set kick_side         25.8    ;# four kick capacitors, 1 pF each
 
 # ---- drawing rules ----------------------------------------------------------
 set length            0.13
@@ -109,19 +127,20 @@ set tap_center [expr {-$widest_finger / 2.0 - 0.8}] ;# substrate tie strip and t
 set heavy_nets {vss vdd}
 set rf_nets    {}
 
-# Tracks, nearest the row first. The preamplifier's outputs lie between
-# vss and vdd, then come the input gates in mirror order. Over the latch the
-# same heights carry the two latch nodes side by side, each with its own set
-# node beyond it, and the clock lies far above, so that neither side couples
-# more to it. Below the row the latch's two inner nodes share one lane
-# between vss and vdd. vdd and vss are reached from both sides and rise at
-# the right end; the rest share lanes.
-set top_first    {vss pa_p pa_n vdd {out_p set_a} {ref_p lat_a} {ref_n lat_b} {out_n set_b}
-                  nbias ncascode}
-set top_packed   {tail_a tail_b icmp cal_en cal_en_b tail clk cmp_int cmp_b cmp}
-set bottom_first {vss {src_a di_a di_b} src_b vdd}
+# Tracks, nearest the row first. Both stages' outputs lie between vss and
+# vdd, the gain stage's inside the preamplifier's in mirror order, then come
+# the input gates in mirror order. Over the latch the same heights carry the
+# two latch nodes side by side, each with its own set node beyond it, and
+# the clock lies far above, so that neither side couples more to it. Below
+# the row the latch's two inner nodes share one lane between vss and vdd,
+# and the two tails' sources share the next. vdd and vss are reached from
+# both sides and rise at the right end; the rest share lanes.
+set top_first    {vss pa_p pg_n pg_p pa_n vdd {out_p set_a} {ref_p lat_a} {ref_n lat_b}
+                  {out_n set_b} nbias ncascode}
+set top_packed   {tail_a tail_b tail_g icmp cal_en cal_en_b tail clk cmp_int cmp_b cmp}
+set bottom_first {vss {src_a di_a di_b} {src_b src_g} vdd}
 set bottom_packed {q_s1 q_s2 h_s1 h_s2}
-foreach net {src_a src_b di_a di_b q_s1 q_s2 h_s1 h_s2} { set sides($net) bottom }
+foreach net {src_a src_b src_g di_a di_b q_s1 q_s2 h_s1 h_s2} { set sides($net) bottom }
 set port_order {out_p ref_p out_n ref_n clk cal_en icmp cmp vdd vss}
 
 # ---- helpers ----------------------------------------------------------------
@@ -131,8 +150,10 @@ source [file join [file dirname [info script]] draw.tcl]
 # Stubs of both latch nodes and of set_a run on to set_b's track, so that
 # the a and b sides cross the same tracks. With each stub ending at its own
 # track, lat_b carried 0.6 fF more than lat_a, and the latch alone was
-# 4.5 mV off balance at fast_hot.
-set stub_reach {lat_a set_b lat_b set_b set_a set_b}
+# 4.5 mV off balance at fast_hot. For the same reason the stubs of each
+# stage's outputs span both of its tracks, whether they come from the row
+# or from the passives above.
+set stub_reach {lat_a set_b lat_b set_b set_a set_b pa_p pa_n pa_n pa_p pg_n pg_p pg_p pg_n}
 
 # Two-finger and long devices get their drain vias right under the gate
 # vias, so the gate bar is lifted 0.04 um to keep 0.21 um of Metal2 space.
@@ -155,6 +176,34 @@ proc nmos_group {names} {
   set x [expr {$x + $group_gap}]
 }
 
+# Common-centroid row of two-finger units between dummies. One half
+# spreads the kinds evenly and the other half is its mirror image.
+# Returns the order and the left and right ends of the units.
+proc matched_row {dummy_name nets units width fingers length} {
+  global x device_gap group_gap
+  set counts {}
+  dict for {kind terminals} $nets { lappend counts $kind [expr {$units / 2}] }
+  set half [spread $counts]
+  set order [concat $half [lreverse $half]]
+
+  set dummy [mos_entry ${dummy_name}_left $width $fingers vss vss vss $length]
+  set x [expr {[draw_mos $dummy $x] + $device_gap}]
+  set left $x
+  dict for {kind terminals} $nets { set placed($kind) 0 }
+  foreach kind $order {
+    incr placed($kind)
+    lassign [dict get $nets $kind] up gate down
+    set mirror [expr {$placed($kind) > $units / 2}]
+    set entry [mos_entry xm${kind}_$placed($kind) $width $fingers \
+                   $up $gate $down $length nmos $mirror]
+    set x [expr {[draw_mos $entry $x] + $device_gap}]
+  }
+  set right [expr {$x - $device_gap}]
+  set dummy [mos_entry ${dummy_name}_right $width $fingers vss vss vss $length]
+  set x [expr {[draw_mos $dummy $x] + $group_gap}]
+  return [list $order $left $right]
+}
+
 # ---- row --------------------------------------------------------------------
 load comparator
 box values 0 0 0 0
@@ -164,30 +213,17 @@ set row_left $x
 pmos_group {xmpd xmpm xmpoff xmpinv}
 nmos_group {xmnd xmnoff xmninv xmta xmtca}
 
-# input pairs between dummies; one half spreads the four devices evenly,
-# the other half is its mirror image
-set half [spread [list a1 [expr {$input_units / 2}] a2 [expr {$input_units / 2}] \
-                      b1 [expr {$input_units / 2}] b2 [expr {$input_units / 2}]]]
-set input_order [concat $half [lreverse $half]]
-set dummy [mos_entry xdummy_left $input_width $input_fingers vss vss vss $input_length]
-set x [expr {[draw_mos $dummy $x] + $device_gap}]
-set input_left $x
-foreach kind {a1 a2 b1 b2} { set placed($kind) 0 }
-foreach kind $input_order {
-  incr placed($kind)
-  lassign [dict get $input_nets $kind] up gate down
-  set mirror [expr {$placed($kind) > $input_units / 2}]
-  set entry [mos_entry xm${kind}_$placed($kind) $input_width $input_fingers \
-                 $up $gate $down $input_length nmos $mirror]
-  set x [expr {[draw_mos $entry $x] + $device_gap}]
-}
-set input_right [expr {$x - $device_gap}]
-set dummy [mos_entry xdummy_right $input_width $input_fingers vss vss vss $input_length]
-set x [expr {[draw_mos $dummy $x] + $group_gap}]
+# input pairs and the b tails, then the gain pair and its tails
+lassign [matched_row xdummy $input_nets $input_units $input_width \
+             $input_fingers $input_length] input_order input_left input_right
+nmos_group {xmtcb xmtb}
+lassign [matched_row xdummy_gain $gain_nets $gain_units $gain_width \
+             $gain_fingers $gain_length] gain_order gain_left gain_right
+nmos_group {xmtcg xmtg}
 
 # latch, mirrored about the StrongARM's tail device
-nmos_group {xmtcb xmtb}
 set x [expr {$x - $group_gap}]
+set latch_left [expr {$x + $well_gap - $well_margin}]
 pmos_group {xmia1 xmq1 xmq2 xmq3 xmrda xmra xmpa}
 nmos_group {xmia2 xmq4 xmq5 xmq6 xmna xmia xmt xmib xmnb xmh6 xmh5 xmh4 xmib2}
 set x [expr {$x - $group_gap}]
@@ -271,8 +307,8 @@ foreach net $riser_nets {
 }
 
 # A vdd shield lies as far above lat_b as the vdd track lies below lat_a,
-# and the preamplifier's outputs run on to its right end, so that both
-# latch halves see the same tracks.
+# and the gain stage's outputs run on to its right end, so that both latch
+# halves see the same tracks.
 set latch_xs {}
 foreach item $stubs {
   lassign $item net x
@@ -283,32 +319,43 @@ set shield_right [expr {[tcl::mathfunc::max {*}$latch_xs] + 2.0}]
 set shield_y     $track(nbias,top)
 rect m2 $shield_left [expr {$shield_y - 0.4}] $shield_right [expr {$shield_y + 0.4}]
 stub vdd [expr {$shield_right - 0.3}] $shield_y top
-foreach net {pa_p pa_n} { set track_end($net) [expr {$shield_right - 1.0}] }
+foreach net {pg_p pg_n} { set track_end($net) [expr {$shield_right - 1.0}] }
 
 # ---- passives ---------------------------------------------------------------
-# Above the top tracks: the loads side by side over the input row, the two
-# kick capacitors side by side above them, and Rcascode over the bias
-# devices. Each group is moved along x by the least step that keeps its
-# stubs clear of the stubs below.
+# Above the top tracks: both stages' loads side by side, the four kick
+# capacitors side by side above them, and Rcascode over the bias devices.
+# Each output's pads and islands lie over the pair that drives it, where
+# both of its nets cross the same tracks. Each group is moved along x by
+# the least step that keeps its stubs clear of the stubs below.
 set base [expr {$top_edge + $lift}]
-
-
-
-# loads: Rln sits 3.2 um above Rlp and about 3 um to the right, so that
-# its stubs pass Rlp's pads; each moves on its own to clear the stubs below
-set centre [expr {($input_left + $input_right) / 2.0}]
-set pad [expr {$load_length / 2.0 + 0.24}]
 set low_y [expr {$base + $load_width / 2.0}]
 set high_y [expr {$low_y + $load_width + 1.2}]
-set low_x [expr {$centre + [place_group [list \
-    [list pa_p [expr {$centre - $pad}] $low_y top] \
-    [list vdd [expr {$centre + $pad}] $low_y top]]]}]
-set high_x [expr {$centre + 3.0}]
-set high_x [expr {$high_x + [place_group [list \
-    [list vdd [expr {$high_x - $pad}] $high_y top] \
-    [list pa_n [expr {$high_x + $pad}] $high_y top]]]}]
-resistor xrlp $load_width $load_length $low_x $low_y
-resistor xrln $load_width $load_length $high_x $high_y
+
+# A load pair with both output pads at its right end: the high one sits
+# 3.2 um above the low one and about 3 um to the right, so that its stubs
+# pass the low one's pads. Each moves on its own to clear the stubs below.
+proc load_pair {low high width length x low_net high_net} {
+  global low_y high_y
+  set pad [expr {$length / 2.0 + 0.24}]
+  set low_x [expr {$x + [place_group [list \
+      [list vdd [expr {$x - $pad}] $low_y top] \
+      [list $low_net [expr {$x + $pad}] $low_y top]]]}]
+  set high_x [expr {$x + 3.0}]
+  set high_x [expr {$high_x + [place_group [list \
+      [list vdd [expr {$high_x - $pad}] $high_y top] \
+      [list $high_net [expr {$high_x + $pad}] $high_y top]]]}]
+  resistor $low $width $length $low_x $low_y
+  resistor $high $width $length $high_x $high_y
+}
+
+# loads, the gain stage's ending 1 um inside its pair and the
+# preamplifier's 3 um short of them
+set load_pad [expr {$load_length / 2.0 + 0.24}]
+set gain_pad [expr {$gain_load_length / 2.0 + 0.24}]
+set gain_load_x [expr {$gain_right - 1.0 - 3.0 - $gain_pad}]
+load_pair xrgp xrgn $gain_load_width $gain_load_length $gain_load_x pg_p pg_n
+load_pair xrlp xrln $load_width $load_length \
+    [expr {$gain_load_x - $gain_pad - 6.0 - $load_pad}] pa_p pa_n
 
 # Rcascode, its ncascode end left
 set bias_centre [expr {$row_left + 10.0}]
@@ -319,24 +366,24 @@ set shift [place_group [list \
     [list nbias [expr {$bias_centre + $pad}] $cascode_y top]]]
 resistor xrcascode $cascode_width $cascode_length [expr {$bias_centre + $shift}] $cascode_y
 
-# Kick capacitors: the top plate comes down on TopMetal1 to an island on
-# the outer side of the cap's centre, the bottom plate on Metal5 to one on
-# the inner side. The islands' Metal3 stubs reach the tracks. Both caps
-# stay over the input row, because one over the latch coupled the clock
-# into its own plate and so into one latch input alone.
+# Kick capacitors: the top plate comes down on TopMetal1 to an island
+# beside the cap's centre, the bottom plate on Metal5 to one on the other
+# side. The islands' Metal3 stubs reach the tracks. The caps stay clear of
+# the latch, because one over the latch coupled the clock into its own
+# plate and so into one latch input alone.
 set island_bottom [expr {$high_y + $load_width / 2.0 + 1.5}]
 set island_top [expr {$island_bottom + 3.0}]
 set cap_offset [expr {$island_top + 1.0 + 0.6 + $kick_side / 2.0}]
-proc kick_cap {name x top_net outer} {
+proc kick_cap {name x top_net offset} {
   global kick_side island_bottom island_top cap_offset
   set island_y [expr {($island_bottom + $island_top) / 2.0}]
-  set shift [place_group [list [list $top_net [expr {$x + 4.0 * $outer}] $island_y top] \
-                             [list vss [expr {$x - 4.0 * $outer}] $island_y top]]]
+  set shift [place_group [list [list $top_net [expr {$x + $offset}] $island_y top] \
+                             [list vss [expr {$x - $offset}] $island_y top]]]
   set x [expr {$x + $shift}]
   mim_cap $name $kick_side $kick_side $x $cap_offset
   set plate_low [expr {$cap_offset - $kick_side / 2.0}]
 
-  set tx [expr {$x + 4.0 * $outer}]
+  set tx [expr {$x + $offset}]
   rect m6 [expr {$tx - 2.0}] [expr {$island_bottom - 0.5}] [expr {$tx + 2.0}] $plate_low
   foreach layer {m2 m3 m4 m5} {
     rect $layer [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
@@ -346,7 +393,7 @@ proc kick_cap {name x top_net outer} {
   via_area via4 [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
   via_area via3 [expr {$tx - 1.5}] $island_bottom [expr {$tx + 1.5}] $island_top
 
-  set bx [expr {$x - 4.0 * $outer}]
+  set bx [expr {$x - $offset}]
   rect m5 [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] [expr {$plate_low - 0.6}]
   foreach layer {m2 m3 m4} {
     rect $layer [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] $island_top
@@ -355,10 +402,23 @@ proc kick_cap {name x top_net outer} {
   via_area via3 [expr {$bx - 1.5}] $island_bottom [expr {$bx + 1.5}] $island_top
   return $x
 }
+
+# The preamplifier's caps turn their top-plate islands outward, over the
+# input row. The gain stage's caps turn theirs inward, 6 um from centre, so
+# that both land over the gain row with the caps' right edge short of the
+# latch. The caps sit 1 um further apart than they need, which leaves room
+# for each one's shift.
 set cap_reach [expr {$kick_side / 2.0 + 0.6 + 1.0}]
-set left_cap [kick_cap xckick_p [expr {$centre - $cap_reach}] pa_p -1]
-set right_cap [kick_cap xckick_n [expr {$centre + $cap_reach}] pa_n 1]
-if {$right_cap - $left_cap < 2.0 * $cap_reach - 0.01} { error "the kick capacitors overlap" }
+set cap_pitch [expr {2.0 * $cap_reach + 1.0}]
+set cap_right [expr {$latch_left - $cap_reach - 0.5}]
+set caps {}
+lappend caps [kick_cap xckick_p [expr {$cap_right - 3.0 * $cap_pitch}] pa_p -4.0]
+lappend caps [kick_cap xckick_n [expr {$cap_right - 2.0 * $cap_pitch}] pa_n 4.0]
+lappend caps [kick_cap xckick_gp [expr {$cap_right - $cap_pitch}] pg_p 6.0]
+lappend caps [kick_cap xckick_gn $cap_right pg_n -6.0]
+foreach left [lrange $caps 0 end-1] right [lrange $caps 1 end] {
+  if {$right - $left < 2.0 * $cap_reach - 0.01} { error "the kick capacitors overlap" }
+}
 
 # ---- stubs, tracks and ports ------------------------------------------------
 check_stubs
@@ -368,7 +428,8 @@ make_ports $port_order
 
 # ---- output -----------------------------------------------------------------
 select top cell
-puts "comparator: [box values] um, [llength $input_order] input units"
+puts "comparator: [box values] um, [llength $input_order] input units, [llength $gain_order] gain units"
 puts "comparator order: $input_order"
+puts "comparator gain order: $gain_order"
 write_layout comparator
 quit -noprompt

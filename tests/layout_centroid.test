@@ -63,11 +63,11 @@ test pitch-tight-right {the closest neighbours (90 units) at the right end set t
     figure [check tight_right] finger_pitch_um
 } -result 0.4500
 
-test quad-centred {a comparator quad with every group on 0 reads zero} -body {
+test quad-centred {a comparator quad and gain pair with every group on 0 read zero} -body {
     set text [check quad_centred -set comparator]
-    list [figure $text ma1_instances] [figure $text centroid_offset_um] \
-         [figure $text finger_pitch_um]
-} -result {2 0.0000 0.5000}
+    list [figure $text ma1_instances] [figure $text mg1_instances] [figure $text offset_g1_g2_um] \
+         [figure $text centroid_offset_um] [figure $text finger_pitch_um]
+} -result {2 2 0.0000 0.0000 0.5000}
 
 test quad-apart {Ma1 0.51 um right and Mb2 1.02 um left of the rest gives 1.53 um} -body {
     set text [check quad_apart -set comparator]
@@ -79,6 +79,12 @@ test quad-apart {Ma1 0.51 um right and Mb2 1.02 um left of the rest gives 1.53 u
 test quad-apart-reversed {the same quad written in reverse order} -body {
     figure [check quad_apart_reversed -set comparator] centroid_offset_um
 } -result 1.5300
+
+test gain-apart {Mg2 0.51 um right of Mg1 beside a centred quad gives 0.51 um} -body {
+    set text [check gain_apart -set comparator]
+    list [figure $text offset_a1_a2_um] [figure $text offset_g1_g2_um] \
+         [figure $text centroid_offset_um] [figure $text centroid_offset_pitches]
+} -result {0.0000 0.5100 0.5100 1.0200}
 
 test quad-prefix {-prefix names every figure of the block} -body {
     set text [check quad_apart -set comparator -prefix comparator_]
@@ -126,6 +132,10 @@ test dac-no-bit0 {a DAC row without bit 0 fails} -body {
 test quad-no-group {a quad without Mb2 fails} -body {
     check quad_no_mb2 -set comparator
 } -returnCodes error -match glob -result {*xmb2_*}
+
+test gain-no-group {a comparator row without Mg2 fails} -body {
+    check quad_no_mg2 -set comparator
+} -returnCodes error -match glob -result {*xmg2_*}
 
 test quad-core-set {the core's groups are not found in a comparator quad} -body {
     check quad_centred

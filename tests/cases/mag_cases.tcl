@@ -103,15 +103,22 @@ write tight_left [row [concat $m1 {{xminput_p1 -1590} {xminput_n1 -1500}
 write tight_right [row [concat $m1 {{xminput_p1 -1600} {xminput_n1 -1500}
                                     {xminput_n2 1500} {xminput_p2 1590}}]]
 
-# Comparator quad, every group centred on 0, gates 100 units apart
-write quad_centred [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
-                         {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -400} {xmb2_2 400}}]
+# Comparator quad, every group centred on 0 with gates 100 units apart,
+# and the gain pair centred on 0 outside it
+set gain {{xmg1_1 -1100} {xmg2_1 -1000} {xmg2_2 1000} {xmg1_2 1100}}
+write quad_centred [row [concat {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                                 {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -400} {xmb2_2 400}} $gain]]
 
 # Ma1's centroid 102 units right and Mb2's 204 left, in both orders
-set instances {{xma1_1 -300} {xma1_2 504} {xma2_1 -200} {xma2_2 200}
-               {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -808} {xmb2_2 400}}
+set instances [concat {{xma1_1 -300} {xma1_2 504} {xma2_1 -200} {xma2_2 200}
+                       {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -808} {xmb2_2 400}} $gain]
 write quad_apart [row $instances]
 write quad_apart_reversed [row [lreverse $instances]]
+
+# Mg2's centroid 102 units right of Mg1's, the quad centred
+write gain_apart [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                       {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -400} {xmb2_2 400}
+                       {xmg1_1 -1100} {xmg2_1 -1000} {xmg2_2 1204} {xmg1_2 1100}}]
 
 # String rows of segments 640 units apart: step and target alternating
 # about 0, then the target's centroid 640 units right of the step's
@@ -152,8 +159,11 @@ write dac_apart_reversed [row [lreverse $instances]]
 
 # ---- broken inputs ---------------------------------------------------------
 
-write quad_no_mb2 [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
-                        {xmb1_1 -100} {xmb1_2 100}}]
+write quad_no_mb2 [row [concat {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                                {xmb1_1 -100} {xmb1_2 100}} $gain]]
+write quad_no_mg2 [row {{xma1_1 -300} {xma1_2 300} {xma2_1 -200} {xma2_2 200}
+                        {xmb1_1 -100} {xmb1_2 100} {xmb2_1 -400} {xmb2_2 400}
+                        {xmg1_1 -1100} {xmg1_2 1100}}]
 
 write string_no_target [string_row {{xrrin_lo_1 -640} {xrrin_lo_2 640}}]
 
