@@ -69,7 +69,7 @@ The blocks are listed in the following table.
    * - cal_ref
      - resistor string that gives the replica's step and the target
    * - comparator
-     - two-pair preamplifier and StrongARM latch
+     - two-pair preamplifier, gain stage and StrongARM latch
    * - sar
      - SAR state machine (SystemVerilog), with kit buffer cells on its outputs
 
@@ -555,9 +555,8 @@ The gain stays within 0.09 dB of its value at 50 µA.
 
 The cal bench ran 30 fixed-seed mismatch samples at tt in R8, each a whole
 calibration transient followed by the gain at both band centres at the
-settled code and at code 16. The comparator bench ran 30 samples of its own,
-and the replica bench 30 samples outside CI for the DAC's step error (R10).
-The results are given in the following table.
+settled code and at code 16. The replica bench ran 30 samples outside CI for
+the DAC's step error (R10). The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -586,9 +585,6 @@ The results are given in the following table.
    * - σ of the gain at code 16 at 2.44 GHz
      - 0.088 dB
      - R8, extracted
-   * - comparator input offset σ, before calibration
-     - 1.25 mV
-     - R8, schematic
    * - DAC's largest step error over codes 0 to 31
      - 0.077 to 0.392 LSB (σ 0.081)
      - R10, extracted
@@ -597,6 +593,53 @@ Under mismatch alone the calibrated gain spreads by about a fifteenth more
 than the gain at code 16 of the same samples. Three σ of the calibrated
 gain is 0.295 dB at 1.89 GHz and 0.285 dB at 2.44 GHz, well inside the 1.5
 dB of the specification and inside the project's 0.3 dB goals.
+
+The comparator bench strobes the schematic comparator through the kit's
+sg13g2_buf_2 with the 190 fF of cmp_clk wiring that the assembled IP's
+extraction gives, on the SAR's pattern of 50 ns high every 150 ns. Its
+inputs are cal_ref's taps, fed from bias_dac's string current, and the
+replica side held through 140 Ω at the replica outputs' common mode at the
+balance code. A bench servo finds the trip with halving steps and then
+crosses it both ways by 0.5 mV a strobe, and the offset is the middle of
+that bracket. Its input-referred offset over fixed-seed samples in R11 is
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Offset σ (mV)
+     - Mean (mV)
+     - Range (mV)
+   * - tt
+     - 30
+     - 0.92
+     - +0.33
+     - −1.24 to +2.25
+   * - slow_cold
+     - 30
+     - 0.76
+     - +0.33
+     - −1.25 to +2.25
+   * - slow_hot
+     - 30
+     - 1.13
+     - +0.38
+     - −1.25 to +2.75
+   * - fast_hot
+     - 90
+     - 1.25
+     - +0.16
+     - −2.75 to +2.75
+   * - slow_hot_bcs
+     - 30
+     - 1.77
+     - +0.57
+     - −2.75 to +4.25
+
+The specification's limit is 3 mV σ. CI holds the same bench to it with
+30 samples at tt and 10 at each other corner.
 
 The same run at 60 samples at each of the five corners (R6), on the design
 before bias_dac and cal_ref were drawn, is given in the following table.
@@ -1100,6 +1143,11 @@ in the following table.
      - `make dac-mismatch`
      - 30 mismatch samples at tt
      - commit d477905, whose circuits are those of R8
+   * - R11
+     - `make comparator-mismatch`
+     - 30 mismatch samples at tt, slow_cold, slow_hot and slow_hot_bcs, 90
+       at fast_hot
+     - commit 6fe5bc5, whose comparator schematic is the one described here
 
 R8, R9 and R10 are the runs whose figures the README gives, and R6 its
 mismatch sweep, on the design before bias_dac and cal_ref were drawn. R1 to

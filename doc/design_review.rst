@@ -646,6 +646,13 @@ or, for DR30, built without its fix.
        count and has no row. A failure on an empty Metal layer is not
        built.
      - tests/layout_rules.test (lub-no-tie, lub-no-nplus).
+   * - DR32
+     - Strobed as in the IP at fast_hot, the upper preamplifier pair leaves
+       saturation and the offset σ reaches 3.37 mV.
+     - serious
+     - A gain stage before the latch, first-stage loads of 6.5 kΩ.
+     - comparator bench, comparator_offset_corners; make
+       comparator-mismatch.
 
 1.9 Review of a common-mode loop on the target taps
 ---------------------------------------------------

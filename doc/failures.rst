@@ -812,3 +812,58 @@ Cause
 Fix
    None yet. The 0.5 dB tracking goals are met (0.4992 and 0.3335 dB) and the
    0.3 dB goals stand in the pending list.
+
+1.32 Comparator offset at fast_hot with the IP's strobe
+-------------------------------------------------------
+
+Seen
+   Strobed as in the assembled IP, through the kit's sg13g2_buf_2 with
+   190 fF of cmp_clk wiring, biased from bias_dac and compared with cal_ref's
+   taps at the replica's balance common mode, the schematic comparator's
+   offset σ at fast_hot was 3.37 mV over 90 samples, with trips from −6.74
+   to +11.76 mV, against the specification's 3 mV. The other corners gave
+   0.89 to 2.15 mV over 30 samples, tt 1.31 mV. The earlier deck strobed
+   through an ideal source with 1 ns edges, which halved the latch's
+   offset, and ran its samples at tt alone.
+
+Cause
+   The pair that compares out_p with ref_p sits 0.09 to 0.11 V under vdd.
+   At fast_hot its source lies at 1.00 V and its drains at 1.055 V, 80 mV
+   short of saturation, and the preamplifier's gain at balance was 1.27,
+   against 2.51 at tt (DC sweep of the schematic at the loop's levels).
+   The StrongARM's own offset, larger with the buffer's sharp edge, then
+   reached the input nearly undivided. The pair works in weak inversion,
+   where the gain of a resistively loaded pair is its gm/I times half its
+   load drop, and at fast_hot the room between the taps, the pair's Vgs and
+   vdd leaves about 0.18 V for drop and drain.
+
+Attempts
+   DC sweeps of the schematic at the five corners, at the loop's levels:
+
+   1. Input devices of the same area with smaller W/L (40 by 3 µm down to
+      20 by 6 µm) raise their Vgs but lower gm/I. Gain at fast_hot rose to
+      1.46 at best while tt fell to 1.99.
+   2. Loads of 7 to 8.6 kΩ restore saturation at fast_hot but give it a
+      gain of 1.6 to 1.7, and 1.1 to 1.3 at slow_hot_bcs.
+   3. PMOS sources bleeding half of each load's current leave the resistors
+      a smaller drop, but the PMOS sit in triode with 0.15 V across them,
+      and the gain at tt fell to 1.9 to 2.1.
+
+Fix
+   A gain stage between the two-pair preamplifier and the latch. The first
+   stage's loads fall to 6.5 kΩ, so the upper pair keeps its drains above
+   saturation at every corner, and a second NMOS pair of 80 by 1 µm with a
+   cascoded 25 µA tail and 15.6 kΩ loads drives the latch, whose inputs sit
+   about 0.2 V under vdd. The preamplifier's gain at balance is 3.2 to 11.8
+   over the corners, 5.7 at fast_hot and 7.8 at tt, with the upper pair
+   3 mV above saturation at fast_hot and 48 mV or more elsewhere. Each stage's outputs
+   carry 1 pF of cap_cmim. Figures of the offset after the fix are in the
+   datasheet's section 5.4 (run R11).
+
+   With the gain stage the latch's kick no longer reaches the target taps:
+   without any kick capacitor the cal bench at tt, fast_hot and
+   slow_hot_bcs settled at the same codes with its trip brackets holding
+   balance, and the comparator_loop bench tripped at +0.43 mV (fast_hot)
+   and +0.59 mV (slow_hot_bcs), all on the schematic comparator. The
+   planted fault that leaves the capacitors off is therefore no longer
+   caught and stands in the pending list.

@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 2340 530 0 1 {name=p_76 sig_type=std_logic lab=pa_n}
 C {sg13g2_pr/cap_cmim.sym} 2600 500 0 0 {name=Ckick_p model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 470 0 1 {name=p_77 sig_type=std_logic lab=pa_p}
 C {devices/lab_pin.sym} 2600 530 0 1 {name=p_78 sig_type=std_logic lab=vss}
-T {1 pF, keeps the latch's kick off the target taps} 2560 550 0 0 0.2 0.2 {}
+T {1 pF, first-stage pole near 20 MHz} 2560 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=Ckick_n model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 670 0 1 {name=p_79 sig_type=std_logic lab=pa_n}
 C {devices/lab_pin.sym} 0 730 0 1 {name=p_80 sig_type=std_logic lab=vss}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1300 1110 0 1 {name=p_100 sig_type=std_logic lab=pg_n}
 C {sg13g2_pr/cap_cmim.sym} 1560 1080 0 0 {name=Ckick_gp model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1050 0 1 {name=p_101 sig_type=std_logic lab=pg_p}
 C {devices/lab_pin.sym} 1560 1110 0 1 {name=p_102 sig_type=std_logic lab=vss}
-T {1 pF, takes the kick at the latch inputs} 1520 1130 0 0 0.2 0.2 {}
+T {1 pF, holds the latch inputs through the kick} 1520 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 1080 0 0 {name=Ckick_gn model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1050 0 1 {name=p_103 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} 1820 1110 0 1 {name=p_104 sig_type=std_logic lab=vss}

@@ -54,7 +54,7 @@ set groups {
         nmos Mb2    {w=120u l=1u ng=12}  {pa_n ref_n src_b vss}           {}
         rppd Rlp    {w=2e-6 l=50e-6 b=0 body=vss} {vdd pa_p}              {R: 6.5k, 0.17 V at 26 uA keeps Ma in saturation at fast_hot}
         rppd Rln    {w=2e-6 l=50e-6 b=0 body=vss} {vdd pa_n}              {}
-        cmim Ckick_p {w=25.8u l=25.8u}   {pa_p vss}                       {1 pF, keeps the latch's kick off the target taps}
+        cmim Ckick_p {w=25.8u l=25.8u}   {pa_p vss}                       {1 pF, first-stage pole near 20 MHz}
         cmim Ckick_n {w=25.8u l=25.8u}   {pa_n vss}                       {}
     }
     {Gain stage} {
@@ -64,7 +64,7 @@ set groups {
         nmos Mg2    {w=80u l=1u ng=8}    {pg_p pa_n src_g vss}            {}
         rppd Rgp    {w=1e-6 l=60e-6 b=0 body=vss} {vdd pg_p}              {R: 15.6k, 0.2 V at 12.5 uA}
         rppd Rgn    {w=1e-6 l=60e-6 b=0 body=vss} {vdd pg_n}              {}
-        cmim Ckick_gp {w=25.8u l=25.8u}  {pg_p vss}                       {1 pF, takes the kick at the latch inputs}
+        cmim Ckick_gp {w=25.8u l=25.8u}  {pg_p vss}                       {1 pF, holds the latch inputs through the kick}
         cmim Ckick_gn {w=25.8u l=25.8u}  {pg_n vss}                       {}
     }
     {StrongARM latch} {
