@@ -215,9 +215,12 @@ value at tt and its highest value, with the specification's limit. Gain is the
 voltage gain from the available voltage of the 50 Ω source to the mixer
 input, and the band figures are the worst over each band at the code that the
 whole circuit settled at in its own power-up transient. "Extracted" means
-that every analog block was simulated from its extracted netlist
-(capacitance only). signoff's own tables label these figures "on the
-schematic". Run R8 is described in section 9.
+that every analog block was simulated from its own extracted netlist
+(capacitance only), the blocks extracted one by one and joined by the SPICE
+top level. The assembled IP's top-level wiring between the blocks is not in
+these runs, and it makes S11 worse and lowers the gain. signoff's own
+tables label these figures "on the schematic". Run R8 is described in
+section 9.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +398,9 @@ drain voltage that the copy to rf_out has in the high-gain mode. The SAR's
 code is kept, and the mode needs no new calibration.
 
 The table below gives the low-gain mode's figures at the settled code of
-each corner, from the lna bench of run R8 (extracted).
+each corner, from the lna bench of run R8, with the blocks extracted one by
+one and joined by the SPICE top level as in section 4.1. The assembled IP's
+top-level wiring, which these runs leave out, makes its S11 worse.
 
 .. list-table::
    :header-rows: 1

@@ -653,6 +653,12 @@ or, for DR30, built without its fix.
      - A gain stage before the latch, first-stage loads of 6.5 kΩ.
      - comparator bench, comparator_offset_corners; make
        comparator-mismatch.
+   * - DR33
+     - The RF tables came from blocks extracted one by one, without the
+       assembled IP's wiring, which worsens S11 and lowers gain.
+     - moderate
+     - The documents say so beside each table.
+     - none; documents only.
 
 1.9 Review of a common-mode loop on the target taps
 ---------------------------------------------------

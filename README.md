@@ -35,7 +35,10 @@ machine (run R8 of the datasheet), read from the run's values.csv and bench
 logs. The whole `.ci/run` exited 0 in 38 min 24 s with 172.1 CPU-minutes by
 `tools/cpu_time.tcl`, over the 150 CPU-minute budget (the CI cost document in
 doc gives every bench's share). Every analog block is drawn and every bench
-simulates its extracted netlist (capacitance only). The calibrated rows hold
+simulates its extracted netlist (capacitance only), each block extracted on
+its own and joined by the SPICE top level. The assembled IP's top-level
+wiring is left out of these runs, and it makes S11 worse and lowers the
+gain. The calibrated rows hold
 the code that the whole circuit settled at in its own power-up transient at
 that corner, and the low-gain rows hold that code with gain_lo high. In the
 same run the lock compared equal, each drawn block's own configuration and
