@@ -867,3 +867,16 @@ Fix
    and +0.59 mV (slow_hot_bcs), all on the schematic comparator. The
    planted fault that leaves the capacitors off is therefore no longer
    caught and stands in the pending list.
+
+Still open
+   Over the cal bench's 30 samples at tt the gain at code 16 spreads exactly
+   as before (0.092 dB at 1.89 GHz), but 5 of the 30 samples settle one
+   code apart from the run with the single-stage comparator (cal bench at
+   tt on both designs, the same hour). Each search's code moves with the
+   comparator's own mismatch draws, which the new devices change, and the
+   mean of the two codes is rounded, about 0.15 dB a code at tt. The
+   calibrated gain's 3 σ went from 0.295 to 0.313 dB at 1.89 GHz and from
+   0.285 to 0.302 dB at 2.44 GHz, over the project's 0.3 dB goals, and the
+   transistors' code σ fell from 0.461 to 0.434, which puts the model's
+   0.609 40 % over it against the 30 % goal. These goals stand in the
+   pending list. No attempt on them was made here.

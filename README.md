@@ -205,6 +205,13 @@ minute:
 
     make dac-mismatch
 
+The comparator's offset over 30 fixed-seed mismatch samples at tt,
+slow_cold, slow_hot and slow_hot_bcs and 90 at fast_hot, where CI runs 30 at
+tt and 10 at the others, is written into build/comparator_mismatch/summary.txt
+by
+
+    make comparator-mismatch
+
 The assembled IP's layout (build/layout/ormeta.gds) and its LVS netlist
 (build/ip/ormeta.spice) are made by
 
