@@ -14,20 +14,18 @@ rerun and every step, and their sums.
 1.1 Measured cost
 -----------------
 
-The table below gives the CPU of each bench and step in run R8 of the
-datasheet, a clean-clone `.ci/run` of commit 780f934 on eight cores, which
-took 38 min 24 s of wall time and 172.1 CPU-minutes in all, beside run R5 of
-commit 05c061b restricted to two cores (`taskset -c 0,1`, 74.3 CPU-minutes).
-A command bench's figure is the CPU of its ngspice runs; a deck's is its wall
-time on one core, which is close to its CPU. Eight jobs at a time run each job
-about a third slower than two (a clean-clone run of commit bef8d6c took 96.9
-CPU-minutes on eight cores against R5's 74.3 on two), so R8's figures run
-high against R5's by that much. Since R5, bias_dac and cal_ref are drawn and
-extracted (the extracted blocks now hold 740 MOS instances: lna_core 326,
-bias_dac 249, comparator 120, band_switch 24 and cal_ref 21), the lna bench
-runs its small-signal decks in both gain modes, the iip3 bench runs its two
-tones in both modes, and the assembled IP and the drawn blocks' sign-offs
-were added.
+The table below gives the CPU of each bench in run R12 of the datasheet, a
+clean-clone `.ci/run` of commit 2ec739c on eight cores, which took 39 min
+53 s of wall time and 197.9 CPU-minutes in all, beside run R8 of commit
+780f934 on the same eight cores (172.1 CPU-minutes). A command bench's
+figure is the CPU of its ngspice runs; a deck's is its wall time on one
+core, which is close to its CPU. Eight jobs at a time run each job about a
+third slower than two (a clean-clone run of commit bef8d6c took 96.9
+CPU-minutes on eight cores against 74.3 on two for commit 05c061b). Since
+R8 the comparator has a gain stage (the extracted blocks hold 764 MOS
+instances: lna_core 326, bias_dac 249, comparator 144, band_switch 24 and
+cal_ref 21), and the comparator bench strobes it at the IP's levels with 30
+samples at tt and 10 at each other corner.
 
 .. list-table::
    :header-rows: 1
@@ -35,63 +33,71 @@ were added.
 
    * - Bench or step
      - Runs
-     - R5 (s)
      - R8 (s)
+     - R12 (s)
    * - cal (5 corners, 30 samples at tt)
      - 35
-     - 1103
      - 2292
+     - 2486
    * - loop action, cal_iref40 and cal_iref60
      - 2
-     - 55
      - 121
+     - 118
    * - model
      - 5
-     - 1113
      - 2071
+     - 2319
    * - comparator_loop
      - 5
-     - 325
      - 687
+     - 771
    * - lna (both gain modes)
      - 5
-     - 327
      - 753
+     - 787
    * - iip3 (both gain modes)
      - 1
-     - 118
      - 458
+     - 462
    * - tail_hold, replica, noise_breakdown
      - 15
-     - 436
      - 1231
-   * - comparator (30 samples) and comparator_extracted
-     - 31
-     - 228
+     - 935
+   * - comparator and comparator_extracted
+     - 71
      - 274
+     - 1087
    * - flow, logic, layout_measures
      - 7
-     - 189
      - 417
+     - 360
    * - planted faults (eight reruns)
      - 12
-     - 345
      - 1080
+     - 1159
    * - drawn blocks' own benches (six)
      - 28
-     - 
      - 903
+     - 983
    * - assembled IP's reset bench (three corners)
      - 3
-     - 
      - 360
+     - 449
    * - sum of the benches
      -
-     -
      - 10647
+     - 11916
+
+R8's comparator bench ran 31 decks of an ideal strobe on the schematic at tt.
+The same hour as R12, the cal bench at tt run alone took 72.7 s on this
+design and 83.9 s on the design before the gain stage, and the lna bench
+146.0 s and 144.9 s, so the rise of the whole-circuit benches since R8 is
+the machine's, not the comparator's. An earlier clean-clone run of commit
+2e56094, whose circuits are those of R12, summed 246.1 CPU-minutes on the
+same machine.
 
 The steps of `.ci/run`, each timed by GNU time, are given in the following
-table, with their sum.
+table for R12, with their sum.
 
 .. list-table::
    :header-rows: 1
@@ -104,41 +110,41 @@ table, with their sum.
      - 15
      - 15
    * - bias_dac
-     - 446
-     - 447
+     - 482
+     - 483
    * - build
-     - 5
-     - 5
+     - 8
+     - 8
    * - cal_ref
-     - 40
-     - 39
+     - 44
+     - 43
    * - comparator
-     - 50
-     - 49
+     - 66
+     - 66
    * - input_bias
+     - 15
      - 14
-     - 13
    * - ip
-     - 154
-     - 168
+     - 159
+     - 175
    * - lna_core
-     - 21
-     - 21
+     - 22
+     - 22
    * - ormeta
-     - 1695
-     - 9267
+     - 1741
+     - 10705
    * - ormeta_ip
-     - 225
-     - 228
+     - 260
+     - 264
    * - path_check
-     - 72
-     - 72
+     - 76
+     - 76
    * - tests
-     - 3
+     - 4
      - 3
    * - sum
      -
-     - 10327
+     - 11875
 
 1.2 Levers
 ----------
@@ -166,7 +172,14 @@ levers below were adopted, each checked at tt against the figures before it
   fingers: the extracted circuit fell from 702 to 528 MOS instances.
 - Faults aimed at one corner where their row fails: the swapped outputs at
   tt (cal_code_centre), the DAC weight at tt (replica_monotonic_tt) and the
-  kick capacitors at fast_hot (cal_trip_residual_fast_hot).
+  kick capacitors at fast_hot (cal_trip_residual_fast_hot, which it no
+  longer fails).
+- The comparator bench finds the trip with a bench servo, 13 strobes, where
+  a ramp up and down by 0.5 mV over ±12 mV took 96. It holds bias_dac's
+  comparator current and string gate voltage at their operating point,
+  which took about two fifths off each run and moved the trip by 0.12 mV
+  at fast_hot, and it finds the replica's balance on the schematics of the
+  replica and its bias, a DC sweep of 4 s against 16 s extracted.
 
 The cal bench's mismatch run at slow_hot with 30 samples, which the budget
 would allow, was not added to CI. The recorded sweep of the datasheet runs
@@ -175,17 +188,15 @@ would allow, was not added to CI. The recorded sweep of the datasheet runs
 1.3 Against the budget
 ----------------------
 
-R8 is over the 150 CPU-minutes on eight cores. By the ratio of the two runs
-of section 1.1 a two-core run would sum about 132 CPU-minutes, an estimate
-that no two-core run of this commit has checked. The lna bench at tt took
-139.7 CPU-s in R8 against its 150 s goal, and 155.9 s in an earlier
-eight-core run of the same circuits, so the goal holds by less than the
-spread of a loaded machine. The shares reserved for these parts before they
-were built were estimates
-(12 CPU-minutes for bias_dac and cal_ref, 12 for the assembly and 10 for the
-low-gain mode). bias_dac and cal_ref drawn and extracted raised every
-whole-circuit bench by about 45 % (cal bench at tt, 37 s before and 53.3 s
-after, each run alone), well past their share.
+R12 is over the 150 CPU-minutes on eight cores, by 48 CPU-minutes. By the
+ratio of 1.30 between eight-core and two-core runs a two-core run would sum
+about 152 CPU-minutes, an estimate that no two-core run of this commit has
+checked. The comparator bench's 70 samples take 1063 s, 13 CPU-minutes more
+than the ideal-strobe deck at tt alone. Its samples at the four other
+corners were held at 10 a corner for the budget; `make comparator-mismatch`
+runs 30 at each corner and 90 at fast_hot outside CI. The lna bench at tt
+took 147.3 CPU-s in R12 against its 150 s goal and 173.2 s in the run of
+2e56094, so the goal holds by less than the spread of a loaded machine.
 
 The next levers, in the order of what they save:
 
@@ -196,6 +207,7 @@ The next levers, in the order of what they save:
   share a finger width (Design failures, section 1.30).
 - The tail_hold and replica decks, which simulate the whole bias_dac at five
   corners, at fewer codes.
+- The kick capacitor fault, which reruns the cal bench at fast_hot and is no
+  longer caught.
 - A two-core machine for the check of this budget, since eight jobs at a
   time inflate every figure.
-

@@ -219,7 +219,7 @@ that every analog block was simulated from its own extracted netlist
 (capacitance only), the blocks extracted one by one and joined by the SPICE
 top level. The assembled IP's top-level wiring between the blocks is not in
 these runs, and it makes S11 worse and lowers the gain. signoff's own
-tables label these figures "on the schematic". Run R8 is described in
+tables label these figures "on the schematic". Run R12 is described in
 section 9.
 
 .. list-table::
@@ -234,131 +234,131 @@ section 9.
      - Limit
      - Source
    * - tone gain at 2.44 GHz, after calibration
-     - 14.13
-     - 14.40
-     - 14.40
+     - 14.10
+     - 14.39
+     - 14.49
      - dB
      - ≥ 12
-     - R8, extracted
+     - R12, extracted
    * - gain, DECT band, lowest
      - 14.90
      - 15.39
-     - 15.47
+     - 15.60
      - dB
      - ≥ 12
-     - R8, extracted
+     - R12, extracted
    * - gain, Bluetooth band, lowest
      - 13.89
      - 14.22
-     - 14.22
+     - 14.29
      - dB
      - ≥ 12
-     - R8, extracted
+     - R12, extracted
    * - S11 at 1.89 GHz
      - −11.9
      - −11.3
      - −10.4
      - dB
      - ≤ −8
-     - R8, extracted
+     - R12, extracted
    * - S11 at 2.44 GHz
-     - −13.7
+     - −13.6
      - −12.6
      - −11.7
      - dB
      - ≤ −8
-     - R8, extracted
+     - R12, extracted
    * - NF, DECT band, highest
      - 2.06
      - 2.23
      - 2.84
      - dB
      - ≤ 4
-     - R8, extracted
+     - R12, extracted
    * - NF, Bluetooth band, highest
      - 2.08
      - 2.34
      - 2.77
      - dB
      - ≤ 4
-     - R8, extracted
+     - R12, extracted
    * - Rollett K, DECT band, lowest
-     - 11.3
+     - 11.2
      - 12.8
      - 16.4
      - 
      - > 1
-     - R8, extracted
+     - R12, extracted
    * - Rollett K, Bluetooth band, lowest
-     - 9.1
+     - 9.2
      - 10.0
      - 12.2
      - 
      - > 1
-     - R8, extracted
+     - R12, extracted
    * - K, 50 MHz to 30 GHz, DECT state
      - 2.19
      - 2.35
      - 2.76
      - 
      - ≥ 1
-     - R8, extracted
+     - R12, extracted
    * - μ, 50 MHz to 30 GHz, DECT state
      - 1.051
      - 1.059
      - 1.068
      - 
      - ≥ 1
-     - R8, extracted
+     - R12, extracted
    * - K, 50 MHz to 30 GHz, Bluetooth state
      - 2.78
      - 3.02
      - 3.51
      - 
      - ≥ 1
-     - R8, extracted
+     - R12, extracted
    * - μ, 50 MHz to 30 GHz, Bluetooth state
      - 1.052
      - 1.060
      - 1.068
      - 
      - ≥ 1
-     - R8, extracted
+     - R12, extracted
    * - headroom of M1 and M2, after calibration
      - 95
      - 106
-     - 119
+     - 121
      - mV
      - ≥ 0
-     - R8, extracted
+     - R12, extracted
    * - replica headroom, codes 0 to 31
      - 47
      - 113
      - 131
      - mV
      - ≥ 30
-     - R8, extracted
+     - R12, extracted
    * - DAC step error, codes 0 to 31
      - 0.050
      - 0.064
      - 0.103
      - LSB
      - < 0.5 (project)
-     - R8, extracted
+     - R12, extracted
    * - power after calibration, Bluetooth band
      - 
      - 4.74
      - 
      - mW
      - ≤ 11
-     - R8, extracted
+     - R12, extracted
    * - IIP3 at 2.44 GHz
      - 
      - +3.4
      - 
      - dBm
      - ≥ −10 (stretch)
-     - R8, extracted
+     - R12, extracted
 
 The noise figure is at most 2.84 dB at every corner, so the 3 dB stretch of
 the specification is met as well. The noise figures come from .noise at the
@@ -398,7 +398,7 @@ drain voltage that the copy to rf_out has in the high-gain mode. The SAR's
 code is kept, and the mode needs no new calibration.
 
 The table below gives the low-gain mode's figures at the settled code of
-each corner, from the lna bench of run R8, with the blocks extracted one by
+each corner, from the lna bench of run R12, with the blocks extracted one by
 one and joined by the SPICE top level as in section 4.1. The assembled IP's
 top-level wiring, which these runs leave out, makes its S11 worse.
 
@@ -418,50 +418,50 @@ top-level wiring, which these runs leave out, makes its S11 worse.
      - 9.64
      - 10.16
      - 9.58
-     - 9.41
-     - 9.35
+     - 9.34
+     - 9.40
    * - step, Bluetooth band (dB)
      - 10 ± 2
      - 9.75
      - 10.27
      - 9.72
-     - 9.49
-     - 9.45
+     - 9.43
+     - 9.50
    * - S11 at 1.89 GHz (dB)
      - ≤ −8
      - −11.7
      - −10.7
      - −11.0
-     - −12.3
-     - −12.5
+     - −12.4
+     - −12.4
    * - S11 at 2.44 GHz (dB)
      - ≤ −8
      - −12.6
      - −11.8
      - −12.6
-     - −13.1
-     - −13.9
+     - −13.3
+     - −13.8
    * - NF, DECT band, highest (dB)
      - printed
      - 6.60
      - 6.55
      - 7.65
-     - 6.84
-     - 6.76
+     - 6.72
+     - 6.85
    * - NF, Bluetooth band, highest (dB)
      - printed
      - 7.06
      - 6.81
      - 7.86
-     - 7.44
-     - 7.30
+     - 7.33
+     - 7.40
    * - M1's current, low-gain less high-gain (%)
      - within ±1
      - +0.37
      - +0.23
      - +0.45
-     - +0.41
-     - +0.44
+     - +0.42
+     - +0.43
 
 The mode is selected by the gain_lo pin at any time after done. In the
 whole circuit's power-up transient of the lna bench, gain_lo rises 2 ns
@@ -471,7 +471,7 @@ SAR's outputs does not move (row mode_code_held), and vcas dips by
 M1's current and of the tone gain after a change is not measured yet, so a
 receiver should not trust the gain of the first symbols after a change. In
 the low-gain mode IIP3 does not rise: it lies 3.4 dB below the
-high-gain IIP3 at tt (iip3 bench, R8), because M1's own third-order current
+high-gain IIP3 at tt (iip3 bench, R12), because M1's own third-order current
 sets it in both modes (Design failures, section 1.28).
 
 5 Calibration
@@ -483,7 +483,7 @@ sets it in both modes (Design failures, section 1.28).
 When rst_n is released, the SAR raises cal_en, which powers the replica, the
 string and the comparator, and runs its two searches on the 20 MHz clock. It
 then holds the mean code, lowers cal_en and raises done. The whole circuit
-reached done 38 cycles after the release of rst_n at every corner of R8,
+reached done 38 cycles after the release of rst_n at every corner of R12,
 against the limit of 40 cycles. The code is held until the next reset.
 
 5.2 Code and gain against corner
@@ -491,7 +491,7 @@ against the limit of 40 cycles. The code is held until the next reset.
 
 The table below gives the settled code at each corner and the lowest gain in
 the Bluetooth band after calibration and with the code held at 16, the code
-of a fixed mirror. All figures are from R8, extracted.
+of a fixed mirror. All figures are from R12, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -513,18 +513,18 @@ of a fixed mirror. All figures are from R8, extracted.
      - 13.98
      - 14.41
    * - fast_hot
-     - 17
-     - 14.16
+     - 18
+     - 14.29
      - 14.03
    * - slow_hot_bcs
-     - 22
-     - 14.13
+     - 21
+     - 14.03
      - 13.45
 
 After calibration the lowest gain lies within 0.50 dB of tt in the DECT band
 and 0.33 dB in the Bluetooth band over the five corners, against the
 specification's 1.5 dB. At code 16 the Bluetooth gain lies up to 1.07 dB
-from its tt value over the five corners. The code moves from 8 to 22 over
+from its tt value over the five corners. The code moves from 8 to 21 over
 the corners, inside the row's range of 3 to 28. The DECT band's spread
 comes from the wcs passive corners, which the replica does not see (Design
 failures, sections 1.21 and 1.31).
@@ -535,7 +535,7 @@ failures, sections 1.21 and 1.31).
 The loop sets the bias from the ratio of the string, not from the reference
 current's value. The table below gives the settled code and the gain at
 the Bluetooth band's centre at tt with iref at 40, 50 and 60 µA, from the
-cal bench (R8, extracted).
+cal bench (R12, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +558,7 @@ The gain stays within 0.09 dB of its value at 50 µA.
 5.4 Mismatch
 ~~~~~~~~~~~~
 
-The cal bench ran 30 fixed-seed mismatch samples at tt in R8, each a whole
+The cal bench ran 30 fixed-seed mismatch samples at tt in R12, each a whole
 calibration transient followed by the gain at both band centres at the
 settled code and at code 16. The replica bench ran 30 samples outside CI for
 the DAC's step error (R10). The results are given in the following table.
@@ -571,33 +571,35 @@ the DAC's step error (R10). The results are given in the following table.
      - Source
    * - settled code over 30 samples
      - 13 to 15
-     - R8, extracted
+     - R12, extracted
    * - searches leaving the crossing unbracketed
      - none
-     - R8, extracted
+     - R12, extracted
    * - trip of the two searches' mean bracket, point nearest balance
-     - −0.20 to +0.05 mV
-     - R8, extracted
+     - 0 to +0.02 mV
+     - R12, extracted
    * - σ of the calibrated gain at 1.89 GHz
-     - 0.098 dB
-     - R8, extracted
+     - 0.104 dB
+     - R12, extracted
    * - σ of the calibrated gain at 2.44 GHz
-     - 0.095 dB
-     - R8, extracted
+     - 0.101 dB
+     - R12, extracted
    * - σ of the gain at code 16 at 1.89 GHz
      - 0.092 dB
-     - R8, extracted
+     - R12, extracted
    * - σ of the gain at code 16 at 2.44 GHz
      - 0.088 dB
-     - R8, extracted
+     - R12, extracted
    * - DAC's largest step error over codes 0 to 31
      - 0.077 to 0.392 LSB (σ 0.081)
      - R10, extracted
 
-Under mismatch alone the calibrated gain spreads by about a fifteenth more
-than the gain at code 16 of the same samples. Three σ of the calibrated
-gain is 0.295 dB at 1.89 GHz and 0.285 dB at 2.44 GHz, well inside the 1.5
-dB of the specification and inside the project's 0.3 dB goals.
+Under mismatch alone the calibrated gain spreads by about an eighth more
+than the gain at code 16 of the same samples, because the mean of the two
+searches' codes is rounded to a whole code of about 0.15 dB. Three σ of the
+calibrated gain is 0.313 dB at 1.89 GHz and 0.302 dB at 2.44 GHz, well
+inside the 1.5 dB of the specification and just over the project's 0.3 dB
+goals, which stand in the pending list (Design failures, section 1.32).
 
 The comparator bench strobes the schematic comparator through the kit's
 sg13g2_buf_2 with the 190 fF of cmp_clk wiring that the assembled IP's
@@ -644,7 +646,9 @@ given in the following table.
      - −2.75 to +4.25
 
 The specification's limit is 3 mV σ. CI holds the same bench to it with
-30 samples at tt and 10 at each other corner.
+30 samples at tt and 10 at each other corner, which gave 0.92 mV at tt and
+0.67, 0.92, 1.17 and 1.57 mV at slow_cold, slow_hot, fast_hot and
+slow_hot_bcs in R12.
 
 The same run at 60 samples at each of the five corners (R6), on the design
 before bias_dac and cal_ref were drawn, is given in the following table.
@@ -774,7 +778,7 @@ describes the method and the changes that the breakdown led to.
 Every analog block is drawn by a Magic Tcl script of its own from the kit's
 device generators, with drawing procedures shared in layout/draw.tcl, and
 every bench simulates the blocks' extracted netlists (capacitance only). Each
-block passes DRC and LVS in its own configuration of run R9, where signoff
+block passes DRC and LVS in its own configuration of run R12, where signoff
 gives the areas of the following table.
 
 .. list-table::
@@ -806,13 +810,15 @@ gives the areas of the following table.
        dummy segments, the step's at both ends, so both centroids lie on
        the row's centre; the upper and level segments beside it
    * - comparator
-     - 18,711
+     - 20,371
      - the four input devices of the two pairs in common centroid (order
        A1 A2 B1 B2 repeated and then mirrored) with dummy fingers at both
-       ends, in fingers of 10 µm; the StrongARM and SR latches drawn as
-       mirror images about the centre line, with the latch nodes loaded
-       within 0.1 fF of each other; the kick capacitors side by side above
-       the preamplifier loads
+       ends, in fingers of 10 µm; the gain stage's pair in its own common
+       centroid row (G1 G2 G1 G2 G2 G1 G2 G1) between dummies; the
+       StrongARM and SR latches drawn as mirror images about the centre
+       line, with the latch nodes loaded within 0.11 fF of each other and
+       the gain stage's outputs within 0.74 fF; the four kick capacitors
+       side by side above both stages' loads
    * - input_bias
      - 4,099
      - Cdc and Rbias with short, wide RF wiring
@@ -821,7 +827,7 @@ gives the areas of the following table.
      - Cband, the NMOS switch and the bleed resistor with short, wide
        RF wiring
 
-Each block's own row is held at the five corners in R9: the DC block's
+Each block's own row is held at the five corners in R12: the DC block's
 capacitance and Rbias's resistance, the band switch's added capacitance in
 both states, the comparator's decisions at ±3 mV, the core's headroom at a
 fixed bias, cal_ref's target-to-step ratio and bias_dac's DAC step error,
@@ -830,7 +836,7 @@ codes 0, 16 and 31 within 1 % of the schematic's at tt. The project's own
 measures of the LU.b tie distance, of the wide-metal spacing rules, of the
 centroids of the interleaved and common-centroid devices and of the
 resistance of cal_ref's links run on every drawn block (layout_measures
-bench of R8).
+bench of R12).
 
 The assembled IP is placed by layout/ormeta.tcl. The six blocks, the SAR's
 kit buffers and the SAR's routed block from the stock flow stand in one
@@ -843,10 +849,10 @@ Metal5 jog, or leaves the port on its own layer first (layout/landing.tcl).
 Each pin of the IP is a TopMetal1 label on its track. The IP passes DRC and
 LVS against spice/ormeta.spice with the routed SAR's gate-level netlist in
 the kit's cells in place of its cosimulation model, in its own
-configuration (signoff/ormeta_ip.toml), where its area is 586,110
-µm² and its current from vdd in reset is 1.97 mA at tt (R9).
+configuration (signoff/ormeta_ip.toml), where its area is 600,280
+µm² and its current from vdd in reset is 1.97 mA at tt (R12).
 
-The pictures were rendered from the GDS of R9 with the kit's KLayout layer
+The pictures were rendered from the GDS of R12 with the kit's KLayout layer
 properties, through `make plots`.
 
 .. image:: plots/ormeta.png
@@ -940,7 +946,7 @@ low-gain mode. The table below gives the largest differences, the extracted
 comparator's trips in the two search states from the model bench's block
 run, the model's code with those trips and at zero comparator offset, and
 the code that the whole circuit settled at in its own power-up transient
-(R8).
+(R12).
 
 .. list-table::
    :header-rows: 1
@@ -957,15 +963,15 @@ the code that the whole circuit settled at in its own power-up transient
      - 0.061
      - 0.110
      - 0.010
-     - +0.41 / −0.13
-     - 14
+     - −0.02 / −0.02
+     - 13
      - 13
      - 14
    * - slow_cold
      - 0.177
      - 0.225
      - 0.007
-     - −0.17 / −0.17
+     - −0.03 / −0.02
      - 8
      - 8
      - 8
@@ -973,33 +979,37 @@ the code that the whole circuit settled at in its own power-up transient
      - 0.241
      - 0.275
      - 0.007
-     - +0.36 / −0.18
-     - 13
+     - +0.49 / −0.01
+     - 14
      - 13
      - 13
    * - fast_hot
      - 0.030
      - 0.067
      - 0.005
-     - −0.31 / −0.83
+     - −0.02 / −0.02
      - 17
      - 17
-     - 17
+     - 18
    * - slow_hot_bcs
      - 0.146
      - 0.232
      - 0.004
-     - +0.37 / −0.16
-     - 21
-     - 21
+     - +0.51 / −0.00
      - 22
+     - 21
+     - 21
 
 The gain agrees within 0.25 dB at every corner, against the specification's
 0.5 dB, and within 0.28 dB in the low-gain mode against the project's
-0.5 dB. With the comparator's trips the model's code is the whole circuit's
-at four corners and one code below it at slow_hot_bcs, and its calibrated
-gain lies within 0.11 dB of the transistors' at their code in both bands
-(rows model_calgain_1g9 and model_calgain_2g4, ±0.2 dB). The trips enter
+0.5 dB. The comparator with its gain stage trips within 0.03 mV of balance
+in both search states at tt, slow_cold and fast_hot, so the mean of the two
+searches lies on a half code there and its rounding decides. With the
+comparator's trips the model's code is the whole circuit's at slow_cold,
+one code below it at tt and fast_hot and one above it at slow_hot and
+slow_hot_bcs, and its calibrated gain lies within 0.18 dB of the
+transistors' at their code in both bands (rows model_calgain_1g9 and
+model_calgain_2g4, ±0.2 dB). The trips enter
 the searches as an offset that reverses with the search and a trip that
 both share. With the drawn comparator as it was before its latch was
 balanced, the trips reached −1.75 and +1.87 mV at slow_hot and the model
@@ -1015,7 +1025,7 @@ the fixed part, so the split of M1's RF current moves with the current.
 
 At tt the model's compression transients put IIP3 at +1.7, +2.3 and
 −1.7 dBm and the 1 dB point at −7.8, −10.7 and −13.1 dBm for codes 4, 16
-and 28 (R8). The model meets each within 0.12 dB at tt and within 0.34 dB
+and 28 (R12). The model meets each within 0.12 dB at tt and within 0.34 dB
 at every corner. The output figures pass through the three codes, and what
 is left is the difference between the model's gain at 2.44 GHz and the
 transient's gain at 2.40 GHz.
@@ -1029,30 +1039,30 @@ comparator offset at the specification's 3 mV σ and, per instance, ΔVT, Δμ,
 the PMOS return mirror, and the rppd errors of the replica's loads and
 bridge and of the string's target and step segments, from the kit's
 mismatch parameters, about the comparator's trips from its block run. The
-results are given in the following table (R8).
+results are given in the following table (R12).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model, 200 seeds
-     - Transistors, 30 samples (R8)
+     - Transistors, 30 samples (R12)
    * - calibrated gain, largest distance from typical
-     - 0.34 dB
-     - 0.30 dB at 3σ (1.89 GHz)
+     - 0.42 dB
+     - 0.31 dB at 3σ (1.89 GHz)
    * - gain at code 16, largest distance from typical
      - 0.30 dB
      - 0.28 dB at 3σ (1.89 GHz)
    * - σ of the settled code
-     - 0.58
-     - 0.46
+     - 0.61
+     - 0.43
    * - seeds at code 0 or 31
      - 0
      - none of the 30
 
-The calibrated spread is 0.34 dB against the specification's 1.5 dB. The
-model's code σ lies 26 % over the transistors', inside the project goal of
-30 %. The model's comparator is linear, so it does not show the searches
+The calibrated spread is 0.42 dB against the specification's 1.5 dB. The
+model's code σ lies 40 % over the transistors', outside the project goal of
+30 %, which stands in the pending list (Design failures, section 1.32). The model's comparator is linear, so it does not show the searches
 that railed at slow_hot_bcs in the sweep of section 5.4, which run where the
 preamplifier saturates.
 
@@ -1153,14 +1163,24 @@ in the following table.
      - 30 mismatch samples at tt, slow_cold, slow_hot and slow_hot_bcs, 90
        at fast_hot
      - commit 6fe5bc5, whose comparator schematic is the one described here
+   * - R12
+     - `.ci/run` on a clean clone on eight cores: `signoff run` of
+       signoff/ormeta.toml, of every drawn block's configuration and of
+       ormeta_ip.toml, with `make ip`
+     - tt, slow_cold, slow_hot, fast_hot, slow_hot_bcs; 30 mismatch samples
+       of the cal bench at tt; the comparator bench with 30 samples at tt and
+       10 at the other corners; bias_dac and the assembled IP at tt,
+       slow_hot and fast_hot
+     - commit 2ec739c
 
-R8, R9 and R10 are the runs whose figures the README gives, and R6 its
-mismatch sweep, on the design before bias_dac and cal_ref were drawn. R1 to
-R7 made the figures of earlier issues of this datasheet and are kept for the
-sections that still cite them. The curves of section 4.2 and the noise
+R12, R10 and R11 are the runs whose figures the README gives, and R6 its
+mismatch sweep, on the design before bias_dac and cal_ref were drawn. R10
+ran on the design before the comparator's gain stage, whose DAC and replica
+it does not change. R1 to R9 made the figures of earlier issues of this
+datasheet and are kept for the sections that still cite them. The curves of section 4.2 and the noise
 breakdown of section 6 are from R4 and were not remade. The spread plot of
 section 5.4 is from R5 and was not remade. The pictures of section 7 are
-from R9.
+from R12.
 
 The plots of this datasheet are written into doc/plots by tools/plots.py and
 tools/core_picture.py through `make plots`. After a whole `signoff run

@@ -30,54 +30,56 @@ code kept.
 ## Results
 
 The figures below are from `signoff run signoff/ormeta.toml`, run by
-`.ci/run` on a clean clone of commit 780f934 on the eight cores of this
-machine (run R8 of the datasheet), read from the run's values.csv and bench
-logs. The whole `.ci/run` exited 0 in 38 min 24 s with 172.1 CPU-minutes by
+`.ci/run` on a clean clone of commit 2ec739c on the eight cores of this
+machine (run R12 of the datasheet), read from the run's values.csv and bench
+logs. The whole `.ci/run` took 39 min 53 s and 197.9 CPU-minutes by
 `tools/cpu_time.tcl`, over the 150 CPU-minute budget (the CI cost document in
 doc gives every bench's share). Every analog block is drawn and every bench
 simulates its extracted netlist (capacitance only), each block extracted on
 its own and joined by the SPICE top level. The assembled IP's top-level
 wiring is left out of these runs, and it makes S11 worse and lowers the
-gain. The calibrated rows hold
-the code that the whole circuit settled at in its own power-up transient at
-that corner, and the low-gain rows hold that code with gain_lo high. In the
-same run the lock compared equal, each drawn block's own configuration and
-the assembled IP's (signoff/ormeta_ip.toml) ended in SIGNOFF PASS, the IP's
-ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
-eight planted faults were caught.
+gain. The calibrated rows hold the code that the whole circuit settled at
+in its own power-up transient at that corner, and the low-gain rows hold
+that code with gain_lo high. In the same run the lock compared equal, each
+drawn block's own configuration and the assembled IP's
+(signoff/ormeta_ip.toml) ended in SIGNOFF PASS, and seven of the eight
+planted faults were caught. The IP's configuration ended in SIGNOFF FAIL
+for one item alone: a pending row of the lna bench's CPU goal, which the
+run met (147.3 s against 150 s) and which was then removed. Every other
+item that failed stands in signoff/pending.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.40 | 14.13 | 14.17 | 14.36 | 14.32 |
-| Settled code | 3 to 28 | 14 | 8 | 13 | 17 | 22 |
+| Tone gain at 2.44 GHz, after calibration (dB) | ≥ 12 | 14.39 | 14.10 | 14.17 | 14.49 | 14.20 |
+| Settled code | 3 to 28 | 14 | 8 | 13 | 18 | 21 |
 | Cycles from reset release to done | ≤ 40 | 38 | 38 | 38 | 38 | 38 |
-| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | −0.08 | −0.03 | +0.19 | −0.82 | +0.13 |
+| Comparator trip at the loop voltages, both searches (mV) | −1 to +1 | +0.36 | −0.19 | +0.59 | +0.47 | +0.60 |
 | Trip bracket of the strobes, point nearest balance (mV) | −1 to +1 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 |
-| S11 at 1.89 GHz (dB) | ≤ −8 | −11.3 | −10.4 | −10.7 | −11.8 | −11.9 |
-| S11 at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.7 | −12.3 | −13.2 | −13.7 |
-| Gain, DECT band, lowest (dB) | ≥ 12 | 15.39 | 14.91 | 14.90 | 15.47 | 15.37 |
-| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.22 | 13.89 | 13.98 | 14.16 | 14.13 |
-| NF, DECT band, highest (dB) | ≤ 4 | 2.23 | 2.06 | 2.84 | 2.41 | 2.43 |
-| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.34 | 2.08 | 2.77 | 2.61 | 2.57 |
-| Rollett K, DECT band, lowest | > 1 | 12.8 | 16.4 | 13.0 | 11.5 | 11.3 |
-| Rollett K, Bluetooth band, lowest | > 1 | 10.0 | 12.2 | 9.6 | 9.4 | 9.1 |
-| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.35 | 2.76 | 2.19 | 2.38 | 2.24 |
-| μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.059 | 1.051 | 1.055 | 1.068 | 1.067 |
-| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.02 | 3.51 | 2.78 | 3.03 | 2.89 |
+| S11 at 1.89 GHz (dB) | ≤ −8 | −11.3 | −10.4 | −10.7 | −11.9 | −11.8 |
+| S11 at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.7 | −12.3 | −13.3 | −13.6 |
+| Gain, DECT band, lowest (dB) | ≥ 12 | 15.39 | 14.91 | 14.90 | 15.60 | 15.26 |
+| Gain, Bluetooth band, lowest (dB) | ≥ 12 | 14.22 | 13.89 | 13.98 | 14.29 | 14.03 |
+| NF, DECT band, highest (dB) | ≤ 4 | 2.23 | 2.06 | 2.84 | 2.38 | 2.46 |
+| NF, Bluetooth band, highest (dB) | ≤ 4 | 2.34 | 2.08 | 2.77 | 2.57 | 2.59 |
+| Rollett K, DECT band, lowest | > 1 | 12.8 | 16.4 | 13.0 | 11.2 | 11.5 |
+| Rollett K, Bluetooth band, lowest | > 1 | 10.0 | 12.2 | 9.6 | 9.2 | 9.3 |
+| K, 50 MHz to 30 GHz, DECT state | ≥ 1 | 2.35 | 2.76 | 2.19 | 2.32 | 2.28 |
+| μ, 50 MHz to 30 GHz, DECT state | ≥ 1 | 1.059 | 1.051 | 1.055 | 1.068 | 1.066 |
+| K, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 3.02 | 3.51 | 2.78 | 2.96 | 2.94 |
 | μ, 50 MHz to 30 GHz, Bluetooth state | ≥ 1 | 1.060 | 1.052 | 1.055 | 1.068 | 1.067 |
-| Headroom of M1 and M2 (mV) | ≥ 0 | 106 | 97 | 95 | 119 | 97 |
+| Headroom of M1 and M2 (mV) | ≥ 0 | 106 | 97 | 95 | 121 | 98 |
 | Replica headroom, codes 0 to 31 (mV) | ≥ 30 | 113 | 63 | 58 | 131 | 47 |
 | DAC step error, codes 0 to 31 (LSB) | < 0.5 | 0.064 | 0.081 | 0.103 | 0.050 | 0.103 |
-| Low-gain step, DECT band (dB) | 10 ± 2 | 9.64 | 10.16 | 9.58 | 9.41 | 9.35 |
-| Low-gain step, Bluetooth band (dB) | 10 ± 2 | 9.75 | 10.27 | 9.72 | 9.49 | 9.45 |
-| S11 in low-gain mode at 1.89 GHz (dB) | ≤ −8 | −11.7 | −10.7 | −11.0 | −12.3 | −12.5 |
-| S11 in low-gain mode at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.8 | −12.6 | −13.1 | −13.9 |
-| M1's current, low-gain less high-gain (%) | within ±1 | +0.37 | +0.23 | +0.45 | +0.41 | +0.44 |
-| NF in low-gain mode, DECT band, highest (dB) | printed | 6.60 | 6.55 | 7.65 | 6.84 | 6.76 |
-| NF in low-gain mode, Bluetooth band, highest (dB) | printed | 7.06 | 6.81 | 7.86 | 7.44 | 7.30 |
+| Low-gain step, DECT band (dB) | 10 ± 2 | 9.64 | 10.16 | 9.58 | 9.34 | 9.40 |
+| Low-gain step, Bluetooth band (dB) | 10 ± 2 | 9.75 | 10.27 | 9.72 | 9.43 | 9.50 |
+| S11 in low-gain mode at 1.89 GHz (dB) | ≤ −8 | −11.7 | −10.7 | −11.0 | −12.4 | −12.4 |
+| S11 in low-gain mode at 2.44 GHz (dB) | ≤ −8 | −12.6 | −11.8 | −12.6 | −13.3 | −13.8 |
+| M1's current, low-gain less high-gain (%) | within ±1 | +0.37 | +0.23 | +0.45 | +0.42 | +0.43 |
+| NF in low-gain mode, DECT band, highest (dB) | printed | 6.60 | 6.55 | 7.65 | 6.72 | 6.85 |
+| NF in low-gain mode, Bluetooth band, highest (dB) | printed | 7.06 | 6.81 | 7.86 | 7.33 | 7.40 |
 
 The low-gain mode keeps M1's current within 0.5 % and S11 under −10.7 dB at
-every corner, and lowers the gain by 9.35 to 10.27 dB. Its IIP3 does not
+every corner, and lowers the gain by 9.34 to 10.27 dB. Its IIP3 does not
 rise: at tt it is −0.04 dBm against +3.39 dBm in the high-gain mode, 3.4 dB
 lower where the specification's next product asks for 8 dB higher, because
 M1's own third-order current sets IIP3 in both modes (signoff/pending,
@@ -87,7 +89,7 @@ dips by 135 to 197 mV, whose settling is not measured yet. NF in the
 low-gain mode is 6.55 to 7.86 dB.
 
 Each drawn block passes DRC and LVS in its own configuration: lna_core
-35,991 µm², bias_dac 54,722 µm², comparator 18,711 µm², cal_ref 6,002 µm²,
+35,991 µm², bias_dac 54,722 µm², comparator 20,371 µm², cal_ref 6,002 µm²,
 input_bias 4,099 µm² and band_switch 828 µm². bias_dac's and cal_ref's own
 configurations extract them with wire resistance and hold the tail ratio at
 codes 0, 16 and 31 within 1 % of the schematic's and the target-to-step
@@ -95,7 +97,7 @@ ratio. The assembled IP (layout/ormeta.tcl) places the six blocks, the SAR's
 kit buffers and its routed block from the stock flow in one row and straps
 them on TopMetal1 and TopMetal2. It passes DRC and LVS against
 spice/ormeta.spice with the SAR in the kit's cells (2680 devices), its area
-is 586,110 µm², and in reset it draws 1.89 to 2.23 mA from vdd at tt,
+is 600,280 µm², and in reset it draws 1.89 to 2.23 mA from vdd at tt,
 slow_hot and fast_hot.
 
 Power after calibration is 4.74 mW at tt (limit 11 mW). The calibrated
@@ -107,11 +109,20 @@ failures 1.31). The loop action runs on the cal bench: with iref at 40 and
 60 µA the code moves to 19 and 10 and the gain at 2.44 GHz stays within
 0.09 dB of its 50 µA value. Over 30 fixed-seed samples at tt the code
 settles at 13 to 15, every search brackets the crossing with the mean trip
-at balance, and the calibrated gain's σ is 0.098 dB at 1.89 GHz and
-0.095 dB at 2.44 GHz, so 3σ is 0.295 and 0.285 dB against the 0.3 dB goals.
+at balance, and the calibrated gain's σ is 0.104 dB at 1.89 GHz and
+0.101 dB at 2.44 GHz, so 3σ is 0.313 and 0.302 dB, over the 0.3 dB goals
+(signoff/pending, Design failures 1.32).
 Over 30 samples the DAC's largest step error is 0.077 to 0.392 LSB (`make
-dac-mismatch`, run R10 of the datasheet). The comparator's offset σ is
-1.25 mV over 30 samples on the schematic, and IIP3 at tt is +3.39 dBm.
+dac-mismatch`, run R10 of the datasheet). IIP3 at tt is +3.39 dBm.
+
+The comparator is a two-pair preamplifier, a gain stage and a StrongARM
+latch. Strobed through the kit buffer that drives cmp_clk in the IP, with
+the IP's clock wiring, and held at the replica's balance common mode, its
+schematic's offset σ is 0.92 mV over 30 samples at tt and 0.67 to 1.57 mV
+over 10 samples at each other corner in the same run. Over 30 samples at
+four corners and 90 at fast_hot (`make comparator-mismatch`, run R11 of the
+datasheet) it is 0.76 to 1.77 mV, the largest at slow_hot_bcs, and 1.25 mV
+at fast_hot.
 
 The fixed-seed mismatch sweep of `make mismatch-corners` ran at commit
 ecbcd65, whose circuits are those of 05c061b, before bias_dac and cal_ref
@@ -132,21 +143,24 @@ whole circuit settled at in the bench's own calibration transient.
 
 | Model figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
-| Model code, no comparator offset, less settled code | −1 to +1 | −1 | 0 | 0 | 0 | −1 |
-| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | −0.014 | −0.046 | −0.089 | −0.002 | −0.111 |
-| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | −0.012 | −0.050 | −0.088 | +0.001 | −0.109 |
+| Model code, no comparator offset, less settled code | −1 to +1 | −1 | 0 | 0 | −1 | 0 |
+| Model calibrated gain error, 1.89 GHz (dB) | ±0.2 | −0.176 | −0.046 | +0.070 | −0.133 | +0.104 |
+| Model calibrated gain error, 2.44 GHz (dB) | ±0.2 | −0.168 | −0.050 | +0.065 | −0.125 | +0.099 |
 | Model gain error over codes 0 to 31 (dB) | ≤ 0.5 | 0.061 | 0.177 | 0.241 | 0.030 | 0.146 |
 | Model gain error in low-gain mode, five codes (dB) | ≤ 0.5 | 0.110 | 0.225 | 0.275 | 0.067 | 0.232 |
-| Model code with the comparator's trips | | 14 | 8 | 13 | 17 | 21 |
+| Model code with the comparator's trips | | 13 | 8 | 14 | 17 | 22 |
 
 Over the model's 200 fixed seeds at tt the calibrated gain stays within
-0.34 dB of typical (limit 1.5 dB), and the code's σ is 0.58 against 0.46
-over the cal bench's 30 transistor samples. No seed reaches code 0 or 31.
+0.42 dB of typical (limit 1.5 dB), and the code's σ is 0.61 against 0.43
+over the cal bench's 30 transistor samples, 40 % apart against the
+project's 30 % goal (signoff/pending). No seed reaches code 0 or 31.
 The SAR's testbench ran its searches against the model's comparator, the
 mode change after done and the reset test with no failure and no unknown
 output. The stock flow routed the SAR with no violation and left 0.857 ns of
-slack at the slow corner and 0.210 ns at the fast corner. Each of the eight
-planted faults is caught. What is not met or not built yet is listed in
+slack at the slow corner and 0.210 ns at the fast corner. Seven of the eight
+planted faults are caught. The eighth leaves the comparator's kick
+capacitors off, which the gain stage has made harmless to the loop's trip,
+and it stands in signoff/pending. What is not met or not built yet is listed in
 signoff/pending, which CI prints.
 
 ## Set-up
