@@ -195,8 +195,13 @@ checked. The comparator bench's 70 samples take 1063 s, 13 CPU-minutes more
 than the ideal-strobe deck at tt alone. Its samples at the four other
 corners were held at 10 a corner for the budget; `make comparator-mismatch`
 runs 30 at each corner and 90 at fast_hot outside CI. The lna bench at tt
-took 147.3 CPU-s in R12 against its 150 s goal and 173.2 s in the run of
-2e56094, so the goal holds by less than the spread of a loaded machine.
+took 147.3 CPU-s in R12 against its 150 s goal, 173.2 s in the run of
+2e56094, 167.4 s in a clean-clone run of 892174f on the same eight cores
+and 207.3 s in the CI run of 892174f, whose `.ci/run` summed 246.4
+CPU-minutes. Its power-up transient alone, the deck powerup.sp of that
+clean-clone run's tt folder rerun with one other ngspice run beside it, took
+99.8 CPU-s, so the goal holds only on a machine with little load and stands
+in signoff/pending.
 
 The next levers, in the order of what they save:
 

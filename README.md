@@ -45,8 +45,9 @@ drawn block's own configuration and the assembled IP's
 (signoff/ormeta_ip.toml) ended in SIGNOFF PASS, and seven of the eight
 planted faults were caught. The IP's configuration ended in SIGNOFF FAIL
 for one item alone: a pending row of the lna bench's CPU goal, which the
-run met (147.3 s against 150 s) and which was then removed. Every other
-item that failed stands in signoff/pending.
+run met (147.3 s against 150 s). Other runs of the same circuits miss that
+goal (207.3 s in the CI run of 892174f), so it stands in signoff/pending
+with every other item that failed.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | slow_hot_bcs |
 |---|---|---|---|---|---|---|
